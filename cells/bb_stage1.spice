@@ -1,0 +1,100 @@
+* bb_stage1 input stage
+.subckt bb_stage1 ip im op om cm vref vdd vss
+
+* gain inverters I1 (ip to om) and I1' (im to op)
+XI1_00 om ip vdd vss sg13g2_inv_4 ; 16 x inv_4 = 64 units: the stage-1 noise share, 16 instances for per-instance mismatch
+XI1_01 om ip vdd vss sg13g2_inv_4
+XI1_02 om ip vdd vss sg13g2_inv_4
+XI1_03 om ip vdd vss sg13g2_inv_4
+XI1_04 om ip vdd vss sg13g2_inv_4
+XI1_05 om ip vdd vss sg13g2_inv_4
+XI1_06 om ip vdd vss sg13g2_inv_4
+XI1_07 om ip vdd vss sg13g2_inv_4
+XI1_08 om ip vdd vss sg13g2_inv_4
+XI1_09 om ip vdd vss sg13g2_inv_4
+XI1_10 om ip vdd vss sg13g2_inv_4
+XI1_11 om ip vdd vss sg13g2_inv_4
+XI1_12 om ip vdd vss sg13g2_inv_4
+XI1_13 om ip vdd vss sg13g2_inv_4
+XI1_14 om ip vdd vss sg13g2_inv_4
+XI1_15 om ip vdd vss sg13g2_inv_4
+XI1B_00 op im vdd vss sg13g2_inv_4 ; matches I1
+XI1B_01 op im vdd vss sg13g2_inv_4
+XI1B_02 op im vdd vss sg13g2_inv_4
+XI1B_03 op im vdd vss sg13g2_inv_4
+XI1B_04 op im vdd vss sg13g2_inv_4
+XI1B_05 op im vdd vss sg13g2_inv_4
+XI1B_06 op im vdd vss sg13g2_inv_4
+XI1B_07 op im vdd vss sg13g2_inv_4
+XI1B_08 op im vdd vss sg13g2_inv_4
+XI1B_09 op im vdd vss sg13g2_inv_4
+XI1B_10 op im vdd vss sg13g2_inv_4
+XI1B_11 op im vdd vss sg13g2_inv_4
+XI1B_12 op im vdd vss sg13g2_inv_4
+XI1B_13 op im vdd vss sg13g2_inv_4
+XI1B_14 op im vdd vss sg13g2_inv_4
+XI1B_15 op im vdd vss sg13g2_inv_4
+
+* CMFB inverters I6 and I6' on the outputs
+XI6_00 om g6 vdd vss sg13g2_inv_4 ; alpha = 1, so the same 16 x inv_4 as I1
+XI6_01 om g6 vdd vss sg13g2_inv_4
+XI6_02 om g6 vdd vss sg13g2_inv_4
+XI6_03 om g6 vdd vss sg13g2_inv_4
+XI6_04 om g6 vdd vss sg13g2_inv_4
+XI6_05 om g6 vdd vss sg13g2_inv_4
+XI6_06 om g6 vdd vss sg13g2_inv_4
+XI6_07 om g6 vdd vss sg13g2_inv_4
+XI6_08 om g6 vdd vss sg13g2_inv_4
+XI6_09 om g6 vdd vss sg13g2_inv_4
+XI6_10 om g6 vdd vss sg13g2_inv_4
+XI6_11 om g6 vdd vss sg13g2_inv_4
+XI6_12 om g6 vdd vss sg13g2_inv_4
+XI6_13 om g6 vdd vss sg13g2_inv_4
+XI6_14 om g6 vdd vss sg13g2_inv_4
+XI6_15 om g6 vdd vss sg13g2_inv_4
+XI6B_00 op g6 vdd vss sg13g2_inv_4 ; matches I6
+XI6B_01 op g6 vdd vss sg13g2_inv_4
+XI6B_02 op g6 vdd vss sg13g2_inv_4
+XI6B_03 op g6 vdd vss sg13g2_inv_4
+XI6B_04 op g6 vdd vss sg13g2_inv_4
+XI6B_05 op g6 vdd vss sg13g2_inv_4
+XI6B_06 op g6 vdd vss sg13g2_inv_4
+XI6B_07 op g6 vdd vss sg13g2_inv_4
+XI6B_08 op g6 vdd vss sg13g2_inv_4
+XI6B_09 op g6 vdd vss sg13g2_inv_4
+XI6B_10 op g6 vdd vss sg13g2_inv_4
+XI6B_11 op g6 vdd vss sg13g2_inv_4
+XI6B_12 op g6 vdd vss sg13g2_inv_4
+XI6B_13 op g6 vdd vss sg13g2_inv_4
+XI6B_14 op g6 vdd vss sg13g2_inv_4
+XI6B_15 op g6 vdd vss sg13g2_inv_4
+
+* CM estimator I2, I2' and I3
+XI2_0 cm op vdd vss sg13g2_inv_2 ; 3 x inv_2, lambda = 1.5 with I3; larger lambda costs CM-loop phase margin
+XI2_1 cm op vdd vss sg13g2_inv_2
+XI2_2 cm op vdd vss sg13g2_inv_2
+XI2B_0 cm om vdd vss sg13g2_inv_2 ; matches I2
+XI2B_1 cm om vdd vss sg13g2_inv_2
+XI2B_2 cm om vdd vss sg13g2_inv_2
+XI3_0 cm cm vdd vss sg13g2_inv_2 ; 4 units keep the cm pole above the loop with the test-bus gate's off capacitance on cm
+XI3_1 cm cm vdd vss sg13g2_inv_2
+
+* CMFB amplifier I4, I5 and reference inverter I7
+XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units: with I5 its low conductance against the I6 gates makes feed the dominant CM pole
+XI4_1 feed cm vdd vss sg13g2_inv_1
+XI5_0 feed feed vdd vss sg13g2_inv_1 ; rho = 1
+XI5_1 feed feed vdd vss sg13g2_inv_1
+XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 2.5, near 2 lambda eps2 so that the output CM follows vref
+XI7_1 feed vref vdd vss sg13g2_inv_1
+XI7_2 feed vref vdd vss sg13g2_inv_1
+XI7_3 feed vref vdd vss sg13g2_inv_1
+XI7_4 feed vref vdd vss sg13g2_inv_1
+
+* estimated wire loads, replaced by extraction once drawn
+* Note that the stab testbench breaks the CM loop across Rwire_feed.
+Rwire_feed feed g6 50 ; strap from I4, I5 and I7 to the 32 I6 gates
+Cwire_g6 g6 vss 20f
+Cwire_op op vss 15f
+Cwire_om om vss 15f
+Cwire_cm cm vss 5f
+.ends bb_stage1

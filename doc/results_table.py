@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Results table of the README"""
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+START = "<!-- results table: written by doc/results_table.py -->"
+END = "<!-- end of results table -->"
+CORNERS = ("tt", "slow", "fast")
+
+
+def fail(message):
+    print(f"ERROR: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def read_rows(limits_path):
+    with open(limits_path, "rb") as handle:
+        limits = tomllib.load(handle)
+    rows = limits.get("spec")
+    if not rows:
+        fail(f"{limits_path} has no [[spec]] rows")
+    return rows
+
+
+def read_values(values_path):
+    values = {}
+    with open(values_path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            fail(f"{values_path} lacks the columns row, where, value and netlist")
+        for record in reader:
+            try:
+                number = float(record["value"])
+            except ValueError:
+                fail(f"{values_path}: value {record['value']!r} of row {record['row']} is not a number")
+            corner = record["where"].split(",")[0].strip()
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(number)
+            values[record["row"]]["netlist"] = record["netlist"]
+    return values
+
+
+def read_status(table_path):
+    # take each row's verdict from signoff's own table, matched by its description
+    status = {}
+    for line in pathlib.Path(table_path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and cells[0] not in ("Row", "---"):
+            status[cells[0]] = cells[7]
+    if not status:
+        fail(f"{table_path} holds no result rows")
+    return status
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"{row['min']:g} min")
+    if "max" in row:
+        parts.append(f"{row['max']:g} max")
+    return ", ".join(parts)
+
+
+def corner_text(numbers, mark=""):
+    if not numbers:
+        return "not measured"
+    if len(numbers) == 1:
+        return f"{numbers[0]:.4g}{mark}"
+    return f"{min(numbers):.4g} to {max(numbers):.4g}{mark}"
+
+
+def printed_values(spec_folder, figure, corner):
+    # read what a bench printed in a run that signoff voided, for the table only
+    bench, _, name = figure.partition(".")
+    numbers = []
+    for log in ("run.log", "post.log"):
+        path = spec_folder / bench / corner / log
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                found = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", line)
+                if found:
+                    try:
+                        numbers.append(float(found.group(1)))
+                    except ValueError:
+                        pass
+    return numbers
+
+
+def table(rows, values, status, spec_folder):
+    lines = ["| Row | Limit | Unit | tt | slow | fast | Status |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        row_values = values.get(row["name"], {})
+        corners = ("tt",) if "samples" in row else row.get("corners", CORNERS)
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+            elif row_values.get(corner):
+                cells.append(corner_text(row_values[corner]))
+            else:
+                printed = printed_values(spec_folder, row["figure"], corner)
+                cells.append(corner_text(printed, " (a)") if printed else "not measured")
+        verdict = status.get(row.get("about", ""), "not in the run")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {verdict} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--limits", default="signoff/baseband.limits.toml")
+    parser.add_argument("--run", default="build/signoff/baseband", help="folder of a signoff run")
+    parser.add_argument("--readme", default="README.md")
+    arguments = parser.parse_args()
+
+    # read the run and the limits
+    spec_folder = pathlib.Path(arguments.run) / "spec"
+    for needed in (spec_folder / "values.csv", spec_folder / "table.md", pathlib.Path(arguments.limits)):
+        if not needed.is_file():
+            fail(f"{needed} is missing; run signoff first")
+    rows = read_rows(arguments.limits)
+    values = read_values(spec_folder / "values.csv")
+    status = read_status(spec_folder / "table.md")
+
+    # replace the table between its markers
+    readme = pathlib.Path(arguments.readme)
+    text = readme.read_text()
+    if START not in text or END not in text:
+        fail(f"{readme} lacks the results table markers")
+    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
+    body = table(rows, values, status, spec_folder) + "\n\n(a) printed by the testbench but not judged by signoff, because a run of the row gave no value; signoff/pending says why.\n"
+    text = pattern.sub(lambda _: START + "\n" + body + END, text)
+    readme.write_text(text)
+    print(f"results table: {len(rows)} rows written to {readme}")
+
+
+if __name__ == "__main__":
+    main()
