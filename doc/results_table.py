@@ -10,7 +10,20 @@ import tomllib
 
 START = "<!-- results table: written by doc/results_table.py -->"
 END = "<!-- end of results table -->"
+OWN_START = "<!-- own rows table: written by doc/results_table.py -->"
+OWN_END = "<!-- end of own rows table -->"
+UNIT_START = "<!-- unit table: written by doc/results_table.py -->"
+UNIT_END = "<!-- end of unit table -->"
 CORNERS = ("tt", "slow", "fast")
+UNIT_FIGURES = (
+    ("unit_current_ua", "supply current at the trip point", "uA"),
+    ("unit_noise_nv", "input-referred noise at 100 kHz", "nV/rtHz"),
+    ("unit_trip_v", "trip point", "V"),
+    ("unit_gain", "intrinsic gain G/Go", ""),
+    ("unit_g_us", "G = gmn + gmp", "uS"),
+    ("unit_sigma_instance_mv", "trip-point sigma drawn once per instance", "mV"),
+    ("unit_sigma_area_mv", "trip-point sigma of the area term", "mV"),
+)
 
 
 def fail(message):
@@ -73,11 +86,11 @@ def corner_text(numbers, mark=""):
     return f"{min(numbers):.4g} to {max(numbers):.4g}{mark}"
 
 
-def printed_values(spec_folder, figure, corner):
-    # read what a bench printed in a run that signoff voided, for the table only
+def printed_values(spec_folder, figure, corner, logs=("run.log", "post.log")):
+    # read what a bench printed, for figures that signoff does not record
     bench, _, name = figure.partition(".")
     numbers = []
-    for log in ("run.log", "post.log"):
+    for log in logs:
         path = spec_folder / bench / corner / log
         if path.is_file():
             for line in path.read_text().splitlines():
@@ -110,30 +123,50 @@ def table(rows, values, status, spec_folder):
     return "\n".join(lines)
 
 
+def unit_table(spec_folder):
+    lines = ["| Figure | Unit | tt | slow | fast |", "|---|---|---|---|---|"]
+    for name, description, unit in UNIT_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            numbers = printed_values(spec_folder, f"sizing.{name}", corner, logs=("command.log",))
+            cells.append(f"{numbers[-1]:.4g}" if numbers else "not measured")
+        lines.append(f"| {description} (`{name}`) | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def replace_between(text, start, end, body, readme):
+    if start not in text or end not in text:
+        fail(f"{readme} lacks the markers {start}")
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.S)
+    return pattern.sub(lambda _: start + "\n" + body + end, text)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--limits", default="signoff/baseband.limits.toml")
+    parser.add_argument("--config", default="signoff/baseband.toml")
     parser.add_argument("--run", default="build/signoff/baseband", help="folder of a signoff run")
     parser.add_argument("--readme", default="README.md")
     arguments = parser.parse_args()
 
     # read the run and the limits
     spec_folder = pathlib.Path(arguments.run) / "spec"
-    for needed in (spec_folder / "values.csv", spec_folder / "table.md", pathlib.Path(arguments.limits)):
+    for needed in (spec_folder / "values.csv", spec_folder / "table.md", pathlib.Path(arguments.limits),
+                   pathlib.Path(arguments.config)):
         if not needed.is_file():
             fail(f"{needed} is missing; run signoff first")
     rows = read_rows(arguments.limits)
+    own_rows = read_rows(arguments.config)
     values = read_values(spec_folder / "values.csv")
     status = read_status(spec_folder / "table.md")
 
-    # replace the table between its markers
+    # replace the tables between their markers
     readme = pathlib.Path(arguments.readme)
     text = readme.read_text()
-    if START not in text or END not in text:
-        fail(f"{readme} lacks the results table markers")
-    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
     body = table(rows, values, status, spec_folder) + "\n\n(a) printed by the testbench but not judged by signoff, because a run of the row gave no value; signoff/pending says why.\n"
-    text = pattern.sub(lambda _: START + "\n" + body + END, text)
+    text = replace_between(text, START, END, body, readme)
+    text = replace_between(text, OWN_START, OWN_END, table(own_rows, values, status, spec_folder) + "\n", readme)
+    text = replace_between(text, UNIT_START, UNIT_END, unit_table(spec_folder), readme)
     readme.write_text(text)
     print(f"results table: {len(rows)} rows written to {readme}")
 

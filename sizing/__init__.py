@@ -1,0 +1,5 @@
+"""Inverter sizing for the baseband OTA."""
+
+
+class SizingError(Exception):
+    """A simulation, table or netlist that the sizing flow cannot use."""

@@ -1,0 +1,310 @@
+"""Sizing cross-check of bb_ota at one corner."""
+
+import math
+import os
+import resource
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import SizingError
+from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
+from .netlist import POSITIONS, channel_lines, read_ota, read_testbus, spice_number
+from .predict import (common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma, ota_noise,
+                      power_by_position)
+from .procedure import (ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, MARGIN_DEG, STAGE2_MAX_UNITS, choose,
+                        dm_margin, estimator_limit, estimator_units, stage2_gain_floor, with_gain_units)
+from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
+from .spice import progress, run_decks
+from .stages import Surroundings, cells_of, common_mode_dc, corner_from_tables, stage_equations
+
+LIMITS = Path("signoff/baseband.limits.toml")
+CHANNEL = Path("cells/bb_channel.spice")
+VREF = Path("cells/bb_vref.spice")
+MARGIN_CORNERS = ("tt", "slow")
+LOOPS = ("cm1", "cm2", "dm")
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise SizingError(f"figure {name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SizingError(f"{', '.join(missing)} not set; the bench runs under signoff")
+    found = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(found[name]).is_file():
+            raise SizingError(f"{name} names no file: {found[name]}")
+    return found
+
+
+def specification_corners(this_name, this_vdd, this_temp):
+    if not LIMITS.is_file():
+        raise SizingError(f"{LIMITS} is missing, so the corners of the specification are unknown")
+    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    names = [corner.get("name") for corner in corners]
+    for needed in MARGIN_CORNERS:
+        if needed not in names:
+            raise SizingError(f"{LIMITS} has no corner {needed}")
+    for corner in corners:
+        if corner["name"] == this_name and (abs(corner["vdd"] - this_vdd) > 1e-9 or abs(corner["temp"] - this_temp) > 1e-9):
+            raise SizingError(f"corner {this_name} of {LIMITS} differs from SIGNOFF_VDD and SIGNOFF_TEMP")
+    return corners
+
+
+def run_everything(name, work, header, netlist, vref_path, channel, bus, corners):
+    """Run this corner's unit and mismatch decks, the other corners' unit decks and the bb_ota testbench."""
+    named = channel[2]
+    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus)]
+    jobs += mismatch_jobs(work / "tables" / name, header)
+    rewritten = []
+    for corner in corners:
+        if corner["name"] != name:
+            path = work / "tables" / corner["name"] / "header.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(corner_header(header.read_text(), corner))
+            rewritten.append(corner["name"])
+            jobs.append(unit_job(work / "tables" / corner["name"], path, named, vref_path, bus))
+    jobs += [("closed", work / "bench", closed_loop_deck(header, netlist, vref_path, channel, bus)),
+             ("open", work / "bench", open_loop_deck(header, netlist, vref_path, channel, bus))]
+    progress(f"running {len(jobs)} ngspice decks, two at a time")
+    run_decks(jobs)
+    return rewritten
+
+
+def print_units(here, tables, area, instance):
+    unit = here.unit
+    figure("unit_current_ua", unit.current * 1e6)
+    figure("unit_noise_nv", here.noise_100k * 1e9)
+    figure("unit_noise_1k_nv", here.noise_1k * 1e9)
+    figure("unit_noise_1m_nv", here.noise_1m * 1e9)
+    figure("unit_gain", here.gain)
+    figure("unit_trip_v", here.trip)
+    figure("unit_g_us", unit.g * 1e6)
+    figure("unit_go_us", unit.go * 1e6)
+    figure("unit_cin_ff", unit.cin * 1e15)
+    figure("unit_cout_ff", unit.cout * 1e15)
+    figure("unit_cmiller_ff", unit.cmiller * 1e15)
+    figure("unit_sigma_area_mv", math.sqrt(area) * 1e3)
+    figure("unit_sigma_instance_mv", math.sqrt(instance) * 1e3)
+    figure("bus_cm1_ff", here.bus_cm1 * 1e15)
+    figure("bus_cm2_ff", here.bus_cm2 * 1e15)
+
+    # cross-check G and the current with the gm/ID tables
+    nmos, pmos = tables["gmid_nmos"].columns, tables["gmid_pmos"].columns
+    figure("gmid_g_us", np.interp(here.trip, nmos["vgs"], nmos["gm"])
+           + np.interp(here.vdd - here.trip, pmos["vsg"], pmos["gm"]))
+    figure("gmid_current_ua", np.interp(here.trip, nmos["vgs"], nmos["id"]))
+
+
+def print_choice(name, stage1, stage2, state, here, around):
+    progress("applying the sizing procedure")
+    margin_corners = [here] + [state[corner] for corner in MARGIN_CORNERS if corner != name]
+    choice = choose(stage1, stage2, margin_corners, list(state.values()), around)
+    differs = []
+    for label, netlist_stage, chosen in (("s1", stage1, choice.stage1), ("s2", stage2, choice.stage2)):
+        for position in POSITIONS:
+            figure(f"choice_{label}_{position}", chosen.units(position))
+            if chosen.units(position) != netlist_stage.units(position):
+                differs.append(f"{label}_{position}")
+        figure(f"choice_{label}_lambda", chosen.ratio("i2", "i3"))
+        figure(f"choice_{label}_rho", chosen.ratio("i4", "i5"))
+        figure(f"choice_{label}_beta", chosen.ratio("i7", "i4"))
+    figure("choice_s1_strength", choice.stage1.positions["i1"][0])
+    figure("choice_noise_units", choice.noise_units)
+    figure("choice_power_uw", sum(power_by_position(choice.stage1, choice.stage2, here).values()) * 1e6)
+
+    # show the estimator share of each stage, chosen and in the netlist
+    for label, netlist_stage, chosen in (("s1", stage1, choice.stage1), ("s2", stage2, choice.stage2)):
+        figure(f"choice_{label}_estimator_units", estimator_units(chosen))
+        figure(f"choice_{label}_estimator_limit_units", estimator_limit(chosen))
+        figure(f"choice_{label}_estimator_power_uw", estimator_power(chosen, here) * 1e6)
+        figure(f"net_{label}_estimator_units", estimator_units(netlist_stage))
+        figure(f"net_{label}_estimator_power_uw", estimator_power(netlist_stage, here) * 1e6)
+
+    # predict the chosen CM errors and CM loops at this corner
+    chosen_levels = common_mode_error(choice.stage1, choice.stage2, here, around)
+    figure("choice_cm_err_pct", chosen_levels["cm_err_pct"])
+    figure("choice_cm1_err_pct", chosen_levels["cm1_err_pct"])
+    chosen_loops = loops(choice.stage1, choice.stage2, here, around)
+    for loop_name in ("cm1", "cm2"):
+        dc_db, figures = chosen_loops[loop_name]
+        if figures:
+            figure(f"choice_pm_{loop_name}_deg", figures.margin_deg)
+        else:
+            note(f"the chosen {loop_name} loop stays below 0 dB ({dc_db:.1f} dB at DC), so it has no phase margin")
+    figure("choice_differs", len(differs))
+    used = ", ".join(corner.name for corner in margin_corners)
+    note(f"the choice keeps {MARGIN_DEG:g} degrees at {used}, the noise budget at every corner and the "
+         f"estimator within {ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
+    note("the procedure does not model the outer CM loop through Rf and Cf, so the stab testbench must judge a choice")
+    if differs:
+        note("the netlist differs from the choice in " + ", ".join(differs))
+    for text in choice.notes:
+        note(text)
+    figure("stage2_pm_limit_units", choice.pm_limit_units)
+
+    # size stage 2 against the gain floor, and show what that size does to tt
+    floor = stage2_gain_floor(stage1, stage2, here, around)
+    if not floor:
+        note(f"no stage 2 up to {STAGE2_MAX_UNITS} units reaches the {GAIN_FLOOR_DB:g} dB gain floor at {name}")
+        return
+    figure("stage2_floor_units", floor)
+    tt_margin = dm_margin(stage1, with_gain_units(stage2, [1] * floor), state["tt"], around)
+    if math.isfinite(tt_margin):
+        figure("stage2_floor_pm_tt_deg", tt_margin)
+
+
+def estimator_power(stage, corner):
+    return sum(cells_of(stage, corner, position).current for position in ESTIMATOR_POSITIONS) * corner.vdd
+
+
+def predictions(stage1, stage2, here, around, area, instance):
+    progress("predicting the netlist's figures")
+    predicted = gains(stage1, stage2, here, around) | common_mode_error(stage1, stage2, here, around)
+    predicted["loops"] = loops(stage1, stage2, here, around)
+    predicted["noise"] = noise_density(stage1, stage2, here, around)
+    predicted["offset"] = offset_sigma(stage1, stage2, here, around, area, instance)
+    predicted["power_parts"] = power_by_position(stage1, stage2, here)
+    predicted["power"] = sum(predicted["power_parts"].values())
+    for key in ("ad1", "ad2", "a0_db", "a0_eff_db", "formula_gain_db", "gain_db", "cm_err_pct", "cm1_err_pct"):
+        figure(f"pred_{key}", predicted[key])
+    for loop_name, (dc_db, figures) in predicted["loops"].items():
+        figure(f"pred_{loop_name}_dc_db", dc_db)
+        if figures:
+            figure(f"pred_pm_{loop_name}_deg", figures.margin_deg)
+            figure(f"pred_{loop_name}_fc_mhz", figures.crossover_hz / 1e6)
+
+    # section-2 figures of each stage alone
+    levels = common_mode_dc(stage1, stage2, here, around)
+    for label, stage, input_cm in (("s1", stage1, levels["input"]), ("s2", stage2, levels["stage1"])):
+        equations = stage_equations(stage, here, input_cm)
+        for key in ("ad", "eps2", "eps4", "cmrr_db", "ar", "ac", "beta_bias"):
+            figure(f"eq_{label}_{key}", equations[key])
+        figure(f"eq_{label}_offset_mv", equations["offset_v"] * 1e3)
+        figure(f"eq_{label}_cm_err_pct", equations["error_v"] / here.vref * 100)
+    note("eq_ figures take each stage alone, so stage 2's leave out its load; "
+         "pred_cm_err_pct solves both stages in the network")
+
+    figure("pred_offset_mv", predicted["offset"] * 1e3)
+    figure("pred_en_ota_nv", ota_noise(stage1, stage2, here) * 1e9)
+    figure("pred_noise_nv", predicted["noise"] * 1e9)
+    for part, watts in predicted["power_parts"].items():
+        figure(f"pred_power_{part}_uw", watts * 1e6)
+    figure("pred_power_uw", predicted["power"] * 1e6)
+    return predicted
+
+
+def print_simulated(work):
+    progress("reading the bb_ota runs")
+    simulated = read_results(work / "bench")
+    for key in ("ad1", "ad2", "a0_db", "gain_db", "cm_err_pct", "cm1_err_pct"):
+        figure(f"sim_{key}", simulated[key])
+    for loop_name in LOOPS:
+        figure(f"sim_{loop_name}_dc_db", simulated[f"{loop_name}_dc_db"])
+        if f"{loop_name}_figures" in simulated:
+            figures = simulated[f"{loop_name}_figures"]
+            figure(f"sim_pm_{loop_name}_deg", figures.margin_deg)
+            figure(f"sim_{loop_name}_fc_mhz", figures.crossover_hz / 1e6)
+    figure("sim_noise_nv", simulated["noise"] * 1e9)
+    figure("sim_power_uw", simulated["power"] * 1e6)
+    return simulated
+
+
+def print_differences(predicted, simulated):
+    figure("diff_ad1_db", 20 * math.log10(simulated["ad1"] / predicted["ad1"]))
+    figure("diff_ad2_db", 20 * math.log10(simulated["ad2"] / predicted["ad2"]))
+    for key in ("a0_db", "gain_db", "cm_err_pct", "cm1_err_pct"):
+        figure(f"diff_{key}", simulated[key] - predicted[key])
+    for loop_name in LOOPS:
+        figure(f"diff_{loop_name}_dc_db", simulated[f"{loop_name}_dc_db"] - predicted["loops"][loop_name][0])
+        predicted_figures = predicted["loops"][loop_name][1]
+        simulated_figures = simulated.get(f"{loop_name}_figures")
+        if predicted_figures and simulated_figures:
+            figure(f"diff_pm_{loop_name}_deg", simulated_figures.margin_deg - predicted_figures.margin_deg)
+        else:
+            where = [label for label, figures in (("simulation", simulated_figures), ("prediction", predicted_figures))
+                     if figures is None]
+            note(f"the {loop_name} loop gain stays below 0 dB in the {' and the '.join(where)}, so it has no "
+                 f"phase margin there and diff_pm_{loop_name}_deg is not printed")
+    figure("diff_noise_nv", (simulated["noise"] - predicted["noise"]) * 1e9)
+    figure("diff_noise_pct", (simulated["noise"] / predicted["noise"] - 1) * 100)
+    figure("diff_power_uw", (simulated["power"] - predicted["power"]) * 1e6)
+    figure("diff_power_pct", (simulated["power"] / predicted["power"] - 1) * 100)
+
+
+def main():
+    started = Path.cwd()
+    told = environment()
+    name = told["SIGNOFF_CORNER"]
+    work = Path(told["SIGNOFF_DIR"]).resolve()
+    header = Path(told["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(told["SIGNOFF_NETLIST"]).resolve()
+
+    # read counts, wire loads and corners
+    progress(f"reading {netlist.name} at corner {name}")
+    netlist_text = netlist.read_text()
+    stage1, stage2, between = read_ota(netlist_text)
+    bus = read_testbus(netlist_text)
+    channel = channel_lines((started / CHANNEL).read_text())
+    named = channel[2]
+    wire = {key: spice_number(named[key][2].split()[3]) for key in ("cwire_op", "cwire_ip") if key in named}
+    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0), wire.get("cwire_ip", 0.0), between)
+    corners = specification_corners(name, float(told["SIGNOFF_VDD"]), float(told["SIGNOFF_TEMP"]))
+
+    # run every deck
+    os.chdir(work)
+    rewritten = run_everything(name, work, header, netlist, (started / VREF).resolve(), channel, bus, corners)
+
+    # write and read back the tables
+    progress("writing and reading the tables")
+    temps = {corner["name"]: corner["temp"] for corner in corners} | {name: float(told["SIGNOFF_TEMP"])}
+    state, tables = {}, {}
+    for corner_name, temp in temps.items():
+        tables[corner_name] = unit_tables(work / "tables" / corner_name, corner_name)
+        unit = tables[corner_name]["inverter_unit"]
+        state[corner_name] = corner_from_tables(corner_name, unit, tables[corner_name]["passives"], temp,
+                                                float(unit.meta["vref"]))
+    here = state[name]
+    area, instance = mismatch_terms(mismatch_table(work / "tables" / name, name))
+    print_units(here, tables[name], area, instance)
+
+    # print the netlist's counts
+    for label, stage in (("s1", stage1), ("s2", stage2)):
+        for position in POSITIONS:
+            figure(f"count_{label}_{position}", stage.units(position))
+        figure(f"net_{label}_lambda", stage.ratio("i2", "i3"))
+        figure(f"net_{label}_rho", stage.ratio("i4", "i5"))
+        figure(f"net_{label}_beta", stage.ratio("i7", "i4"))
+
+    # choose, predict, simulate and compare
+    print_choice(name, stage1, stage2, state, here, around)
+    predicted = predictions(stage1, stage2, here, around, area, instance)
+    simulated = print_simulated(work)
+    print_differences(predicted, simulated)
+
+    note("pred_offset_mv has no simulated partner here; the offset bench's mismatch run is its partner")
+    if rewritten:
+        note(f"the unit tables of {', '.join(rewritten)} come from the corner header rewritten for them; "
+             "the bb_ota runs use the header as given")
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("bench_cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SizingError as error:
+        print(f"ERROR: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,199 @@
+"""Small-signal model of the inverter stages and their loops."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import SizingError
+
+# stage equations of "A Standard-Cell-Based CMFB for Fully Synthesizable OTAs", section 2
+
+
+def differential_gain(gain, alpha):
+    return gain / (1 + alpha)
+
+
+def eps2(gain, lam):
+    return 1 / (1 + (2 * lam + 1) / gain)
+
+
+def eps4(gain, rho, beta):
+    return 1 / (1 + (beta * rho + rho + 1) / gain)
+
+
+def loop_factor(gain, alpha, lam, rho, beta):
+    """D of equation 7; D - 1 is the DC gain of the CM loop."""
+    return 1 + 2 * alpha * gain * lam * eps2(gain, lam) * rho * eps4(gain, rho, beta) / (1 + alpha)
+
+
+def common_mode_gain(gain, alpha, lam, rho, beta):
+    return gain / ((1 + alpha) * loop_factor(gain, alpha, lam, rho, beta))
+
+
+def reference_gain(gain, alpha, lam, rho, beta):
+    return (alpha * gain * beta * rho * eps4(gain, rho, beta)
+            / ((1 + alpha) * loop_factor(gain, alpha, lam, rho, beta)))
+
+
+def beta_for_bias(gain, lam):
+    """Equation 10: the beta that makes the reference gain 1 at large CMRR."""
+    return 2 * lam * eps2(gain, lam)
+
+
+def offset_output(gain, alpha, lam, rho, beta, offsets, unit_g):
+    """Output CM error of a stage from the inverter offset currents (equation 17).
+
+    offsets holds the current of each position in A (i1 with its pair, i6 with its pair,
+    i2 for both estimator inverters, i3, i4, i5, i7) and unit_g the G of one unit in S.
+    The estimator term carries eps4 as well as eps2. The nodal solution of the CM half circuit
+    shows it, and the printed equation leaves eps4 out.
+    """
+    e2, e4 = eps2(gain, lam), eps4(gain, rho, beta)
+    g1 = unit_g * offsets["units_i1"]
+    g3 = unit_g * offsets["units_i3"]
+    g5 = unit_g * offsets["units_i5"]
+    bracket = ((offsets["i1"] + offsets["i6"]) / (alpha * g1)
+               + rho * e2 * e4 / g3 * (offsets["i2"] + offsets["i3"])
+               - e4 / g5 * (offsets["i4"] + offsets["i5"] + offsets["i7"]))
+    return alpha * gain / (loop_factor(gain, alpha, lam, rho, beta) * (1 + alpha)) * bracket
+
+
+# linear networks
+
+
+class Network:
+    """Node admittances G + sC, with transconductances, solved by modified nodal analysis."""
+
+    def __init__(self, nodes):
+        self.nodes = list(nodes)
+        self.index = {name: number for number, name in enumerate(self.nodes)}
+        size = len(self.nodes)
+        self.g = np.zeros((size, size))
+        self.c = np.zeros((size, size))
+
+    def _add(self, row, column, g, c):
+        self.g[self.index[row], self.index[column]] += g
+        self.c[self.index[row], self.index[column]] += c
+
+    def shunt(self, node, g=0.0, c=0.0):
+        self._add(node, node, g, c)
+
+    def branch(self, first, second, g=0.0, c=0.0):
+        self._add(first, first, g, c)
+        self._add(second, second, g, c)
+        self._add(first, second, -g, -c)
+        self._add(second, first, -g, -c)
+
+    def cross(self, first, second, g=0.0, c=0.0):
+        """An element from first to the mirror node of second, in a differential half circuit."""
+        self._add(first, first, g, c)
+        self._add(second, second, g, c)
+        self._add(first, second, g, c)
+        self._add(second, first, g, c)
+
+    def inverter(self, control, target, gm):
+        """A transconductance that draws gm v(control) out of target."""
+        self._add(target, control, gm, 0.0)
+
+    def admittance(self, frequencies):
+        s = 2j * np.pi * np.asarray(frequencies, float)
+        return self.g[None, :, :] + s[:, None, None] * self.c[None, :, :]
+
+    def loop_gain(self, frequencies, drive, load):
+        """Loop gain across a break from drive to load, by voltage and current injection."""
+        size = len(self.nodes)
+        d, l = self.index[drive], self.index[load]
+        y = self.admittance(frequencies)
+        count = y.shape[0]
+        system = np.zeros((count, size + 1, size + 1), complex)
+        system[:, :size, :size] = y
+        system[:, d, size] = 1.0
+        system[:, l, size] = -1.0
+        system[:, size, l] = 1.0
+        system[:, size, d] = -1.0
+
+        # inject a voltage across the break
+        right = np.zeros((count, size + 1), complex)
+        right[:, size] = 1.0
+        solution = np.linalg.solve(system, right[..., None])[..., 0]
+        voltage_ratio = -solution[:, d] / solution[:, l]
+
+        # inject a current at the drive side
+        right = np.zeros((count, size + 1), complex)
+        right[:, d] = 1.0
+        solution = np.linalg.solve(system, right[..., None])[..., 0]
+        into_load = solution[:, size]
+
+        # combine both; this form stays finite for a break with no load
+        return ((voltage_ratio * (1 - into_load) - into_load)
+                / (voltage_ratio * into_load + 1 + into_load))
+
+    def solve(self, frequency, currents):
+        """Complex node voltages at one frequency for injected currents {node: A}."""
+        right = np.zeros(len(self.nodes), complex)
+        for node, current in currents.items():
+            right[self.index[node]] += current
+        return dict(zip(self.nodes, np.linalg.solve(self.admittance([frequency])[0], right)))
+
+    def dc_solve(self, currents):
+        """Node voltages at DC for injected currents {node: A}."""
+        right = np.zeros(len(self.nodes))
+        for node, current in currents.items():
+            right[self.index[node]] += current
+        return dict(zip(self.nodes, np.linalg.solve(self.g, right)))
+
+
+@dataclass
+class LoopFigures:
+    dc_db: float
+    crossover_hz: float
+    margin_deg: float
+    gain_margin_db: float
+
+
+def loop_figures(frequencies, loop):
+    """DC gain, the single 0 dB crossing and its phase margin of a negative-feedback loop gain."""
+    frequencies = np.asarray(frequencies, float)
+    loop = np.asarray(loop, complex)
+    if len(frequencies) < 3 or np.any(np.diff(frequencies) <= 0):
+        raise SizingError("a loop gain needs at least three rising frequencies")
+    if not np.all(np.isfinite(loop)):
+        raise SizingError("the loop gain holds nan or inf")
+    if loop[0].real <= 0 or abs(loop[0].imag) > abs(loop[0].real):
+        raise SizingError(f"the loop gain at {frequencies[0]:g} Hz is {loop[0]:.3g}, so the loop is not negative feedback there")
+
+    # unwrap the phase so that -180.2 degrees never reads +179.8
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[0] / 360)
+    log_f = np.log10(frequencies)
+    above = magnitude > 1
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if magnitude[0] <= 1:
+        raise SizingError(f"the loop gain is {20 * np.log10(magnitude[0]):.1f} dB at {frequencies[0]:g} Hz, so it has no crossover")
+    if len(crossings) != 1:
+        raise SizingError(f"the loop gain crosses 0 dB {len(crossings)} times, not once")
+
+    # interpolate the crossover
+    k = crossings[0]
+    db = 20 * np.log10(magnitude)
+    share = db[k] / (db[k] - db[k + 1])
+    crossover = 10 ** (log_f[k] + share * (log_f[k + 1] - log_f[k]))
+    margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+
+    # find the gain margin
+    gain_margin = float("inf")
+    below = np.flatnonzero(phase <= -180)
+    if len(below):
+        j = below[0]
+        if j == 0:
+            gain_margin = -db[0]
+        else:
+            part = (phase[j - 1] + 180) / (phase[j - 1] - phase[j])
+            gain_margin = -(db[j - 1] + part * (db[j] - db[j - 1]))
+    return LoopFigures(float(db[0]), float(crossover), float(margin), float(gain_margin))
+
+
+def frequency_grid(start=1e3, stop=1e10, per_decade=20):
+    count = int(round(np.log10(stop / start) * per_decade)) + 1
+    return np.logspace(np.log10(start), np.log10(stop), count)

@@ -1,0 +1,99 @@
+"""ngspice runs for the sizing flow."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import SizingError
+
+PARALLEL_RUNS = 2
+
+_FAILURE = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
+    r"unable to open|too (few|many) parameters for subcircuit|unknown subckt|is not a valid .* line",
+    re.IGNORECASE)
+
+
+def progress(message):
+    print(f"sizing: {message}", file=sys.stderr, flush=True)
+
+
+def failures(log_text):
+    return [line.strip() for line in log_text.splitlines() if _FAILURE.search(line)]
+
+
+def run_decks(jobs):
+    """Run [(name, folder, deck text)], two at a time, and return {name: log text}."""
+    pending = list(jobs)
+    running, logs = [], {}
+
+    # start and reap the runs
+    while pending or running:
+        while pending and len(running) < PARALLEL_RUNS:
+            name, folder, text = pending.pop(0)
+            folder = Path(folder)
+            folder.mkdir(parents=True, exist_ok=True)
+            deck = folder / f"{name}.sp"
+            deck.write_text(text)
+            log = open(folder / f"{name}.log", "w")
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       env=os.environ | {"OMP_NUM_THREADS": "1"})
+            running.append((name, folder, process, log))
+        name, folder, process, log = running.pop(0)
+        code = process.wait()
+        log.close()
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        problems = failures(text)
+        if code != 0 or problems:
+            for _, _, other, other_log in running:
+                other.kill()
+                other.wait()
+                other_log.close()
+            why = problems[0] if problems else f"exit code {code}"
+            raise SizingError(f"ngspice run {name} failed: {why} (see {folder / (name + '.log')})")
+        logs[name] = text
+    return logs
+
+
+def read_columns(path, expected):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"ngspice wrote no {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SizingError(f"{path.name} holds no data")
+    header, rows = lines[0], lines[1:]
+
+    # parse every row
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise SizingError(f"{path.name} holds a non-numeric value: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise SizingError(f"{path.name} has rows that do not match its {len(header)} columns")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in expected if name.lower() not in columns]
+    if missing:
+        raise SizingError(f"{path.name} lacks the vectors {', '.join(missing)}")
+    if not np.all(np.isfinite(data)):
+        raise SizingError(f"{path.name} holds nan or inf")
+    return columns
+
+
+def complex_column(columns, name):
+    return columns[f"re_{name}"] + 1j * columns[f"im_{name}"]
+
+
+def write_complex(file_name, names):
+    """Control lines that write the real and imaginary parts of complex vectors."""
+    lines = []
+    for name in names:
+        lines += [f"let re_{name} = real({name})", f"let im_{name} = imag({name})"]
+    lines.append(f"wrdata {file_name} " + " ".join(f"re_{name} im_{name}" for name in names))
+    return lines

@@ -1,0 +1,319 @@
+"""Small-signal networks of bb_stage1 and bb_stage2 from the unit table."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import SizingError
+from .model import (Network, beta_for_bias, common_mode_gain, differential_gain, eps2, eps4, loop_factor,
+                    offset_output, reference_gain)
+from .netlist import KIT_STRENGTHS, Stage
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Cells:
+    g: float
+    go: float
+    cin: float
+    cout: float
+    cmiller: float
+    current: float
+    noise_current: float
+
+    def __add__(self, other):
+        return Cells(self.g + other.g, self.go + other.go, self.cin + other.cin, self.cout + other.cout,
+                     self.cmiller + other.cmiller, self.current + other.current,
+                     float(np.hypot(self.noise_current, other.noise_current)))
+
+
+@dataclass
+class Corner:
+    """The unit table and passives of one corner, in SI units."""
+    name: str
+    vdd: float
+    temp: float
+    trip: float
+    vref: float
+    cells: dict
+    noise_1k: float
+    noise_100k: float
+    noise_1m: float
+    r_in: float
+    r_f: float
+    c_f: float
+    vref_current: float
+    bus_cm1: float
+    bus_cm2: float
+
+    @property
+    def unit(self):
+        return self.cells[1]
+
+    @property
+    def gain(self):
+        return self.unit.g / self.unit.go
+
+
+_NODES = {"op": "o", "om": "o", "cm": "c", "feed": "f", "g6": "g"}
+
+
+def corner_from_tables(name, unit_table, passives, temp, vref=None):
+    cells = {}
+    for strength in KIT_STRENGTHS:
+        row = unit_table.row("strength", strength)
+        g = row["g"] * 1e-6
+        cells[strength] = Cells(g, row["go"] * 1e-6, row["cin"] * 1e-15, row["cout"] * 1e-15,
+                                row["cmiller"] * 1e-15, row["current"] * 1e-6, g * row["noise_100k"] * 1e-9)
+    unit = unit_table.row("strength", 1)
+    values = passives.row("r_in", passives.columns["r_in"][0])
+    vdd = float(unit_table.meta.get("vdd", "nan"))
+    if not np.isfinite(vdd):
+        raise SizingError("the unit table does not give its vdd")
+    return Corner(name, vdd, float(temp), unit["trip"], vdd / 2 if vref is None else vref, cells,
+                  unit["noise_1k"] * 1e-9, unit["noise_100k"] * 1e-9, unit["noise_1m"] * 1e-9,
+                  values["r_in"] * 1e3, values["r_f"] * 1e3, values["c_f"] * 1e-12, values["vref_current"] * 1e-6,
+                  values["bus_cm1"] * 1e-15, values["bus_cm2"] * 1e-15)
+
+
+@dataclass
+class Surroundings:
+    """What the OTA sees in the channel and its bench."""
+    source_r: float
+    load_c: float
+    output_wire_c: float
+    input_wire_c: float
+    between_c: float
+
+
+def cells_of(stage, corner, position):
+    """The sum of a position's instances at a corner."""
+    total = None
+    for strength in stage.positions[position]:
+        cell = corner.cells[strength]
+        total = cell if total is None else total + cell
+    return total
+
+
+def make_stage(name, units, template=None):
+    """A stage of inv_1 instances, or of the template's instances where units match."""
+    positions = {}
+    for position, count in units.items():
+        if template is not None and template.units(position) == count:
+            positions[position] = list(template.positions[position])
+        elif isinstance(count, (list, tuple)):
+            positions[position] = list(count)
+        else:
+            positions[position] = [1] * int(count)
+    wire_caps = dict(template.wire_caps) if template else {}
+    return Stage(name, positions, wire_caps, list(template.wire_resistors) if template else [])
+
+
+def _wire_caps(stage):
+    caps = {"o": 0.0, "c": 0.0, "f": 0.0, "g": 0.0}
+    for node, value in stage.wire_caps.items():
+        if node not in _NODES:
+            raise SizingError(f"{stage.name}: wire capacitor on node {node}, which the model does not know")
+        caps[_NODES[node]] += value
+    return caps
+
+
+def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
+    """CM loop of a stage with both sides merged: output o, estimator c, feed f and the I6 gates g.
+
+    cm_c is what hangs on the cm port from outside the stage, such as the test bus.
+    """
+    cell = {position: cells_of(stage, corner, position) for position in stage.positions}
+    wires = _wire_caps(stage)
+    network = Network(["o", "c", "f", "g"])
+    gain_pair = cell["i1"] + cell["i1b"]
+    feedback_pair = cell["i6"] + cell["i6b"]
+    estimator_pair = cell["i2"] + cell["i2b"]
+
+    # stamp the output pair; the CM clamp holds the I1 inputs
+    network.shunt("o", gain_pair.go + feedback_pair.go + output_g,
+                  gain_pair.cout + feedback_pair.cout - feedback_pair.cmiller
+                  + estimator_pair.cin - estimator_pair.cmiller + output_c + wires["o"])
+    network.branch("o", "g", c=feedback_pair.cmiller)
+    network.branch("o", "c", c=estimator_pair.cmiller)
+    network.inverter("g", "o", feedback_pair.g)
+
+    # stamp the estimator node
+    network.shunt("c", estimator_pair.go + cell["i3"].g + cell["i3"].go,
+                  estimator_pair.cout - estimator_pair.cmiller
+                  + cell["i3"].cin + cell["i3"].cout - 2 * cell["i3"].cmiller
+                  + cell["i4"].cin - cell["i4"].cmiller + wires["c"] + cm_c)
+    network.branch("c", "f", c=cell["i4"].cmiller)
+    network.inverter("o", "c", estimator_pair.g)
+
+    # stamp the feed node; vref holds the I7 gates
+    network.shunt("f", cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go,
+                  cell["i4"].cout - cell["i4"].cmiller + cell["i5"].cin + cell["i5"].cout
+                  - 2 * cell["i5"].cmiller + cell["i7"].cout + wires["f"])
+    network.inverter("c", "f", cell["i4"].g)
+
+    # stamp the I6 gates past the strap
+    network.shunt("g", 0.0, feedback_pair.cin - feedback_pair.cmiller + wires["g"])
+    return network
+
+
+def stage1_cm_network(stage1, stage2, corner, around):
+    """Stage 1 with the next stage's gates on its outputs and the bus's off gate on cm1."""
+    next_input = cells_of(stage2, corner, "i1") + cells_of(stage2, corner, "i1b")
+    return cm_network(stage1, corner, 0.0, next_input.cin + 2 * around.between_c, corner.bus_cm1)
+
+
+def stage2_cm_network(stage2, corner, around):
+    """Stage 2 with the OTA input CM held, so Rf and Cf load the outputs to AC ground, and the bus's off gate on cm2."""
+    return cm_network(stage2, corner, 2 / corner.r_f, 2 * (corner.c_f + around.load_c + around.output_wire_c),
+                      corner.bus_cm2)
+
+
+def dm_network(stage1, stage2, corner, around):
+    """Differential half circuit: input x, stage-1 output y, core output z and network side w.
+
+    Stage 2 takes y's mirror, so its gate capacitance to z is a cross element and its
+    transconductance has the opposite sign.
+    """
+    one = {position: cells_of(stage1, corner, position) for position in stage1.positions}
+    two = {position: cells_of(stage2, corner, position) for position in stage2.positions}
+    wires1, wires2 = _wire_caps(stage1), _wire_caps(stage2)
+    network = Network(["x", "y", "z", "w"])
+
+    # stamp the input node
+    network.shunt("x", 1 / (corner.r_in + around.source_r / 2),
+                  around.input_wire_c + one["i1"].cin - one["i1"].cmiller)
+    network.branch("x", "y", c=one["i1"].cmiller)
+    network.inverter("x", "y", one["i1"].g)
+
+    # stamp the stage-1 output
+    network.shunt("y", one["i1"].go + one["i6"].go,
+                  one["i1"].cout - one["i1"].cmiller + one["i6"].cout + one["i2b"].cin
+                  + two["i1b"].cin - two["i1b"].cmiller
+                  + wires1["o"] / 2 + around.between_c)
+    network.cross("y", "z", c=two["i1b"].cmiller)
+
+    # stamp the core output
+    network.shunt("z", two["i1"].go + two["i6"].go,
+                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin + wires2["o"] / 2)
+    network.inverter("y", "z", -two["i1"].g)
+
+    # stamp the network side
+    network.shunt("w", 0.0, around.load_c + around.output_wire_c)
+    network.branch("w", "x", g=1 / corner.r_f, c=corner.c_f)
+    return network
+
+
+def closed_network(stage1, stage2, corner, around):
+    """The differential half circuit with its loop closed; the testbench shorts the output wire."""
+    network = dm_network(stage1, stage2, corner, around)
+    network.branch("z", "w", g=1.0)
+    return network
+
+
+def stage_gains(stage1, stage2, corner):
+    """Differential DC gains of both stages without any load."""
+    one = {position: cells_of(stage1, corner, position) for position in ("i1", "i6")}
+    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    return one["i1"].g / (one["i1"].go + one["i6"].go), two["i1"].g / (two["i1"].go + two["i6"].go)
+
+
+def loaded_stage2_gain(stage2, corner, around):
+    """Stage-2 gain into Rf in series with Rin and half the source, as in the open-loop testbench."""
+    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    load = 1 / (corner.r_f + corner.r_in + around.source_r / 2)
+    return two["i1"].g / (two["i1"].go + two["i6"].go + load)
+
+
+def effective_open_loop(stage1, stage2, corner):
+    """The A0 that makes G0 / (1 + (1 + G0) / A0) exact at DC for a transconductance OTA.
+
+    The source drives current forward through Rin and Rf into the OTA output, which matters
+    once the output conductance is no longer far above 1/Rf (the slow corner).
+    """
+    first, _ = stage_gains(stage1, stage2, corner)
+    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    transconductance = first * two["i1"].g
+    return (transconductance - 1 / corner.r_f) / (two["i1"].go + two["i6"].go + 1 / corner.r_f)
+
+
+def closed_loop_gain(open_loop, r_f, r_in_eff):
+    """Passband gain G0 / (1 + (1 + Rf/Rin') / A0), with G0 = Rf/Rin'."""
+    ideal = r_f / r_in_eff
+    return ideal / (1 + (1 + r_f / r_in_eff) / open_loop)
+
+
+def _dc_stage(network, stage, corner, prefix, input_node, reference):
+    cell = {position: cells_of(stage, corner, position) for position in stage.positions}
+    o, c, f = f"{prefix}o", f"{prefix}c", f"{prefix}f"
+    network.inverter(input_node, o, (cell["i1"] + cell["i1b"]).g)
+    network.inverter(f, o, (cell["i6"] + cell["i6b"]).g)
+    network.shunt(o, (cell["i1"] + cell["i1b"] + cell["i6"] + cell["i6b"]).go)
+    network.inverter(o, c, (cell["i2"] + cell["i2b"]).g)
+    network.shunt(c, (cell["i2"] + cell["i2b"]).go + cell["i3"].g + cell["i3"].go)
+    network.inverter(c, f, cell["i4"].g)
+    network.shunt(f, cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go)
+    return {f: -cell["i7"].g * reference}
+
+
+def common_mode_dc(stage1, stage2, corner, around):
+    """Output CM of both stages at DC, every inverter linearised about its trip point."""
+    network = Network(["ip", "1o", "1c", "1f", "2o", "2c", "2f"])
+    reference = corner.vref - corner.trip
+    source = corner.vdd / 2 - corner.trip
+    currents = {}
+    currents |= _dc_stage(network, stage1, corner, "1", "ip", reference)
+    currents |= _dc_stage(network, stage2, corner, "2", "1o", reference)
+
+    # add the network
+    r_in = corner.r_in + around.source_r / 2
+    network.shunt("ip", 2 / r_in)
+    currents["ip"] = 2 / r_in * source
+    network.branch("2o", "ip", g=2 / corner.r_f)
+    solution = network.dc_solve(currents)
+    return {"stage1": solution["1o"] + corner.trip, "stage2": solution["2o"] + corner.trip,
+            "input": solution["ip"] + corner.trip}
+
+
+def stage_equations(stage, corner, input_cm):
+    """Figures of the section-2 equations for a stage, and its output CM error from equations 4 and 17 (V).
+
+    input_cm is the input CM in V; the error is taken against vref, the inverters offset by their
+    trip point's distance from vdd/2.
+    """
+    unit = corner.unit
+    gain = unit.g / unit.go
+    alpha = cells_of(stage, corner, "i6").g / cells_of(stage, corner, "i1").g
+    lam, rho, beta = stage.ratio("i2", "i3"), stage.ratio("i4", "i5"), stage.ratio("i7", "i4")
+    half = corner.vdd / 2
+    per_unit = (unit.g + unit.go) * (corner.trip - half)
+    offsets = {"i1": 2 * stage.units("i1") * per_unit, "i6": 2 * stage.units("i6") * per_unit,
+               "i2": 2 * stage.units("i2") * per_unit, "i3": stage.units("i3") * per_unit,
+               "i4": stage.units("i4") * per_unit, "i5": stage.units("i5") * per_unit,
+               "i7": stage.units("i7") * per_unit,
+               "units_i1": 2 * stage.units("i1"), "units_i3": stage.units("i3"), "units_i5": stage.units("i5")}
+    systematic = offset_output(gain, alpha, lam, rho, beta, offsets, unit.g)
+    common = common_mode_gain(gain, alpha, lam, rho, beta)
+    reference = reference_gain(gain, alpha, lam, rho, beta)
+    output = -common * (input_cm - half) + reference * (corner.vref - half) + systematic
+    return {"ad": differential_gain(gain, alpha), "eps2": eps2(gain, lam), "eps4": eps4(gain, rho, beta),
+            "cmrr_db": 20 * np.log10(loop_factor(gain, alpha, lam, rho, beta)), "ar": reference, "ac": common,
+            "beta_bias": beta_for_bias(gain, lam), "offset_v": systematic, "error_v": output + half - corner.vref}
+
+
+def position_sigma(strengths, area_variance, instance_variance):
+    """Trip-point sigma of a position of parallel instances (V).
+
+    area_variance is the area-scaled variance of one unit and instance_variance the variance
+    that every instance draws once, whatever its size.
+    """
+    if not strengths:
+        raise SizingError("a position needs at least one instance")
+    weights = np.asarray(strengths, float)
+    variances = area_variance / weights + instance_variance
+    return float(np.sqrt(np.sum(weights ** 2 * variances)) / np.sum(weights))
+
+
+def thermal_density(resistance, temp_c):
+    return float(np.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * resistance))

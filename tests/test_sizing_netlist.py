@@ -1,0 +1,147 @@
+"""Known-answer tests of the netlist reader."""
+
+from pathlib import Path
+
+import pytest
+
+from sizing import SizingError
+from sizing.netlist import bus_instance, channel_lines, kit_strength, read_ota, read_testbus, spice_number
+from sizing.simulate import closed_loop_deck, open_loop_deck
+
+CASES = Path(__file__).parent / "cases"
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its 1e-12 absolute floor, which would pass any femtofarad."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def ota_text():
+    return (CASES / "sizing_ota.spice").read_text()
+
+
+def test_counts_follow_the_cell_names():
+    stage1, stage2, between = read_ota(ota_text())
+    assert stage1.units("i1") == 12 and stage1.positions["i1"] == [4, 4, 4]
+    assert stage1.units("i7") == 5
+    assert stage2.units("i1") == 6 and stage2.units("i6") == 6 and stage2.positions["i6"] == [2, 2, 2]
+    assert stage2.units("i2") == 2 and stage2.units("i3") == 2
+    assert stage2.units("i7") == 2
+    assert stage1.ratio("i2", "i3") == approx(1.5)
+    assert stage1.ratio("i7", "i4") == approx(2.5)
+    assert stage2.ratio("i4", "i5") == approx(1.0)
+
+
+def test_wire_loads_are_read():
+    stage1, stage2, between = read_ota(ota_text())
+    assert stage1.wire_caps == approx({"g6": 20e-15, "op": 15e-15, "om": 15e-15, "cm": 5e-15})
+    assert stage1.wire_resistors == [("Rwire_feed", "feed", "g6", 50.0)]
+    assert stage2.wire_caps["g6"] == approx(5e-15)
+    assert between == approx(10e-15)
+
+
+def test_wrong_kit_name_fails():
+    with pytest.raises(SizingError, match="nokit_inv_1 is not a kit inverter"):
+        read_ota((CASES / "sizing_ota_nokit.spice").read_text())
+    with pytest.raises(SizingError, match="not a kit inverter"):
+        kit_strength("sg13g2_inv_3")
+    assert kit_strength("SG13G2_INV_16") == 16
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("XI7_0 feed vref vdd vss sg13g2_inv_1", "XI7_0 feed vref vdd vss sg13g2_inv_1 m=2", "carries m="),
+    ("XI4_0 feed cm vdd vss sg13g2_inv_1", "XI4_0 feed om vdd vss sg13g2_inv_1", "position I4 needs feed cm"),
+    ("XI4_0 feed cm vdd vss sg13g2_inv_1", "XSPARE_0 feed cm vdd vss sg13g2_inv_1", "names no position"),
+    ("XI5_0 feed feed vdd vss sg13g2_inv_1\nXI5_1 feed feed vdd vss sg13g2_inv_1\n", "", "no instance in position I5"),
+    ("Cwire_cm cm vss 5f", "Cwire_cm cm feed 5f", "not to vss"),
+    ("Xstage2 o1p o1m op om", "Xstage2 o1m o1p op om", "must drive stage 2's inputs"),
+])
+def test_broken_netlists_fail(old, new, says):
+    text = ota_text()
+    assert old in text
+    with pytest.raises(SizingError, match=says):
+        read_ota(text.replace(old, new, 1))
+
+
+def test_missing_ota_fails():
+    with pytest.raises(SizingError, match="no subcircuit bb_ota"):
+        read_ota(ota_text().replace("bb_ota", "bb_other"))
+
+
+def test_spice_numbers():
+    assert spice_number("20f") == approx(20e-15)
+    assert spice_number("1.5meg") == approx(1.5e6)
+    assert spice_number("98.2e-6") == approx(98.2e-6)
+    assert spice_number("10fF") == approx(10e-15)
+    with pytest.raises(SizingError, match="not a SPICE number"):
+        spice_number("ten")
+
+
+def test_channel_drops_the_test_logic():
+    ports, lines, named = channel_lines((CASES / "sizing_channel.spice").read_text())
+    names = [line.split()[0].lower() for line in lines]
+    assert "xdecoder" not in names and "xbus" not in names
+    assert "xrpd_t0" not in names and "xrpd_t1" not in names
+    assert {"xcore", "xvref", "xrin_p", "xrf_p1", "xrf_p2", "xcf_p", "rwire_op", "cwire_ip"} <= set(names)
+    with pytest.raises(SizingError, match="no element xcf_p"):
+        channel_lines((CASES / "sizing_channel.spice").read_text().replace("XCf_p", "XCx_p"))
+
+
+def bus_text():
+    return (CASES / "sizing_testbus.spice").read_text()
+
+
+def test_open_loop_deck_breaks_only_the_inputs():
+    channel = channel_lines((CASES / "sizing_channel.spice").read_text())
+    bus = read_testbus(bus_text())
+    deck = open_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus)
+    assert "Xcore ota_ip ota_im core_op core_om cm1 cm2 vref vdd vss bb_ota" in deck
+    assert "Lbreak_p ip ota_ip 1e9" in deck and "Cdrive_m drive_m ota_im 1" in deck
+    closed = closed_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus)
+    assert "Xcore ip im core_op core_om" in closed
+    assert "Vinj_f1 xcore.xstage1.g6 xcore.xstage1.feed" in closed
+    assert "set num_threads=1" in closed and "set num_threads=1" in deck
+
+
+def test_bus_gates_are_held_off_by_device_type():
+    bus = read_testbus(bus_text())
+    print(f"bus off levels: {bus.off_levels}")
+    assert bus.ports[7:9] == ["cm1", "cm2"]
+    assert bus.off_levels == {"sel_vref": "0", "sel_vref_n": "{vdd}", "sel_cm1": "0", "sel_cm1_n": "{vdd}",
+                              "sel_cm2": "0", "sel_cm2_n": "{vdd}"}
+    assert bus.text.lstrip().startswith(".subckt bb_testbus") and bus.text.rstrip().endswith(".ends bb_testbus")
+
+    # a select wired to the other device type flips its level
+    swapped = read_testbus(bus_text().replace("XMn_cm1 cm1 sel_cm1 ", "XMn_cm1 cm1 sel_cm1_n ")
+                           .replace("XMp_cm1 cm1 sel_cm1_n ", "XMp_cm1 cm1 sel_cm1 "))
+    assert swapped.off_levels["sel_cm1"] == "{vdd}" and swapped.off_levels["sel_cm1_n"] == "0"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("bb_testbus", "bb_otherbus", "no subcircuit bb_testbus"),
+    ("vref cm1 cm2 atest vdd vss\n", "vref cm1 cmx atest vdd vss\n", "no port cm2"),
+    ("XMp_cm1 cm1 sel_cm1_n bus", "XMp_cm1 cm1 sel_cm1 bus", "drives both NMOS and PMOS"),
+    ("XMn_vref vref sel_vref bus", "XMn_vref vref cm1 bus", "not a select port"),
+])
+def test_broken_bus_fails(old, new, says):
+    assert old in bus_text()
+    with pytest.raises(SizingError, match=says):
+        read_testbus(bus_text().replace(old, new))
+
+
+def test_channel_deck_holds_the_bus_off():
+    channel = channel_lines((CASES / "sizing_channel.spice").read_text())
+    bus = read_testbus(bus_text())
+    lines = bus_instance(channel[2], bus)
+    assert lines[0] == "Xbus s0 s0n s1 s1n s2 s2n vref cm1 cm2 atest vdd vss bb_testbus"
+    assert sorted(lines[1:]) == sorted(["Vbus_s0 s0 0 0", "Vbus_s0n s0n 0 {vdd}", "Vbus_s1 s1 0 0",
+                                        "Vbus_s1n s1n 0 {vdd}", "Vbus_s2 s2 0 0", "Vbus_s2n s2n 0 {vdd}"])
+    closed = closed_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus)
+    assert all(line in closed.splitlines() for line in lines)
+    assert "Cat atest 0 1e-11" in closed.splitlines()
+
+    # the bus must sit on the core's cm nets
+    text = (CASES / "sizing_channel.spice").read_text().replace("vref cm1 cm2 atest vdd vss bb_testbus",
+                                                                  "vref cm1 cmx atest vdd vss bb_testbus")
+    with pytest.raises(SizingError, match="not nets of Xcore"):
+        bus_instance(channel_lines(text)[2], bus)

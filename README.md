@@ -66,6 +66,23 @@ with their reason.
 (a) printed by the testbench but not judged by signoff, because a run of the row gave no value; signoff/pending says why.
 <!-- end of results table -->
 
+The project adds rows of its own: the outer CM loop's peak, the output CM
+ripple of a settled transient, the rppd noise check, and the agreement of
+the sizing model with the netlist (simulated minus predicted).
+
+<!-- own rows table: written by doc/results_table.py -->
+<!-- end of own rows table -->
+
+### Kit inverter unit
+
+The sizing bench measures one sg13g2_inv_1 at its trip point at every
+corner before any size is chosen. These two figures, the current and the
+noise per unit, decide the budget: the noise sets 64 units per stage-1 gain
+inverter, and the power follows.
+
+<!-- unit table: written by doc/results_table.py -->
+<!-- end of unit table -->
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this design
