@@ -70,25 +70,28 @@ XI6B_14 op g6 vdd vss sg13g2_inv_4
 XI6B_15 op g6 vdd vss sg13g2_inv_4
 
 * CM estimator I2, I2' and I3
-XI2_0 cm op vdd vss sg13g2_inv_2 ; 3 x inv_2, lambda = 1.5 with I3; larger lambda costs CM-loop phase margin
-XI2_1 cm op vdd vss sg13g2_inv_2
-XI2_2 cm op vdd vss sg13g2_inv_2
-XI2B_0 cm om vdd vss sg13g2_inv_2 ; matches I2
-XI2B_1 cm om vdd vss sg13g2_inv_2
-XI2B_2 cm om vdd vss sg13g2_inv_2
+XI2_0 cm op vdd vss sg13g2_inv_1 ; 5 units, lambda = 1.25 with I3: the largest that keeps the outer CM loop 5 dB under unity
+XI2_1 cm op vdd vss sg13g2_inv_1
+XI2_2 cm op vdd vss sg13g2_inv_1
+XI2_3 cm op vdd vss sg13g2_inv_1
+XI2_4 cm op vdd vss sg13g2_inv_1
+XI2B_0 cm om vdd vss sg13g2_inv_1 ; matches I2
+XI2B_1 cm om vdd vss sg13g2_inv_1
+XI2B_2 cm om vdd vss sg13g2_inv_1
+XI2B_3 cm om vdd vss sg13g2_inv_1
+XI2B_4 cm om vdd vss sg13g2_inv_1
 XI3_0 cm cm vdd vss sg13g2_inv_2 ; 4 units keep the cm pole above the loop with the test-bus gate's off capacitance on cm
 XI3_1 cm cm vdd vss sg13g2_inv_2
 
 * CMFB amplifier I4, I5 and reference inverter I7
-XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units: with I5 its low conductance against the I6 gates makes feed the dominant CM pole
+XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units: against the 32 I6 gates this makes feed the dominant CM pole
 XI4_1 feed cm vdd vss sg13g2_inv_1
 XI5_0 feed feed vdd vss sg13g2_inv_1 ; rho = 1
 XI5_1 feed feed vdd vss sg13g2_inv_1
-XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 2.5, near 2 lambda eps2 so that the output CM follows vref
+XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 2, equation 10 at tt
 XI7_1 feed vref vdd vss sg13g2_inv_1
 XI7_2 feed vref vdd vss sg13g2_inv_1
 XI7_3 feed vref vdd vss sg13g2_inv_1
-XI7_4 feed vref vdd vss sg13g2_inv_1
 
 * estimated wire loads, replaced by extraction once drawn
 * Note that the stab testbench breaks the CM loop across Rwire_feed.

@@ -42,14 +42,17 @@ XI2_0 cm op vdd vss sg13g2_inv_1 ; lambda = 1
 XI2_1 cm op vdd vss sg13g2_inv_1
 XI2B_0 cm om vdd vss sg13g2_inv_1 ; matches I2
 XI2B_1 cm om vdd vss sg13g2_inv_1
-XI3_0 cm cm vdd vss sg13g2_inv_1 ; 2 units, as in stage 1
+XI3_0 cm cm vdd vss sg13g2_inv_1 ; 2 units, lambda = 1: a larger lambda in stage 2 lifts the outer CM loop
 XI3_1 cm cm vdd vss sg13g2_inv_1
 
 * CMFB amplifier I4, I5 and reference inverter I7
-XI4_0 feed cm vdd vss sg13g2_inv_1 ; 1 unit: the output node is the dominant CM pole here, feed stays fast
+XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units; the output node is the dominant CM pole here, feed stays fast
+XI4_1 feed cm vdd vss sg13g2_inv_1
 XI5_0 feed feed vdd vss sg13g2_inv_1 ; rho = 1
-XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 2, near 2 lambda eps2
+XI5_1 feed feed vdd vss sg13g2_inv_1
+XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 1.5, equation 10 at tt
 XI7_1 feed vref vdd vss sg13g2_inv_1
+XI7_2 feed vref vdd vss sg13g2_inv_1
 
 * estimated wire loads, replaced by extraction once drawn
 * Note that the stab testbench breaks the CM loop across Rwire_feed.

@@ -21,12 +21,14 @@ results table names.
      - CM loop ratios at the largest kit ratio give a stage-1 CM loop gain of
        50 to 80 through three inverter-only nodes, which oscillates.
      - serious
-     - The ratios stay small (stage 1: lambda 1.5, rho 1, beta 2.5; stage 2:
-       lambda 1, rho 1, beta 2). The 128 I6 gates on the stage-1 feed node
+     - The ratios stay small (stage 1: lambda 1.25, rho 1, beta 2; stage 2:
+       lambda 1, rho 1, beta 1.5). The 128 I6 gates on the stage-1 feed node
        against two-unit I4 and I5 make feed the dominant CM pole, so no extra
-       capacitance is needed. The sizing script models the three nodes and
-       picks the ratios for 55 degrees at tt and slow. Stage-1 CM margin
-       58.4 degrees and stage-2 85.4 degrees at tt.
+       capacitance is needed. The sizing script models the three nodes, the
+       test bus's off capacitance on cm and the outer CM loop, and picks the
+       largest ratios that keep 55 degrees and the outer loop 5 dB under
+       unity at tt, slow and fast; the cells follow its choice. Stage-1 CM
+       margin 63.0 degrees and stage-2 86.2 degrees at tt.
      - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows (stab testbench) at every
        corner; the sizing bench's predicted and simulated margins; the loop
        model's known-answer test in ``tests/test_sizing_*``; the func and
@@ -66,8 +68,8 @@ results table names.
      - minor
      - bb_vref has a 40 kOhm Thevenin resistance (44 kOhm at wcs). The
        gates are sized for Ron under 400 kOhm at slow and no wider, which
-       leaves about 19 fF of off capacitance on cm1 and cm2; stage 1's I3 and
-       I2 were doubled to keep its CM margin. The pin load made the stage-1
+       leaves about 19 fF of off capacitance on cm1 and cm2, which the
+       sizing model carries; stage 1's I3 has four units for it. The pin load made the stage-1
        CM loop oscillate in code 10 at fast, so a 10 kOhm series resistor
        isolates the pin. The error is 2.3 mV at slow.
      - ``test_bus`` row; the stab testbench, which measures every loop in
@@ -114,10 +116,12 @@ results table names.
      - serious
      - The stab testbench opens the outer loop for the local loops with an
        AC-only clamp of the OTA input CM, which keeps the network's
-       loading, and measures the outer loop with both local loops closed.
-       Its peak is -6.8 dB at tt. A stage 2 of 24 units would take it to
-       +2.4 dB.
-     - ``stab`` testbench figure ``cm_outer_peak_db`` with its goal;
+       loading, and measures the outer loop with both local loops closed,
+       in every test code. Its peak is -6.1 dB at tt in mission mode and
+       -3.8 dB in code 10. The sizing procedure holds it at -5 dB in mission
+       mode. A stage 2 of 24 units would take it to +2.4 dB.
+     - the project's ``cm_outer_loop`` row (stab testbench) and
+       ``sizing_outer_loop`` row;
        the outer-loop tests in ``tests/test_measure_*``.
    * - R2-2
      - A start-up figure that records when a signal leaves its band passes a

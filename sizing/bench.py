@@ -13,9 +13,10 @@ from . import SizingError
 from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
 from .netlist import POSITIONS, channel_lines, read_ota, read_testbus, spice_number
 from .predict import (common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma, ota_noise,
-                      power_by_position)
-from .procedure import (ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, MARGIN_DEG, STAGE2_MAX_UNITS, choose,
-                        dm_margin, estimator_limit, estimator_units, stage2_gain_floor, with_gain_units)
+                      outer_loop, power_by_position)
+from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, MARGIN_DEG,
+                        OUTER_PEAK_DB, STAGE2_MAX_UNITS, choose, dm_margin, estimator_limit, estimator_units,
+                        stage2_gain_floor, with_gain_units)
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
 from .stages import Surroundings, cells_of, common_mode_dc, corner_from_tables, stage_equations
@@ -23,7 +24,7 @@ from .stages import Surroundings, cells_of, common_mode_dc, corner_from_tables, 
 LIMITS = Path("signoff/baseband.limits.toml")
 CHANNEL = Path("cells/bb_channel.spice")
 VREF = Path("cells/bb_vref.spice")
-MARGIN_CORNERS = ("tt", "slow")
+MARGIN_CORNERS = ("tt", "slow", "fast")
 LOOPS = ("cm1", "cm2", "dm")
 
 
@@ -110,7 +111,8 @@ def print_units(here, tables, area, instance):
 
 def print_choice(name, stage1, stage2, state, here, around):
     progress("applying the sizing procedure")
-    margin_corners = [here] + [state[corner] for corner in MARGIN_CORNERS if corner != name]
+    # Note that tt comes first at every corner, so equation 10 takes A at tt and every run makes one choice.
+    margin_corners = [state[corner] for corner in MARGIN_CORNERS]
     choice = choose(stage1, stage2, margin_corners, list(state.values()), around)
     differs = []
     for label, netlist_stage, chosen in (("s1", stage1, choice.stage1), ("s2", stage2, choice.stage2)):
@@ -133,22 +135,25 @@ def print_choice(name, stage1, stage2, state, here, around):
         figure(f"net_{label}_estimator_units", estimator_units(netlist_stage))
         figure(f"net_{label}_estimator_power_uw", estimator_power(netlist_stage, here) * 1e6)
 
-    # predict the chosen CM errors and CM loops at this corner
+    # predict the chosen CM errors and loops at this corner, and the outer loop at every margin corner
     chosen_levels = common_mode_error(choice.stage1, choice.stage2, here, around)
     figure("choice_cm_err_pct", chosen_levels["cm_err_pct"])
     figure("choice_cm1_err_pct", chosen_levels["cm1_err_pct"])
     chosen_loops = loops(choice.stage1, choice.stage2, here, around)
-    for loop_name in ("cm1", "cm2"):
+    for loop_name in LOOPS:
         dc_db, figures = chosen_loops[loop_name]
         if figures:
             figure(f"choice_pm_{loop_name}_deg", figures.margin_deg)
         else:
             note(f"the chosen {loop_name} loop stays below 0 dB ({dc_db:.1f} dB at DC), so it has no phase margin")
+    for corner in margin_corners:
+        figure(f"choice_cm_outer_peak_{corner.name}_db", outer_loop(choice.stage1, choice.stage2, corner, around).peak_db)
     figure("choice_differs", len(differs))
     used = ", ".join(corner.name for corner in margin_corners)
-    note(f"the choice keeps {MARGIN_DEG:g} degrees at {used}, the noise budget at every corner and the "
-         f"estimator within {ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
-    note("the procedure does not model the outer CM loop through Rf and Cf, so the stab testbench must judge a choice")
+    note(f"the choice keeps {MARGIN_DEG:g} degrees, the outer CM loop's peak at {OUTER_PEAK_DB:g} dB and the output CM "
+         f"within {CM_ERROR_PCT:g}% at {used}, the noise budget at every corner and the estimator within "
+         f"{ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
+    note("the outer CM loop is judged in mission mode only; the stab testbench judges the test codes")
     if differs:
         note("the netlist differs from the choice in " + ", ".join(differs))
     for text in choice.notes:
@@ -174,6 +179,7 @@ def predictions(stage1, stage2, here, around, area, instance):
     progress("predicting the netlist's figures")
     predicted = gains(stage1, stage2, here, around) | common_mode_error(stage1, stage2, here, around)
     predicted["loops"] = loops(stage1, stage2, here, around)
+    predicted["outer"] = outer_loop(stage1, stage2, here, around)
     predicted["noise"] = noise_density(stage1, stage2, here, around)
     predicted["offset"] = offset_sigma(stage1, stage2, here, around, area, instance)
     predicted["power_parts"] = power_by_position(stage1, stage2, here)
@@ -185,6 +191,9 @@ def predictions(stage1, stage2, here, around, area, instance):
         if figures:
             figure(f"pred_pm_{loop_name}_deg", figures.margin_deg)
             figure(f"pred_{loop_name}_fc_mhz", figures.crossover_hz / 1e6)
+    figure("pred_cm_outer_dc_db", predicted["outer"].dc_db)
+    figure("pred_cm_outer_peak_db", predicted["outer"].peak_db)
+    figure("pred_cm_outer_peak_mhz", predicted["outer"].peak_hz / 1e6)
 
     # section-2 figures of each stage alone
     levels = common_mode_dc(stage1, stage2, here, around)
@@ -217,6 +226,9 @@ def print_simulated(work):
             figures = simulated[f"{loop_name}_figures"]
             figure(f"sim_pm_{loop_name}_deg", figures.margin_deg)
             figure(f"sim_{loop_name}_fc_mhz", figures.crossover_hz / 1e6)
+    figure("sim_cm_outer_dc_db", simulated["outer"].dc_db)
+    figure("sim_cm_outer_peak_db", simulated["outer"].peak_db)
+    figure("sim_cm_outer_peak_mhz", simulated["outer"].peak_hz / 1e6)
     figure("sim_noise_nv", simulated["noise"] * 1e9)
     figure("sim_power_uw", simulated["power"] * 1e6)
     return simulated
@@ -238,6 +250,8 @@ def print_differences(predicted, simulated):
                      if figures is None]
             note(f"the {loop_name} loop gain stays below 0 dB in the {' and the '.join(where)}, so it has no "
                  f"phase margin there and diff_pm_{loop_name}_deg is not printed")
+    figure("diff_cm_outer_dc_db", simulated["outer"].dc_db - predicted["outer"].dc_db)
+    figure("diff_cm_outer_peak_db", simulated["outer"].peak_db - predicted["outer"].peak_db)
     figure("diff_noise_nv", (simulated["noise"] - predicted["noise"]) * 1e9)
     figure("diff_noise_pct", (simulated["noise"] / predicted["noise"] - 1) * 100)
     figure("diff_power_uw", (simulated["power"] - predicted["power"]) * 1e6)

@@ -18,6 +18,9 @@ SWEEP_STEP = 0.005
 DRAIN_STEP = 0.01
 CAP_FREQUENCY = 1e6
 
+# Probe vref with 1 uA, not 1 A. Tens of kV on vref would reach cm1 through the bus's off gates.
+VREF_PROBE_A = 1e-6
+
 
 def kit_library():
     root = os.environ.get("PDK_ROOT")
@@ -82,12 +85,11 @@ def _network_element(named, key, new_name, first, second):
 
 
 def _bus_lines(bus):
-    """bb_testbus with its gates off, cm1 and cm2 driven and its pin loaded as in the specification."""
+    """bb_testbus with its gates off, cm1 and cm2 driven, vref on bb_vref and its pin loaded as in the specification."""
     nets = {port: f"bus_{port}" for port in bus.ports} | {"vdd": "vdd", "vss": "0"}
     lines = [bus.text]
     lines += [f"Vbus_{port} bus_{port} 0 {level}" for port, level in bus.off_levels.items()]
-    lines += ["Vbus_vref bus_vref 0 dc {vdd/2}", "Vbus_cm1 bus_cm1 0 dc {vdd/2} ac 0",
-              "Vbus_cm2 bus_cm2 0 dc {vdd/2} ac 0",
+    lines += ["Vbus_cm1 bus_cm1 0 dc {vdd/2} ac 0", "Vbus_cm2 bus_cm2 0 dc {vdd/2} ac 0",
               f"Rbus_pin bus_atest 0 {PIN_R:g}", f"Cbus_pin bus_atest 0 {PIN_C:g}",
               "Xbus " + " ".join(nets[port] for port in bus.ports) + " bb_testbus"]
     return lines
@@ -133,7 +135,8 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
         "Vca ca 0 dc {vdd/2} ac 1", "Vcb cb 0 dc {vdd/2}",
         f"Xcf ca cb {' '.join(word for word in named['xcf_p'][2].split()[3:])}",
         "Vvref_sup vref_sup 0 {vdd}",
-        "Xvref vref_out vref_sup 0 bb_vref",
+        "Xvref bus_vref vref_sup 0 bb_vref",
+        "Ivref 0 bus_vref dc 0 ac 0",
     ]
     lines += _bus_lines(bus)
 
@@ -144,7 +147,7 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
         control.append(f"let trip{strength} = v(tie{strength})")
         control.append(f"let current{strength} = -i(vsup_tie{strength})")
         trips += [f"trip{strength}", f"current{strength}"]
-    control += ["let vref_current = -i(vvref_sup)", "let vref = v(vref_out)", "let supply = v(vdd)",
+    control += ["let vref_current = -i(vvref_sup)", "let vref = v(bus_vref)", "let supply = v(vdd)",
                 "wrdata trips.txt " + " ".join(trips + ["vref_current", "vref", "supply"]),
                 'set supply_text = "$&supply"']
     for strength in KIT_STRENGTHS:
@@ -152,22 +155,23 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
             control.append(f"alter {source}{strength} dc = $&trip{strength}")
 
     # bias the bus's cm nodes where a unit diode sits
-    control += ["alter vbus_cm1 dc = $&trip1", "alter vbus_cm2 dc = $&trip1", "alter vbus_vref dc = $&vref"]
+    control += ["alter vbus_cm1 dc = $&trip1", "alter vbus_cm2 dc = $&trip1"]
 
-    # drive the input, then the output
+    # drive the input, then the output; vref takes a current, which sees bb_vref and the bus's off vref gate
     for strength in KIT_STRENGTHS:
         control.append(f"alter vin{strength} ac = 1")
-    control += ["alter vbus_cm1 ac = 1", f"ac dec 1 1 {CAP_FREQUENCY:g}"]
+    control += ["alter vbus_cm1 ac = 1", f"alter ivref ac = {VREF_PROBE_A:g}", f"ac dec 1 1 {CAP_FREQUENCY:g}"]
     names = []
     for strength in KIT_STRENGTHS:
         control += [f"let y11_{strength} = -i(vin{strength})", f"let y21_{strength} = -i(vout{strength})"]
         names += [f"y11_{strength}", f"y21_{strength}"]
-    names += ["rin", "rf", "cf", "bus_cm1"]
-    control += ["let rin = -i(vra)", "let rf = -i(vfa)", "let cf = -i(vca)", "let bus_cm1 = -i(vbus_cm1)"]
+    names += ["rin", "rf", "cf", "bus_cm1", "vref_y"]
+    control += ["let rin = -i(vra)", "let rf = -i(vfa)", "let cf = -i(vca)", "let bus_cm1 = -i(vbus_cm1)",
+                f"let vref_y = {VREF_PROBE_A:g} / v(bus_vref)"]
     control += write_complex("twoport_in.txt", names)
     for strength in KIT_STRENGTHS:
         control += [f"alter vin{strength} ac = 0", f"alter vout{strength} ac = 1"]
-    control += ["alter vbus_cm1 ac = 0", "alter vbus_cm2 ac = 1", f"ac dec 1 1 {CAP_FREQUENCY:g}"]
+    control += ["alter vbus_cm1 ac = 0", "alter ivref ac = 0", "alter vbus_cm2 ac = 1", f"ac dec 1 1 {CAP_FREQUENCY:g}"]
     names = ["bus_cm2"]
     control.append("let bus_cm2 = -i(vbus_cm2)")
     for strength in KIT_STRENGTHS:
@@ -262,8 +266,8 @@ def unit_tables(folder, corner, library=None):
     supply = float(trips["supply"][0])
     meta["vdd"] = f"{supply:g}"
     meta["vref"] = f"{float(trips['vref'][0]):.7g}"
-    inward = {name: read_columns(folder / f"twoport_{name}.txt", [f"re_bus_{node}", f"im_bus_{node}"])
-              for name, node in (("in", "cm1"), ("out", "cm2"))}
+    inward = {"in": read_columns(folder / "twoport_in.txt", ["re_bus_cm1", "im_bus_cm1", "re_vref_y", "im_vref_y"]),
+              "out": read_columns(folder / "twoport_out.txt", ["re_bus_cm2", "im_bus_cm2"])}
 
     # reduce the two-port per strength
     unit = {column: [] for column in ("strength", "trip", "current", "g", "go", "gain", "cin", "cout", "cmiller",
@@ -303,6 +307,8 @@ def unit_tables(folder, corner, library=None):
         "vref_current": float(trips["vref_current"][0]) * 1e6,
         "bus_cm1": inward["in"]["im_bus_cm1"][high] / omega * 1e15,
         "bus_cm2": inward["out"]["im_bus_cm2"][high] / omega * 1e15,
+        "r_vref": 1e-3 / inward["in"]["re_vref_y"][low],
+        "c_vref": inward["in"]["im_vref_y"][high] / omega * 1e15,
     }
     tables["passives"] = write_table(folder / "passives.txt", "passives", passives, meta)
 

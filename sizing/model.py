@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from . import SizingError
 
@@ -192,6 +193,44 @@ def loop_figures(frequencies, loop):
             part = (phase[j - 1] + 180) / (phase[j - 1] - phase[j])
             gain_margin = -(db[j - 1] + part * (db[j] - db[j - 1]))
     return LoopFigures(float(db[0]), float(crossover), float(margin), float(gain_margin))
+
+
+@dataclass
+class LoopPeak:
+    dc_db: float
+    peak_db: float
+    peak_hz: float
+
+
+def loop_peak(frequencies, loop):
+    """DC gain and the highest sampled magnitude of a loop gain, such as the outer CM loop's, which is positive
+    feedback at DC."""
+    frequencies = np.asarray(frequencies, float)
+    loop = np.asarray(loop, complex)
+    if len(frequencies) < 3 or np.any(np.diff(frequencies) <= 0):
+        raise SizingError("a loop gain needs at least three rising frequencies")
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise SizingError("the loop gain holds nan, inf or zero")
+    db = 20 * np.log10(np.abs(loop))
+    k = int(np.argmax(db))
+    return LoopPeak(float(db[0]), float(db[k]), float(frequencies[k]))
+
+
+def network_peak(network, drive, load, grid):
+    """The loop_peak of a network's loop gain, refined between the neighbours of the highest grid point.
+
+    A lightly damped loop can peak between grid points, 0.2 dB above the best of 40 points a decade.
+    """
+    grid = np.asarray(grid, float)
+    sampled = loop_peak(grid, network.loop_gain(grid, drive, load))
+    k = int(np.flatnonzero(grid == sampled.peak_hz)[0])
+    bounds = (np.log10(grid[max(k - 1, 0)]), np.log10(grid[min(k + 1, len(grid) - 1)]))
+    found = minimize_scalar(lambda log_f: -abs(network.loop_gain([10 ** log_f], drive, load)[0]), bounds=bounds,
+                            method="bounded", options={"xatol": 1e-6})
+    refined_db = float(20 * np.log10(-found.fun))
+    if refined_db <= sampled.peak_db:
+        return sampled
+    return LoopPeak(sampled.dc_db, refined_db, float(10 ** found.x))
 
 
 def frequency_grid(start=1e3, stop=1e10, per_decade=20):

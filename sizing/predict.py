@@ -5,10 +5,9 @@ import math
 import numpy as np
 
 from . import SizingError
-from .model import frequency_grid, loop_figures
-from .stages import (cells_of, closed_loop_gain, closed_network, common_mode_dc, dm_network, effective_open_loop,
-                     loaded_stage2_gain, position_sigma, stage1_cm_network, stage2_cm_network, stage_gains,
-                     thermal_density)
+from .model import frequency_grid, loop_figures, network_peak
+from .stages import (cells_of, channel_cm_network, closed_loop_gain, closed_network, common_mode_dc, dm_network,
+                     effective_open_loop, loaded_stage2_gain, position_sigma, stage_gains, thermal_density)
 
 FINE_GRID = frequency_grid(1e3, 1e10, 40)
 GAIN_FREQUENCY = 1e4
@@ -18,14 +17,19 @@ NOISE_FREQUENCY = 1e5
 def loops(stage1, stage2, corner, around, grid=FINE_GRID):
     """{name: (DC gain in dB, LoopFigures or None)}; None where the loop never reaches 0 dB."""
     found = {}
-    for name, network, drive, load in (
-            ("cm1", stage1_cm_network(stage1, stage2, corner, around), "f", "g"),
-            ("cm2", stage2_cm_network(stage2, corner, around), "f", "g"),
-            ("dm", dm_network(stage1, stage2, corner, around), "z", "w")):
+    for name, (network, drive, load) in (
+            ("cm1", channel_cm_network(stage1, stage2, corner, around, "cm1")),
+            ("cm2", channel_cm_network(stage1, stage2, corner, around, "cm2")),
+            ("dm", (dm_network(stage1, stage2, corner, around), "z", "w"))):
         loop = network.loop_gain(grid, drive, load)
         dc_db = float(20 * np.log10(abs(loop[0])))
         found[name] = (dc_db, loop_figures(grid, loop) if np.any(np.abs(loop) > 1) else None)
     return found
+
+
+def outer_loop(stage1, stage2, corner, around, grid=FINE_GRID):
+    """DC gain and peak of the outer CM loop, broken at the output wire with both stage loops closed."""
+    return network_peak(*channel_cm_network(stage1, stage2, corner, around, "outer"), grid)
 
 
 def gains(stage1, stage2, corner, around):

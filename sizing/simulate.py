@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import SizingError
-from .model import loop_figures
+from .model import loop_figures, loop_peak
 from .netlist import bus_instance
 from .spice import complex_column, read_columns, write_complex
 
@@ -84,6 +84,15 @@ def closed_loop_deck(header_path, netlist_path, vref_path, channel, bus):
     control += ["alter vinj_op ac = 0", "alter vinj_om ac = 0", "alter iinj_op ac = 0.5", "alter iinj_om ac = -0.5",
                 f"ac {AC_RANGE}", "let into_load = -(i(vinj_op) - i(vinj_om))"]
     control += write_complex("dm_current.txt", ["into_load"])
+    control += ["alter iinj_op ac = 0", "alter iinj_om ac = 0"]
+
+    # inject into the outer CM loop, both stage loops closed
+    control += ["alter vinj_op ac = 0.5", "alter vinj_om ac = 0.5", f"ac {AC_RANGE}",
+                "let tv = -(v(core_op) + v(core_om)) / (v(outp) + v(outm))"]
+    control += write_complex("outer_voltage.txt", ["tv"])
+    control += ["alter vinj_op ac = 0", "alter vinj_om ac = 0", "alter iinj_op ac = 0.5", "alter iinj_om ac = 0.5",
+                f"ac {AC_RANGE}", "let into_load = -(i(vinj_op) + i(vinj_om))"]
+    control += write_complex("outer_current.txt", ["into_load"])
     control += ["alter iinj_op ac = 0", "alter iinj_om ac = 0"]
 
     # inject into each stage's CM loop
@@ -173,6 +182,7 @@ def read_results(folder):
         results[f"{name}_loop"] = (frequency, loop)
         if np.any(np.abs(loop) > 1):
             results[f"{name}_figures"] = loop_figures(frequency, loop)
+    results["outer"] = loop_peak(*double_injection(folder, "outer"))
 
     # average the settled window
     settled = read_columns(folder / "settled.txt", ["time", "out_cm", "stage1_cm", "ref", "supply", "rail"])

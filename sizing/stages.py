@@ -11,6 +11,10 @@ from .netlist import KIT_STRENGTHS, Stage
 
 BOLTZMANN = 1.380649e-23
 
+# short of an injection source, and the testbench's AC clamp of the OTA input CM (1 A/V on each side)
+STRAP_G = 1.0
+CLAMP_G = 2.0
+
 
 @dataclass
 class Cells:
@@ -26,6 +30,11 @@ class Cells:
         return Cells(self.g + other.g, self.go + other.go, self.cin + other.cin, self.cout + other.cout,
                      self.cmiller + other.cmiller, self.current + other.current,
                      float(np.hypot(self.noise_current, other.noise_current)))
+
+    def times(self, count):
+        """count instances in parallel; their noise currents add in power."""
+        return Cells(self.g * count, self.go * count, self.cin * count, self.cout * count, self.cmiller * count,
+                     self.current * count, self.noise_current * float(np.sqrt(count)))
 
 
 @dataclass
@@ -46,6 +55,8 @@ class Corner:
     vref_current: float
     bus_cm1: float
     bus_cm2: float
+    r_vref: float
+    c_vref: float
 
     @property
     def unit(self):
@@ -74,7 +85,8 @@ def corner_from_tables(name, unit_table, passives, temp, vref=None):
     return Corner(name, vdd, float(temp), unit["trip"], vdd / 2 if vref is None else vref, cells,
                   unit["noise_1k"] * 1e-9, unit["noise_100k"] * 1e-9, unit["noise_1m"] * 1e-9,
                   values["r_in"] * 1e3, values["r_f"] * 1e3, values["c_f"] * 1e-12, values["vref_current"] * 1e-6,
-                  values["bus_cm1"] * 1e-15, values["bus_cm2"] * 1e-15)
+                  values["bus_cm1"] * 1e-15, values["bus_cm2"] * 1e-15, values["r_vref"] * 1e3,
+                  values["c_vref"] * 1e-15)
 
 
 @dataclass
@@ -89,9 +101,10 @@ class Surroundings:
 
 def cells_of(stage, corner, position):
     """The sum of a position's instances at a corner."""
+    strengths = stage.positions[position]
     total = None
-    for strength in stage.positions[position]:
-        cell = corner.cells[strength]
+    for strength in sorted(set(strengths)):
+        cell = corner.cells[strength].times(strengths.count(strength))
         total = cell if total is None else total + cell
     return total
 
@@ -119,55 +132,94 @@ def _wire_caps(stage):
     return caps
 
 
-def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
-    """CM loop of a stage with both sides merged: output o, estimator c, feed f and the I6 gates g.
+def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=None, cm_c=0.0):
+    """Stamp a stage's CM half circuit with both sides merged: output o, estimator c, feed f and the I6 gates g.
 
-    cm_c is what hangs on the cm port from outside the stage, such as the test bus.
+    The nodes are named prefix + o, c, f, g. Without input_node the I1 inputs are held, and without
+    vref_node the I7 gates are. cm_c is what hangs on the cm port from outside the stage, such as the test bus.
     """
     cell = {position: cells_of(stage, corner, position) for position in stage.positions}
     wires = _wire_caps(stage)
-    network = Network(["o", "c", "f", "g"])
+    o, c, f, g = (prefix + name for name in "ocfg")
     gain_pair = cell["i1"] + cell["i1b"]
     feedback_pair = cell["i6"] + cell["i6b"]
     estimator_pair = cell["i2"] + cell["i2b"]
 
-    # stamp the output pair; the CM clamp holds the I1 inputs
-    network.shunt("o", gain_pair.go + feedback_pair.go + output_g,
+    # stamp the output pair
+    network.shunt(o, gain_pair.go + feedback_pair.go,
                   gain_pair.cout + feedback_pair.cout - feedback_pair.cmiller
-                  + estimator_pair.cin - estimator_pair.cmiller + output_c + wires["o"])
-    network.branch("o", "g", c=feedback_pair.cmiller)
-    network.branch("o", "c", c=estimator_pair.cmiller)
-    network.inverter("g", "o", feedback_pair.g)
+                  + estimator_pair.cin - estimator_pair.cmiller + wires["o"])
+    network.branch(o, g, c=feedback_pair.cmiller)
+    network.branch(o, c, c=estimator_pair.cmiller)
+    network.inverter(g, o, feedback_pair.g)
+    if input_node:
+        network.shunt(o, c=-gain_pair.cmiller)
+        network.shunt(input_node, c=gain_pair.cin - gain_pair.cmiller)
+        network.branch(input_node, o, c=gain_pair.cmiller)
+        network.inverter(input_node, o, gain_pair.g)
 
     # stamp the estimator node
-    network.shunt("c", estimator_pair.go + cell["i3"].g + cell["i3"].go,
+    network.shunt(c, estimator_pair.go + cell["i3"].g + cell["i3"].go,
                   estimator_pair.cout - estimator_pair.cmiller
                   + cell["i3"].cin + cell["i3"].cout - 2 * cell["i3"].cmiller
                   + cell["i4"].cin - cell["i4"].cmiller + wires["c"] + cm_c)
-    network.branch("c", "f", c=cell["i4"].cmiller)
-    network.inverter("o", "c", estimator_pair.g)
+    network.branch(c, f, c=cell["i4"].cmiller)
+    network.inverter(o, c, estimator_pair.g)
 
-    # stamp the feed node; vref holds the I7 gates
-    network.shunt("f", cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go,
+    # stamp the feed node
+    network.shunt(f, cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go,
                   cell["i4"].cout - cell["i4"].cmiller + cell["i5"].cin + cell["i5"].cout
                   - 2 * cell["i5"].cmiller + cell["i7"].cout + wires["f"])
-    network.inverter("c", "f", cell["i4"].g)
+    network.inverter(c, f, cell["i4"].g)
+    if vref_node:
+        network.shunt(f, c=-cell["i7"].cmiller)
+        network.shunt(vref_node, c=cell["i7"].cin - cell["i7"].cmiller)
+        network.branch(f, vref_node, c=cell["i7"].cmiller)
+        network.inverter(vref_node, f, cell["i7"].g)
 
     # stamp the I6 gates past the strap
-    network.shunt("g", 0.0, feedback_pair.cin - feedback_pair.cmiller + wires["g"])
+    network.shunt(g, 0.0, feedback_pair.cin - feedback_pair.cmiller + wires["g"])
+
+
+def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
+    """CM loop of a stage alone, its inputs and vref held, broken at the feed strap (f to g)."""
+    network = Network(["o", "c", "f", "g"])
+    stamp_stage(network, stage, corner, cm_c=cm_c)
+    network.shunt("o", output_g, output_c)
     return network
 
 
-def stage1_cm_network(stage1, stage2, corner, around):
-    """Stage 1 with the next stage's gates on its outputs and the bus's off gate on cm1."""
-    next_input = cells_of(stage2, corner, "i1") + cells_of(stage2, corner, "i1b")
-    return cm_network(stage1, corner, 0.0, next_input.cin + 2 * around.between_c, corner.bus_cm1)
+def channel_cm_network(stage1, stage2, corner, around, broken):
+    """CM half circuit of the whole channel with both sides merged, and the break of one of its loops.
 
+    Node x is the OTA input, w the network side of the output wire and r vref, which bb_vref's
+    source resistance feeds. broken is "cm1" or "cm2" (that stage's feed strap, with the OTA input CM
+    clamped, as in the testbench) or "outer" (the output wire, both stage loops closed). The
+    testbench's injection sources short the feed straps and the output wires, and so does the model.
+    Returns (network, drive, load).
+    """
+    if broken not in ("cm1", "cm2", "outer"):
+        raise SizingError(f"no CM loop is called {broken}")
+    network = Network(["x", "1o", "1c", "1f", "1g", "2o", "2c", "2f", "2g", "w", "r"])
+    stamp_stage(network, stage1, corner, "1", "x", "r", corner.bus_cm1)
+    stamp_stage(network, stage2, corner, "2", "1o", "r", corner.bus_cm2)
 
-def stage2_cm_network(stage2, corner, around):
-    """Stage 2 with the OTA input CM held, so Rf and Cf load the outputs to AC ground, and the bus's off gate on cm2."""
-    return cm_network(stage2, corner, 2 / corner.r_f, 2 * (corner.c_f + around.load_c + around.output_wire_c),
-                      corner.bus_cm2)
+    # add the wires between the stages, the source, Rin, Rf and Cf, the loads and bb_vref
+    network.shunt("1o", 0.0, 2 * around.between_c)
+    network.shunt("x", 2 / (corner.r_in + around.source_r / 2), 2 * around.input_wire_c)
+    network.shunt("w", 0.0, 2 * (around.load_c + around.output_wire_c))
+    network.branch("w", "x", g=2 / corner.r_f, c=2 * corner.c_f)
+    network.shunt("r", 1 / corner.r_vref, corner.c_vref)
+
+    # close every loop but the broken one
+    for number in (1, 2):
+        if broken != f"cm{number}":
+            network.branch(f"{number}f", f"{number}g", g=STRAP_G)
+    if broken == "outer":
+        return network, "2o", "w"
+    network.branch("2o", "w", g=STRAP_G)
+    network.shunt("x", CLAMP_G)
+    return network, broken[-1] + "f", broken[-1] + "g"
 
 
 def dm_network(stage1, stage2, corner, around):

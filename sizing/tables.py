@@ -28,6 +28,7 @@ SCHEMAS = {
     "passives": [
         ("r_in", "kOhm", "positive"), ("r_f", "kOhm", "positive"), ("c_f", "pF", "positive"),
         ("vref_current", "uA", "positive"), ("bus_cm1", "fF", "positive"), ("bus_cm2", "fF", "positive"),
+        ("r_vref", "kOhm", "positive"), ("c_vref", "fF", "positive"),
     ],
     "mismatch": [
         ("strength", "1", "positive"), ("samples", "1", "positive"), ("sigma_full", "mV", "positive"),

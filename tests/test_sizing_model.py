@@ -214,7 +214,7 @@ def test_stage2_gates_show_their_miller_capacitance():
 
 
 def test_bus_gate_moves_the_estimator_pole():
-    from sizing.stages import Surroundings, stage1_cm_network, stage2_cm_network
+    from sizing.stages import Surroundings, channel_cm_network
     corner = synthetic_corner()
     around = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
     first, second = synthetic_stage(), synthetic_stage(i2=2, i4=1, i5=1, i7=2, gain_units=4)
@@ -222,10 +222,10 @@ def test_bus_gate_moves_the_estimator_pole():
 
     # estimator node: 2 I2 Go + I3 (G + Go) against 2 I2 Cout + I3 (Cin + Cout) + I4 Cin and the bus gate
     frequency = 1e8
-    for network, conductance, capacitance, bus in (
-            (stage1_cm_network(first, second, corner, around), 48e-6, 20e-15, 19e-15),
-            (stage2_cm_network(second, corner, around), 46e-6, 15e-15, 13e-15)):
-        admittance = 1 / network.solve(frequency, {"c": 1.0})["c"]
+    for broken, node, conductance, capacitance, bus in (("cm1", "1c", 48e-6, 20e-15, 19e-15),
+                                                         ("cm2", "2c", 46e-6, 15e-15, 13e-15)):
+        network = channel_cm_network(first, second, corner, around, broken)[0]
+        admittance = 1 / network.solve(frequency, {node: 1.0})[node]
         pole = admittance.real / (admittance.imag / (2 * math.pi * frequency)) / (2 * math.pi)
         bare = conductance / (2 * math.pi * capacitance)
         print(f"estimator pole {pole / 1e6:.1f} MHz, {bare / 1e6:.1f} MHz without the bus")
@@ -236,7 +236,9 @@ def test_bus_gate_moves_the_estimator_pole():
     # stage 1's loop: output, estimator with the bus, and feed with the I6 gates past the break
     gain = (320 / 32) * (120 / 48) * (40 / 49)
     poles = (32e-6 / (2 * math.pi * 96e-15), 48e-6 / (2 * math.pi * 39e-15), 49e-6 / (2 * math.pi * 49.5e-15))
-    loop = stage1_cm_network(first, second, corner, around).loop_gain(GRID, "f", "g")
+    network, drive, load = channel_cm_network(first, second, corner, around, "cm1")
+    assert (drive, load) == ("1f", "1g")
+    loop = network.loop_gain(GRID, drive, load)
     figures = loop_figures(GRID, loop)
     crossover, margin = hand_figures(gain, poles)
     print(f"stage-1 CM loop with the bus: {figures.margin_deg:.2f} degrees, hand {margin:.2f}")

@@ -97,9 +97,9 @@ def hand_choice(corners):
 
 def run_procedure(corners):
     def loop_of(trial, corner):
-        return cm_network(trial, corner, 0.0, NEXT_STAGE_C)
+        return cm_network(trial, corner, 0.0, NEXT_STAGE_C), "f", "g"
 
-    return procedure.choose_estimator(stage(), corners, loop_of)
+    return procedure.choose_estimator(stage(), corners, [procedure.margin_rule(loop_of)])
 
 
 @pytest.fixture

@@ -44,14 +44,18 @@ def test_synthetic_unit_table_reads_with_its_units():
     assert corner.r_f == approx(100e3)
     assert corner.c_f == approx(1.59e-12)
     assert corner.vdd == approx(0.8)
+    assert corner.r_vref == approx(40e3)
+    assert corner.c_vref == approx(30e-15)
 
 
 def test_written_table_reads_back(tmp_path):
-    columns = {"r_in": 50.2, "r_f": 100.4, "c_f": 1.6, "vref_current": 4.9, "bus_cm1": 19.1, "bus_cm2": 18.7}
+    columns = {"r_in": 50.2, "r_f": 100.4, "c_f": 1.6, "vref_current": 4.9, "bus_cm1": 19.1, "bus_cm2": 18.7,
+               "r_vref": 40.2, "c_vref": 27.5}
     table = write_table(tmp_path / "passives.txt", "passives", columns, {"corner": "tt"})
     assert table.meta["corner"] == "tt"
     assert table.columns["r_f"][0] == approx(100.4)
     assert table.columns["bus_cm2"][0] == approx(18.7)
+    assert table.columns["r_vref"][0] == approx(40.2) and table.columns["c_vref"][0] == approx(27.5)
 
 
 @pytest.mark.parametrize("case, says", [
@@ -174,6 +178,9 @@ def test_unit_run_reduces_to_known_figures(tmp_path):
     # the bus gates: 19 fF on cm1 and 13 fF on cm2, with a little leakage
     inward |= {"re_bus_cm1": 1e-10 + 0 * frequency, "im_bus_cm1": 2 * np.pi * frequency * 19e-15}
     outward |= {"re_bus_cm2": 1e-10 + 0 * frequency, "im_bus_cm2": 2 * np.pi * frequency * 13e-15}
+
+    # bb_vref: 40 kOhm with 28 fF, a pole at 142 MHz
+    inward |= {"re_vref_y": 1 / 40e3 + 0 * frequency, "im_vref_y": 2 * np.pi * frequency * 28e-15}
     write_columns(tmp_path / "trips.txt", trips)
     write_columns(tmp_path / "twoport_in.txt", inward)
     write_columns(tmp_path / "twoport_out.txt", outward)
@@ -199,12 +206,16 @@ def test_unit_run_reduces_to_known_figures(tmp_path):
     passives = tables["passives"].row("r_in", 50.0)
     assert passives["r_f"] == approx(100.0) and passives["c_f"] == approx(1.6)
     assert passives["bus_cm1"] == approx(19.0) and passives["bus_cm2"] == approx(13.0)
+    assert passives["r_vref"] == approx(40.0) and passives["c_vref"] == approx(28.0)
 
-    # a unit run without the bus fails
-    columns = read_columns(tmp_path / "twoport_out.txt", [])
-    write_columns(tmp_path / "twoport_out.txt", {name: values for name, values in columns.items() if "bus" not in name})
-    with pytest.raises(SizingError, match="twoport_out.txt lacks the vectors re_bus_cm2, im_bus_cm2"):
-        unit_tables(tmp_path, "synthetic", LIBRARY)
+    # a unit run without the bus or without the vref probe fails
+    for file_name, word, says in (("twoport_out.txt", "bus", "twoport_out.txt lacks the vectors re_bus_cm2, im_bus_cm2"),
+                                  ("twoport_in.txt", "vref", "twoport_in.txt lacks the vectors re_vref_y, im_vref_y")):
+        columns = read_columns(tmp_path / file_name, [])
+        write_columns(tmp_path / file_name, {name: values for name, values in columns.items() if word not in name})
+        with pytest.raises(SizingError, match=says):
+            unit_tables(tmp_path, "synthetic", LIBRARY)
+        write_columns(tmp_path / file_name, columns)
     nmos = tables["gmid_nmos"].columns
     middle = len(nmos["vgs"]) // 2
     # the central difference of exp(25 v) over 5 mV steps reads 25 sinh(25 h) / (25 h)
@@ -234,3 +245,9 @@ def test_unit_deck_measures_the_bus_off():
     assert lines.index("alter vbus_cm1 ac = 1") < runs[0] < lines.index("alter vbus_cm1 ac = 0")
     assert runs[0] < lines.index("alter vbus_cm2 ac = 1") < runs[1]
     assert lines.index("alter vbus_cm1 dc = $&trip1") < runs[0]
+
+    # bb_vref drives the bus's vref port and takes a 1 uA probe in the first run only
+    assert "Xvref bus_vref vref_sup 0 bb_vref" in lines and "Ivref 0 bus_vref dc 0 ac 0" in lines
+    assert not any(line.startswith("Vbus_vref ") for line in lines)
+    assert lines.index("alter ivref ac = 1e-06") < runs[0] < lines.index("alter ivref ac = 0") < runs[1]
+    assert "let vref_y = 1e-06 / v(bus_vref)" in lines

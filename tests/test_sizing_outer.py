@@ -1,0 +1,336 @@
+"""Known-answer tests of the outer CM loop, bb_vref's source resistance and the rules that bound a choice."""
+
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq, minimize_scalar
+
+from sizing import SizingError, procedure
+from sizing.model import frequency_grid, loop_peak
+from sizing.netlist import Stage, channel_lines, read_testbus
+from sizing.predict import common_mode_error, outer_loop
+from sizing.simulate import closed_loop_deck, double_injection
+from sizing.stages import Surroundings, channel_cm_network, corner_from_tables
+from sizing.tables import read_table
+
+CASES = Path(__file__).parent / "cases"
+GRID = frequency_grid(1e3, 1e10, 40)
+AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
+
+# the synthetic unit: G 20 uS, Go 1 uS, Cin 2 fF, Cout 1.5 fF and no Miller capacitance
+G, GO, CIN, COUT = 20e-6, 1e-6, 2e-15, 1.5e-15
+STAGE1 = (16, 3, 2, 2, 2, 5)
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its 1e-12 absolute floor, which would pass any femtofarad."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def synthetic_corner():
+    unit = read_table(CASES / "sizing_unit_synthetic.txt", "inverter_unit")
+    passives = read_table(CASES / "sizing_passives_synthetic.txt", "passives")
+    return corner_from_tables("synthetic", unit, passives, 27, 0.4)
+
+
+def counts(gain_units, i2, i3, i4, i5, i7):
+    return {"i1": gain_units, "i1b": gain_units, "i6": gain_units, "i6b": gain_units, "i2": i2, "i2b": i2,
+            "i3": i3, "i4": i4, "i5": i5, "i7": i7}
+
+
+def stage(name, units):
+    return Stage(name, {position: [1] * count for position, count in units.items()})
+
+
+# hand half circuit of the channel in common mode, both sides merged
+
+
+def hand_stage(units, s, load_c, bus_c):
+    """Output admittance with the stage's own loop closed, and the I1 pair's transconductance.
+
+    The loop adds G6 G2 G4 / (Yc Yf) to the output, and the feed holds the I6 gates.
+    """
+    n1, n6, n2, n3, n4, n5, n7 = (units[key] for key in ("i1", "i6", "i2", "i3", "i4", "i5", "i7"))
+    output = (2 * n1 + 2 * n6) * GO + s * ((2 * n1 + 2 * n6) * COUT + 2 * n2 * CIN + load_c)
+    estimator = 2 * n2 * GO + n3 * (G + GO) + s * (2 * n2 * COUT + n3 * (CIN + COUT) + n4 * CIN + bus_c)
+    feed = n4 * GO + n5 * (G + GO) + n7 * GO + s * ((n4 + n7) * COUT + n5 * (CIN + COUT) + 2 * n6 * CIN)
+    return output + (2 * n6 * G) * (2 * n2 * G) * (n4 * G) / (estimator * feed), 2 * n1 * G
+
+
+def hand_outer(one, two, corner, frequency):
+    """Loop gain across the output wire: stage 2's current into its output, the load and the network side."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    first, g1 = hand_stage(one, s, 2 * two["i1"] * CIN + 2 * AROUND.between_c, corner.bus_cm1)
+    second, g2 = hand_stage(two, s, 0.0, corner.bus_cm2)
+    source = 2 / (corner.r_in + AROUND.source_r / 2) + s * (2 * AROUND.input_wire_c + 2 * one["i1"] * CIN)
+    feedback = 2 / corner.r_f + s * 2 * corner.c_f
+    load = s * 2 * (AROUND.load_c + AROUND.output_wire_c)
+    return (g2 * (-g1 / first) * feedback / (feedback + source)
+            / (second + load + feedback * source / (feedback + source)))
+
+
+def hand_peak(one, two, corner):
+    """Highest magnitude of the hand loop gain in dB, searched finely around the best of a dense sweep."""
+    dense = np.logspace(5, 10, 5001)
+    k = int(np.argmax(np.abs(hand_outer(one, two, corner, dense))))
+    found = minimize_scalar(lambda log_f: -abs(hand_outer(one, two, corner, [10 ** log_f])[0]),
+                            bounds=(np.log10(dense[k - 1]), np.log10(dense[k + 1])), method="bounded",
+                            options={"xatol": 1e-8})
+    return 20 * math.log10(-found.fun), 10 ** found.x
+
+
+def hand_stage2_margin(one, two, corner):
+    """Stage 2's own CM loop: three real poles, its output loaded by Rf and Cf to the clamped input."""
+    n1, n6, n2, n3, n4, n5, n7 = (two[key] for key in ("i1", "i6", "i2", "i3", "i4", "i5", "i7"))
+    nodes = [
+        ((2 * n1 + 2 * n6) * GO + 2 / corner.r_f,
+         (2 * n1 + 2 * n6) * COUT + 2 * n2 * CIN + 2 * (corner.c_f + AROUND.load_c + AROUND.output_wire_c),
+         2 * n6 * G),
+        (2 * n2 * GO + n3 * (G + GO), 2 * n2 * COUT + n3 * (CIN + COUT) + n4 * CIN + corner.bus_cm2, 2 * n2 * G),
+        (n4 * GO + n5 * (G + GO) + n7 * GO, (n4 + n7) * COUT + n5 * (CIN + COUT) + 2 * n6 * CIN, n4 * G),
+    ]
+    gain = math.prod(transconductance / conductance for conductance, _, transconductance in nodes)
+    poles = [conductance / capacitance / (2 * math.pi) for conductance, capacitance, _ in nodes]
+
+    def magnitude(frequency):
+        return gain / math.prod(math.hypot(1, frequency / pole) for pole in poles)
+
+    crossover = brentq(lambda frequency: magnitude(frequency) - 1, 1.0, 1e12)
+    return 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles)
+
+
+def hand_reference(corner, n2, n3, n4):
+    lam = n2 / n3
+    return max(1, round(2 * lam / (1 + (2 * lam + 1) / corner.gain) * n4))
+
+
+# the model against the hand circuit
+
+
+def test_outer_loop_matches_the_hand_half_circuit():
+    corner = synthetic_corner()
+    one, two = counts(*STAGE1), counts(8, 2, 2, 1, 1, 2)
+    network, drive, load = channel_cm_network(stage("one", one), stage("two", two), corner, AROUND, "outer")
+    assert (drive, load) == ("2o", "w")
+    loop = network.loop_gain(GRID, drive, load)
+
+    # DC: stage 1's CM gain, then stage 2's current into its own loop, the source and Rf
+    stage1 = 640e-6 / (64e-6 + 640e-6 * 120e-6 * 40e-6 / (48e-6 * 49e-6))
+    output = 32e-6 + 320e-6 * 80e-6 * 20e-6 / (46e-6 * 24e-6)
+    source, feedback = 2 / 50.5e3, 2 / 100e3
+    dc = (-stage1 * 320e-6 * feedback / (feedback + source)
+          / (output + feedback * source / (feedback + source)))
+    print(f"outer loop at DC: {loop[0].real:.6f}, hand {dc:.6f}")
+    assert dc == approx(-0.0985, rel=1e-3)
+    assert loop[0].real == approx(dc, rel=1e-4)
+    assert abs(loop[0].imag) < 1e-3 * abs(loop[0].real)
+
+    # the whole sweep up to 1 GHz
+    below = GRID <= 1e9
+    hand = hand_outer(one, two, corner, GRID[below])
+    assert np.max(np.abs(loop[below] / hand - 1)) < 1e-3
+
+    # the peak, from the prediction and from the procedure's screen
+    peak, where = hand_peak(one, two, corner)
+    predicted = outer_loop(stage("one", one), stage("two", two), corner, AROUND)
+    print(f"peak {predicted.peak_db:.4f} dB at {predicted.peak_hz / 1e6:.1f} MHz, hand {peak:.4f} dB at {where / 1e6:.1f} MHz")
+    assert predicted.dc_db == approx(20 * math.log10(-dc), abs=1e-3)
+    assert predicted.peak_db == approx(peak, abs=2e-3)
+    assert predicted.peak_hz == approx(where, rel=0.01)
+    assert procedure.peak_db(network, drive, load) == approx(peak, abs=2e-3)
+    assert -4.0 < peak < -2.0
+
+
+def test_sharp_peak_is_found_between_grid_points():
+    # with I4 = I5 = 2 in stage 2 the loop peaks sharply near 245 MHz
+    corner = synthetic_corner()
+    one, two = counts(*STAGE1), counts(8, 1, 2, 2, 2, 2)
+    peak, where = hand_peak(one, two, corner)
+    network, drive, load = channel_cm_network(stage("one", one), stage("two", two), corner, AROUND, "outer")
+    sampled = loop_peak(GRID, network.loop_gain(GRID, drive, load))
+    refined = outer_loop(stage("one", one), stage("two", two), corner, AROUND)
+    print(f"hand {peak:.4f} dB at {where / 1e6:.1f} MHz, sampled {sampled.peak_db:.4f} dB, refined {refined.peak_db:.4f} dB")
+    assert peak - sampled.peak_db > 0.1
+    assert refined.peak_db == approx(peak, abs=2e-3)
+    assert procedure.peak_db(network, drive, load) == approx(peak, abs=2e-3)
+
+
+def test_vref_source_resistance_reaches_each_feed():
+    corner = synthetic_corner()
+    assert corner.r_vref == approx(40e3) and corner.c_vref == approx(30e-15)
+    one, two = counts(*STAGE1), counts(8, 2, 2, 1, 1, 2)
+
+    # vref: 1/Rvref, bb_vref's own capacitance and the seven I7 gates of both stages
+    for broken in ("cm1", "cm2", "outer"):
+        network = channel_cm_network(stage("one", one), stage("two", two), corner, AROUND, broken)[0]
+        for frequency in (1e6, 1e8):
+            solution = network.solve(frequency, {"r": 1.0})
+            assert 1 / solution["r"] == approx(1 / 40e3 + 2j * math.pi * frequency * (30e-15 + 7 * CIN), rel=1e-6)
+
+    # Stage 1's feed, its strap open, follows vref through five I7 units, inverted and loaded by the feed
+    # alone. Stage 2 answers vref too, and a 1e-4 part of that returns through Rf and the input clamp.
+    network = channel_cm_network(stage("one", one), stage("two", two), corner, AROUND, "cm1")[0]
+    for frequency in (1e6, 1e8):
+        solution = network.solve(frequency, {"r": 1.0})
+        hand = -100e-6 / (49e-6 + 2j * math.pi * frequency * 17.5e-15)
+        assert solution["1f"] / solution["r"] == approx(hand, rel=1e-3)
+
+
+def test_unknown_loop_fails():
+    with pytest.raises(SizingError, match="no CM loop is called cm3"):
+        channel_cm_network(stage("one", counts(*STAGE1)), stage("two", counts(8, 2, 2, 1, 1, 2)), synthetic_corner(),
+                           AROUND, "cm3")
+    with pytest.raises(SizingError, match="nan, inf or zero"):
+        loop_peak(GRID, np.where(GRID > 1e8, np.nan, 0.5))
+
+
+# the bound in the procedure
+
+
+@pytest.fixture
+def stage2_search(monkeypatch):
+    monkeypatch.setattr(procedure, "DIODE_UNITS", (2,))
+    monkeypatch.setattr(procedure, "RATIO_MAX", 8)
+    monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 4.0)
+
+    # the synthetic loop peaks near -2.6 dB, so the bound is moved there
+    monkeypatch.setattr(procedure, "OUTER_PEAK_DB", -2.55)
+
+
+def hand_stage2_choice(corners, with_outer=True):
+    """Largest lambda at rho = 1, then rho, with I3 = I5 = 2, I7 from the first corner, the margin and the peak."""
+    one, first = counts(*STAGE1), corners[0]
+    checked = []
+
+    def keeps(i2, i4):
+        two = counts(8, i2, 2, i4, 2, hand_reference(first, i2, 2, i4))
+        margin = min(hand_stage2_margin(one, two, corner) for corner in corners)
+        peak = max(hand_peak(one, two, corner)[0] for corner in corners)
+        checked.append((margin, peak))
+        return margin >= procedure.MARGIN_DEG and (peak <= procedure.OUTER_PEAK_DB or not with_outer)
+
+    i2_best = max(i2 for i2 in range(1, procedure.RATIO_MAX * 2 + 1) if keeps(i2, 2))
+    i4_best = 2
+    for i4 in range(3, procedure.RATIO_MAX * 2 + 1):
+        if hand_reference(first, i2_best, 2, i4) >= procedure.RATIO_MAX * 2:
+            break
+        if keeps(i2_best, i4):
+            i4_best = i4
+    return (i2_best, i4_best, hand_reference(first, i2_best, 2, i4_best)), checked
+
+
+def chosen_stage2(corners, rules=2):
+    first = stage("one", counts(*STAGE1))
+    chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), corners,
+                                        procedure.channel_rules(2, first, AROUND)[:rules])
+    return chosen, (chosen.units("i2"), chosen.units("i4"), chosen.units("i7"))
+
+
+def test_outer_bound_stops_lambda(stage2_search):
+    corner = synthetic_corner()
+    expected, checked = hand_stage2_choice([corner])
+    print(f"hand choice: I2, I4, I7 = {expected}")
+    assert expected[0] == 2
+
+    # the case stays clear of both edges, so the screen cannot flip it
+    assert all(abs(margin - procedure.MARGIN_DEG) > 1.0 for margin, _ in checked)
+    assert all(abs(peak - procedure.OUTER_PEAK_DB) > 0.02 for _, peak in checked)
+    chosen, units = chosen_stage2([corner])
+    assert units == expected
+
+    # the outer loop, not the margin, ends lambda
+    rules = procedure.channel_rules(2, stage("one", counts(*STAGE1)), AROUND)[:2]
+    ends = procedure.stopping_rules(chosen, corner, lambda trial: procedure.broken_rule(trial, [corner], rules))
+    assert ends["lambda"] == "outer loop"
+    alone, checked = hand_stage2_choice([corner], with_outer=False)
+    assert alone[0] > expected[0]
+    assert chosen_stage2([corner], rules=1)[1] == alone
+
+
+def test_worst_corner_of_the_outer_loop_decides_in_either_order(stage2_search):
+    # a smaller Cf returns less of the output and lowers the peak by about 0.1 dB
+    loud = synthetic_corner()
+    quiet = copy.deepcopy(loud)
+    quiet.c_f *= 0.7
+    alone = {name: hand_stage2_choice([corner])[0] for name, corner in (("loud", loud), ("quiet", quiet))}
+    print(f"hand choices alone: {alone}")
+    assert alone["loud"][0] == 2 and alone["quiet"][0] == 3
+    for corners in ([loud, quiet], [quiet, loud]):
+        assert chosen_stage2(corners)[1] == hand_stage2_choice(corners)[0]
+        assert chosen_stage2(corners)[1][0] == 2
+
+
+def test_cm_error_bound_stops_lambda(monkeypatch):
+    monkeypatch.setattr(procedure, "DIODE_UNITS", (2,))
+    monkeypatch.setattr(procedure, "RATIO_MAX", 8)
+    monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 4.0)
+    monkeypatch.setattr(procedure, "CM_ERROR_PCT", 1.2)
+    corner = synthetic_corner()
+    first = stage("one", counts(*STAGE1))
+    rules = procedure.channel_rules(2, first, AROUND)
+
+    # the rule reads the output CM error of the pair, in either sign
+    trial = stage("two", counts(8, 2, 2, 2, 2, 3))
+    assert rules[2].measure(trial, corner) == approx(abs(common_mode_error(first, trial, corner, AROUND)["cm_err_pct"]))
+
+    # an error of 0.5% per unit of lambda keeps lambda at 2.4, so I2 stops at 4 with I3 = 2
+    level = procedure.level_rule(lambda trial, corner: 0.5 * trial.ratio("i2", "i3"))
+    chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner], rules[:1] + [level])
+    assert chosen.units("i2") == 4
+    judge = lambda trial: procedure.broken_rule(trial, [corner], rules[:1] + [level])  # noqa: E731
+    assert procedure.stopping_rules(chosen, corner, judge)["lambda"] == "cm error"
+    with pytest.raises(SizingError, match="the output CM within 1.2%"):
+        procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner],
+                                   [procedure.level_rule(lambda trial, corner: 5.0)])
+
+
+# the bench's own simulation of the loop
+
+
+def injection_files(folder, network, drive, load, name):
+    """Write what the testbench's two injection runs across a break would record."""
+    y = network.admittance(GRID)
+    d, l = network.index[drive], network.index[load]
+    size = len(network.nodes)
+    voltage_ratio, into_load = [], []
+    for matrix in y:
+        system = np.zeros((size + 1, size + 1), complex)
+        system[:size, :size] = matrix
+        system[d, size], system[l, size], system[size, l], system[size, d] = 1, -1, 1, -1
+        solution = np.linalg.solve(system, np.eye(size + 1)[size])
+        voltage_ratio.append(-solution[d] / solution[l])
+        solution = np.linalg.solve(system, np.eye(size + 1)[d])
+        into_load.append(solution[size])
+    for vector_name, vector, suffix in (("tv", voltage_ratio, "voltage"), ("into_load", into_load, "current")):
+        rows = [f" frequency re_{vector_name} im_{vector_name}"]
+        rows += [f" {f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(GRID, vector)]
+        (folder / f"{name}_{suffix}.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_outer_injection_files_give_the_model_peak(tmp_path):
+    corner = synthetic_corner()
+    network, drive, load = channel_cm_network(stage("one", counts(*STAGE1)), stage("two", counts(8, 2, 2, 1, 1, 2)),
+                                              corner, AROUND, "outer")
+    injection_files(tmp_path, network, drive, load, "outer")
+    simulated = loop_peak(*double_injection(tmp_path, "outer"))
+    modelled = loop_peak(GRID, network.loop_gain(GRID, drive, load))
+    print(f"outer loop from the injection files: {simulated}")
+    assert simulated.peak_db == approx(modelled.peak_db, abs=1e-6)
+    assert simulated.peak_hz == approx(modelled.peak_hz, rel=1e-9)
+    assert simulated.dc_db == approx(modelled.dc_db, abs=1e-6)
+
+
+def test_closed_deck_injects_the_outer_loop_with_the_clamp_off():
+    channel = channel_lines((CASES / "sizing_channel.spice").read_text())
+    bus = read_testbus((CASES / "sizing_testbus.spice").read_text())
+    lines = closed_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus).splitlines()
+    voltage = lines.index("let tv = -(v(core_op) + v(core_om)) / (v(outp) + v(outm))")
+    current = lines.index("let into_load = -(i(vinj_op) + i(vinj_om))")
+    assert lines[voltage - 3:voltage - 1] == ["alter vinj_op ac = 0.5", "alter vinj_om ac = 0.5"]
+    assert lines[current - 3:current - 1] == ["alter iinj_op ac = 0.5", "alter iinj_om ac = 0.5"]
+    assert "wrdata outer_voltage.txt re_tv im_tv" in lines[voltage:current]
+    assert "wrdata outer_current.txt re_into_load im_into_load" in lines[current:]
+    assert current < lines.index("alter vclamp dc = 1")
