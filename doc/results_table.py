@@ -81,12 +81,12 @@ def limit_text(row):
 def corner_text(numbers, mark=""):
     if not numbers:
         return "not measured"
-    if len(numbers) == 1:
+    if f"{min(numbers):.4g}" == f"{max(numbers):.4g}":
         return f"{numbers[0]:.4g}{mark}"
     return f"{min(numbers):.4g} to {max(numbers):.4g}{mark}"
 
 
-def printed_values(spec_folder, figure, corner, logs=("run.log", "post.log")):
+def printed_values(spec_folder, figure, corner, logs=("run.log", "post.log", "command.log")):
     # read what a bench printed, for figures that signoff does not record
     bench, _, name = figure.partition(".")
     numbers = []

@@ -1,7 +1,7 @@
 Slow corner: the channel loses its gain
 =======================================
 
-At the slow corner (ss, 0.72 V, 0 C, wcs passives) the channel gives 0.80 dB
+At the slow corner (ss, 0.72 V, 0 C, wcs passives) the channel gives 0.81 dB
 of closed-loop gain against the 4.0 dB floor, and 114.6 nV/rtHz of input
 noise against the 100 nV row. The stage-2 CM loop has no gain left there (its
 loop gain stays under 0 dB), so the stab testbench stops at that corner. The
@@ -23,9 +23,10 @@ A larger stage 2 does not help. The gain row needs about 24 units per stage-2
 gain inverter at slow. At tt the same stage 2 is 43 times stronger. The loop
 then crosses 0 dB above the stage-1 pole, and the outer CM loop (stage 1, stage
 2 and the network, positive feedback at DC) reaches unity gain. The table
-gives the three sizes tried. Each was simulated on a prototype netlist of the
-present topology and stage-1 sizes, outside signoff, with the same testbench
-conditions and the double-injection loop measurement of the stab testbench.
+gives the three sizes tried. Each was simulated on a prototype netlist of
+this topology with the first-cut CM estimators and without the test bus,
+outside signoff, with the same testbench conditions and the double-injection
+loop measurement of the stab testbench.
 
 ==========  ================  ==========  ==============  ==================
 Stage-2     Gain at slow      DM margin   Outer CM loop   Result
@@ -35,6 +36,11 @@ units       (dB)              at tt       peak at tt
 16          3.19              45.3 deg    -0.6 dB         both fail
 24          4.01              35.9 deg    +2.4 dB         tt unstable
 ==========  ================  ==========  ==============  ==================
+
+The sizing bench repeats the count on the present cells in every run. At
+slow it prints ``stage2_floor_units = 24`` (the fewest stage-2 units that
+reach 4.0 dB) and ``stage2_floor_pm_tt_deg = 35.3`` (the differential margin
+at tt with that stage 2), from the model.
 
 The limit is in the kit cell itself. At slow the output conductance of a unit
 over its own output capacitance puts every inverter-driven node's pole at

@@ -32,30 +32,31 @@ The supply is 0.72 to 0.88 V (0.8 V nominal) and the temperature 0 to 85 C.
 
 ## Results
 
-The figures come from `signoff run signoff/baseband.toml` (the run that `make
-check` makes), on the schematic with estimated wire loads: the core is not
-drawn yet, so no row is met on an extracted layout. The status column is
+The figures come from the whole `signoff run signoff/baseband.toml` that
+`.ci/run` made on a clean clone with the cells of this revision. They are
+from the schematic with estimated wire loads: the core is not drawn yet, so
+no row is met on an extracted layout. The status column is
 signoff's own verdict for the row. Rows that miss stand in `signoff/pending`
 with their reason.
 
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| gain | 4 min, 6.5 max | dB | 5.461 | 0.8045 | 5.432 | missed on the schematic |
-| bandwidth | 0.6 min, 1.6 max | MHz | 1.014 | 0.9973 | 1.254 | met on the schematic |
-| noise | 100 max | nV/rtHz | 67.57 | 114.6 | 73.01 | missed on the schematic |
-| cm_error | 4 max | % | 0.6115 | 0.2651 | 0.8387 | met on the schematic |
-| offset | 8 max | mV | 3.037 |  |  | met on the schematic |
-| test_bus | 5 max | mV | -0.0365 to -0.032 | -1.142 to -0.9266 | -0.0039 to -0.0034 | met on the schematic |
-| power | 300 max | uW | 136 |  |  | met on the schematic |
-| noise_stretch (stretch) | 60 max | nV/rtHz | 67.57 |  |  | missed on the schematic (stretch) |
+| gain | 4 min, 6.5 max | dB | 5.462 | 0.8101 | 5.433 | missed on the schematic |
+| bandwidth | 0.6 min, 1.6 max | MHz | 1.014 | 0.9966 | 1.253 | met on the schematic |
+| noise | 100 max | nV/rtHz | 67.5 | 114.6 | 72.94 | missed on the schematic |
+| cm_error | 4 max | % | 1.082 | 0.4738 | 1.457 | met on the schematic |
+| offset | 8 max | mV | 2.931 |  |  | met on the schematic |
+| test_bus | 5 max | mV | 0.0699 to 0.2329 | 0.8619 to 2.268 | 0.0489 to 0.1928 | met on the schematic |
+| power | 300 max | uW | 135.6 |  |  | met on the schematic |
+| noise_stretch (stretch) | 60 max | nV/rtHz | 67.5 |  |  | missed on the schematic (stretch) |
 | hd3 (stretch) | -40 max | dBc | not measured | not measured | not measured | not measured (stretch) |
 | model_gain | 0.3 max | dB | not measured | not measured | not measured | not measured |
-| function_tt | 4 min, 6.5 max | dB | 5.419 |  |  | met on the schematic |
-| function | 4 min, 6.5 max | dB | 5.419 | 3.33 | 5.402 | missed on the schematic |
-| pm_differential | 45 min | deg | 61.7 (a) | 108.8 (a) | 66 (a) | not measured |
-| pm_cm_stage1 | 45 min | deg | 59.81 (a) | 56.76 (a) | 63.92 (a) | not measured |
-| pm_cm_stage2 | 45 min | deg | 83.69 (a) | not measured | 83.79 (a) | not measured |
+| function_tt | 4 min, 6.5 max | dB | 5.42 |  |  | met on the schematic |
+| function | 4 min, 6.5 max | dB | 5.42 | 3.332 | 5.403 | missed on the schematic |
+| pm_differential | 45 min | deg | 61.72 (a) | 108.8 (a) | 66.06 (a) | not measured |
+| pm_cm_stage1 | 45 min | deg | 62.97 to 75.31 (a) | 60.39 to 87.01 (a) | 66.21 to 67.16 (a) | not measured |
+| pm_cm_stage2 | 45 min | deg | 86.22 to 95.47 (a) | not measured | 85.7 to 87.66 (a) | not measured |
 | startup | 50 max | us | 0 | 0 | 0 | met on the schematic |
 | logic_bench | 0 max |  | not measured |  |  | not measured |
 | logic_reset | 0 max |  | not measured |  |  | not measured |
@@ -71,6 +72,23 @@ ripple of a settled transient, the rppd noise check, and the agreement of
 the sizing model with the netlist (simulated minus predicted).
 
 <!-- own rows table: written by doc/results_table.py -->
+| Row | Limit | Unit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| cm_outer_loop | -3 max | dB | -6.099 to -3.792 (a) | -12.17 to -11.46 (a) | -5.435 to -3.819 (a) | not measured |
+| cm_ripple | 1 max | mV | 0 | 0 | 0 | met on the schematic |
+| rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | met on the schematic |
+| sizing_choice | 0 max |  | 0 | 0 | 0 | met on the schematic |
+| sizing_outer_loop | -1 min, 1 max | dB | -0.3531 | -0.5759 | -0.3809 | met on the schematic |
+| sizing_gain | -0.3 min, 0.3 max | dB | -0.005066 | -0.1156 | -0.007415 | met on the schematic |
+| sizing_open_loop | -0.5 min, 0.5 max | dB | -0.09993 | -0.2062 | -0.1353 | met on the schematic |
+| sizing_stage1_gain | -0.5 min, 0.5 max | dB | -0.0671 | -0.1703 | -0.08756 | met on the schematic |
+| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.03283 | -0.03593 | -0.04775 | met on the schematic |
+| sizing_cm_error | -0.1 min, 0.1 max | % | -0.003315 | -0.001507 | 0.003752 | met on the schematic |
+| sizing_cm1_margin | -3 min, 3 max | deg | 0.1161 | 0.7503 | -0.3036 | met on the schematic |
+| sizing_cm2_margin | -3 min, 3 max | deg | 0.1079 (a) | not measured | -0.1032 (a) | not measured |
+| sizing_dm_margin | -3 min, 3 max | deg | 0.4465 | 1.287 | 0.1145 | met on the schematic |
+| sizing_noise | -5 min, 5 max | % | 0.6706 | 1.854 | 0.7025 | met on the schematic |
+| sizing_power | -5 min, 5 max | % | 1.345 | 0.9283 | 0.579 | met on the schematic |
 <!-- end of own rows table -->
 
 ### Kit inverter unit
@@ -81,6 +99,15 @@ noise per unit, decide the budget: the noise sets 64 units per stage-1 gain
 inverter, and the power follows.
 
 <!-- unit table: written by doc/results_table.py -->
+| Figure | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| supply current at the trip point (`unit_current_ua`) | uA | 0.5024 | 0.008539 | 6.509 |
+| input-referred noise at 100 kHz (`unit_noise_nv`) | nV/rtHz | 111 | 188.7 | 124 |
+| trip point (`unit_trip_v`) | V | 0.4095 | 0.3672 | 0.4538 |
+| intrinsic gain G/Go (`unit_gain`) |  | 17.93 | 21.04 | 14.89 |
+| G = gmn + gmp (`unit_g_us`) | uS | 23.39 | 0.5411 | 152.4 |
+| trip-point sigma drawn once per instance (`unit_sigma_instance_mv`) | mV | 1.107 | 1.223 | 1.645 |
+| trip-point sigma of the area term (`unit_sigma_area_mv`) | mV | 7.079 | 7.163 | 7.236 |
 <!-- end of unit table -->
 
 ## Sign-off
