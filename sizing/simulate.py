@@ -48,6 +48,19 @@ def _common(header_path, netlist_path, vref_path):
             "Rt0 t0 0 1k", "Rt1 t1 0 1k", f"Rat atest 0 {PIN_R:g}", f"Cat atest 0 {PIN_C:g}"]
 
 
+def output_injection(name, sign):
+    """Voltage then current injection across the output wires, differential for sign '-', common mode for '+'."""
+    other = "-0.5" if sign == "-" else "0.5"
+    lines = ["alter vinj_op ac = 0.5", f"alter vinj_om ac = {other}", f"ac {AC_RANGE}",
+             f"let tv = -(v(core_op) {sign} v(core_om)) / (v(outp) {sign} v(outm))"]
+    lines += write_complex(f"{name}_voltage.txt", ["tv"])
+    lines += ["alter vinj_op ac = 0", "alter vinj_om ac = 0", "alter iinj_op ac = 0.5", f"alter iinj_om ac = {other}",
+              f"ac {AC_RANGE}", f"let into_load = -(i(vinj_op) {sign} i(vinj_om))"]
+    lines += write_complex(f"{name}_current.txt", ["into_load"])
+    lines += ["alter iinj_op ac = 0", "alter iinj_om ac = 0"]
+    return lines
+
+
 def closed_loop_deck(header_path, netlist_path, vref_path, channel, bus):
     lines = _common(header_path, netlist_path, vref_path) + _channel_body(channel, bus, False)
 
@@ -77,23 +90,9 @@ def closed_loop_deck(header_path, netlist_path, vref_path, channel, bus):
     control += write_complex("closed.txt", ["closed"])
     control += ["alter vsrc_p ac = 0", "alter vsrc_m ac = 0"]
 
-    # inject into the differential loop
-    control += ["alter vinj_op ac = 0.5", "alter vinj_om ac = -0.5", f"ac {AC_RANGE}",
-                "let tv = -(v(core_op) - v(core_om)) / (v(outp) - v(outm))"]
-    control += write_complex("dm_voltage.txt", ["tv"])
-    control += ["alter vinj_op ac = 0", "alter vinj_om ac = 0", "alter iinj_op ac = 0.5", "alter iinj_om ac = -0.5",
-                f"ac {AC_RANGE}", "let into_load = -(i(vinj_op) - i(vinj_om))"]
-    control += write_complex("dm_current.txt", ["into_load"])
-    control += ["alter iinj_op ac = 0", "alter iinj_om ac = 0"]
-
-    # inject into the outer CM loop, both stage loops closed
-    control += ["alter vinj_op ac = 0.5", "alter vinj_om ac = 0.5", f"ac {AC_RANGE}",
-                "let tv = -(v(core_op) + v(core_om)) / (v(outp) + v(outm))"]
-    control += write_complex("outer_voltage.txt", ["tv"])
-    control += ["alter vinj_op ac = 0", "alter vinj_om ac = 0", "alter iinj_op ac = 0.5", "alter iinj_om ac = 0.5",
-                f"ac {AC_RANGE}", "let into_load = -(i(vinj_op) + i(vinj_om))"]
-    control += write_complex("outer_current.txt", ["into_load"])
-    control += ["alter iinj_op ac = 0", "alter iinj_om ac = 0"]
+    # inject into the differential loop, then the outer CM loop with both stage loops closed
+    control += output_injection("dm", "-")
+    control += output_injection("outer", "+")
 
     # inject into each stage's CM loop
     control.append("alter vclamp dc = 1")

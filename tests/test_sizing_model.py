@@ -1,32 +1,18 @@
 """Known-answer tests of the stage equations and the loop model."""
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from sizing import SizingError
-from sizing.model import (Network, beta_for_bias, common_mode_gain, differential_gain, eps2, eps4, frequency_grid,
+from sizing.model import (Network, beta_for_bias, common_mode_gain, differential_gain, eps2, eps4,
                           loop_figures, loop_factor, offset_output, reference_gain)
 from sizing.netlist import Stage
-from sizing.stages import cm_network, corner_from_tables, stage_equations
-from sizing.tables import read_table
+from sizing.stages import cm_network, stage_equations
+from sizing_support import GRID, approx, synthetic_corner
 
-CASES = Path(__file__).parent / "cases"
-GRID = frequency_grid(1e3, 1e10, 40)
-
-
-def approx(expected, rel=1e-6, abs=0.0):
-    """pytest.approx without its 1e-12 absolute floor, which would pass any femtofarad."""
-    return pytest.approx(expected, rel=rel, abs=abs)
-
-
-def synthetic_corner():
-    unit = read_table(CASES / "sizing_unit_synthetic.txt", "inverter_unit")
-    passives = read_table(CASES / "sizing_passives_synthetic.txt", "passives")
-    return corner_from_tables("synthetic", unit, passives, 27, 0.4)
 
 
 def synthetic_stage(i2=3, i3=2, i4=2, i5=2, i7=5, gain_units=8):

@@ -2,38 +2,24 @@
 
 import copy
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq, minimize_scalar
 
 from sizing import SizingError, procedure
-from sizing.model import frequency_grid, loop_peak
+from sizing.model import loop_peak
 from sizing.netlist import Stage, channel_lines, read_testbus
 from sizing.predict import common_mode_error, outer_loop
 from sizing.simulate import closed_loop_deck, double_injection
-from sizing.stages import Surroundings, channel_cm_network, corner_from_tables
-from sizing.tables import read_table
+from sizing.stages import Surroundings, channel_cm_network
+from sizing_support import CASES, GRID, approx, injection_files, synthetic_corner
 
-CASES = Path(__file__).parent / "cases"
-GRID = frequency_grid(1e3, 1e10, 40)
 AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
 
 # the synthetic unit: G 20 uS, Go 1 uS, Cin 2 fF, Cout 1.5 fF and no Miller capacitance
 G, GO, CIN, COUT = 20e-6, 1e-6, 2e-15, 1.5e-15
 STAGE1 = (16, 3, 2, 2, 2, 5)
-
-
-def approx(expected, rel=1e-6, abs=0.0):
-    """pytest.approx without its 1e-12 absolute floor, which would pass any femtofarad."""
-    return pytest.approx(expected, rel=rel, abs=abs)
-
-
-def synthetic_corner():
-    unit = read_table(CASES / "sizing_unit_synthetic.txt", "inverter_unit")
-    passives = read_table(CASES / "sizing_passives_synthetic.txt", "passives")
-    return corner_from_tables("synthetic", unit, passives, 27, 0.4)
 
 
 def counts(gain_units, i2, i3, i4, i5, i7):
@@ -288,26 +274,6 @@ def test_cm_error_bound_stops_lambda(monkeypatch):
 
 
 # the bench's own simulation of the loop
-
-
-def injection_files(folder, network, drive, load, name):
-    """Write what the testbench's two injection runs across a break would record."""
-    y = network.admittance(GRID)
-    d, l = network.index[drive], network.index[load]
-    size = len(network.nodes)
-    voltage_ratio, into_load = [], []
-    for matrix in y:
-        system = np.zeros((size + 1, size + 1), complex)
-        system[:size, :size] = matrix
-        system[d, size], system[l, size], system[size, l], system[size, d] = 1, -1, 1, -1
-        solution = np.linalg.solve(system, np.eye(size + 1)[size])
-        voltage_ratio.append(-solution[d] / solution[l])
-        solution = np.linalg.solve(system, np.eye(size + 1)[d])
-        into_load.append(solution[size])
-    for vector_name, vector, suffix in (("tv", voltage_ratio, "voltage"), ("into_load", into_load, "current")):
-        rows = [f" frequency re_{vector_name} im_{vector_name}"]
-        rows += [f" {f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(GRID, vector)]
-        (folder / f"{name}_{suffix}.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_outer_injection_files_give_the_model_peak(tmp_path):

@@ -1,29 +1,16 @@
 """Known-answer tests of the gain, offset, noise and power predictions."""
 
 import math
-from pathlib import Path
 
-import pytest
 
 from sizing.netlist import Stage
 from sizing.predict import gains, mismatch_terms, noise_density, offset_sigma, ota_noise, power_by_position
-from sizing.stages import (Surroundings, closed_loop_gain, closed_network, corner_from_tables, effective_open_loop,
+from sizing.stages import (Surroundings, closed_loop_gain, closed_network, effective_open_loop,
                            position_sigma, thermal_density)
 from sizing.tables import read_table
+from sizing_support import CASES, approx, synthetic_corner
 
-CASES = Path(__file__).parent / "cases"
 AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
-
-
-def approx(expected, rel=1e-6, abs=0.0):
-    """pytest.approx without its 1e-12 absolute floor, which would pass any femtofarad."""
-    return pytest.approx(expected, rel=rel, abs=abs)
-
-
-def synthetic_corner():
-    unit = read_table(CASES / "sizing_unit_synthetic.txt", "inverter_unit")
-    passives = read_table(CASES / "sizing_passives_synthetic.txt", "passives")
-    return corner_from_tables("synthetic", unit, passives, 27, 0.4)
 
 
 def stage(counts):

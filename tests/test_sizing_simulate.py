@@ -8,6 +8,7 @@ import pytest
 from sizing import SizingError
 from sizing.model import Network, frequency_grid, loop_figures
 from sizing.simulate import double_injection, settled_figures
+from sizing_support import injection_files
 
 GRID = frequency_grid(1e3, 1e10, 40)
 
@@ -27,28 +28,6 @@ def loaded_three_poles():
     network.inverter("o", "c", 1e-6)
     network.inverter("c", "f", 1e-6)
     return network
-
-
-def injection_files(folder, network):
-    """Write what the testbench's two injection runs would record."""
-    y = network.admittance(GRID)
-    d, l = network.index["f"], network.index["g"]
-    size = len(network.nodes)
-    voltage_ratio, into_load = [], []
-    for matrix in y:
-        system = np.zeros((size + 1, size + 1), complex)
-        system[:size, :size] = matrix
-        system[d, size], system[l, size], system[size, l], system[size, d] = 1, -1, 1, -1
-        solution = np.linalg.solve(system, np.eye(size + 1)[size])
-        voltage_ratio.append(-solution[d] / solution[l])
-        solution = np.linalg.solve(system, np.eye(size + 1)[d])
-        into_load.append(solution[size])
-    for name, vector, file_name in (("tv", voltage_ratio, "cm1_voltage.txt"),
-                                    ("into_load", into_load, "cm1_current.txt")):
-        vector = np.asarray(vector)
-        rows = [f" frequency re_{name} im_{name}"]
-        rows += [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(GRID, vector)]
-        (folder / file_name).write_text("\n".join(rows) + "\n")
 
 
 def test_double_injection_files_give_the_hand_margin(tmp_path):
