@@ -6,7 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
+
+from measure import wrdata
+from measure.report import MeasureError
 
 from . import SizingError
 
@@ -61,28 +63,16 @@ def run_decks(jobs):
 
 
 def read_columns(path, expected):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames into {name: array}."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"ngspice wrote no {path.name}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise SizingError(f"{path.name} holds no data")
-    header, rows = lines[0], lines[1:]
-
-    # parse every row
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into {name: array}, scale included."""
     try:
-        data = np.array([[float(word) for word in row] for row in rows])
-    except ValueError as error:
-        raise SizingError(f"{path.name} holds a non-numeric value: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise SizingError(f"{path.name} has rows that do not match its {len(header)} columns")
-    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+        table = wrdata.read(path, min_points=1)
+    except MeasureError as error:
+        raise SizingError(str(error)) from None
+    columns = {table.scale_name.lower(): table.scale}
+    columns |= {name.lower(): vector for name, vector in table.vectors.items()}
     missing = [name for name in expected if name.lower() not in columns]
     if missing:
-        raise SizingError(f"{path.name} lacks the vectors {', '.join(missing)}")
-    if not np.all(np.isfinite(data)):
-        raise SizingError(f"{path.name} holds nan or inf")
+        raise SizingError(f"{Path(path).name} lacks the vectors {', '.join(missing)}")
     return columns
 
 

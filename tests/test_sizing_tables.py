@@ -94,13 +94,13 @@ def test_wrdata_columns_read_and_garbled(tmp_path):
     good.write_text(" frequency  re_tv  im_tv\n 1e3 2.0 -0.5\n 1e4 1.5 -1.0\n")
     columns = read_columns(good, ["re_tv"])
     assert np.allclose(columns["re_tv"], [2.0, 1.5])
-    for text, says in ((" frequency re_tv\n 1e3 x\n", "non-numeric"), (" frequency re_tv\n 1e3 1 2\n", "do not match"),
-                       (" frequency re_tv\n 1e3 nan\n", "nan or inf"), (" frequency\n 1e3\n", "lacks the vectors re_tv")):
+    for text, says in ((" frequency re_tv\n 1e3 x\n", "not a number"), (" frequency re_tv\n 1e3 1 2\n", "columns where the header has"),
+                       (" frequency re_tv\n 1e3 nan\n", "is nan"), (" frequency\n 1e3\n", "lacks the vectors re_tv")):
         bad = tmp_path / "bad.txt"
         bad.write_text(text)
         with pytest.raises(SizingError, match=says):
             read_columns(bad, ["re_tv"])
-    with pytest.raises(SizingError, match="wrote no"):
+    with pytest.raises(SizingError, match="no such file"):
         read_columns(tmp_path / "absent.txt", [])
 
 
