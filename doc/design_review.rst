@@ -119,7 +119,8 @@ results table names.
        loading, and measures the outer loop with both local loops closed,
        in every test code. Its peak is -6.1 dB at tt in mission mode and
        -3.8 dB in code 10. The sizing procedure holds it at -5 dB in mission
-       mode. A stage 2 of 24 units would take it to +2.4 dB.
+       mode. A stage 2 of 24 units took it to +2.4 dB in a prototype run
+       outside signoff.
      - the project's ``cm_outer_loop`` row (stab testbench) and
        ``sizing_outer_loop`` row;
        the outer-loop tests in ``tests/test_measure_*``.

@@ -10,7 +10,8 @@ returns most of the output CM to the input.
 
 With 16 units per stage-2 gain inverter the outer loop peaked at -0.6 dB at
 tt, and with 24 units at +2.4 dB, with a negative margin, which is an
-oscillation. A local CM loop broken at its I6 gates with this outer loop
+oscillation. These two figures come from the prototype runs outside signoff
+that the note "Slow corner: the channel loses its gain" describes. A local CM loop broken at its I6 gates with this outer loop
 still closed leaves a circuit that can itself be unstable, and its margin can
 then read 360 degrees too high. That case was found by analysis of the plan
 and was not simulated here.
@@ -24,6 +25,7 @@ under unity in mission mode at tt, slow and fast, which holds stage 2's
 lambda at 1. The stab testbench measures the outer loop with both local loops
 closed, in mission mode and in each test code, and the project's
 ``cm_outer_loop`` row holds its peak at -3 dB or lower. The peak is -6.1 dB at
-tt in mission mode and -3.8 dB in code 10, where the selected gate loads cm1.
+tt in mission mode and -3.8 dB in code 10, where the selected gate loads cm1,
+in the whole ``signoff run`` that ``.ci/run`` made, on the schematic.
 The stab testbench measures each local loop with the outer loop opened by an
 AC-only clamp of the OTA input CM, which keeps the network's loading.

@@ -6,7 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 from measure import wrdata
 from measure.report import MeasureError
 

@@ -37,13 +37,13 @@ The half circuit is broken where the testbench breaks it:
 
 The outer loop runs through both stages, each of which inverts the CM, so it is positive feedback at DC. Above a stage loop's crossover the stage's CM gain rises toward its differential gain, and Cf returns most of the output CM, so the loop peaks between about 4 MHz (slow) and 400 MHz (fast). The bench gives its peak in dB, found on the grid and then refined between the neighbours of the highest point, because a lightly damped loop can peak between grid points.
 
-`bb_vref` feeds the I7 gates of both stages through its source resistance (40 kOhm at tt), measured with its capacitance at every corner. The I7 Miller capacitance moves `vref` with each feed node, and I7 turns that back into feed current. For a stage 2 of 9 gain units with I2 = 3, I3 = I4 = I5 = 1 and I7 = 4 at the fast corner, the model gives 65.5 degrees of CM margin against 65.3 simulated, where it gave 57.0 with `vref` held.
+`bb_vref` feeds the I7 gates of both stages through its source resistance (40 kOhm at tt), measured with its capacitance at every corner. The I7 Miller capacitance moves `vref` with each feed node, and I7 turns that back into feed current. For a stage 2 of 9 gain units with I2 = 3, I3 = I4 = I5 = 1 and I7 = 4 at the fast corner, the model gives 65.5 degrees of CM margin against 65.3 simulated, where it gave 57.0 with `vref` held (scratch runs of this bench on a netlist with that stage 2, outside the repository).
 
 The differential loop is a half circuit of the input, the stage-1 output and both sides of the output wire. Loop gains come from voltage and current injection, the same way as in the simulation.
 
 The test bus is measured in the unit run of each corner. Its gates are held off, `cm1` and `cm2` are biased at the `inv_1` trip point, and each is driven in turn at 1 MHz. The capacitance that this gives (about 19 fF at every corner) is placed on the cm node of the matching stage. The model leaves out the selected test codes, in which a gate is on and the pin's 10 kOhm and 10 pF load the node. Those codes are left to the stab testbench.
 
-The DC common mode is solved for both stages in the network, with every inverter linearised about its trip point. For stage 1 alone this equals equations 4 and 17. Note that the estimator term of equation 17 carries eps4 as well as eps2, which the nodal solution shows. The closed-loop gain is G0/(1 + (1 + Rf/Rin')/A0). Here A0 must include the current that the source drives forward through Rin and Rf into the OTA output. At the slow corner this current takes about 2 dB off the gain that the loaded A0 alone would give, so the bench prints both `pred_a0_db` and `pred_a0_eff_db`.
+The DC common mode is solved for both stages in the network, with every inverter linearised about its trip point. For stage 1 alone this equals equations 4 and 17. Note that the estimator term of equation 17 carries eps4 as well as eps2, which the nodal solution shows. The closed-loop gain is G0/(1 + (1 + Rf/Rin')/A0). Here A0 must include the current that the source drives forward through Rin and Rf into the OTA output. At the slow corner this current takes about 2 dB off the gain that the loaded A0 alone would give (this bench at slow), so the bench prints both `pred_a0_db` and `pred_a0_eff_db`.
 
 The offset of a position of n instances of N units in total is a/N + b/n in variance. Here a is the area term of one unit and b the term that the kit draws once per instance. Both come from the mismatch table.
 
@@ -60,7 +60,7 @@ Every rule holds at every corner of the specification (tt, slow and fast), becau
 
 The two stages share the outer loop, so one must be chosen first. Stage 1 keeps its priority. Its search starts from the stage-1 choice that keeps its own margin alone. The stage-2 estimator that gives the outer loop its lowest peak with that stage 1 is taken as its partner, and stage 1 is chosen again beside it. The partner is found again for each new stage 1, for at most three rounds, until stage 1 settles. Stage 2 then takes the largest ratios that the rules leave it beside that stage 1, and stage 1 is checked once more beside the final stage 2.
 
-The -5 dB bound leaves room for the test codes. A selected bus gate puts its on-resistance, the 10 kOhm series resistor and the 10 pF pin load on `cm1` or `cm2`, which raises the peak by up to 2.6 dB (code 10 at tt), and the stab testbench holds every code to -3 dB. Each stage-2 unit raises the peak by 1.2 to 1.5 dB between 6 and 9 units, and at 9 and 10 units no pair that the search tries keeps both the outer loop and the CM error. This is why the outer loop also bounds the stage-2 size.
+The -5 dB bound leaves room for the test codes. A selected bus gate puts its on-resistance, the 10 kOhm series resistor and the 10 pF pin load on `cm1` or `cm2`, which raises the peak by up to 2.6 dB (code 10 at tt, stab testbench, before the present estimator sizes), and the stab testbench holds every code to -3 dB. Each stage-2 unit raises the peak by 1.2 to 1.5 dB between 6 and 9 units, and at 9 and 10 units no pair that the search tries keeps both the outer loop and the CM error. This is why the outer loop also bounds the stage-2 size.
 
 The CM-error bound takes half of the 4% row, because the cm testbench draws no mismatch. A small lambda with I7 rounded from a small I4 can leave 3% at the fast corner, which the other rules would accept. The predicted error is the nodal DC solution of both stages in the network, which matches the simulation within 0.005 percentage points.
 
@@ -83,7 +83,7 @@ The simulated outer loop comes from the same double injection across the output 
 
 ## Limits of the model
 
-- The model reads the outer loop's peak 0.35 to 0.45 dB higher than the simulation at tt and fast, and 0.7 dB higher at slow. The bound is therefore slightly conservative.
+- The model reads the outer loop's peak 0.35 to 0.45 dB higher than the simulation at tt and fast, and 0.6 to 0.7 dB higher at slow (this bench at each corner). The bound is therefore slightly conservative.
 - The selected test codes are not modelled. You must run the stab testbench on a choice before you adopt it.
 - The pair search is not exhaustive. It tries one stage-2 partner for each stage 1 (the one with the lowest peak), so a stage-2 size can be given up although another pair would keep every rule.
 - The injection sources short `Rwire_feed` and the output wires, which moves poles of a few GHz only.
