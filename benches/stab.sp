@@ -26,11 +26,11 @@ Vinj_om outm xdut.core_om dc 0 ac 0
 Iinj_op 0 xdut.core_op dc 0 ac 0
 Iinj_om 0 xdut.core_om dc 0 ac 0
 
-* injection across each stage's feed strap: y is the feed side, x the I6 gates
-Vinj_f1 xdut.xcore.xstage1.g6 xdut.xcore.xstage1.feed dc 0 ac 0
-Iinj_f1 0 xdut.xcore.xstage1.feed dc 0 ac 0
-Vinj_f2 xdut.xcore.xstage2.g6 xdut.xcore.xstage2.feed dc 0 ac 0
-Iinj_f2 0 xdut.xcore.xstage2.feed dc 0 ac 0
+* injection across each stage's CMFB strap: y is the feed side, x the I6 gates
+Vinj_f1 xdut.g6_1 xdut.feed1 dc 0 ac 0
+Iinj_f1 0 xdut.feed1 dc 0 ac 0
+Vinj_f2 xdut.g6_2 xdut.feed2 dc 0 ac 0
+Iinj_f2 0 xdut.feed2 dc 0 ac 0
 
 * AC-only clamp of the OTA input CM, which opens the outer CM loop and keeps its loading
 * Note that it holds the CM at its own operating point, so it moves no bias when enabled.
@@ -102,7 +102,7 @@ foreach code 00 01 10 11
   alter vclamp dc = 1
   alter vinj_f1 ac = 1
   ac dec 20 1e3 10e9
-  let tv_cm1 = -v(xdut.xcore.xstage1.feed) / v(xdut.xcore.xstage1.g6)
+  let tv_cm1 = -v(xdut.feed1) / v(xdut.g6_1)
   set plot_tv_cm1 = $curplot
   alter vinj_f1 ac = 0
   alter iinj_f1 ac = 1
@@ -112,7 +112,7 @@ foreach code 00 01 10 11
   alter iinj_f1 ac = 0
   alter vinj_f2 ac = 1
   ac dec 20 1e3 10e9
-  let tv_cm2 = -v(xdut.xcore.xstage2.feed) / v(xdut.xcore.xstage2.g6)
+  let tv_cm2 = -v(xdut.feed2) / v(xdut.g6_2)
   set plot_tv_cm2 = $curplot
   alter vinj_f2 ac = 0
   alter iinj_f2 ac = 1

@@ -1,5 +1,5 @@
 * bb_stage1 input stage
-.subckt bb_stage1 ip im op om cm vref vdd vss
+.subckt bb_stage1 ip im op om cm feed g6 vref vdd vss
 
 * gain inverters I1 (ip to om) and I1' (im to op)
 XI1_00 om ip vdd vss sg13g2_inv_4 ; 16 x inv_4 = 64 units: the stage-1 noise share, 16 instances for per-instance mismatch
@@ -94,8 +94,6 @@ XI7_2 feed vref vdd vss sg13g2_inv_1
 XI7_3 feed vref vdd vss sg13g2_inv_1
 
 * estimated wire loads, replaced by extraction once drawn
-* Note that the stab testbench breaks the CM loop across Rwire_feed.
-Rwire_feed feed g6 50 ; strap from I4, I5 and I7 to the 32 I6 gates
 Cwire_g6 g6 vss 20f
 Cwire_op op vss 15f
 Cwire_om om vss 15f

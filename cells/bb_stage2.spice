@@ -1,41 +1,41 @@
 * bb_stage2 output stage
-.subckt bb_stage2 ip im op om cm vref vdd vss
+.subckt bb_stage2 ip im op om cm feed g6 vref vdd vss
 
 * gain inverters I1 (ip to om) and I1' (im to op)
-XI1_0 om ip vdd vss sg13g2_inv_1 ; 8 units: enough gain into Rf at tt, small enough to keep the output pole dominant
-XI1_1 om ip vdd vss sg13g2_inv_1
-XI1_2 om ip vdd vss sg13g2_inv_1
-XI1_3 om ip vdd vss sg13g2_inv_1
-XI1_4 om ip vdd vss sg13g2_inv_1
-XI1_5 om ip vdd vss sg13g2_inv_1
-XI1_6 om ip vdd vss sg13g2_inv_1
-XI1_7 om ip vdd vss sg13g2_inv_1
-XI1B_0 op im vdd vss sg13g2_inv_1 ; matches I1
-XI1B_1 op im vdd vss sg13g2_inv_1
-XI1B_2 op im vdd vss sg13g2_inv_1
-XI1B_3 op im vdd vss sg13g2_inv_1
-XI1B_4 op im vdd vss sg13g2_inv_1
-XI1B_5 op im vdd vss sg13g2_inv_1
-XI1B_6 op im vdd vss sg13g2_inv_1
-XI1B_7 op im vdd vss sg13g2_inv_1
+XI1_0 om ip vdd vss sg13g2_inv_4 ; 32 units
+XI1_1 om ip vdd vss sg13g2_inv_4
+XI1_2 om ip vdd vss sg13g2_inv_4
+XI1_3 om ip vdd vss sg13g2_inv_4
+XI1_4 om ip vdd vss sg13g2_inv_4
+XI1_5 om ip vdd vss sg13g2_inv_4
+XI1_6 om ip vdd vss sg13g2_inv_4
+XI1_7 om ip vdd vss sg13g2_inv_4
+XI1B_0 op im vdd vss sg13g2_inv_4 ; matches I1
+XI1B_1 op im vdd vss sg13g2_inv_4
+XI1B_2 op im vdd vss sg13g2_inv_4
+XI1B_3 op im vdd vss sg13g2_inv_4
+XI1B_4 op im vdd vss sg13g2_inv_4
+XI1B_5 op im vdd vss sg13g2_inv_4
+XI1B_6 op im vdd vss sg13g2_inv_4
+XI1B_7 op im vdd vss sg13g2_inv_4
 
 * CMFB inverters I6 and I6' on the outputs
-XI6_0 om g6 vdd vss sg13g2_inv_1 ; alpha = 1
-XI6_1 om g6 vdd vss sg13g2_inv_1
-XI6_2 om g6 vdd vss sg13g2_inv_1
-XI6_3 om g6 vdd vss sg13g2_inv_1
-XI6_4 om g6 vdd vss sg13g2_inv_1
-XI6_5 om g6 vdd vss sg13g2_inv_1
-XI6_6 om g6 vdd vss sg13g2_inv_1
-XI6_7 om g6 vdd vss sg13g2_inv_1
-XI6B_0 op g6 vdd vss sg13g2_inv_1 ; matches I6
-XI6B_1 op g6 vdd vss sg13g2_inv_1
-XI6B_2 op g6 vdd vss sg13g2_inv_1
-XI6B_3 op g6 vdd vss sg13g2_inv_1
-XI6B_4 op g6 vdd vss sg13g2_inv_1
-XI6B_5 op g6 vdd vss sg13g2_inv_1
-XI6B_6 op g6 vdd vss sg13g2_inv_1
-XI6B_7 op g6 vdd vss sg13g2_inv_1
+XI6_0 om g6 vdd vss sg13g2_inv_4 ; alpha = 1
+XI6_1 om g6 vdd vss sg13g2_inv_4
+XI6_2 om g6 vdd vss sg13g2_inv_4
+XI6_3 om g6 vdd vss sg13g2_inv_4
+XI6_4 om g6 vdd vss sg13g2_inv_4
+XI6_5 om g6 vdd vss sg13g2_inv_4
+XI6_6 om g6 vdd vss sg13g2_inv_4
+XI6_7 om g6 vdd vss sg13g2_inv_4
+XI6B_0 op g6 vdd vss sg13g2_inv_4 ; matches I6
+XI6B_1 op g6 vdd vss sg13g2_inv_4
+XI6B_2 op g6 vdd vss sg13g2_inv_4
+XI6B_3 op g6 vdd vss sg13g2_inv_4
+XI6B_4 op g6 vdd vss sg13g2_inv_4
+XI6B_5 op g6 vdd vss sg13g2_inv_4
+XI6B_6 op g6 vdd vss sg13g2_inv_4
+XI6B_7 op g6 vdd vss sg13g2_inv_4
 
 * CM estimator I2, I2' and I3
 XI2_0 cm op vdd vss sg13g2_inv_1 ; lambda = 1
@@ -46,17 +46,20 @@ XI3_0 cm cm vdd vss sg13g2_inv_1 ; 2 units, lambda = 1: a larger lambda in stage
 XI3_1 cm cm vdd vss sg13g2_inv_1
 
 * CMFB amplifier I4, I5 and reference inverter I7
-XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units; the output node is the dominant CM pole here, feed stays fast
+XI4_0 feed cm vdd vss sg13g2_inv_1 ; 4 units
 XI4_1 feed cm vdd vss sg13g2_inv_1
+XI4_2 feed cm vdd vss sg13g2_inv_1
+XI4_3 feed cm vdd vss sg13g2_inv_1
 XI5_0 feed feed vdd vss sg13g2_inv_1 ; rho = 1
 XI5_1 feed feed vdd vss sg13g2_inv_1
-XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 1.5, equation 10 at tt
+XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta 1.5
 XI7_1 feed vref vdd vss sg13g2_inv_1
 XI7_2 feed vref vdd vss sg13g2_inv_1
+XI7_3 feed vref vdd vss sg13g2_inv_1
+XI7_4 feed vref vdd vss sg13g2_inv_1
+XI7_5 feed vref vdd vss sg13g2_inv_1
 
 * estimated wire loads, replaced by extraction once drawn
-* Note that the stab testbench breaks the CM loop across Rwire_feed.
-Rwire_feed feed g6 20 ; strap from I4, I5 and I7 to the 16 I6 gates
 Cwire_g6 g6 vss 5f
 Cwire_op op vss 10f
 Cwire_om om vss 10f

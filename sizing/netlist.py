@@ -7,6 +7,7 @@ from . import SizingError
 
 KIT_STRENGTHS = (1, 2, 4, 8, 16)
 BUS_NODES = ("vref", "cm1", "cm2", "atest", "vdd", "vss")
+STAGE_PORTS = ["ip", "im", "op", "om", "cm", "feed", "g6", "vref", "vdd", "vss"]
 
 # pins (Y, A) of each position in a stage
 POSITIONS = {
@@ -99,8 +100,8 @@ def read_stage(subckts, name):
     if name not in subckts:
         raise SizingError(f"the netlist has no subcircuit {name}")
     ports, body = subckts[name]
-    if ports != ["ip", "im", "op", "om", "cm", "vref", "vdd", "vss"]:
-        raise SizingError(f"{name} has the ports {' '.join(ports)}, not ip im op om cm vref vdd vss")
+    if ports != STAGE_PORTS:
+        raise SizingError(f"{name} has the ports {' '.join(ports)}, not {' '.join(STAGE_PORTS)}")
     positions = {position: [] for position in POSITIONS}
     wire_caps, wire_resistors = {}, []
 

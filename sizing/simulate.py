@@ -68,8 +68,7 @@ def closed_loop_deck(header_path, netlist_path, vref_path, channel, bus):
     lines += ["Vinj_op outp core_op dc 0 ac 0", "Vinj_om outm core_om dc 0 ac 0",
               "Iinj_op 0 core_op dc 0 ac 0", "Iinj_om 0 core_om dc 0 ac 0"]
     for stage in (1, 2):
-        lines += [f"Vinj_f{stage} xcore.xstage{stage}.g6 xcore.xstage{stage}.feed dc 0 ac 0",
-                  f"Iinj_f{stage} 0 xcore.xstage{stage}.feed dc 0 ac 0"]
+        lines += [f"Vinj_f{stage} g6_{stage} feed{stage} dc 0 ac 0", f"Iinj_f{stage} 0 feed{stage} dc 0 ac 0"]
 
     # Clamp the OTA input CM for AC only. This opens the outer CM loop for the stage loops
     # and leaves the bias where it was.
@@ -98,7 +97,7 @@ def closed_loop_deck(header_path, netlist_path, vref_path, channel, bus):
     control.append("alter vclamp dc = 1")
     for stage in (1, 2):
         control += [f"alter vinj_f{stage} ac = 1", f"ac {AC_RANGE}",
-                    f"let tv = -v(xcore.xstage{stage}.feed) / v(xcore.xstage{stage}.g6)"]
+                    f"let tv = -v(feed{stage}) / v(g6_{stage})"]
         control += write_complex(f"cm{stage}_voltage.txt", ["tv"])
         control += [f"alter vinj_f{stage} ac = 0", f"alter iinj_f{stage} ac = 1", f"ac {AC_RANGE}",
                     f"let into_load = -i(vinj_f{stage})"]

@@ -35,7 +35,7 @@ def test_counts_follow_the_cell_names():
 def test_wire_loads_are_read():
     stage1, stage2, between = read_ota(ota_text())
     assert stage1.wire_caps == approx({"g6": 20e-15, "op": 15e-15, "om": 15e-15, "cm": 5e-15})
-    assert stage1.wire_resistors == [("Rwire_feed", "feed", "g6", 50.0)]
+    assert stage1.wire_resistors == []
     assert stage2.wire_caps["g6"] == approx(5e-15)
     assert between == approx(10e-15)
 
@@ -95,11 +95,11 @@ def test_open_loop_deck_breaks_only_the_inputs():
     channel = channel_lines((CASES / "sizing_channel.spice").read_text())
     bus = read_testbus(bus_text())
     deck = open_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus)
-    assert "Xcore ota_ip ota_im core_op core_om cm1 cm2 vref vdd vss bb_ota" in deck
+    assert "Xcore ota_ip ota_im core_op core_om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota" in deck
     assert "Lbreak_p ip ota_ip 1e9" in deck and "Cdrive_m drive_m ota_im 1" in deck
     closed = closed_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus)
     assert "Xcore ip im core_op core_om" in closed
-    assert "Vinj_f1 xcore.xstage1.g6 xcore.xstage1.feed" in closed
+    assert "Vinj_f1 g6_1 feed1" in closed and "Rstrap_1 feed1 g6_1 50" in closed
     assert "set num_threads=1" in closed and "set num_threads=1" in deck
 
 

@@ -1,6 +1,8 @@
 * channel for the sizing tests
 .subckt bb_channel inp inm outp outm t0 t1 atest vdd vss
-Xcore ip im core_op core_om cm1 cm2 vref vdd vss bb_ota
+Xcore ip im core_op core_om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota
+Rstrap_1 feed1 g6_1 50
+Rstrap_2 feed2 g6_2 20
 Xvref vref vdd vss bb_vref
 Xdecoder t0 t1 s0 s0n s1 s1n s2 s2n vdd vss bb_testdec
 Xbus s0 s0n s1 s1n s2 s2n vref cm1 cm2 atest vdd vss bb_testbus

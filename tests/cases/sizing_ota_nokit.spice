@@ -5,7 +5,7 @@
 .ends
 .subckt sg13g2_inv_4 Y A VDD VSS
 .ends
-.subckt bb_stage1 ip im op om cm vref vdd vss
+.subckt bb_stage1 ip im op om cm feed g6 vref vdd vss
 XI1_0 om ip vdd vss sg13g2_inv_4
 XI1_1 om ip vdd vss sg13g2_inv_4
 XI1_2 om ip vdd vss sg13g2_inv_4
@@ -34,13 +34,12 @@ XI7_1 feed vref vdd vss sg13g2_inv_1
 XI7_2 feed vref vdd vss sg13g2_inv_1
 XI7_3 feed vref vdd vss sg13g2_inv_1
 XI7_4 feed vref vdd vss nokit_inv_1
-Rwire_feed feed g6 50
 Cwire_g6 g6 vss 20f
 Cwire_op op vss 15f
 Cwire_om om vss 15f
 Cwire_cm cm vss 5f
 .ends bb_stage1
-.subckt bb_stage2 ip im op om cm vref vdd vss
+.subckt bb_stage2 ip im op om cm feed g6 vref vdd vss
 XI1_0 om ip vdd vss sg13g2_inv_1
 XI1_1 om ip vdd vss sg13g2_inv_1
 XI1_2 om ip vdd vss sg13g2_inv_1
@@ -68,14 +67,13 @@ XI5_0 feed feed vdd vss sg13g2_inv_1
 XI7_0 feed vref vdd vss sg13g2_inv_1
 XI7_1 feed vref vdd vss ; wrapped line
 + sg13g2_inv_1
-Rwire_feed feed g6 20
 Cwire_g6 g6 vss 5f
 Cwire_op op vss 10f
 Cwire_om om vss 10f
 .ends bb_stage2
-.subckt bb_ota ip im op om cm1 cm2 vref vdd vss
-Xstage1 ip im o1p o1m cm1 vref vdd vss bb_stage1
-Xstage2 o1p o1m op om cm2 vref vdd vss bb_stage2
+.subckt bb_ota ip im op om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss
+Xstage1 ip im o1p o1m cm1 feed1 g6_1 vref vdd vss bb_stage1
+Xstage2 o1p o1m op om cm2 feed2 g6_2 vref vdd vss bb_stage2
 Cwire_o1p o1p vss 10f
 Cwire_o1m o1m vss 10f
 .ends bb_ota
