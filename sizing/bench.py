@@ -11,20 +11,22 @@ import numpy as np
 
 from . import SizingError
 from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
-from .netlist import POSITIONS, channel_lines, read_ota, read_testbus, spice_number
-from .predict import (common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma, ota_noise,
-                      outer_loop, power_by_position)
-from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, MARGIN_DEG,
-                        OUTER_PEAK_DB, STAGE2_MAX_UNITS, choose, dm_margin, estimator_limit, estimator_units,
-                        stage2_gain_floor, with_gain_units)
+from .netlist import (POSITIONS, channel_lines, model_nets, net_capacitance, read_load, read_ota, read_testbus,
+                      spice_number, wire_loads)
+from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
+                      ota_noise, outer_loop, power_by_position)
+from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
+                        MARGIN_DEG, OUTER_PEAK_DB, choose, estimator_limit, estimator_units, with_load)
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
-from .stages import Surroundings, cells_of, common_mode_dc, corner_from_tables, stage_equations
+from .stages import TEST_CODES, Surroundings, cells_of, common_mode_dc, corner_from_tables, output_load, stage_equations
 
 LIMITS = Path("signoff/baseband.limits.toml")
 CHANNEL = Path("cells/bb_channel.spice")
 VREF = Path("cells/bb_vref.spice")
+CELL_FILES = (Path("cells/bb_stage1.spice"), Path("cells/bb_stage2.spice"), Path("cells/bb_ota.spice"))
 MARGIN_CORNERS = ("tt", "slow", "fast")
+SKEWED_PROCESSES = ("sf", "fs")
 LOOPS = ("cm1", "cm2", "dm")
 
 
@@ -62,6 +64,14 @@ def specification_corners(this_name, this_vdd, this_temp):
         if corner["name"] == this_name and (abs(corner["vdd"] - this_vdd) > 1e-9 or abs(corner["temp"] - this_temp) > 1e-9):
             raise SizingError(f"corner {this_name} of {LIMITS} differs from SIGNOFF_VDD and SIGNOFF_TEMP")
     return corners
+
+
+def skewed_corners(corners):
+    """The skewed processes at both supply ends and both temperature ends of the specification, passives typical."""
+    supplies = sorted({min(corner["vdd"] for corner in corners), max(corner["vdd"] for corner in corners)})
+    temps = sorted({min(corner["temp"] for corner in corners), max(corner["temp"] for corner in corners)})
+    return [{"name": f"{process}_{round(vdd * 100):03d}v_{round(temp)}c", "process": process, "vdd": vdd, "temp": temp}
+            for process in SKEWED_PROCESSES for vdd in supplies for temp in temps]
 
 
 def run_everything(name, work, header, netlist, vref_path, channel, bus, corners):
@@ -109,11 +119,13 @@ def print_units(here, tables, area, instance):
     figure("gmid_current_ua", np.interp(here.trip, nmos["vgs"], nmos["id"]))
 
 
-def print_choice(name, stage1, stage2, state, here, around):
+def print_choice(name, stage1, stage2, state, here, around, skewed):
     progress("applying the sizing procedure")
     # Note that tt comes first at every corner, so equation 10 takes A at tt and every run makes one choice.
     margin_corners = [state[corner] for corner in MARGIN_CORNERS]
-    choice = choose(stage1, stage2, margin_corners, list(state.values()), around)
+    skewed_state = [state[corner["name"]] for corner in skewed]
+    choice = choose(stage1, stage2, margin_corners, margin_corners, around, skewed_state)
+    loaded = with_load(around, choice.load_side)
     differs = []
     for label, netlist_stage, chosen in (("s1", stage1, choice.stage1), ("s2", stage2, choice.stage2)):
         for position in POSITIONS:
@@ -125,6 +137,16 @@ def print_choice(name, stage1, stage2, state, here, around):
         figure(f"choice_{label}_beta", chosen.ratio("i7", "i4"))
     figure("choice_s1_strength", choice.stage1.positions["i1"][0])
     figure("choice_noise_units", choice.noise_units)
+
+    # show the load, chosen and in the netlist
+    figure("choice_load_um", choice.load_side * 1e6)
+    figure("choice_load_floor_um", choice.load_floor_side * 1e6)
+    figure("choice_load_ceiling_um", choice.load_ceiling_side * 1e6)
+    figure("net_load_w_um", around.load_width * 1e6)
+    figure("net_load_l_um", around.load_length * 1e6)
+    figure("choice_load_pf", output_load(here, loaded) * 1e12 - (around.load_c + around.output_wire_c) * 1e12)
+    if abs(around.load_width - choice.load_side) > 1e-9 or abs(around.load_length - choice.load_side) > 1e-9:
+        differs.append("load")
     figure("choice_power_uw", sum(power_by_position(choice.stage1, choice.stage2, here).values()) * 1e6)
 
     # show the estimator share of each stage, chosen and in the netlist
@@ -135,40 +157,42 @@ def print_choice(name, stage1, stage2, state, here, around):
         figure(f"net_{label}_estimator_units", estimator_units(netlist_stage))
         figure(f"net_{label}_estimator_power_uw", estimator_power(netlist_stage, here) * 1e6)
 
-    # predict the chosen CM errors and loops at this corner, and the outer loop at every margin corner
-    chosen_levels = common_mode_error(choice.stage1, choice.stage2, here, around)
+    # predict the choice at this corner
+    figure("choice_gain_db", gains(choice.stage1, choice.stage2, here, loaded)["gain_db"])
+    figure("choice_noise_nv", noise_density(choice.stage1, choice.stage2, here, loaded) * 1e9)
+    figure("choice_bw_mhz", bandwidth(choice.stage1, choice.stage2, here, loaded) / 1e6)
+    chosen_levels = common_mode_error(choice.stage1, choice.stage2, here, loaded)
     figure("choice_cm_err_pct", chosen_levels["cm_err_pct"])
     figure("choice_cm1_err_pct", chosen_levels["cm1_err_pct"])
-    chosen_loops = loops(choice.stage1, choice.stage2, here, around)
+    chosen_loops = loops(choice.stage1, choice.stage2, here, loaded)
     for loop_name in LOOPS:
         dc_db, figures = chosen_loops[loop_name]
         if figures:
             figure(f"choice_pm_{loop_name}_deg", figures.margin_deg)
         else:
             note(f"the chosen {loop_name} loop stays below 0 dB ({dc_db:.1f} dB at DC), so it has no phase margin")
+
+    # predict the outer loop at every margin corner in its worst code, and the CM at the skewed corners
     for corner in margin_corners:
-        figure(f"choice_cm_outer_peak_{corner.name}_db", outer_loop(choice.stage1, choice.stage2, corner, around).peak_db)
+        peaks = {code: outer_loop(choice.stage1, choice.stage2, corner, loaded, code).peak_db for code in TEST_CODES}
+        worst = max(peaks, key=peaks.get)
+        figure(f"choice_cm_outer_peak_{corner.name}_db", peaks[worst])
+        figure(f"choice_cm_outer_code_{corner.name}", int(worst, 2))
+    for corner in skewed_state:
+        levels = common_mode_error(choice.stage1, choice.stage2, corner, loaded)
+        figure(f"choice_cm_err_{corner.name}_pct", levels["cm_err_pct"])
+        figure(f"choice_cm1_err_{corner.name}_pct", levels["cm1_err_pct"])
     figure("choice_differs", len(differs))
     used = ", ".join(corner.name for corner in margin_corners)
-    note(f"the choice keeps {MARGIN_DEG:g} degrees, the outer CM loop's peak at {OUTER_PEAK_DB:g} dB and the output CM "
-         f"within {CM_ERROR_PCT:g}% at {used}, the noise budget at every corner and the estimator within "
-         f"{ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
-    note("the outer CM loop is judged in mission mode only; the stab testbench judges the test codes")
+    note(f"the choice keeps {GAIN_FLOOR_DB + GAIN_MARGIN_DB:g} dB, {MARGIN_DEG:g} degrees, the outer CM loop's peak "
+         f"at {OUTER_PEAK_DB:g} dB in every test code and both stages' CM within {CM_ERROR_PCT:g}% at {used}, "
+         f"the output CM within {CM_ERROR_PCT:g}% at the skewed corners, the noise budget at every corner and "
+         f"the estimator within {ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
     if differs:
         note("the netlist differs from the choice in " + ", ".join(differs))
     for text in choice.notes:
         note(text)
-    figure("stage2_pm_limit_units", choice.pm_limit_units)
-
-    # size stage 2 against the gain floor, and show what that size does to tt
-    floor = stage2_gain_floor(stage1, stage2, here, around)
-    if not floor:
-        note(f"no stage 2 up to {STAGE2_MAX_UNITS} units reaches the {GAIN_FLOOR_DB:g} dB gain floor at {name}")
-        return
-    figure("stage2_floor_units", floor)
-    tt_margin = dm_margin(stage1, with_gain_units(stage2, [1] * floor), state["tt"], around)
-    if math.isfinite(tt_margin):
-        figure("stage2_floor_pm_tt_deg", tt_margin)
+    return choice
 
 
 def estimator_power(stage, corner):
@@ -180,6 +204,7 @@ def predictions(stage1, stage2, here, around, area, instance):
     predicted = gains(stage1, stage2, here, around) | common_mode_error(stage1, stage2, here, around)
     predicted["loops"] = loops(stage1, stage2, here, around)
     predicted["outer"] = outer_loop(stage1, stage2, here, around)
+    predicted["outer_codes"] = {code: outer_loop(stage1, stage2, here, around, code) for code in TEST_CODES[1:]}
     predicted["noise"] = noise_density(stage1, stage2, here, around)
     predicted["offset"] = offset_sigma(stage1, stage2, here, around, area, instance)
     predicted["power_parts"] = power_by_position(stage1, stage2, here)
@@ -194,6 +219,10 @@ def predictions(stage1, stage2, here, around, area, instance):
     figure("pred_cm_outer_dc_db", predicted["outer"].dc_db)
     figure("pred_cm_outer_peak_db", predicted["outer"].peak_db)
     figure("pred_cm_outer_peak_mhz", predicted["outer"].peak_hz / 1e6)
+    for code, peak in predicted["outer_codes"].items():
+        figure(f"pred_cm_outer_peak_{code}_db", peak.peak_db)
+    figure("pred_load_pf", output_load(here, around) * 1e12 - (around.load_c + around.output_wire_c) * 1e12)
+    figure("pred_bw_mhz", bandwidth(stage1, stage2, here, around) / 1e6)
 
     # section-2 figures of each stage alone
     levels = common_mode_dc(stage1, stage2, here, around)
@@ -229,6 +258,8 @@ def print_simulated(work):
     figure("sim_cm_outer_dc_db", simulated["outer"].dc_db)
     figure("sim_cm_outer_peak_db", simulated["outer"].peak_db)
     figure("sim_cm_outer_peak_mhz", simulated["outer"].peak_hz / 1e6)
+    for code, peak in simulated["outer_codes"].items():
+        figure(f"sim_cm_outer_peak_{code}_db", peak.peak_db)
     figure("sim_noise_nv", simulated["noise"] * 1e9)
     figure("sim_power_uw", simulated["power"] * 1e6)
     return simulated
@@ -252,6 +283,8 @@ def print_differences(predicted, simulated):
                  f"phase margin there and diff_pm_{loop_name}_deg is not printed")
     figure("diff_cm_outer_dc_db", simulated["outer"].dc_db - predicted["outer"].dc_db)
     figure("diff_cm_outer_peak_db", simulated["outer"].peak_db - predicted["outer"].peak_db)
+    for code, peak in simulated["outer_codes"].items():
+        figure(f"diff_cm_outer_peak_{code}_db", peak.peak_db - predicted["outer_codes"][code].peak_db)
     figure("diff_noise_nv", (simulated["noise"] - predicted["noise"]) * 1e9)
     figure("diff_noise_pct", (simulated["noise"] / predicted["noise"] - 1) * 100)
     figure("diff_power_uw", (simulated["power"] - predicted["power"]) * 1e6)
@@ -266,24 +299,37 @@ def main():
     header = Path(told["SIGNOFF_HEADER"]).resolve()
     netlist = Path(told["SIGNOFF_NETLIST"]).resolve()
 
-    # read counts, wire loads and corners
-    progress(f"reading {netlist.name} at corner {name}")
+    # read the counts from the cells, and the wire loads from the netlist that is simulated
+    progress(f"reading the cells and {netlist.name} at corner {name}")
+    missing = [str(path) for path in CELL_FILES if not (started / path).is_file()]
+    if missing:
+        raise SizingError(f"the cell files {', '.join(missing)} are missing")
+    stage1, stage2, nets = read_ota("".join((started / path).read_text() + "\n" for path in CELL_FILES))
     netlist_text = netlist.read_text()
-    stage1, stage2, between = read_ota(netlist_text)
+    capacitance = net_capacitance(netlist_text, "bb_ota", model_nets(nets))
+    inputs, input_cross, vref_wire = wire_loads(stage1, stage2, nets, capacitance)
     bus = read_testbus(netlist_text)
+
+    # read the channel's wires and output load
     channel = channel_lines((started / CHANNEL).read_text())
     named = channel[2]
     wire = {key: spice_number(named[key][2].split()[3]) for key in ("cwire_op", "cwire_ip") if key in named}
-    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0), wire.get("cwire_ip", 0.0), between)
+    load_width, load_length = read_load(named)
+    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0),
+                          wire.get("cwire_ip", 0.0) + (inputs["ip"] + inputs["im"]) / 2, 0.0,
+                          load_width, load_length, input_cross, vref_wire)
     corners = specification_corners(name, float(told["SIGNOFF_VDD"]), float(told["SIGNOFF_TEMP"]))
+    skewed = skewed_corners(corners)
+    print_wires(stage1, stage2, inputs, input_cross, vref_wire, capacitance)
 
     # run every deck
     os.chdir(work)
-    rewritten = run_everything(name, work, header, netlist, (started / VREF).resolve(), channel, bus, corners)
+    rewritten = run_everything(name, work, header, netlist, (started / VREF).resolve(), channel, bus,
+                               corners + skewed)
 
     # write and read back the tables
     progress("writing and reading the tables")
-    temps = {corner["name"]: corner["temp"] for corner in corners} | {name: float(told["SIGNOFF_TEMP"])}
+    temps = {corner["name"]: corner["temp"] for corner in corners + skewed} | {name: float(told["SIGNOFF_TEMP"])}
     state, tables = {}, {}
     for corner_name, temp in temps.items():
         tables[corner_name] = unit_tables(work / "tables" / corner_name, corner_name)
@@ -303,7 +349,7 @@ def main():
         figure(f"net_{label}_beta", stage.ratio("i7", "i4"))
 
     # choose, predict, simulate and compare
-    print_choice(name, stage1, stage2, state, here, around)
+    print_choice(name, stage1, stage2, state, here, around, skewed)
     predicted = predictions(stage1, stage2, here, around, area, instance)
     simulated = print_simulated(work)
     print_differences(predicted, simulated)
@@ -314,6 +360,21 @@ def main():
              "the bb_ota runs use the header as given")
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("bench_cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
+
+
+def print_wires(stage1, stage2, inputs, input_cross, vref_wire, capacitance):
+    """The wire capacitance that the model takes from the simulated netlist."""
+    for label, stage in (("s1", stage1), ("s2", stage2)):
+        for port in ("op", "om", "cm", "feed", "g6"):
+            figure(f"wire_{label}_{port}_ff", stage.wire_caps.get(port, 0.0) * 1e15)
+        figure(f"wire_{label}_cross_ff", stage.cross_c * 1e15)
+    figure("wire_ip_ff", inputs["ip"] * 1e15)
+    figure("wire_im_ff", inputs["im"] * 1e15)
+    figure("wire_input_cross_ff", input_cross * 1e15)
+    figure("wire_vref_ff", vref_wire * 1e15)
+    if capacitance.resistors:
+        note(f"bb_ota of the simulated netlist holds {capacitance.resistors} resistors; the model takes only the "
+             "capacitance on its own nets")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import SizingError
 from .netlist import KIT_STRENGTHS, element, spice_number, subcircuits
-from .simulate import PIN_C, PIN_R
+from .stages import PIN_C, PIN_R
 from .spice import read_columns, write_complex
 from .tables import write_table
 
@@ -20,6 +20,10 @@ CAP_FREQUENCY = 1e6
 
 # Probe vref with 1 uA, not 1 A. Tens of kV on vref would reach cm1 through the bus's off gates.
 VREF_PROBE_A = 1e-6
+
+# two square cap_cmim sizes (m), which separate the area term from the edge term
+CMIM_SIDES = (20e-6, 60e-6)
+SELECTABLE = ("vref", "cm1", "cm2")
 
 
 def kit_library():
@@ -95,6 +99,18 @@ def _bus_lines(bus):
     return lines
 
 
+def _gate_lines(bus):
+    """A bus with each node's gate on and one with every gate off, each port held by its own source."""
+    lines = []
+    for case in SELECTABLE + ("off",):
+        levels = dict(bus.off_levels) | (bus.on_levels(case) if case != "off" else {})
+        nets = {port: f"{case}_{port}" for port in bus.ports} | {"vdd": "vdd", "vss": "0"}
+        lines += [f"Vsel_{case}_{port} {case}_{port} 0 {level}" for port, level in levels.items()]
+        lines += [f"Vsel_{case}_{node} {case}_{node} 0 dc {{vdd/2}} ac 0" for node in SELECTABLE + ("atest",)]
+        lines.append(f"Xsel_{case} " + " ".join(nets[port] for port in bus.ports) + " bb_testbus")
+    return lines
+
+
 def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
     lines = ["* sizing unit tables", f".include {header_path}", cells_text, f".include {vref_path}"]
 
@@ -138,7 +154,10 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
         "Xvref bus_vref vref_sup 0 bb_vref",
         "Ivref 0 bus_vref dc 0 ac 0",
     ]
+    for index, side in enumerate(CMIM_SIDES):
+        lines += [f"Vcmim{index} cmim{index} 0 dc 0 ac 0", f"Xcmim{index} cmim{index} 0 cap_cmim w={side:g} l={side:g}"]
     lines += _bus_lines(bus)
+    lines += _gate_lines(bus)
 
     # find the trip points first
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
@@ -154,21 +173,36 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
         for source in ("vin", "vout", "vnin", "vnref"):
             control.append(f"alter {source}{strength} dc = $&trip{strength}")
 
-    # bias the bus's cm nodes where a unit diode sits
+    # bias the bus's cm nodes where a unit diode sits, and each selected pin at its node's level
     control += ["alter vbus_cm1 dc = $&trip1", "alter vbus_cm2 dc = $&trip1"]
+    for case in SELECTABLE + ("off",):
+        control += [f"alter vsel_{case}_cm1 dc = $&trip1", f"alter vsel_{case}_cm2 dc = $&trip1",
+                    f"alter vsel_{case}_vref dc = $&vref",
+                    f"alter vsel_{case}_atest dc = {'$&vref' if case == 'vref' else '$&trip1'}"]
 
     # drive the input, then the output; vref takes a current, which sees bb_vref and the bus's off vref gate
     for strength in KIT_STRENGTHS:
         control.append(f"alter vin{strength} ac = 1")
-    control += ["alter vbus_cm1 ac = 1", f"alter ivref ac = {VREF_PROBE_A:g}", f"ac dec 1 1 {CAP_FREQUENCY:g}"]
+    control += ["alter vbus_cm1 ac = 1", f"alter ivref ac = {VREF_PROBE_A:g}"]
+    driven = [f"vcmim{index}" for index in range(len(CMIM_SIDES))]
+    driven += [f"vsel_{case}_{case}" for case in SELECTABLE] + ["vsel_off_vref"]
+    control += [f"alter {source} ac = 1" for source in driven]
+    control.append(f"ac dec 1 1 {CAP_FREQUENCY:g}")
     names = []
     for strength in KIT_STRENGTHS:
         control += [f"let y11_{strength} = -i(vin{strength})", f"let y21_{strength} = -i(vout{strength})"]
         names += [f"y11_{strength}", f"y21_{strength}"]
-    names += ["rin", "rf", "cf", "bus_cm1", "vref_y"]
+    names += ["rin", "rf", "cf", "bus_cm1", "vref_y", "bus_vref"]
     control += ["let rin = -i(vra)", "let rf = -i(vfa)", "let cf = -i(vca)", "let bus_cm1 = -i(vbus_cm1)",
-                f"let vref_y = {VREF_PROBE_A:g} / v(bus_vref)"]
+                f"let vref_y = {VREF_PROBE_A:g} / v(bus_vref)", "let bus_vref = -i(vsel_off_vref)"]
+    for index in range(len(CMIM_SIDES)):
+        control.append(f"let cmim{index} = -i(vcmim{index})")
+        names.append(f"cmim{index}")
+    for case in SELECTABLE:
+        control.append(f"let gate_{case} = -i(vsel_{case}_{case})")
+        names.append(f"gate_{case}")
     control += write_complex("twoport_in.txt", names)
+    control += [f"alter {source} ac = 0" for source in driven]
     for strength in KIT_STRENGTHS:
         control += [f"alter vin{strength} ac = 0", f"alter vout{strength} ac = 1"]
     control += ["alter vbus_cm1 ac = 0", "alter ivref ac = 0", "alter vbus_cm2 ac = 1", f"ac dec 1 1 {CAP_FREQUENCY:g}"]
@@ -266,7 +300,10 @@ def unit_tables(folder, corner, library=None):
     supply = float(trips["supply"][0])
     meta["vdd"] = f"{supply:g}"
     meta["vref"] = f"{float(trips['vref'][0]):.7g}"
-    inward = {"in": read_columns(folder / "twoport_in.txt", ["re_bus_cm1", "im_bus_cm1", "re_vref_y", "im_vref_y"]),
+    needed = ["re_bus_cm1", "im_bus_cm1", "re_vref_y", "im_vref_y", "im_bus_vref"]
+    needed += [f"{part}_{name}" for part in ("re", "im")
+               for name in [f"cmim{index}" for index in range(len(CMIM_SIDES))] + [f"gate_{case}" for case in SELECTABLE]]
+    inward = {"in": read_columns(folder / "twoport_in.txt", needed),
               "out": read_columns(folder / "twoport_out.txt", ["re_bus_cm2", "im_bus_cm2"])}
 
     # reduce the two-port per strength
@@ -309,7 +346,12 @@ def unit_tables(folder, corner, library=None):
         "bus_cm2": inward["out"]["im_bus_cm2"][high] / omega * 1e15,
         "r_vref": 1e-3 / inward["in"]["re_vref_y"][low],
         "c_vref": inward["in"]["im_vref_y"][high] / omega * 1e15,
+        "bus_vref": inward["in"]["im_bus_vref"][high] / omega * 1e15,
     }
+    passives |= cmim_terms([inward["in"][f"im_cmim{index}"][high] / omega for index in range(len(CMIM_SIDES))])
+    for case in SELECTABLE:
+        passives[f"gate_r_{case}"] = 1e-3 / inward["in"][f"re_gate_{case}"][low]
+        passives[f"gate_c_{case}"] = inward["in"][f"im_gate_{case}"][high] / omega * 1e15
     tables["passives"] = write_table(folder / "passives.txt", "passives", passives, meta)
 
     # differentiate the device sweeps
@@ -326,6 +368,16 @@ def unit_tables(folder, corner, library=None):
         name = f"gmid_{kind}mos"
         tables[name] = write_table(folder / f"{name}.txt", name, table, meta | {"vds": f"{supply / 2:g}"})
     return tables
+
+
+def cmim_terms(capacitances, sides=CMIM_SIDES):
+    """Area (fF/um2) and edge (fF/um) terms of cap_cmim from squares of the given sides (m) and their capacitances (F)."""
+    if len(capacitances) != len(sides) or len(sides) != 2:
+        raise SizingError("the cap_cmim terms need two squares")
+    sides_um = [side * 1e6 for side in sides]
+    matrix = np.array([[side ** 2, 4 * side] for side in sides_um])
+    area, edge = np.linalg.solve(matrix, np.asarray(capacitances, float) * 1e15)
+    return {"cmim_area": float(area), "cmim_edge": float(edge)}
 
 
 def mismatch_table(folder, corner):

@@ -102,32 +102,15 @@ class Network:
 
     def loop_gain(self, frequencies, drive, load):
         """Loop gain across a break from drive to load, by voltage and current injection."""
-        size = len(self.nodes)
-        d, l = self.index[drive], self.index[load]
+        return loop_gains([(self, drive, load)], frequencies)[0]
+
+    def response(self, frequencies, currents, node):
+        """Complex voltage of one node over frequency for injected currents {node: A}."""
         y = self.admittance(frequencies)
-        count = y.shape[0]
-        system = np.zeros((count, size + 1, size + 1), complex)
-        system[:, :size, :size] = y
-        system[:, d, size] = 1.0
-        system[:, l, size] = -1.0
-        system[:, size, l] = 1.0
-        system[:, size, d] = -1.0
-
-        # inject a voltage across the break
-        right = np.zeros((count, size + 1), complex)
-        right[:, size] = 1.0
-        solution = np.linalg.solve(system, right[..., None])[..., 0]
-        voltage_ratio = -solution[:, d] / solution[:, l]
-
-        # inject a current at the drive side
-        right = np.zeros((count, size + 1), complex)
-        right[:, d] = 1.0
-        solution = np.linalg.solve(system, right[..., None])[..., 0]
-        into_load = solution[:, size]
-
-        # combine both; this form stays finite for a break with no load
-        return ((voltage_ratio * (1 - into_load) - into_load)
-                / (voltage_ratio * into_load + 1 + into_load))
+        right = np.zeros((y.shape[0], len(self.nodes), 1), complex)
+        for name, current in currents.items():
+            right[:, self.index[name], 0] += current
+        return np.linalg.solve(y, right)[:, self.index[node], 0]
 
     def solve(self, frequency, currents):
         """Complex node voltages at one frequency for injected currents {node: A}."""
@@ -142,6 +125,42 @@ class Network:
         for node, current in currents.items():
             right[self.index[node]] += current
         return dict(zip(self.nodes, np.linalg.solve(self.g, right)))
+
+
+def loop_gains(breaks, frequencies):
+    """Loop gains of [(network, drive, load)] of one size, solved together, as an array (break, frequency).
+
+    Each break is injected as in the testbench: a voltage across it, then a current at its drive side.
+    """
+    sizes = {len(network.nodes) for network, _, _ in breaks}
+    if len(sizes) != 1:
+        raise SizingError("networks solved together must have the same number of nodes")
+    size = sizes.pop()
+    s = 2j * np.pi * np.asarray(frequencies, float)
+    count = len(s)
+    system = np.zeros((len(breaks), count, size + 1, size + 1), complex)
+    right = np.zeros((len(breaks), count, size + 1, 2), complex)
+    drives, loads = [], []
+    for number, (network, drive, load) in enumerate(breaks):
+        d, l = network.index[drive], network.index[load]
+        system[number, :, :size, :size] = network.g[None] + s[:, None, None] * network.c[None]
+        system[number, :, d, size] = 1.0
+        system[number, :, l, size] = -1.0
+        system[number, :, size, l] = 1.0
+        system[number, :, size, d] = -1.0
+        right[number, :, size, 0] = 1.0
+        right[number, :, d, 1] = 1.0
+        drives.append(d)
+        loads.append(l)
+
+    # inject a voltage across each break, and a current at its drive side, in one solve
+    solution = np.linalg.solve(system, right)
+    rows = np.arange(len(breaks))
+    voltage_ratio = -solution[rows, :, drives, 0] / solution[rows, :, loads, 0]
+    into_load = solution[:, :, size, 1]
+
+    # combine both; this form stays finite for a break with no load
+    return (voltage_ratio * (1 - into_load) - into_load) / (voltage_ratio * into_load + 1 + into_load)
 
 
 @dataclass

@@ -88,6 +88,7 @@ class Stage:
     positions: dict
     wire_caps: dict = field(default_factory=dict)
     wire_resistors: list = field(default_factory=list)
+    cross_c: float = 0.0
 
     def units(self, position):
         return sum(self.positions[position])
@@ -139,28 +140,158 @@ def read_stage(subckts, name):
 
 
 def read_ota(text):
-    """The two stages of bb_ota and the wire capacitance between them."""
+    """The two stages of bb_ota, with the wire capacitors of the cell text, and the bb_ota net of each stage port."""
     subckts = subcircuits(text)
     if "bb_ota" not in subckts:
         raise SizingError("the netlist has no subcircuit bb_ota")
     ports, body = subckts["bb_ota"]
-    stages, between = {}, {}
+    stages = {}
     for line in body:
         instance, nodes, model, parameters = element(line)
         if model in ("bb_stage1", "bb_stage2"):
             stages[model] = nodes
-        elif model is None and instance[0].lower() == "c":
-            node = nodes[0] if nodes[1] == "vss" else nodes[1]
-            between[node] = between.get(node, 0.0) + spice_number(parameters["value"])
-        else:
+        elif model is not None or instance[0].lower() != "c":
             raise SizingError(f"bb_ota: unexpected element {instance}")
     if sorted(stages) != ["bb_stage1", "bb_stage2"]:
         raise SizingError("bb_ota must hold one bb_stage1 and one bb_stage2")
     if stages["bb_stage1"][2:4] != stages["bb_stage2"][0:2]:
         raise SizingError("bb_ota: stage 1's outputs op, om must drive stage 2's inputs ip, im")
     first, second = read_stage(subckts, "bb_stage1"), read_stage(subckts, "bb_stage2")
-    stage1_outputs = stages["bb_stage1"][2:4]
-    return first, second, sum(between.get(node, 0.0) for node in stage1_outputs) / 2
+    nets = {label: dict(zip(STAGE_PORTS, stages[model])) for label, model in (("s1", "bb_stage1"), ("s2", "bb_stage2"))}
+    return first, second, nets
+
+
+# nets that every extraction ties to a supply or the substrate
+_GROUND_NETS = {"0", "gnd", "vss", "vdd", "sub", "vsub", "vsubs", "substrate"}
+
+
+def flat_elements(subckts, name, prefix="", mapping=None, depth=0):
+    """Every element line of a subcircuit with its nodes renamed to the subcircuit's own nets.
+
+    An instance of another subcircuit of the text is given and then expanded, and its inner nets are
+    named path_net as in an extraction (x1/n becomes x1_n). Yields (name, nodes, model, parameters).
+    """
+    if depth > 8:
+        raise SizingError(f"subcircuit {name} nests more than eight levels deep")
+    ports, body = subckts[name]
+    mapping = mapping if mapping is not None else {port: port for port in ports}
+
+    def net(node):
+        return mapping.get(node, node if node in ("0", "gnd") else prefix + node)
+
+    for line in body:
+        if line.startswith("."):
+            continue
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            instance, nodes, model, parameters = element(line)
+            yield instance, [net(node) for node in nodes], model, parameters
+            if model in subckts:
+                child_ports = subckts[model][0]
+                if len(nodes) != len(child_ports):
+                    raise SizingError(f"{name}: {instance} connects {len(nodes)} nets to {model}, which has {len(child_ports)}")
+                inner = {port: net(node) for port, node in zip(child_ports, nodes)}
+                yield from flat_elements(subckts, model, f"{prefix}{instance.lower()}_", inner, depth + 1)
+        elif kind in "rc" and len(words) >= 4:
+            instance, nodes, model, parameters = element(line)
+            yield instance, [net(node) for node in nodes], None, parameters
+        else:
+            plain = [word for word in words if "=" not in word]
+            yield words[0], [net(node.lower()) for node in plain[1:-1]], plain[-1].lower(), {}
+
+
+@dataclass
+class NetCapacitance:
+    """Capacitors of a flattened cell: to ground or a net outside the model, and between two given nets."""
+    to_ground: dict
+    between: dict
+    nets: set
+    resistors: int
+
+
+def net_capacitance(text, cell, model_nets):
+    """Capacitance on each of model_nets of a cell in a netlist, hierarchical or flat.
+
+    A capacitor from a model net to a supply, the substrate or any other net counts as a load to
+    ground. One between two model nets is kept as a pair.
+    """
+    subckts = subcircuits(text)
+    if cell not in subckts:
+        raise SizingError(f"the netlist has no subcircuit {cell}")
+    model_nets = set(model_nets)
+    to_ground, between, seen, resistors = {}, {}, set(), 0
+    for instance, nodes, model, parameters in flat_elements(subckts, cell):
+        seen.update(nodes)
+        kind = instance[0].lower()
+        if model is None and kind == "r":
+            resistors += 1
+        if model is not None or kind != "c":
+            continue
+        value = spice_number(parameters["value"])
+        first, second = nodes
+        if first in model_nets and second in model_nets and first != second:
+            key = tuple(sorted((first, second)))
+            between[key] = between.get(key, 0.0) + value
+            continue
+        for node in (first, second):
+            if node in model_nets:
+                to_ground[node] = to_ground.get(node, 0.0) + value
+    missing = sorted(model_nets - seen)
+    if missing:
+        raise SizingError(f"{cell} of the simulated netlist has no net {', '.join(missing)}")
+    return NetCapacitance(to_ground, between, seen, resistors)
+
+
+def wire_loads(stage1, stage2, nets, capacitance):
+    """Give each stage the wire capacitance of its nets; returns the input's and vref's ({ip, im}, cross, vref)."""
+    owner = {}
+    for label, stage in (("s1", stage1), ("s2", stage2)):
+        stage.wire_caps = {}
+        stage.cross_c = 0.0
+    for port in ("op", "om", "cm", "feed", "g6"):
+        owner[nets["s1"][port]] = (stage1, port)
+    for port in ("op", "om", "cm", "feed", "g6"):
+        owner.setdefault(nets["s2"][port], (stage2, port))
+    inputs = {nets["s1"]["ip"]: "ip", nets["s1"]["im"]: "im"}
+    vref = nets["s1"]["vref"]
+    input_caps, vref_c, input_cross = {"ip": 0.0, "im": 0.0}, 0.0, 0.0
+
+    # loads to ground
+    for net, value in capacitance.to_ground.items():
+        if net in owner:
+            stage, port = owner[net]
+            stage.wire_caps[port] = stage.wire_caps.get(port, 0.0) + value
+        elif net in inputs:
+            input_caps[inputs[net]] += value
+        elif net == vref:
+            vref_c += value
+
+    # a pair on both sides of one stage or of the input stays a cross capacitance; any other pair loads both nets
+    for (first, second), value in capacitance.between.items():
+        if first in owner and second in owner and owner[first][0] is owner[second][0] \
+                and {owner[first][1], owner[second][1]} == {"op", "om"}:
+            owner[first][0].cross_c += value
+            continue
+        if {first, second} == set(inputs):
+            input_cross += value
+            continue
+        for net in (first, second):
+            if net in owner:
+                stage, port = owner[net]
+                stage.wire_caps[port] = stage.wire_caps.get(port, 0.0) + value
+            elif net in inputs:
+                input_caps[inputs[net]] += value
+            elif net == vref:
+                vref_c += value
+    return input_caps, input_cross, vref_c
+
+
+def model_nets(nets):
+    """The bb_ota nets that the model carries."""
+    found = {nets["s1"][port] for port in ("ip", "im", "op", "om", "cm", "feed", "g6", "vref")}
+    found |= {nets["s2"][port] for port in ("op", "om", "cm", "feed", "g6")}
+    return found
 
 
 def channel_lines(text):
@@ -184,12 +315,39 @@ def channel_lines(text):
     return ports, kept, named
 
 
+def read_load(named):
+    """Width and length (m) of the output load pair of bb_channel, a cap_cmim from each output to vss."""
+    found = {}
+    for name, (nodes, model, line) in named.items():
+        if model != "cap_cmim" or "vss" not in nodes[:2]:
+            continue
+        other = nodes[1] if nodes[0] == "vss" else nodes[0]
+        if other in ("outp", "outm"):
+            parameters = element(line)[3]
+            if "w" not in parameters or "l" not in parameters:
+                raise SizingError(f"bb_channel: load {name} gives no w and l")
+            if other in found:
+                raise SizingError(f"bb_channel holds two load capacitors on {other}")
+            found[other] = (spice_number(parameters["w"]), spice_number(parameters["l"]))
+    if sorted(found) != ["outm", "outp"]:
+        raise SizingError("bb_channel needs one cap_cmim load from each of outp and outm to vss")
+    if found["outp"] != found["outm"]:
+        raise SizingError("bb_channel: the two output loads differ in size")
+    return found["outp"]
+
+
 @dataclass
 class BusCell:
-    """The bb_testbus subcircuit and the level that turns each of its select ports off."""
+    """The bb_testbus subcircuit, the level that turns each of its select ports off, and the selects of each node."""
     text: str
     ports: list
     off_levels: dict
+    selects: dict = field(default_factory=dict)
+
+    def on_levels(self, node):
+        """{select port: level} that connect node to the pin."""
+        flip = {"0": "{vdd}", "{vdd}": "0"}
+        return {port: flip[self.off_levels[port]] for port in self.selects[node]}
 
 
 def read_testbus(text):
@@ -203,7 +361,7 @@ def read_testbus(text):
         raise SizingError(f"bb_testbus has no port {', '.join(missing)}")
 
     # hold every NMOS gate low and every PMOS gate high
-    levels = {}
+    levels, selects = {}, {node: set() for node in ("vref", "cm1", "cm2")}
     for line in body:
         instance, nodes, model, parameters = element(line)
         if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
@@ -213,16 +371,26 @@ def read_testbus(text):
             raise SizingError(f"bb_testbus: the gate of {instance} is {gate}, not a select port")
         if levels.setdefault(gate, level) != level:
             raise SizingError(f"bb_testbus: select {gate} drives both NMOS and PMOS gates, so no level turns it off")
+        for node in (nodes[0], nodes[2]):
+            if node in selects:
+                selects[node].add(gate)
     loose = [port for port in ports if port not in BUS_NODES and port not in levels]
     if loose or not levels:
         raise SizingError(f"bb_testbus: ports {' '.join(loose) or '(none)'} are neither a select nor a known node")
 
+    # each node takes one transmission gate
+    for node, gates in selects.items():
+        kinds = [levels[gate] for gate in gates]
+        if kinds.count("0") != 1 or kinds.count("{vdd}") != 1:
+            raise SizingError(f"bb_testbus: {node} is reached by {kinds.count('0')} NMOS and {kinds.count('{vdd}')} "
+                              "PMOS gates, not by one transmission gate")
+
     block = re.search(r"^\s*\.subckt\s+bb_testbus\b.*?^\s*\.ends\b.*?$", text, re.M | re.S | re.I)
-    return BusCell(block[0] + "\n", ports, levels)
+    return BusCell(block[0] + "\n", ports, levels, {node: sorted(gates) for node, gates in selects.items()})
 
 
-def bus_instance(named, bus):
-    """The channel's bb_testbus line and the off source of each select net."""
+def bus_nets(named, bus):
+    """The channel's bb_testbus line and the channel net on each of its ports."""
     found = [(nodes, line) for nodes, model, line in named.values() if model == "bb_testbus"]
     if len(found) != 1:
         raise SizingError(f"bb_channel holds {len(found)} bb_testbus instances, not one")
@@ -233,5 +401,18 @@ def bus_instance(named, bus):
     core = named.get("xcore")
     if core is None or nets["cm1"] not in core[0] or nets["cm2"] not in core[0]:
         raise SizingError("bb_channel: the bus's cm1 and cm2 are not nets of Xcore")
+    return line, nets
+
+
+def bus_instance(named, bus):
+    """The channel's bb_testbus line and the off source of each select net."""
+    line, nets = bus_nets(named, bus)
     sources = [f"Vbus_{nets[port]} {nets[port]} 0 {level}" for port, level in bus.off_levels.items()]
     return [line] + sources
+
+
+def code_levels(named, bus):
+    """{test code: {off source of a select net: level}} that select each node of the bus in turn."""
+    _, nets = bus_nets(named, bus)
+    return {code: {f"vbus_{nets[port]}": level for port, level in bus.on_levels(node).items()}
+            for code, node in (("01", "vref"), ("10", "cm1"), ("11", "cm2"))}

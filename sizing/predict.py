@@ -5,21 +5,24 @@ import math
 import numpy as np
 
 from . import SizingError
+from scipy.optimize import brentq
+
 from .model import frequency_grid, loop_figures, network_peak
 from .stages import (cells_of, channel_cm_network, closed_loop_gain, closed_network, common_mode_dc, dm_network,
                      effective_open_loop, loaded_stage2_gain, position_sigma, stage_gains, thermal_density)
 
 FINE_GRID = frequency_grid(1e3, 1e10, 40)
+BANDWIDTH_GRID = frequency_grid(1e4, 1e9, 20)
 GAIN_FREQUENCY = 1e4
 NOISE_FREQUENCY = 1e5
 
 
-def loops(stage1, stage2, corner, around, grid=FINE_GRID):
-    """{name: (DC gain in dB, LoopFigures or None)}; None where the loop never reaches 0 dB."""
+def loops(stage1, stage2, corner, around, code="00", grid=FINE_GRID):
+    """{name: (DC gain in dB, LoopFigures or None)} in a test code; None where the loop never reaches 0 dB."""
     found = {}
     for name, (network, drive, load) in (
-            ("cm1", channel_cm_network(stage1, stage2, corner, around, "cm1")),
-            ("cm2", channel_cm_network(stage1, stage2, corner, around, "cm2")),
+            ("cm1", channel_cm_network(stage1, stage2, corner, around, "cm1", code)),
+            ("cm2", channel_cm_network(stage1, stage2, corner, around, "cm2", code)),
             ("dm", (dm_network(stage1, stage2, corner, around), "z", "w"))):
         loop = network.loop_gain(grid, drive, load)
         dc_db = float(20 * np.log10(abs(loop[0])))
@@ -27,9 +30,10 @@ def loops(stage1, stage2, corner, around, grid=FINE_GRID):
     return found
 
 
-def outer_loop(stage1, stage2, corner, around, grid=FINE_GRID):
-    """DC gain and peak of the outer CM loop, broken at the output wire with both stage loops closed."""
-    return network_peak(*channel_cm_network(stage1, stage2, corner, around, "outer"), grid)
+def outer_loop(stage1, stage2, corner, around, code="00", grid=FINE_GRID):
+    """DC gain and peak of the outer CM loop in a test code, broken at the output wire with both stage loops
+    closed."""
+    return network_peak(*channel_cm_network(stage1, stage2, corner, around, "outer", code), grid)
 
 
 def gains(stage1, stage2, corner, around):
@@ -46,6 +50,25 @@ def gains(stage1, stage2, corner, around):
             "a0_eff_db": 20 * np.log10(effective),
             "formula_gain_db": 20 * np.log10(closed_loop_gain(effective, corner.r_f, r_in)),
             "gain_db": 20 * np.log10(closed)}
+
+
+def bandwidth(stage1, stage2, corner, around):
+    """Frequency where the closed-loop gain first falls 3 dB under its value at 10 kHz, as in the ac testbench (Hz)."""
+    network = closed_network(stage1, stage2, corner, around)
+    drive = {"x": 1 / (corner.r_in + around.source_r / 2)}
+
+    def below(frequency):
+        return 20 * np.log10(abs(network.response([frequency], drive, "w")[0])) - reference + 3
+
+    reference = 20 * np.log10(abs(network.response([GAIN_FREQUENCY], drive, "w")[0]))
+    level = 20 * np.log10(np.abs(network.response(BANDWIDTH_GRID, drive, "w"))) - reference + 3
+    falls = np.flatnonzero(level < 0)
+    if not len(falls) or falls[0] == 0:
+        raise SizingError(f"the closed-loop gain at {corner.name} has no -3 dB point between 10 kHz and 1 GHz")
+    k = falls[0]
+    found = brentq(lambda log_f: below(10 ** log_f), np.log10(BANDWIDTH_GRID[k - 1]), np.log10(BANDWIDTH_GRID[k]),
+                   xtol=1e-6)
+    return float(10 ** found)
 
 
 def common_mode_error(stage1, stage2, corner, around):

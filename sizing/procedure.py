@@ -1,17 +1,20 @@
-"""Choice of the inverter counts: noise, differential margin, then the CMFB ratios."""
+"""Choice of the inverter counts and the output load: noise, gain, load, then the CMFB ratios."""
 
+import dataclasses
 import math
+from collections import Counter
 from dataclasses import dataclass, field
 from typing import Callable
 
 import numpy as np
 
 from . import SizingError
-from .model import beta_for_bias, frequency_grid, loop_figures, network_peak
+from .model import beta_for_bias, frequency_grid, loop_figures, loop_gains, network_peak
 from .netlist import KIT_STRENGTHS
-from .predict import common_mode_error
+from .predict import bandwidth, common_mode_error, noise_density, power_by_position
 from .spice import progress
-from .stages import channel_cm_network, closed_loop_gain, dm_network, effective_open_loop, make_stage
+from .stages import (TEST_CODES, channel_cm_network, closed_loop_gain, cm_assemble, cm_frame, cm_stage_part, dc_first,
+                     dc_second, dm_network, effective_open_loop, make_stage, output_levels)
 
 MARGIN_DEG = 55.0
 NOISE_BUDGET = 50e-9
@@ -20,14 +23,28 @@ MIN_INSTANCES = 16
 RATIO_MAX = 16
 STAGE2_MAX_UNITS = 64
 SCREEN_GRID = frequency_grid(1e4, 1e10, 12)
-PARTNER_ROUNDS = 3
 
-# A selected test-bus gate raises the outer CM loop's peak by up to 2.6 dB (measured in code 10), and the stab
-# testbench holds every code to -3 dB, so the procedure holds mission mode to -5 dB.
-OUTER_PEAK_DB = -5.0
+# the outer loop peaks between about 4 and 400 MHz, so its screen starts at 100 kHz
+OUTER_GRID = frequency_grid(1e5, 1e10, 12)
+
+# Stage 2 aims 0.4 dB over the gain floor for extraction and mismatch, and 0.05 dB more, because the model
+# reads the slow gain up to 0.1 dB above the netlist.
+GAIN_MARGIN_DB = 0.45
+
+# 5% under the 100 nV/rtHz noise row, 5% over the 0.6 MHz bandwidth row, and the power aimed at
+NOISE_LIMIT = 95e-9
+BANDWIDTH_LIMIT = 0.63e6
+POWER_LIMIT = 200e-6
+
+# square cap_cmim loads in whole um, up to the kit's largest MIM device (MIM.g, 5625 um2)
+LOAD_SIDES_UM = tuple(range(10, 76))
+
+# Every test code is held 1 dB under the -3 dB row of the stab testbench, which leaves room for extraction
+# and mismatch.
+OUTER_PEAK_DB = -4.0
 
 # The cm testbench draws no mismatch, so a pair may take half of the 4% row and leave the rest to the
-# mismatch of I3 and I5 (below) and of the other positions.
+# mismatch of I3 and I5 (below) and of the other positions. The skewed corners keep the same share.
 CM_ERROR_PCT = 2.0
 
 # I3 and I5 carry only the common mode. One inv_1 there (7.2 mV of trip sigma at tt) moves the output
@@ -40,13 +57,28 @@ ESTIMATOR_SHARE = 0.5
 ESTIMATOR_POSITIONS = ("i2", "i2b", "i3", "i4", "i5", "i7")
 GAIN_POSITIONS = ("i1", "i1b", "i6", "i6b")
 
+# A ratio is raised until this many steps in a row break a rule, because the CM error can come back
+# within its bound as I7 rounds differently.
+BROKEN_STEPS = 3
+
+# A sampled peak this close to its bound is refined between grid points, and the pair search gives up
+# after this many pairs that keep the output CM.
+REFINE_DB = 1.5
+PAIR_CHECKS = 400
+
+# The outer loop's estimate from one row and one column of pairs lies within 0.8 dB of the whole network
+# (300 random pairs at 58 um), so a pair is checked when its estimate comes within 1 dB of the bound.
+SCREEN_SLACK_DB = 1.0
+
 
 @dataclass
 class Choice:
     stage1: object
     stage2: object
+    load_side: float
     noise_units: float
-    pm_limit_units: int
+    load_floor_side: float
+    load_ceiling_side: float
     notes: list = field(default_factory=list)
 
 
@@ -67,15 +99,10 @@ def peak_db(network, drive, load, grid=SCREEN_GRID):
     return network_peak(network, drive, load, grid).peak_db
 
 
-def margin(network, drive, load, grid=SCREEN_GRID):
-    """Phase margin of a loop; inf for a loop that never reaches 0 dB, -inf for one that cannot be read."""
-    loop = network.loop_gain(grid, drive, load)
-    if abs(loop[0]) <= 1 and np.all(np.abs(loop) <= 1):
-        return math.inf
-    try:
-        return loop_figures(grid, loop).margin_deg
-    except SizingError:
-        return -math.inf
+def margin(network, drive, load):
+    """Phase margin of one loop on SCREEN_GRID; inf for a loop that never reaches 0 dB, -inf for one that
+    cannot be read."""
+    return margin_of(network.loop_gain(SCREEN_GRID, drive, load))
 
 
 def with_units(stage, name, **units):
@@ -87,6 +114,11 @@ def with_units(stage, name, **units):
 
 def with_gain_units(stage, strengths):
     return with_units(stage, stage.name, i1=strengths, i1b=strengths, i6=strengths, i6b=strengths)
+
+
+def with_load(around, side):
+    """The surroundings with a square cap_cmim load of the given side (m) on each output."""
+    return dataclasses.replace(around, load_width=side, load_length=side)
 
 
 def choose_reference(stage, corner):
@@ -115,174 +147,303 @@ def _trial(stage, corner, i2, i3, i4, i5):
 
 @dataclass
 class Rule:
-    """A figure of a trial stage at one corner and the range it must keep."""
+    """Figures of a trial stage at some corners and the range that each must keep.
+
+    measure(trial, corners) gives one figure for each corner. A rule with corners of its own is judged
+    there instead of at the corners of the search.
+    """
     name: str
     text: str
     measure: Callable
     low: float = -math.inf
     high: float = math.inf
+    corners: list = None
 
-    def broken(self, trial, corner):
-        return not self.low <= self.measure(trial, corner) <= self.high
+    def broken(self, trial, corners):
+        return any(not self.low <= value <= self.high for value in self.measure(trial, self.corners or corners))
 
 
 def margin_rule(loop_of):
     """The stage's own CM loop keeps MARGIN_DEG; loop_of(trial, corner) gives (network, drive, load)."""
-    return Rule("margin", f"{MARGIN_DEG:g} degrees of CM-loop margin",
-                lambda trial, corner: margin(*loop_of(trial, corner)), low=MARGIN_DEG)
+    def margins(trial, corners):
+        breaks = [loop_of(trial, corner) for corner in corners]
+        return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
+
+    return Rule("margin", f"{MARGIN_DEG:g} degrees of CM-loop margin", margins, low=MARGIN_DEG)
 
 
-def outer_rule(outer_of):
-    """The outer CM loop peaks at OUTER_PEAK_DB at most; outer_of(trial, corner) gives (network, drive, load)."""
-    return Rule("outer loop", f"the outer CM loop at {OUTER_PEAK_DB:g} dB",
-                lambda trial, corner: peak_db(*outer_of(trial, corner)), high=OUTER_PEAK_DB)
+def outer_rule(outer_of, codes=TEST_CODES):
+    """The outer CM loop peaks at OUTER_PEAK_DB at most in every test code.
+
+    outer_of(trial, corner, code) gives (network, drive, load). The worst code of each corner is returned.
+    """
+    def worst(trial, corners):
+        breaks = [outer_of(trial, corner, code) for corner in corners for code in codes]
+        peaks = screened_peaks(breaks, OUTER_PEAK_DB)
+        return [max(peaks[number * len(codes):(number + 1) * len(codes)]) for number in range(len(corners))]
+
+    return Rule("outer loop", f"the outer CM loop at {OUTER_PEAK_DB:g} dB in every test code", worst,
+                high=OUTER_PEAK_DB)
 
 
-def level_rule(error_of):
+def level_rule(error_of, corners=None):
     """The output CM error stays within CM_ERROR_PCT; error_of(trial, corner) gives it in % of vref."""
-    return Rule("cm error", f"the output CM within {CM_ERROR_PCT:g}%",
-                lambda trial, corner: abs(error_of(trial, corner)), high=CM_ERROR_PCT)
+    where = " at the skewed corners" if corners else ""
+    return Rule("skewed cm error" if corners else "cm error", f"the output CM within {CM_ERROR_PCT:g}%{where}",
+                lambda trial, corners: [abs(error_of(trial, corner)) for corner in corners], high=CM_ERROR_PCT,
+                corners=corners)
 
 
-def channel_rules(number, other, around):
-    """The margin, outer-loop and CM-error rules for trials of stage number (1 or 2) beside the other stage."""
+def margin_of(loop):
+    """Phase margin of a loop gain on SCREEN_GRID; inf for one that never reaches 0 dB, -inf for one that
+    cannot be read."""
+    if abs(loop[0]) <= 1 and np.all(np.abs(loop) <= 1):
+        return math.inf
+    try:
+        return loop_figures(SCREEN_GRID, loop).margin_deg
+    except SizingError:
+        return -math.inf
+
+
+def screened_peaks(breaks, bound):
+    """Peaks of loop gains in dB on OUTER_GRID; those that come within REFINE_DB of bound are refined.
+
+    A refined peak is never lower than its sampled one, so a loop sampled over the bound is already out.
+    """
+    loops = loop_gains(breaks, OUTER_GRID)
+    peaks = [float(20 * np.log10(np.max(np.abs(loop)))) for loop in loops]
+    if max(peaks) > bound:
+        return peaks
+    return [network_peak(*found, OUTER_GRID).peak_db if peak > bound - REFINE_DB else peak
+            for peak, found in zip(peaks, breaks)]
+
+
+def channel_rules(number, other, around, skewed=()):
+    """The margin, CM-error and outer-loop rules for trials of stage number (1 or 2) beside the other stage.
+
+    The cheap rules come first, so that a trial that breaks one is given up early.
+    """
     def pair(trial):
         return (trial, other) if number == 1 else (other, trial)
 
-    return [margin_rule(lambda trial, corner: channel_cm_network(*pair(trial), corner, around, f"cm{number}")),
-            outer_rule(lambda trial, corner: channel_cm_network(*pair(trial), corner, around, "outer")),
-            level_rule(lambda trial, corner: common_mode_error(*pair(trial), corner, around)["cm_err_pct"])]
+    def error(trial, corner):
+        return common_mode_error(*pair(trial), corner, around)["cm_err_pct"]
+
+    rules = [margin_rule(lambda trial, corner: channel_cm_network(*pair(trial), corner, around, f"cm{number}")),
+             level_rule(error)]
+    if skewed:
+        rules.append(level_rule(error, list(skewed)))
+    rules.append(outer_rule(lambda trial, corner, code: channel_cm_network(*pair(trial), corner, around, "outer",
+                                                                           code)))
+    return rules
 
 
 def broken_rule(trial, corners, rules):
     """The name of the first rule that a trial breaks at any corner given, or None."""
     for rule in rules:
-        if any(rule.broken(trial, corner) for corner in corners):
+        if rule.broken(trial, corners):
             return rule.name
     return None
 
 
-def choose_estimator(stage, corners, rules):
-    """The largest lambda, then rho, then beta that keep every rule at every corner given, within the
-    estimator share.
+def preference(stage):
+    """The larger lambda wins, then rho, then beta, and among equal ratios the fewer units."""
+    return stage.ratio("i2", "i3"), stage.ratio("i4", "i5"), stage.ratio("i7", "i4"), -estimator_units(stage)
 
-    I7 follows equation 10 at the first corner, and lambda and beta rho stay within the ratio limit.
-    Among equal ratios the fewest units win.
+
+def ranked(stage, corners, rules):
+    """Every estimator within the ratio limit and the share that keeps the rules at every corner given, best first.
+
+    I7 follows equation 10 at the first corner. For each I3 and I5, rho rises from 1, and at each rho
+    lambda rises until BROKEN_STEPS steps in a row break a rule. Rho stops after BROKEN_STEPS values
+    in a row with no lambda kept.
     """
     first = corners[0]
-    best = None
+    found = []
     for i3 in DIODE_UNITS:
         for i5 in DIODE_UNITS:
-
-            # raise lambda at rho = 1; the units only grow with I2, so the share ends the search
-            i2_best = None
-            for i2 in range(1, RATIO_MAX * i3 + 1):
-                trial = _trial(stage, first, i2, i3, i5, i5)
-                if not fits_share(trial):
+            empty = 0
+            for i4 in range(i5, RATIO_MAX * i5 + 1):
+                lowest = _trial(stage, first, 1, i3, i4, i5)
+                if lowest.units("i7") >= RATIO_MAX * i5 or not fits_share(lowest) or empty >= BROKEN_STEPS:
                     break
-                if broken_rule(trial, corners, rules) is None:
-                    i2_best = i2
-            if i2_best is None:
-                continue
+                kept = misses = 0
+                for i2 in range(1, RATIO_MAX * i3 + 1):
+                    trial = _trial(stage, first, i2, i3, i4, i5)
+                    if trial.units("i7") >= RATIO_MAX * i5 or not fits_share(trial) or misses >= BROKEN_STEPS:
+                        break
+                    if broken_rule(trial, corners, rules) is None:
+                        found.append(trial)
+                        kept, misses = kept + 1, 0
+                    else:
+                        misses += 1
+                empty = 0 if kept else empty + 1
+    return sorted(found, key=preference, reverse=True)
 
-            # raise rho at that lambda
-            i4_best = i5
-            for i4 in range(i5 + 1, RATIO_MAX * i5 + 1):
-                trial = _trial(stage, first, i2_best, i3, i4, i5)
-                if trial.units("i7") >= RATIO_MAX * i5 or not fits_share(trial):
-                    break
-                if broken_rule(trial, corners, rules) is None:
-                    i4_best = i4
-            trial = _trial(stage, first, i2_best, i3, i4_best, i5)
-            key = (i2_best / i3, i4_best / i5, trial.ratio("i7", "i4"), -estimator_units(trial))
-            if best is None or key > best[0]:
-                best = (key, trial)
-    if best is None:
+
+def choose_estimator(stage, corners, rules):
+    """The best estimator of ranked, or SizingError when none keeps the rules within the estimator share."""
+    found = ranked(stage, corners, rules)
+    if not found:
         raise SizingError(f"{stage.name}: no estimator keeps {' and '.join(rule.text for rule in rules)} "
                           f"within {ESTIMATOR_SHARE:g} of the gain units")
-    return best[1]
-
-
-def candidates(stage, corner):
-    """Every estimator within the ratio limit and the share, with I7 from equation 10 at the corner given."""
-    for i3 in DIODE_UNITS:
-        for i5 in DIODE_UNITS:
-            for i2 in range(1, RATIO_MAX * i3 + 1):
-                if not fits_share(_trial(stage, corner, i2, i3, i5, i5)):
-                    break
-                for i4 in range(i5, RATIO_MAX * i5 + 1):
-                    trial = _trial(stage, corner, i2, i3, i4, i5)
-                    if trial.units("i7") >= RATIO_MAX * i5 or not fits_share(trial):
-                        break
-                    yield trial
+    return found[0]
 
 
 def estimator_counts(stage):
     return tuple(stage.units(position) for position in ESTIMATOR_POSITIONS)
 
 
-def quietest_estimator(stage, corners, rules, quiet):
-    """The estimator that keeps every rule but quiet and gives quiet's figure its lowest worst-corner value."""
-    ranked = [(max(quiet.measure(trial, corner) for corner in corners), estimator_counts(trial), trial)
-              for trial in candidates(stage, corners[0])]
-    others = [rule for rule in rules if rule is not quiet]
-    for worst, counts, trial in sorted(ranked, key=lambda entry: entry[:2]):
-        if broken_rule(trial, corners, others) is None:
-            return trial
-    raise SizingError(f"{stage.name}: no estimator keeps {' and '.join(rule.text for rule in others)} "
-                      f"within {ESTIMATOR_SHARE:g} of the gain units")
+class PairFrames:
+    """The CM frames of the channel at the margin corners, which every pair of stages shares."""
+
+    def __init__(self, corners, around):
+        self.corners = list(corners)
+        self.loops = {(corner.name, loop): cm_frame(corner, around, loop) for corner in corners
+                      for loop in ("cm1", "cm2")}
+        self.outer = {(corner.name, code): cm_frame(corner, around, "outer", code) for corner in corners
+                      for code in TEST_CODES}
+
+    def margins(self, number, parts, other):
+        """CM-loop margins of stage number at every corner; parts and other hold its and the other stage's
+        (G, C) by corner name."""
+        ordered = (lambda name: (parts[name], other[name])) if number == 1 else \
+            (lambda name: (other[name], parts[name]))
+        breaks = [cm_assemble(self.loops[corner.name, f"cm{number}"], *ordered(corner.name))
+                  for corner in self.corners]
+        return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
+
+    def broken(self, first, second):
+        """The first of the two margins and the outer loop that a pair breaks, or None; first and second hold
+        each stage's (G, C) by corner name."""
+        breaks = [cm_assemble(self.loops[corner.name, loop], first[corner.name], second[corner.name])
+                  for loop in ("cm1", "cm2") for corner in self.corners]
+        if any(margin_of(loop) < MARGIN_DEG for loop in loop_gains(breaks, SCREEN_GRID)):
+            return "margin"
+        outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
+                 for corner in self.corners for code in TEST_CODES]
+        if max(screened_peaks(outer, OUTER_PEAK_DB)) > OUTER_PEAK_DB:
+            return "outer loop"
+        return None
+
+    def estimate(self, firsts, seconds):
+        """Outer-loop peak in dB of every pair of stages, worst code and corner, from one row and one column.
+
+        The loop is close to the product of a stage-1 factor and a stage-2 factor, so each pair is taken
+        as its stage 1 beside a middle stage 2, times its stage 2 beside a middle stage 1, over both middles.
+        firsts and seconds hold lists of (G, C) by corner name.
+        """
+        middle1, middle2 = len(firsts[self.corners[0].name]) // 2, len(seconds[self.corners[0].name]) // 2
+        worst = None
+        for corner in self.corners:
+            ones, twos = firsts[corner.name], seconds[corner.name]
+            for code in TEST_CODES:
+                frame = self.outer[corner.name, code]
+                row = np.abs(_gains([cm_assemble(frame, one, twos[middle2]) for one in ones]))
+                column = np.abs(_gains([cm_assemble(frame, ones[middle1], two) for two in twos]))
+                peak = np.max(row[:, None, :] * column[None, :, :] / row[middle1][None, None, :], axis=2)
+                worst = peak if worst is None else np.maximum(worst, peak)
+        return 20 * np.log10(worst)
 
 
-def choose_pair(first, second, corners, around):
-    """Both estimators for the given gain positions, or SizingError when no pair keeps every rule.
+def _gains(breaks, chunk=200):
+    return np.concatenate([loop_gains(breaks[start:start + chunk], OUTER_GRID)
+                           for start in range(0, len(breaks), chunk)])
 
-    Stage 1 keeps its priority. It is searched against the stage-2 estimator that leaves the outer loop
-    lowest, and that partner is found again for each new stage 1 until stage 1 settles or PARTNER_ROUNDS
-    have passed. Stage 2 then takes the largest ratios that stage 1 and the rules leave it.
+
+class PairSearch:
+    """Both estimators for the given gain positions, searched once for the output CM and then at each load.
+
+    Stage 1 keeps its priority: the pair whose stage 1 ranks highest wins, and beside that stage 1 the
+    highest-ranked stage 2. Each stage's candidates keep their own margin beside the other stage's
+    smallest estimator, with the largest load given, where a margin is widest. A pair must keep the
+    output CM and stage 1's CM at every corner given and the output CM at the skewed ones, which no
+    load changes. At a load it must then keep both margins beside each other and the outer loop in
+    every test code. A pair whose estimated outer loop lies more than SCREEN_SLACK_DB over the bound
+    is not checked.
     """
-    chosen = choose_estimator(first, corners, channel_rules(1, second, around)[:1])
-    for _ in range(PARTNER_ROUNDS):
-        rules = channel_rules(2, chosen, around)
-        partner = quietest_estimator(second, corners, rules, rules[1])
-        again = choose_estimator(first, corners, channel_rules(1, partner, around))
-        settled = estimator_counts(again) == estimator_counts(chosen)
-        chosen = again
-        if settled:
-            break
-    second = choose_estimator(second, corners, channel_rules(2, chosen, around))
 
-    # check stage 1 against the final stage 2, whose loads and vref coupling it has not seen
-    rule = broken_rule(chosen, corners, channel_rules(1, second, around))
-    if rule:
-        raise SizingError(f"{first.name}: the chosen estimator breaks the {rule} rule beside the chosen stage 2")
-    return chosen, second
+    def __init__(self, first, second, corners, around, skewed=()):
+        self.corners = list(corners)
+        frames = PairFrames(corners, around)
+        smallest = {number: {corner.name: cm_stage_part(_trial(stage, corners[0], 1, 1, 1, 1), corner, number)
+                             for corner in corners} for number, stage in ((1, first), (2, second))}
+
+        def own_margin(number):
+            return Rule("margin", f"{MARGIN_DEG:g} degrees of CM-loop margin", low=MARGIN_DEG,
+                        measure=lambda trial, _: frames.margins(
+                            number, {corner.name: cm_stage_part(trial, corner, number) for corner in corners},
+                            smallest[3 - number]))
+
+        self.ones, self.twos = ranked(first, corners, [own_margin(1)]), ranked(second, corners, [own_margin(2)])
+        if not self.ones or not self.twos:
+            raise SizingError(f"{(second if self.ones else first).name}: no estimator keeps {MARGIN_DEG:g} "
+                              f"degrees of CM-loop margin within {ESTIMATOR_SHARE:g} of the gain units")
+        progress(f"pairing {len(self.ones)} stage-1 and {len(self.twos)} stage-2 estimators for the output CM")
+
+        # solve the output CM of every stage 2 beside each stage 1 at once
+        parts = {corner.name: [dc_second(two, corner) for two in self.twos] for corner in self.corners + list(skewed)}
+        self.reasons = np.full((len(self.ones), len(self.twos)), None, object)
+        for row, one in enumerate(self.ones):
+            for name, group in (("skewed cm error", skewed), ("cm error", corners)):
+                for corner in group:
+                    middle, output = output_levels(dc_first(one, corner, around), parts[corner.name], corner)
+                    self.reasons[row, np.abs(output - corner.vref) / corner.vref * 100 > CM_ERROR_PCT] = name
+                    if group is corners:
+                        self.reasons[row, np.abs(middle - corner.vref) / corner.vref * 100 > CM_ERROR_PCT] = \
+                            "stage-1 cm error"
+
+        # stamp the candidates that some pair keeps
+        kept = self.reasons == None  # noqa: E711
+        self.rows, self.columns = np.flatnonzero(kept.any(axis=1)), np.flatnonzero(kept.any(axis=0))
+        self.firsts = {corner.name: {row: cm_stage_part(self.ones[row], corner, 1) for row in self.rows}
+                       for corner in corners}
+        self.seconds = {corner.name: {column: cm_stage_part(self.twos[column], corner, 2) for column in self.columns}
+                        for corner in corners}
+
+    def pair(self, around):
+        """The best pair at the load of around, or SizingError."""
+        if not len(self.rows):
+            raise SizingError("no pair of estimators keeps the output CM and stage 1's CM at every corner")
+        frames = PairFrames(self.corners, around)
+        estimate = frames.estimate({name: [stamps[row] for row in self.rows] for name, stamps in self.firsts.items()},
+                                   {name: [stamps[column] for column in self.columns]
+                                    for name, stamps in self.seconds.items()})
+        reasons = self.reasons.copy()
+        screened = reasons[np.ix_(self.rows, self.columns)]
+        screened[(screened == None) & (estimate > OUTER_PEAK_DB + SCREEN_SLACK_DB)] = "outer loop"  # noqa: E711
+        reasons[np.ix_(self.rows, self.columns)] = screened
+
+        # check the pairs left in order
+        passed = {"stage 1": Counter(), "stage 2": Counter()}
+        checked = 0
+        for row in range(len(self.ones)):
+            for column in np.flatnonzero(reasons[row] == None):  # noqa: E711
+                checked += 1
+                if checked > PAIR_CHECKS:
+                    raise SizingError(f"no pair of estimators keeps every rule within the first {PAIR_CHECKS} "
+                                      "pairs that keep the CM and come near the outer loop's bound")
+                reasons[row, column] = frames.broken({name: stamps[row] for name, stamps in self.firsts.items()},
+                                                     {name: stamps[column] for name, stamps in self.seconds.items()})
+                if reasons[row, column] is None:
+                    passed["stage 2"].update(reasons[row, :column])
+                    return Pairing(self.ones[row], self.twos[column], row, column, len(self.ones), len(self.twos),
+                                   passed)
+            passed["stage 1"][Counter(reasons[row]).most_common(1)[0][0]] += 1
+        raise SizingError("no pair of estimators keeps the CM, both margins and the outer loop")
 
 
-def stopping_rules(stage, corner, judge=None):
-    """What ends lambda and rho of a chosen estimator: the ratio limit, the share or a rule of the search.
-
-    choose_estimator keeps the largest step that passes every rule, so a next step that fits the share
-    broke one of them. judge(trial) names it; without judge the margin is taken. corner is the one whose
-    A set I7.
-    """
-    i2, i3, i4, i5 = (stage.units(position) for position in ("i2", "i3", "i4", "i5"))
-
-    def rule_of(raised):
-        if not fits_share(raised):
-            return "share"
-        return (judge(raised) or "margin") if judge else "margin"
-
-    rules = {}
-    if i2 + 1 > RATIO_MAX * i3:
-        rules["lambda"] = "ratio limit"
-    else:
-        rules["lambda"] = rule_of(_trial(stage, corner, i2 + 1, i3, i5, i5))
-    raised = _trial(stage, corner, i2, i3, i4 + 1, i5)
-    if i4 + 1 > RATIO_MAX * i5 or raised.units("i7") >= RATIO_MAX * i5:
-        rules["rho"] = "ratio limit"
-    else:
-        rules["rho"] = rule_of(raised)
-    return rules
+@dataclass
+class Pairing:
+    """A chosen pair, its ranks among the candidates of each stage, and why the higher-ranked ones were passed
+    over: stage 1 by the rule that held back the most of its partners, stage 2 by rule beside the chosen stage 1."""
+    stage1: object
+    stage2: object
+    rank1: int
+    rank2: int
+    count1: int
+    count2: int
+    passed: dict
 
 
 def dm_margin(stage1, stage2, corner, around):
@@ -296,25 +457,45 @@ def predicted_gain_db(stage1, stage2, corner, around):
     return 20 * np.log10(closed_loop_gain(effective, corner.r_f, corner.r_in + around.source_r / 2))
 
 
-def stage2_margin_limit(stage1, stage2, corners, around):
-    """Largest stage-2 gain-position units (inv_1) that keep the differential margin at every corner given."""
-    limit = 0
+def channel_power(stage1, stage2, corner):
+    return sum(power_by_position(stage1, stage2, corner).values())
+
+
+def stage2_units(stage1, stage2, corners, around):
+    """Fewest stage-2 gain-position units (inv_1) that keep the gain target and the noise limit at every corner.
+
+    The netlist's instances are kept where the units match. Returns (units, stage 2), or SizingError when
+    the power limit at the first corner comes first.
+    """
+    target = GAIN_FLOOR_DB + GAIN_MARGIN_DB
     for units in range(1, STAGE2_MAX_UNITS + 1):
         trial = with_gain_units(stage2, [1] * units)
-        if min(dm_margin(stage1, trial, corner, around) for corner in corners) >= MARGIN_DEG:
-            limit = units
-    return limit
+        if trial.units("i1") == stage2.units("i1"):
+            trial = stage2
+        if channel_power(stage1, trial, corners[0]) > POWER_LIMIT:
+            raise SizingError(f"stage 2 reaches {POWER_LIMIT * 1e6:g} uW at {corners[0].name} with {units} units "
+                              f"before it reaches {target:g} dB and {NOISE_LIMIT * 1e9:g} nV/rtHz at every corner")
+        if all(predicted_gain_db(stage1, trial, corner, around) >= target
+               and noise_density(stage1, trial, corner, around) <= NOISE_LIMIT for corner in corners):
+            return units, trial
+    raise SizingError(f"no stage 2 up to {STAGE2_MAX_UNITS} units reaches {target:g} dB and "
+                      f"{NOISE_LIMIT * 1e9:g} nV/rtHz at every corner")
 
 
-def stage2_gain_floor(stage1, stage2, corner, around):
-    """Fewest stage-2 gain-position units that reach the gain floor at this corner; 0 if none does."""
-    for units in range(1, STAGE2_MAX_UNITS + 1):
-        if predicted_gain_db(stage1, with_gain_units(stage2, [1] * units), corner, around) >= GAIN_FLOOR_DB:
-            return units
-    return 0
+def load_bounds(stage1, stage2, corners, around):
+    """Smallest load side (m) that keeps the differential margin at every corner, and largest that keeps the
+    bandwidth; None where no side does."""
+    sides = [side * 1e-6 for side in LOAD_SIDES_UM]
+    floor = next((side for side in sides
+                  if all(dm_margin(stage1, stage2, corner, with_load(around, side)) >= MARGIN_DEG
+                         for corner in corners)), None)
+    ceiling = next((side for side in reversed(sides)
+                    if all(bandwidth(stage1, stage2, corner, with_load(around, side)) >= BANDWIDTH_LIMIT
+                           for corner in corners)), None)
+    return floor, ceiling
 
 
-def choose(stage1, stage2, margin_corners, noise_corners, around):
+def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
     """The procedure, starting from the netlist's stages; equation 10 takes A of the first margin corner."""
     notes = []
 
@@ -322,38 +503,71 @@ def choose(stage1, stage2, margin_corners, noise_corners, around):
     required, strengths = stage1_strengths(noise_corners)
     first = with_gain_units(stage1, strengths)
 
-    # bound stage 2 by the differential margin
-    limit = stage2_margin_limit(first, stage2, margin_corners, around)
-    if limit == 0:
-        notes.append(f"no stage-2 size keeps {MARGIN_DEG:g} degrees of differential margin, so the netlist's size is kept")
-        limit = stage2.units("i1")
+    # size stage 2 for the gain at the slow corner with its margin
+    progress("sizing stage 2 for the gain floor")
+    units, second = stage2_units(first, stage2, margin_corners, around)
 
-    # Step stage 2 down from that bound until both estimators keep every rule. Each unit raises the outer
-    # loop's peak by 1.2 to 1.5 dB between 6 and 9 units, more than the estimators can take back.
-    for units in range(limit, 0, -1):
-        progress(f"choosing both estimators beside {units} stage-2 units")
-        second = with_gain_units(stage2, [1] * units)
-        try:
-            chosen1, chosen2 = choose_pair(first, second, margin_corners, around)
-        except SizingError as error:
-            notes.append(f"with {units} stage-2 units, {error}")
-            continue
-        if min(dm_margin(chosen1, chosen2, corner, around) for corner in margin_corners) < MARGIN_DEG:
-            notes.append(f"with {units} stage-2 units the chosen estimators lose the {MARGIN_DEG:g}-degree "
-                         "differential margin")
-            continue
-        first, second = chosen1, chosen2
-        break
+    # bound the load by the differential margin and the bandwidth
+    floor, ceiling = load_bounds(first, second, margin_corners, around)
+    if floor is None or ceiling is None or floor > ceiling:
+        raise SizingError(f"no output load keeps {MARGIN_DEG:g} degrees of differential margin and "
+                          f"{BANDWIDTH_LIMIT / 1e6:g} MHz at every corner with {units} stage-2 units")
+
+    # take the smallest load at which both estimators keep every rule
+    sides = [side * 1e-6 for side in LOAD_SIDES_UM if floor <= side * 1e-6 <= ceiling]
+    search = PairSearch(first, second, margin_corners, with_load(around, sides[-1]), skewed)
+    found = {}
+
+    def pairing_at(index):
+        if index not in found:
+            progress(f"checking the pairs beside a {sides[index] * 1e6:g} um load")
+            loaded = with_load(around, sides[index])
+            try:
+                pairing = search.pair(loaded)
+                if min(dm_margin(pairing.stage1, pairing.stage2, corner, loaded)
+                       for corner in margin_corners) < MARGIN_DEG:
+                    raise SizingError(f"the chosen estimators lose the {MARGIN_DEG:g}-degree differential margin")
+                found[index] = pairing
+            except SizingError as error:
+                notes.append(f"with a {sides[index] * 1e6:g} um load, {error}")
+                found[index] = None
+        return found[index]
+
+    # Note that the search halves the range of loads, on the ground that a larger load never loses a pair.
+    low, high = -1, len(sides) - 1
+    if pairing_at(high) is None:
+        raise SizingError("no output load up to the bandwidth limit lets both estimators keep every rule")
+    if pairing_at(0) is not None:
+        high = 0
     else:
-        raise SizingError("no stage-2 size lets both estimators keep every rule")
+        low = 0
+    while high - low > 1:
+        middle = (low + high) // 2
+        if pairing_at(middle) is None:
+            low = middle
+        else:
+            high = middle
+    side, pairing, loaded = sides[high], found[high], with_load(around, sides[high])
+    chosen1, chosen2 = pairing.stage1, pairing.stage2
 
-    # say which rule ended each ratio
-    words = {"margin": f"the {MARGIN_DEG:g}-degree margin", "share": "the estimator share",
-             "ratio limit": f"the ratio limit of {RATIO_MAX}", "outer loop": f"the outer loop's {OUTER_PEAK_DB:g} dB",
-             "cm error": f"the {CM_ERROR_PCT:g}% CM error"}
-    for number, label, stage, other in ((1, "stage 1", first, second), (2, "stage 2", second, first)):
-        rules = channel_rules(number, other, around)
-        ends = stopping_rules(stage, margin_corners[0], lambda trial: broken_rule(trial, margin_corners, rules))
-        notes.append(f"{label}: {words[ends['lambda']]} ends lambda at {stage.ratio('i2', 'i3'):g} "
-                     f"and {words[ends['rho']]} ends rho at {stage.ratio('i4', 'i5'):g}")
-    return Choice(first, second, required, limit, notes)
+    # check the whole choice against the gain, noise and power aims
+    target = GAIN_FLOOR_DB + GAIN_MARGIN_DB
+    for corner in margin_corners:
+        if predicted_gain_db(chosen1, chosen2, corner, loaded) < target:
+            raise SizingError(f"the choice misses {target:g} dB at {corner.name}")
+        if noise_density(chosen1, chosen2, corner, loaded) > NOISE_LIMIT:
+            raise SizingError(f"the choice misses {NOISE_LIMIT * 1e9:g} nV/rtHz at {corner.name}")
+    if channel_power(chosen1, chosen2, margin_corners[0]) > POWER_LIMIT:
+        raise SizingError(f"the choice draws more than {POWER_LIMIT * 1e6:g} uW at {margin_corners[0].name}")
+
+    # say why the higher-ranked estimators were passed over
+    words = {"margin": f"a {MARGIN_DEG:g}-degree margin", "outer loop": f"the outer loop's {OUTER_PEAK_DB:g} dB",
+             "cm error": f"the output CM within {CM_ERROR_PCT:g}%",
+             "stage-1 cm error": f"stage 1's CM within {CM_ERROR_PCT:g}%",
+             "skewed cm error": f"the output CM within {CM_ERROR_PCT:g}% at the skewed corners"}
+    for label, rank, count, other in (("stage 1", pairing.rank1, pairing.count1, "with any stage 2"),
+                                      ("stage 2", pairing.rank2, pairing.count2, "beside the chosen stage 1")):
+        held = ", ".join(f"{number} by {words[name]}" for name, number in pairing.passed[label].most_common())
+        notes.append(f"{label} takes candidate {rank + 1} of {count} that keep their own margin"
+                     + (f"; the higher-ranked ones {other} miss {held}" if held else ""))
+    return Choice(chosen1, chosen2, side, required, floor, ceiling, notes)

@@ -4,13 +4,12 @@ import numpy as np
 
 from . import SizingError
 from .model import loop_figures, loop_peak
-from .netlist import bus_instance
+from .netlist import bus_instance, code_levels
 from .spice import complex_column, read_columns, write_complex
+from .stages import PIN_C, PIN_R
 
 SOURCE_R = 1e3
 LOAD_C = 1e-12
-PIN_R = 100e6
-PIN_C = 10e-12
 SETTLE_S = 10e-6
 WINDOW_S = 2e-6
 STEP_S = 5e-9
@@ -89,9 +88,16 @@ def closed_loop_deck(header_path, netlist_path, vref_path, channel, bus):
     control += write_complex("closed.txt", ["closed"])
     control += ["alter vsrc_p ac = 0", "alter vsrc_m ac = 0"]
 
-    # inject into the differential loop, then the outer CM loop with both stage loops closed
+    # inject into the differential loop, then the outer CM loop with both stage loops closed, in every code
     control += output_injection("dm", "-")
     control += output_injection("outer", "+")
+    control += ["let rail_level = @vdd[dc]", 'set rail_text = "$&rail_level"']
+    for code, levels in code_levels(channel[2], bus).items():
+        text = {"0": "0", "{vdd}": "$rail_text"}
+        control += [f"alter {source} dc = {text[level]}" for source, level in levels.items()]
+        control += output_injection(f"outer{code}", "+")
+        control += [f"alter {source} dc = {text[flip]}" for source, flip in
+                    ((source, "{vdd}" if level == "0" else "0") for source, level in levels.items())]
 
     # inject into each stage's CM loop
     control.append("alter vclamp dc = 1")
@@ -181,6 +187,7 @@ def read_results(folder):
         if np.any(np.abs(loop) > 1):
             results[f"{name}_figures"] = loop_figures(frequency, loop)
     results["outer"] = loop_peak(*double_injection(folder, "outer"))
+    results["outer_codes"] = {code: loop_peak(*double_injection(folder, f"outer{code}")) for code in ("01", "10", "11")}
 
     # average the settled window
     settled = read_columns(folder / "settled.txt", ["time", "out_cm", "stage1_cm", "ref", "supply", "rail"])

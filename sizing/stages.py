@@ -1,6 +1,6 @@
 """Small-signal networks of bb_stage1 and bb_stage2 from the unit table."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -14,6 +14,14 @@ BOLTZMANN = 1.380649e-23
 # short of an injection source, and the testbench's AC clamp of the OTA input CM (1 A/V on each side)
 STRAP_G = 1.0
 CLAMP_G = 2.0
+
+# the pin load of the specification behind the analog test bus
+PIN_R = 100e6
+PIN_C = 10e-12
+
+# test codes and the node that each connects to the pin
+TEST_CODES = ("00", "01", "10", "11")
+SELECTED = {"01": "vref", "10": "cm1", "11": "cm2"}
 
 
 @dataclass
@@ -57,6 +65,15 @@ class Corner:
     bus_cm2: float
     r_vref: float
     c_vref: float
+    bus_vref: float = 0.0
+    cmim_area: float = 0.0
+    cmim_edge: float = 0.0
+    gate_r: dict = field(default_factory=dict)
+    gate_c: dict = field(default_factory=dict)
+
+    def cmim(self, width, length):
+        """Capacitance of a cap_cmim of the given width and length (m)."""
+        return self.cmim_area * width * length + self.cmim_edge * 2 * (width + length)
 
     @property
     def unit(self):
@@ -82,21 +99,38 @@ def corner_from_tables(name, unit_table, passives, temp, vref=None):
     vdd = float(unit_table.meta.get("vdd", "nan"))
     if not np.isfinite(vdd):
         raise SizingError("the unit table does not give its vdd")
+    nodes = ("vref", "cm1", "cm2")
     return Corner(name, vdd, float(temp), unit["trip"], vdd / 2 if vref is None else vref, cells,
                   unit["noise_1k"] * 1e-9, unit["noise_100k"] * 1e-9, unit["noise_1m"] * 1e-9,
                   values["r_in"] * 1e3, values["r_f"] * 1e3, values["c_f"] * 1e-12, values["vref_current"] * 1e-6,
                   values["bus_cm1"] * 1e-15, values["bus_cm2"] * 1e-15, values["r_vref"] * 1e3,
-                  values["c_vref"] * 1e-15)
+                  values["c_vref"] * 1e-15, values["bus_vref"] * 1e-15, values["cmim_area"] * 1e-3,
+                  values["cmim_edge"] * 1e-9, {node: values[f"gate_r_{node}"] * 1e3 for node in nodes},
+                  {node: values[f"gate_c_{node}"] * 1e-15 for node in nodes})
 
 
 @dataclass
 class Surroundings:
-    """What the OTA sees in the channel and its bench."""
+    """What the OTA sees in the channel and its bench.
+
+    load_c is the bench's load on each output and load_width, load_length the channel's own cap_cmim
+    load (m). input_cross_c is a capacitance between the OTA inputs and vref_wire_c one on vref.
+    """
     source_r: float
     load_c: float
     output_wire_c: float
     input_wire_c: float
     between_c: float
+    load_width: float = 0.0
+    load_length: float = 0.0
+    input_cross_c: float = 0.0
+    vref_wire_c: float = 0.0
+
+
+def output_load(corner, around):
+    """Capacitance on each output at a corner: the bench's load, the wire and the channel's cap_cmim."""
+    own = corner.cmim(around.load_width, around.load_length) if around.load_width > 0 else 0.0
+    return around.load_c + around.output_wire_c + own
 
 
 def cells_of(stage, corner, position):
@@ -119,8 +153,9 @@ def make_stage(name, units, template=None):
             positions[position] = list(count)
         else:
             positions[position] = [1] * int(count)
-    wire_caps = dict(template.wire_caps) if template else {}
-    return Stage(name, positions, wire_caps, list(template.wire_resistors) if template else [])
+    if template is None:
+        return Stage(name, positions)
+    return Stage(name, positions, dict(template.wire_caps), list(template.wire_resistors), template.cross_c)
 
 
 def _wire_caps(stage):
@@ -189,27 +224,50 @@ def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
     return network
 
 
-def channel_cm_network(stage1, stage2, corner, around, broken):
-    """CM half circuit of the whole channel with both sides merged, and the break of one of its loops.
+CM_NODES = ["x", "1o", "1c", "1f", "1g", "2o", "2c", "2f", "2g", "w", "r", "p"]
+
+
+def cm_stage_part(stage, corner, number):
+    """(G, C) of stage number (1 or 2) alone in the CM half circuit of the channel."""
+    network = Network(CM_NODES)
+    if number == 1:
+        stamp_stage(network, stage, corner, "1", "x", "r", corner.bus_cm1)
+    else:
+        stamp_stage(network, stage, corner, "2", "1o", "r", corner.bus_cm2)
+    return network.g, network.c
+
+
+def cm_frame(corner, around, broken, code="00"):
+    """The CM half circuit of the channel without its stages, and the break of one of its loops.
 
     Node x is the OTA input, w the network side of the output wire and r vref, which bb_vref's
     source resistance feeds. broken is "cm1" or "cm2" (that stage's feed strap, with the OTA input CM
     clamped, as in the testbench) or "outer" (the output wire, both stage loops closed). The
     testbench's injection sources short the feed straps and the output wires, and so does the model.
-    Returns (network, drive, load).
+    The pin p carries its load in every code. In a test code other than 00 the selected gate joins
+    its node to the pin through its on-resistance and the series resistor. Returns (network, drive, load).
     """
     if broken not in ("cm1", "cm2", "outer"):
         raise SizingError(f"no CM loop is called {broken}")
-    network = Network(["x", "1o", "1c", "1f", "1g", "2o", "2c", "2f", "2g", "w", "r"])
-    stamp_stage(network, stage1, corner, "1", "x", "r", corner.bus_cm1)
-    stamp_stage(network, stage2, corner, "2", "1o", "r", corner.bus_cm2)
+    if code not in TEST_CODES:
+        raise SizingError(f"no test code is called {code}")
+    network = Network(CM_NODES)
 
     # add the wires between the stages, the source, Rin, Rf and Cf, the loads and bb_vref
     network.shunt("1o", 0.0, 2 * around.between_c)
     network.shunt("x", 2 / (corner.r_in + around.source_r / 2), 2 * around.input_wire_c)
-    network.shunt("w", 0.0, 2 * (around.load_c + around.output_wire_c))
+    network.shunt("w", 0.0, 2 * output_load(corner, around))
     network.branch("w", "x", g=2 / corner.r_f, c=2 * corner.c_f)
-    network.shunt("r", 1 / corner.r_vref, corner.c_vref)
+    network.shunt("r", 1 / corner.r_vref, corner.c_vref + around.vref_wire_c)
+
+    # connect the selected node to the pin; its gate's on capacitance replaces the off one
+    network.shunt("p", 1 / PIN_R, PIN_C)
+    if code in SELECTED:
+        selected = SELECTED[code]
+        node = {"vref": "r", "cm1": "1c", "cm2": "2c"}[selected]
+        off = {"vref": corner.bus_vref, "cm1": corner.bus_cm1, "cm2": corner.bus_cm2}[selected]
+        network.shunt(node, 0.0, corner.gate_c[selected] - off)
+        network.branch(node, "p", g=1 / corner.gate_r[selected])
 
     # close every loop but the broken one
     for number in (1, 2):
@@ -220,6 +278,21 @@ def channel_cm_network(stage1, stage2, corner, around, broken):
     network.branch("2o", "w", g=STRAP_G)
     network.shunt("x", CLAMP_G)
     return network, broken[-1] + "f", broken[-1] + "g"
+
+
+def cm_assemble(frame, first, second):
+    """A frame of cm_frame with the (G, C) parts of both stages added; returns (network, drive, load)."""
+    base, drive, load = frame
+    network = Network(CM_NODES)
+    network.g = base.g + first[0] + second[0]
+    network.c = base.c + first[1] + second[1]
+    return network, drive, load
+
+
+def channel_cm_network(stage1, stage2, corner, around, broken, code="00"):
+    """CM half circuit of the whole channel with both sides merged, broken as cm_frame says."""
+    return cm_assemble(cm_frame(corner, around, broken, code), cm_stage_part(stage1, corner, 1),
+                       cm_stage_part(stage2, corner, 2))
 
 
 def dm_network(stage1, stage2, corner, around):
@@ -235,7 +308,7 @@ def dm_network(stage1, stage2, corner, around):
 
     # stamp the input node
     network.shunt("x", 1 / (corner.r_in + around.source_r / 2),
-                  around.input_wire_c + one["i1"].cin - one["i1"].cmiller)
+                  around.input_wire_c + 2 * around.input_cross_c + one["i1"].cin - one["i1"].cmiller)
     network.branch("x", "y", c=one["i1"].cmiller)
     network.inverter("x", "y", one["i1"].g)
 
@@ -243,16 +316,17 @@ def dm_network(stage1, stage2, corner, around):
     network.shunt("y", one["i1"].go + one["i6"].go,
                   one["i1"].cout - one["i1"].cmiller + one["i6"].cout + one["i2b"].cin
                   + two["i1b"].cin - two["i1b"].cmiller
-                  + wires1["o"] / 2 + around.between_c)
+                  + wires1["o"] / 2 + 2 * stage1.cross_c + around.between_c)
     network.cross("y", "z", c=two["i1b"].cmiller)
 
     # stamp the core output
     network.shunt("z", two["i1"].go + two["i6"].go,
-                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin + wires2["o"] / 2)
+                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin + wires2["o"] / 2
+                  + 2 * stage2.cross_c)
     network.inverter("y", "z", -two["i1"].g)
 
     # stamp the network side
-    network.shunt("w", 0.0, around.load_c + around.output_wire_c)
+    network.shunt("w", 0.0, output_load(corner, around))
     network.branch("w", "x", g=1 / corner.r_f, c=corner.c_f)
     return network
 
@@ -296,6 +370,9 @@ def closed_loop_gain(open_loop, r_f, r_in_eff):
     return ideal / (1 + (1 + r_f / r_in_eff) / open_loop)
 
 
+DC_NODES = ["ip", "1o", "1c", "1f", "2o", "2c", "2f"]
+
+
 def _dc_stage(network, stage, corner, prefix, input_node, reference):
     cell = {position: cells_of(stage, corner, position) for position in stage.positions}
     o, c, f = f"{prefix}o", f"{prefix}c", f"{prefix}f"
@@ -309,21 +386,49 @@ def _dc_stage(network, stage, corner, prefix, input_node, reference):
     return {f: -cell["i7"].g * reference}
 
 
-def common_mode_dc(stage1, stage2, corner, around):
-    """Output CM of both stages at DC, every inverter linearised about its trip point."""
-    network = Network(["ip", "1o", "1c", "1f", "2o", "2c", "2f"])
-    reference = corner.vref - corner.trip
-    source = corner.vdd / 2 - corner.trip
-    currents = {}
-    currents |= _dc_stage(network, stage1, corner, "1", "ip", reference)
-    currents |= _dc_stage(network, stage2, corner, "2", "1o", reference)
+def _currents(currents):
+    right = np.zeros(len(DC_NODES))
+    for node, current in currents.items():
+        right[DC_NODES.index(node)] += current
+    return right
 
-    # add the network
+
+def dc_first(stage1, corner, around):
+    """Conductance matrix and currents of stage 1 and the network, with every inverter linearised about its
+    trip point; stage 2's part adds to them."""
+    network = Network(DC_NODES)
+    currents = _dc_stage(network, stage1, corner, "1", "ip", corner.vref - corner.trip)
     r_in = corner.r_in + around.source_r / 2
     network.shunt("ip", 2 / r_in)
-    currents["ip"] = 2 / r_in * source
+    currents["ip"] = 2 / r_in * (corner.vdd / 2 - corner.trip)
     network.branch("2o", "ip", g=2 / corner.r_f)
-    solution = network.dc_solve(currents)
+    return network.g, _currents(currents)
+
+
+def dc_second(stage2, corner):
+    """Stage 2's part of the DC conductance matrix and currents."""
+    network = Network(DC_NODES)
+    currents = _dc_stage(network, stage2, corner, "2", "1o", corner.vref - corner.trip)
+    return network.g, _currents(currents)
+
+
+def output_levels(first, seconds, corner):
+    """Output CM of stage 1 and of stage 2 (V) for one stage 1 and many stage 2s, as arrays.
+
+    first is dc_first's (matrix, currents) and seconds a list of dc_second's.
+    """
+    matrix = first[0][None] + np.array([part[0] for part in seconds])
+    right = first[1][None] + np.array([part[1] for part in seconds])
+    solution = np.linalg.solve(matrix, right[..., None])[..., 0]
+    return solution[:, DC_NODES.index("1o")] + corner.trip, solution[:, DC_NODES.index("2o")] + corner.trip
+
+
+def common_mode_dc(stage1, stage2, corner, around):
+    """Output CM of both stages at DC, every inverter linearised about its trip point."""
+    first = dc_first(stage1, corner, around)
+    second = dc_second(stage2, corner)
+    matrix, right = first[0] + second[0], first[1] + second[1]
+    solution = dict(zip(DC_NODES, np.linalg.solve(matrix, right)))
     return {"stage1": solution["1o"] + corner.trip, "stage2": solution["2o"] + corner.trip,
             "input": solution["ip"] + corner.trip}
 

@@ -28,7 +28,10 @@ SCHEMAS = {
     "passives": [
         ("r_in", "kOhm", "positive"), ("r_f", "kOhm", "positive"), ("c_f", "pF", "positive"),
         ("vref_current", "uA", "positive"), ("bus_cm1", "fF", "positive"), ("bus_cm2", "fF", "positive"),
-        ("r_vref", "kOhm", "positive"), ("c_vref", "fF", "positive"),
+        ("r_vref", "kOhm", "positive"), ("c_vref", "fF", "positive"), ("bus_vref", "fF", "positive"),
+        ("cmim_area", "fF/um2", "positive"), ("cmim_edge", "fF/um", "positive"),
+        ("gate_r_vref", "kOhm", "positive"), ("gate_r_cm1", "kOhm", "positive"), ("gate_r_cm2", "kOhm", "positive"),
+        ("gate_c_vref", "fF", "positive"), ("gate_c_cm1", "fF", "positive"), ("gate_c_cm2", "fF", "positive"),
     ],
     "mismatch": [
         ("strength", "1", "positive"), ("samples", "1", "positive"), ("sigma_full", "mV", "positive"),

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from sizing import SizingError
-from sizing.netlist import bus_instance, channel_lines, kit_strength, read_ota, read_testbus, spice_number
+from sizing.netlist import (bus_instance, channel_lines, code_levels, kit_strength, model_nets, net_capacitance,
+                            read_load, read_ota, read_testbus, spice_number, wire_loads)
 from sizing.simulate import closed_loop_deck, open_loop_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -21,7 +22,7 @@ def ota_text():
 
 
 def test_counts_follow_the_cell_names():
-    stage1, stage2, between = read_ota(ota_text())
+    stage1, stage2, nets = read_ota(ota_text())
     assert stage1.units("i1") == 12 and stage1.positions["i1"] == [4, 4, 4]
     assert stage1.units("i7") == 5
     assert stage2.units("i1") == 6 and stage2.units("i6") == 6 and stage2.positions["i6"] == [2, 2, 2]
@@ -32,12 +33,86 @@ def test_counts_follow_the_cell_names():
     assert stage2.ratio("i4", "i5") == approx(1.0)
 
 
-def test_wire_loads_are_read():
-    stage1, stage2, between = read_ota(ota_text())
-    assert stage1.wire_caps == approx({"g6": 20e-15, "op": 15e-15, "om": 15e-15, "cm": 5e-15})
-    assert stage1.wire_resistors == []
-    assert stage2.wire_caps["g6"] == approx(5e-15)
-    assert between == approx(10e-15)
+def test_stage_ports_map_to_the_ota_nets():
+    stage1, stage2, nets = read_ota(ota_text())
+    assert nets["s1"]["op"] == "o1p" and nets["s1"]["om"] == "o1m" and nets["s1"]["cm"] == "cm1"
+    assert nets["s2"]["ip"] == "o1p" and nets["s2"]["op"] == "op" and nets["s2"]["g6"] == "g6_2"
+    assert model_nets(nets) == {"ip", "im", "o1p", "o1m", "cm1", "feed1", "g6_1", "vref", "op", "om", "cm2",
+                                "feed2", "g6_2"}
+
+
+def test_wire_loads_of_the_schematic():
+    stage1, stage2, nets = read_ota(ota_text())
+    capacitance = net_capacitance(ota_text(), "bb_ota", model_nets(nets))
+    inputs, cross, vref = wire_loads(stage1, stage2, nets, capacitance)
+
+    # the stage's own 15 fF on each output and bb_ota's 10 fF between the stages
+    assert stage1.wire_caps == approx({"g6": 20e-15, "op": 25e-15, "om": 25e-15, "cm": 5e-15})
+    assert stage2.wire_caps == approx({"g6": 5e-15, "op": 10e-15, "om": 10e-15})
+    assert stage1.cross_c == 0 and stage2.cross_c == 0
+    assert inputs == {"ip": 0.0, "im": 0.0} and cross == 0 and vref == 0
+    assert capacitance.resistors == 0
+
+
+def test_wire_loads_of_a_flat_extraction():
+    stage1, stage2, nets = read_ota(ota_text())
+    flat = (CASES / "sizing_ota_flat.spice").read_text()
+    capacitance = net_capacitance(flat, "bb_ota", model_nets(nets))
+    inputs, cross, vref = wire_loads(stage1, stage2, nets, capacitance)
+    print(f"stage 1 {stage1.wire_caps}, stage 2 {stage2.wire_caps}")
+
+    # a capacitor to a supply, the substrate or an inner net loads its model net; one between a stage's
+    # outputs stays a cross capacitance, and one between two other model nets loads both
+    assert stage1.wire_caps == approx({"op": 12.5e-15, "om": 11e-15, "cm": 4e-15, "feed": 2e-15, "g6": 2e-15})
+    assert stage1.cross_c == approx(3e-15)
+    assert stage2.wire_caps == approx({"op": 8.5e-15, "om": 6e-15, "cm": 2.5e-15, "g6": 1.5e-15})
+    assert stage2.cross_c == approx(5e-15)
+    assert inputs == approx({"ip": 3e-15, "im": 3.5e-15})
+    assert cross == approx(2e-15)
+    assert vref == approx(6e-15)
+    assert capacitance.resistors == 0
+
+    # the inner net of the flat netlist is no model net and carries only its own load
+    assert "xstage2_n7" in capacitance.nets and "xstage2_n7" not in capacitance.to_ground
+
+    # a wire resistor is counted, and a model net that the netlist lacks fails
+    split = net_capacitance(flat.replace("C16 xstage2_n7 vss 9f", "R0 xstage2_n7 vss 10"), "bb_ota",
+                            model_nets(nets))
+    assert split.resistors == 1
+    with pytest.raises(SizingError, match="has no net feed2"):
+        net_capacitance(flat.replace("feed2", "feed2_x"), "bb_ota", model_nets(nets))
+    with pytest.raises(SizingError, match="no subcircuit bb_ota"):
+        net_capacitance(flat.replace("bb_ota", "bb_core"), "bb_ota", model_nets(nets))
+
+
+def test_hierarchy_is_flattened_with_extraction_names():
+    text = """.subckt inner a b
+C1 a n 1f
+C2 n b 2f
+.ends
+.subckt top p q
+X1 p q inner
+C3 p 0 4f
+.ends
+"""
+    capacitance = net_capacitance(text, "top", {"p", "q", "x1_n"})
+    assert capacitance.between == approx({("p", "x1_n"): 1e-15, ("q", "x1_n"): 2e-15})
+    assert capacitance.to_ground == approx({"p": 4e-15})
+    with pytest.raises(SizingError, match="connects 1 nets to inner"):
+        net_capacitance(text.replace("X1 p q inner", "X1 p inner"), "top", {"p"})
+
+
+def test_output_load_is_read_from_the_channel():
+    ports, lines, named = channel_lines((CASES / "sizing_channel.spice").read_text())
+    assert read_load(named) == approx((62e-6, 62e-6))
+    text = (CASES / "sizing_channel.spice").read_text()
+    for old, new, says in (("XCload_m outm vss cap_cmim w=62e-6 l=62e-6", "", "one cap_cmim load from each"),
+                           ("XCload_m outm vss cap_cmim w=62e-6", "XCload_m outm vss cap_cmim w=60e-6",
+                            "differ in size"),
+                           ("XCload_p outp vss cap_cmim w=62e-6 l=62e-6", "XCload_p outp vss cap_cmim", "gives no w")):
+        assert old in text
+        with pytest.raises(SizingError, match=says):
+            read_load(channel_lines(text.replace(old, new))[2])
 
 
 def test_wrong_kit_name_fails():
@@ -53,7 +128,7 @@ def test_wrong_kit_name_fails():
     ("XI4_0 feed cm vdd vss sg13g2_inv_1", "XI4_0 feed om vdd vss sg13g2_inv_1", "position I4 needs feed cm"),
     ("XI4_0 feed cm vdd vss sg13g2_inv_1", "XSPARE_0 feed cm vdd vss sg13g2_inv_1", "names no position"),
     ("XI5_0 feed feed vdd vss sg13g2_inv_1\nXI5_1 feed feed vdd vss sg13g2_inv_1\n", "", "no instance in position I5"),
-    ("Cwire_cm cm vss 5f", "Cwire_cm cm feed 5f", "not to vss"),
+    ("Cwire_g6 g6 vss 20f", "Cwire_g6 g6 feed 20f", "not to vss"),
     ("Xstage2 o1p o1m op om", "Xstage2 o1m o1p op om", "must drive stage 2's inputs"),
 ])
 def test_broken_netlists_fail(old, new, says):
@@ -110,6 +185,9 @@ def test_bus_gates_are_held_off_by_device_type():
     assert bus.off_levels == {"sel_vref": "0", "sel_vref_n": "{vdd}", "sel_cm1": "0", "sel_cm1_n": "{vdd}",
                               "sel_cm2": "0", "sel_cm2_n": "{vdd}"}
     assert bus.text.lstrip().startswith(".subckt bb_testbus") and bus.text.rstrip().endswith(".ends bb_testbus")
+    assert bus.selects == {"vref": ["sel_vref", "sel_vref_n"], "cm1": ["sel_cm1", "sel_cm1_n"],
+                           "cm2": ["sel_cm2", "sel_cm2_n"]}
+    assert bus.on_levels("cm2") == {"sel_cm2": "{vdd}", "sel_cm2_n": "0"}
 
     # a select wired to the other device type flips its level
     swapped = read_testbus(bus_text().replace("XMn_cm1 cm1 sel_cm1 ", "XMn_cm1 cm1 sel_cm1_n ")
@@ -122,6 +200,8 @@ def test_bus_gates_are_held_off_by_device_type():
     ("vref cm1 cm2 atest vdd vss\n", "vref cm1 cmx atest vdd vss\n", "no port cm2"),
     ("XMp_cm1 cm1 sel_cm1_n bus", "XMp_cm1 cm1 sel_cm1 bus", "drives both NMOS and PMOS"),
     ("XMn_vref vref sel_vref bus", "XMn_vref vref cm1 bus", "not a select port"),
+    ("XMn_cm2 cm2 sel_cm2 bus", "XMn_cm2 cm1 sel_cm2 bus", "cm1 is reached by 2 NMOS and 1 PMOS gates"),
+    ("XMn_vref vref sel_vref bus", "XMn_vref atest sel_vref bus", "vref is reached by 0 NMOS and 1 PMOS gates"),
 ])
 def test_broken_bus_fails(old, new, says):
     assert old in bus_text()
@@ -139,6 +219,13 @@ def test_channel_deck_holds_the_bus_off():
     closed = closed_loop_deck("header.spice", "cells.spice", "vref.spice", channel, bus)
     assert all(line in closed.splitlines() for line in lines)
     assert "Cat atest 0 1e-11" in closed.splitlines()
+
+    # each code turns on the selects of its node
+    assert code_levels(channel[2], bus) == {"01": {"vbus_s0": "{vdd}", "vbus_s0n": "0"},
+                                            "10": {"vbus_s1": "{vdd}", "vbus_s1n": "0"},
+                                            "11": {"vbus_s2": "{vdd}", "vbus_s2n": "0"}}
+    assert "alter vbus_s1 dc = $rail_text" in closed.splitlines() and "alter vbus_s1n dc = 0" in closed.splitlines()
+    assert "wrdata outer10_voltage.txt re_tv im_tv" in closed.splitlines()
 
     # the bus must sit on the core's cm nets
     text = (CASES / "sizing_channel.spice").read_text().replace("vref cm1 cm2 atest vdd vss bb_testbus",

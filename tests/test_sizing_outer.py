@@ -187,31 +187,39 @@ def stage2_search(monkeypatch):
 
 
 def hand_stage2_choice(corners, with_outer=True):
-    """Largest lambda at rho = 1, then rho, with I3 = I5 = 2, I7 from the first corner, the margin and the peak."""
+    """The largest lambda, then rho, then beta over every I2 and I4 with I3 = I5 = 2, I7 from the first corner,
+    by the margin and the mission-mode peak."""
     one, first = counts(*STAGE1), corners[0]
-    checked = []
+    checked, kept = [], []
+    for i2 in range(1, procedure.RATIO_MAX * 2 + 1):
+        for i4 in range(2, procedure.RATIO_MAX * 2 + 1):
+            i7 = hand_reference(first, i2, 2, i4)
+            if i7 >= procedure.RATIO_MAX * 2:
+                break
+            two = counts(8, i2, 2, i4, 2, i7)
+            margin = min(hand_stage2_margin(one, two, corner) for corner in corners)
+            peak = max(hand_peak(one, two, corner)[0] for corner in corners)
+            key = (i2 / 2, i4 / 2, i7 / i4, -(2 * i2 + 2 + i4 + 2 + i7))
+            checked.append((key, margin, peak))
+            if margin >= procedure.MARGIN_DEG and (peak <= procedure.OUTER_PEAK_DB or not with_outer):
+                kept.append((key, (i2, i4, i7)))
+    best = max(kept)
 
-    def keeps(i2, i4):
-        two = counts(8, i2, 2, i4, 2, hand_reference(first, i2, 2, i4))
-        margin = min(hand_stage2_margin(one, two, corner) for corner in corners)
-        peak = max(hand_peak(one, two, corner)[0] for corner in corners)
-        checked.append((margin, peak))
-        return margin >= procedure.MARGIN_DEG and (peak <= procedure.OUTER_PEAK_DB or not with_outer)
-
-    i2_best = max(i2 for i2 in range(1, procedure.RATIO_MAX * 2 + 1) if keeps(i2, 2))
-    i4_best = 2
-    for i4 in range(3, procedure.RATIO_MAX * 2 + 1):
-        if hand_reference(first, i2_best, 2, i4) >= procedure.RATIO_MAX * 2:
-            break
-        if keeps(i2_best, i4):
-            i4_best = i4
-    return (i2_best, i4_best, hand_reference(first, i2_best, 2, i4_best)), checked
+    # the trials that could change the answer are the chosen one and those that rank above it
+    return best[1], [(margin, peak) for key, margin, peak in checked if key >= best[0]]
 
 
-def chosen_stage2(corners, rules=2):
+def stage2_rules(first, rules=("margin", "outer loop")):
+    """The stage-2 rules of the procedure by name, the outer loop in mission mode as the hand circuit has it."""
+    found = {rule.name: rule for rule in procedure.channel_rules(2, first, AROUND)}
+    found["outer loop"] = procedure.outer_rule(
+        lambda trial, corner, code: channel_cm_network(first, trial, corner, AROUND, "outer", code), codes=("00",))
+    return [found[name] for name in rules]
+
+
+def chosen_stage2(corners, rules=("margin", "outer loop")):
     first = stage("one", counts(*STAGE1))
-    chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), corners,
-                                        procedure.channel_rules(2, first, AROUND)[:rules])
+    chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), corners, stage2_rules(first, rules))
     return chosen, (chosen.units("i2"), chosen.units("i4"), chosen.units("i7"))
 
 
@@ -228,12 +236,12 @@ def test_outer_bound_stops_lambda(stage2_search):
     assert units == expected
 
     # the outer loop, not the margin, ends lambda
-    rules = procedure.channel_rules(2, stage("one", counts(*STAGE1)), AROUND)[:2]
-    ends = procedure.stopping_rules(chosen, corner, lambda trial: procedure.broken_rule(trial, [corner], rules))
-    assert ends["lambda"] == "outer loop"
+    first = stage("one", counts(*STAGE1))
+    raised = procedure._trial(chosen, corner, expected[0] + 1, 2, 2, 2)
+    assert procedure.broken_rule(raised, [corner], stage2_rules(first)) == "outer loop"
     alone, checked = hand_stage2_choice([corner], with_outer=False)
     assert alone[0] > expected[0]
-    assert chosen_stage2([corner], rules=1)[1] == alone
+    assert chosen_stage2([corner], rules=("margin",))[1] == alone
 
 
 def test_worst_corner_of_the_outer_loop_decides_in_either_order(stage2_search):
@@ -256,21 +264,29 @@ def test_cm_error_bound_stops_lambda(monkeypatch):
     monkeypatch.setattr(procedure, "CM_ERROR_PCT", 1.2)
     corner = synthetic_corner()
     first = stage("one", counts(*STAGE1))
-    rules = procedure.channel_rules(2, first, AROUND)
+    rules = stage2_rules(first, ("margin", "cm error"))
 
     # the rule reads the output CM error of the pair, in either sign
     trial = stage("two", counts(8, 2, 2, 2, 2, 3))
-    assert rules[2].measure(trial, corner) == approx(abs(common_mode_error(first, trial, corner, AROUND)["cm_err_pct"]))
+    assert rules[1].measure(trial, [corner]) == [approx(abs(common_mode_error(first, trial, corner, AROUND)["cm_err_pct"]))]
 
     # an error of 0.5% per unit of lambda keeps lambda at 2.4, so I2 stops at 4 with I3 = 2
     level = procedure.level_rule(lambda trial, corner: 0.5 * trial.ratio("i2", "i3"))
     chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner], rules[:1] + [level])
     assert chosen.units("i2") == 4
-    judge = lambda trial: procedure.broken_rule(trial, [corner], rules[:1] + [level])  # noqa: E731
-    assert procedure.stopping_rules(chosen, corner, judge)["lambda"] == "cm error"
+    raised = procedure._trial(chosen, corner, 5, 2, 2, 2)
+    assert procedure.broken_rule(raised, [corner], rules[:1] + [level]) == "cm error"
     with pytest.raises(SizingError, match="the output CM within 1.2%"):
         procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner],
                                    [procedure.level_rule(lambda trial, corner: 5.0)])
+
+    # a rule with corners of its own is judged there, whatever the search's corners
+    skewed = copy.deepcopy(corner)
+    skewed.name = "skewed"
+    judged = []
+    own = procedure.level_rule(lambda trial, corner: judged.append(corner.name) or 0.0, [skewed])
+    assert own.name == "skewed cm error" and "at the skewed corners" in own.text
+    assert procedure.broken_rule(trial, [corner], [own]) is None and judged == ["skewed"]
 
 
 # the bench's own simulation of the loop

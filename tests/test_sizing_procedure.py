@@ -202,6 +202,19 @@ def chosen_units(chosen):
     return tuple(chosen.units(position) for position in ("i2", "i3", "i4", "i5", "i7"))
 
 
+def broken_steps(chosen, corner):
+    """What the next step of lambda (at rho = 1) and of rho breaks: the share or the margin."""
+    i2, i3, i4, i5 = (chosen.units(position) for position in ("i2", "i3", "i4", "i5"))
+    answers = []
+    for trial in (procedure._trial(chosen, corner, i2 + 1, i3, i5, i5), procedure._trial(chosen, corner, i2, i3, i4 + 1, i5)):
+        if not procedure.fits_share(trial):
+            answers.append("share")
+        else:
+            counts = chosen_units(trial)
+            answers.append("margin" if hand_margin(corner, *counts) < procedure.MARGIN_DEG else "kept")
+    return tuple(answers)
+
+
 def test_share_bounds_the_estimator(monkeypatch):
     monkeypatch.setattr(procedure, "DIODE_UNITS", (2,))
     monkeypatch.setattr(procedure, "RATIO_MAX", 8)
@@ -212,7 +225,7 @@ def test_share_bounds_the_estimator(monkeypatch):
     alone = run_procedure([corner])
     assert chosen_units(alone) == (3, 2, 2, 2, 5)
     assert procedure.estimator_units(alone) == 17
-    assert procedure.stopping_rules(alone, corner) == {"lambda": "margin", "rho": "margin"}
+    assert broken_steps(alone, corner) == ("margin", "margin")
 
     # half of the 32 gain units leaves 16, so lambda stops at 1 and rho takes what is left
     monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 0.5)
@@ -224,7 +237,7 @@ def test_share_bounds_the_estimator(monkeypatch):
     assert chosen_units(chosen) == expected
     assert procedure.estimator_units(chosen) == 16
     assert procedure.estimator_limit(chosen) == approx(16.0)
-    assert procedure.stopping_rules(chosen, corner) == {"lambda": "share", "rho": "share"}
+    assert broken_steps(chosen, corner) == ("share", "share")
     assert hand_margin(corner, *expected) >= procedure.MARGIN_DEG
 
 
@@ -243,7 +256,7 @@ def test_single_unit_diodes_win_a_larger_lambda(monkeypatch):
     assert all(abs(margin - procedure.MARGIN_DEG) > 1.0 for margin in margins)
     chosen = run_procedure([corner])
     assert chosen_units(chosen) == expected
-    assert procedure.stopping_rules(chosen, corner) == {"lambda": "margin", "rho": "margin"}
+    assert broken_steps(chosen, corner) == ("margin", "margin")
 
 
 def test_no_estimator_within_the_share_fails(small_search, monkeypatch):

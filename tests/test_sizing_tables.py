@@ -46,16 +46,26 @@ def test_synthetic_unit_table_reads_with_its_units():
     assert corner.vdd == approx(0.8)
     assert corner.r_vref == approx(40e3)
     assert corner.c_vref == approx(30e-15)
+    assert corner.bus_vref == approx(12e-15)
+    assert corner.gate_r == approx({"vref": 300e3, "cm1": 200e3, "cm2": 150e3})
+    assert corner.gate_c == approx({"vref": 15e-15, "cm1": 40e-15, "cm2": 30e-15})
+
+    # 1.5 fF/um2 and 0.04 fF/um: a 62 um square holds 5766 fF of area and 9.92 fF of edge
+    assert corner.cmim(62e-6, 62e-6) == approx(5775.92e-15)
+    assert corner.cmim(40e-6, 10e-6) == approx(604e-15)
 
 
 def test_written_table_reads_back(tmp_path):
     columns = {"r_in": 50.2, "r_f": 100.4, "c_f": 1.6, "vref_current": 4.9, "bus_cm1": 19.1, "bus_cm2": 18.7,
-               "r_vref": 40.2, "c_vref": 27.5}
+               "r_vref": 40.2, "c_vref": 27.5, "bus_vref": 11.0, "cmim_area": 1.5, "cmim_edge": 0.04,
+               "gate_r_vref": 330.0, "gate_r_cm1": 190.0, "gate_r_cm2": 191.0, "gate_c_vref": 14.0,
+               "gate_c_cm1": 20.0, "gate_c_cm2": 21.0}
     table = write_table(tmp_path / "passives.txt", "passives", columns, {"corner": "tt"})
     assert table.meta["corner"] == "tt"
     assert table.columns["r_f"][0] == approx(100.4)
     assert table.columns["bus_cm2"][0] == approx(18.7)
     assert table.columns["r_vref"][0] == approx(40.2) and table.columns["c_vref"][0] == approx(27.5)
+    assert table.columns["gate_r_cm2"][0] == approx(191.0) and table.columns["cmim_edge"][0] == approx(0.04)
 
 
 @pytest.mark.parametrize("case, says", [
@@ -121,6 +131,24 @@ def test_corner_header_is_rewritten_for_slow():
     assert "mos_tt" not in text
 
 
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_corner_header_is_rewritten_for_the_skewed_processes(process):
+    # the kit has no skewed diode corner, so the diodes stay typical, as signoff's own header has them
+    corner = {"name": f"{process}_072v_85c", "process": process, "vdd": 0.72, "temp": 85}
+    text = corner_header(HEADER, corner)
+    print(text)
+    assert text.startswith(f"* {process}_072v_85c\n")
+    assert f"cornerMOSlv.lib mos_{process}\n" in text and f"cornerMOShv.lib mos_{process}\n" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert "res_typ" in text and "cap_typ" in text and "hbt_typ" in text
+    assert ".temp 85\n" in text and ".param vdd=0.72\n" in text
+    assert "mos_tt" not in text
+
+    # a mismatch header keeps its variant
+    skewed = corner_header(mismatch_header(HEADER), corner)
+    assert f"cornerMOSlv.lib mos_{process}_mismatch\n" in skewed
+
+
 def test_corner_header_without_temperature_fails():
     with pytest.raises(SizingError, match="lacks temp"):
         corner_header(HEADER.replace(".temp 27\n", ""), {"name": "fast", "process": "ff", "vdd": 0.88, "temp": 85})
@@ -179,8 +207,19 @@ def test_unit_run_reduces_to_known_figures(tmp_path):
     inward |= {"re_bus_cm1": 1e-10 + 0 * frequency, "im_bus_cm1": 2 * np.pi * frequency * 19e-15}
     outward |= {"re_bus_cm2": 1e-10 + 0 * frequency, "im_bus_cm2": 2 * np.pi * frequency * 13e-15}
 
-    # bb_vref: 40 kOhm with 28 fF, a pole at 142 MHz
+    # bb_vref: 40 kOhm with 28 fF, a pole at 142 MHz; the bus's off gate on vref holds 11 fF
     inward |= {"re_vref_y": 1 / 40e3 + 0 * frequency, "im_vref_y": 2 * np.pi * frequency * 28e-15}
+    inward |= {"re_bus_vref": 1e-10 + 0 * frequency, "im_bus_vref": 2 * np.pi * frequency * 11e-15}
+
+    # cap_cmim squares of 20 and 60 um at 1.6 fF/um2 and 0.05 fF/um
+    for index, side in enumerate((20.0, 60.0)):
+        capacitance = (1.6 * side ** 2 + 0.05 * 4 * side) * 1e-15
+        inward |= {f"re_cmim{index}": 0 * frequency, f"im_cmim{index}": 2 * np.pi * frequency * capacitance}
+
+    # each selected gate: its path to the held pin and its capacitance on the node
+    for node, resistance, capacitance in (("vref", 330e3, 14e-15), ("cm1", 190e3, 42e-15), ("cm2", 180e3, 41e-15)):
+        inward |= {f"re_gate_{node}": 1 / resistance + 0 * frequency,
+                   f"im_gate_{node}": 2 * np.pi * frequency * capacitance}
     write_columns(tmp_path / "trips.txt", trips)
     write_columns(tmp_path / "twoport_in.txt", inward)
     write_columns(tmp_path / "twoport_out.txt", outward)
@@ -207,10 +246,18 @@ def test_unit_run_reduces_to_known_figures(tmp_path):
     assert passives["r_f"] == approx(100.0) and passives["c_f"] == approx(1.6)
     assert passives["bus_cm1"] == approx(19.0) and passives["bus_cm2"] == approx(13.0)
     assert passives["r_vref"] == approx(40.0) and passives["c_vref"] == approx(28.0)
+    assert passives["bus_vref"] == approx(11.0)
+    assert passives["cmim_area"] == approx(1.6) and passives["cmim_edge"] == approx(0.05)
+    assert passives["gate_r_vref"] == approx(330.0) and passives["gate_r_cm1"] == approx(190.0)
+    assert passives["gate_r_cm2"] == approx(180.0)
+    assert passives["gate_c_vref"] == approx(14.0) and passives["gate_c_cm1"] == approx(42.0)
+    assert passives["gate_c_cm2"] == approx(41.0)
 
-    # a unit run without the bus or without the vref probe fails
+    # a unit run without the bus, the vref probe or the selected gates fails
     for file_name, word, says in (("twoport_out.txt", "bus", "twoport_out.txt lacks the vectors re_bus_cm2, im_bus_cm2"),
-                                  ("twoport_in.txt", "vref", "twoport_in.txt lacks the vectors re_vref_y, im_vref_y")):
+                                  ("twoport_in.txt", "vref_y", "twoport_in.txt lacks the vectors re_vref_y, im_vref_y"),
+                                  ("twoport_in.txt", "gate_cm1", "lacks the vectors re_gate_cm1, im_gate_cm1"),
+                                  ("twoport_in.txt", "cmim1", "lacks the vectors re_cmim1, im_cmim1")):
         columns = read_columns(tmp_path / file_name, [])
         write_columns(tmp_path / file_name, {name: values for name, values in columns.items() if word not in name})
         with pytest.raises(SizingError, match=says):
@@ -251,3 +298,36 @@ def test_unit_deck_measures_the_bus_off():
     assert not any(line.startswith("Vbus_vref ") for line in lines)
     assert lines.index("alter ivref ac = 1e-06") < runs[0] < lines.index("alter ivref ac = 0") < runs[1]
     assert "let vref_y = 1e-06 / v(bus_vref)" in lines
+
+
+def test_unit_deck_selects_each_gate_into_a_held_pin():
+    from sizing.characterize import unit_deck
+    from sizing.netlist import channel_lines, read_testbus
+    channel = channel_lines((CASES / "sizing_channel.spice").read_text())
+    bus = read_testbus((CASES / "sizing_testbus.spice").read_text())
+    devices = {"sg13_lv_nmos": "w=740n l=130n", "sg13_lv_pmos": "w=1.12u l=130n"}
+    lines = unit_deck("header.spice", "", devices, channel[2], "vref.spice", bus).splitlines()
+    print("\n".join(line for line in lines if "sel_cm1" in line))
+
+    # the cm1 bus has its NMOS gate high and its PMOS gate low, and every other select off
+    assert "Vsel_cm1_sel_cm1 cm1_sel_cm1 0 {vdd}" in lines and "Vsel_cm1_sel_cm1_n cm1_sel_cm1_n 0 0" in lines
+    assert "Vsel_cm1_sel_cm2 cm1_sel_cm2 0 0" in lines and "Vsel_cm1_sel_vref_n cm1_sel_vref_n 0 {vdd}" in lines
+    assert "Vsel_off_sel_cm1 off_sel_cm1 0 0" in lines and "Vsel_off_sel_cm1_n off_sel_cm1_n 0 {vdd}" in lines
+    assert ("Xsel_cm1 cm1_sel_vref cm1_sel_vref_n cm1_sel_cm1 cm1_sel_cm1_n cm1_sel_cm2 cm1_sel_cm2_n "
+            "cm1_vref cm1_cm1 cm1_cm2 cm1_atest vdd 0 bb_testbus") in lines
+
+    # the pin sits at its node's level, cm1 is driven in the first run and its current is read
+    runs = [index for index, line in enumerate(lines) if line.startswith("ac ")]
+    assert lines.index("alter vsel_cm1_atest dc = $&trip1") < runs[0]
+    assert lines.index("alter vsel_vref_atest dc = $&vref") < runs[0]
+    assert lines.index("alter vsel_cm1_cm1 ac = 1") < runs[0] < lines.index("alter vsel_cm1_cm1 ac = 0") < runs[1]
+    assert "let gate_cm1 = -i(vsel_cm1_cm1)" in lines and "let bus_vref = -i(vsel_off_vref)" in lines
+    assert "Xcmim1 cmim1 0 cap_cmim w=6e-05 l=6e-05" in lines
+
+
+def test_cmim_terms_separate_area_and_edge():
+    from sizing.characterize import cmim_terms
+    terms = cmim_terms([(1.5 * 400 + 0.04 * 80) * 1e-15, (1.5 * 3600 + 0.04 * 240) * 1e-15])
+    assert terms["cmim_area"] == approx(1.5) and terms["cmim_edge"] == approx(0.04)
+    with pytest.raises(SizingError, match="two squares"):
+        cmim_terms([1e-12])
