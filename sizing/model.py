@@ -235,21 +235,31 @@ def loop_peak(frequencies, loop):
     return LoopPeak(float(db[0]), float(db[k]), float(frequencies[k]))
 
 
-def network_peak(network, drive, load, grid):
-    """The loop_peak of a network's loop gain, refined between the neighbours of the highest grid point.
+# a loop with two lobes can sample its lower lobe highest, so every lobe this close to the highest is refined
+LOBE_DB = 3.0
 
-    A lightly damped loop can peak between grid points, 0.2 dB above the best of 40 points a decade.
+
+def network_peak(network, drive, load, grid):
+    """The loop_peak of a network's loop gain, refined between the neighbours of each sampled lobe.
+
+    A lightly damped loop can peak between grid points, 0.2 dB above the best of 40 points a decade,
+    and more on a coarse grid, so every local maximum within LOBE_DB of the highest is refined.
     """
     grid = np.asarray(grid, float)
-    sampled = loop_peak(grid, network.loop_gain(grid, drive, load))
-    k = int(np.flatnonzero(grid == sampled.peak_hz)[0])
-    bounds = (np.log10(grid[max(k - 1, 0)]), np.log10(grid[min(k + 1, len(grid) - 1)]))
-    found = minimize_scalar(lambda log_f: -abs(network.loop_gain([10 ** log_f], drive, load)[0]), bounds=bounds,
-                            method="bounded", options={"xatol": 1e-6})
-    refined_db = float(20 * np.log10(-found.fun))
-    if refined_db <= sampled.peak_db:
-        return sampled
-    return LoopPeak(sampled.dc_db, refined_db, float(10 ** found.x))
+    loop = network.loop_gain(grid, drive, load)
+    sampled = loop_peak(grid, loop)
+    db = 20 * np.log10(np.abs(loop))
+    padded = np.concatenate(([-np.inf], db, [-np.inf]))
+    lobes = np.flatnonzero((db >= padded[:-2]) & (db >= padded[2:]) & (db >= sampled.peak_db - LOBE_DB))
+    best = sampled
+    for k in lobes:
+        bounds = (np.log10(grid[max(k - 1, 0)]), np.log10(grid[min(k + 1, len(grid) - 1)]))
+        found = minimize_scalar(lambda log_f: -abs(network.loop_gain([10 ** log_f], drive, load)[0]), bounds=bounds,
+                                method="bounded", options={"xatol": 1e-6})
+        refined_db = float(20 * np.log10(-found.fun))
+        if refined_db > best.peak_db:
+            best = LoopPeak(sampled.dc_db, refined_db, float(10 ** found.x))
+    return best
 
 
 def frequency_grid(start=1e3, stop=1e10, per_decade=20):

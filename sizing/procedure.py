@@ -61,9 +61,10 @@ GAIN_POSITIONS = ("i1", "i1b", "i6", "i6b")
 # within its bound as I7 rounds differently.
 BROKEN_STEPS = 3
 
-# A sampled peak this close to its bound is refined between grid points, and the pair search gives up
-# after this many pairs that keep the output CM.
-REFINE_DB = 1.5
+# A sampled peak this close to its bound is refined between grid points, because a sharp peak can fall
+# 1 dB or more between the screen's grid points. The pair search gives up after this many pairs that keep
+# the output CM.
+REFINE_DB = 3.0
 PAIR_CHECKS = 400
 
 # The outer loop's estimate from one row and one column of pairs lies within 0.8 dB of the whole network

@@ -34,23 +34,34 @@ def stage(name, units):
 # hand half circuit of the channel in common mode, both sides merged
 
 
-def hand_stage(units, s, load_c, bus_c):
+def hand_stage(units, s, load_c, bus_c, selected=0.0):
     """Output admittance with the stage's own loop closed, and the I1 pair's transconductance.
 
-    The loop adds G6 G2 G4 / (Yc Yf) to the output, and the feed holds the I6 gates.
+    The loop adds G6 G2 G4 / (Yc Yf) to the output, and the feed holds the I6 gates. selected is
+    what a selected bus gate adds to the estimator node.
     """
     n1, n6, n2, n3, n4, n5, n7 = (units[key] for key in ("i1", "i6", "i2", "i3", "i4", "i5", "i7"))
     output = (2 * n1 + 2 * n6) * GO + s * ((2 * n1 + 2 * n6) * COUT + 2 * n2 * CIN + load_c)
-    estimator = 2 * n2 * GO + n3 * (G + GO) + s * (2 * n2 * COUT + n3 * (CIN + COUT) + n4 * CIN + bus_c)
+    estimator = (2 * n2 * GO + n3 * (G + GO) + s * (2 * n2 * COUT + n3 * (CIN + COUT) + n4 * CIN + bus_c)
+                 + selected)
     feed = n4 * GO + n5 * (G + GO) + n7 * GO + s * ((n4 + n7) * COUT + n5 * (CIN + COUT) + 2 * n6 * CIN)
     return output + (2 * n6 * G) * (2 * n2 * G) * (n4 * G) / (estimator * feed), 2 * n1 * G
 
 
-def hand_outer(one, two, corner, frequency):
+def hand_gate(corner, node, s):
+    """What a selected gate adds to its node: on-resistance and series resistor into the pin's 100 MOhm and
+    10 pF, and its on capacitance in place of the off one."""
+    pin = 1 / 100e6 + s * 10e-12
+    off = {"cm1": corner.bus_cm1, "cm2": corner.bus_cm2}[node]
+    return 1 / (corner.gate_r[node] + 1 / pin) + s * (corner.gate_c[node] - off)
+
+
+def hand_outer(one, two, corner, frequency, code="00"):
     """Loop gain across the output wire: stage 2's current into its output, the load and the network side."""
     s = 2j * np.pi * np.asarray(frequency, float)
-    first, g1 = hand_stage(one, s, 2 * two["i1"] * CIN + 2 * AROUND.between_c, corner.bus_cm1)
-    second, g2 = hand_stage(two, s, 0.0, corner.bus_cm2)
+    first, g1 = hand_stage(one, s, 2 * two["i1"] * CIN + 2 * AROUND.between_c, corner.bus_cm1,
+                           hand_gate(corner, "cm1", s) if code == "10" else 0.0)
+    second, g2 = hand_stage(two, s, 0.0, corner.bus_cm2, hand_gate(corner, "cm2", s) if code == "11" else 0.0)
     source = 2 / (corner.r_in + AROUND.source_r / 2) + s * (2 * AROUND.input_wire_c + 2 * one["i1"] * CIN)
     feedback = 2 / corner.r_f + s * 2 * corner.c_f
     load = s * 2 * (AROUND.load_c + AROUND.output_wire_c)
@@ -58,11 +69,11 @@ def hand_outer(one, two, corner, frequency):
             / (second + load + feedback * source / (feedback + source)))
 
 
-def hand_peak(one, two, corner):
+def hand_peak(one, two, corner, code="00"):
     """Highest magnitude of the hand loop gain in dB, searched finely around the best of a dense sweep."""
     dense = np.logspace(5, 10, 5001)
-    k = int(np.argmax(np.abs(hand_outer(one, two, corner, dense))))
-    found = minimize_scalar(lambda log_f: -abs(hand_outer(one, two, corner, [10 ** log_f])[0]),
+    k = int(np.argmax(np.abs(hand_outer(one, two, corner, dense, code))))
+    found = minimize_scalar(lambda log_f: -abs(hand_outer(one, two, corner, [10 ** log_f], code)[0]),
                             bounds=(np.log10(dense[k - 1]), np.log10(dense[k + 1])), method="bounded",
                             options={"xatol": 1e-8})
     return 20 * math.log10(-found.fun), 10 ** found.x
@@ -128,6 +139,56 @@ def test_outer_loop_matches_the_hand_half_circuit():
     assert predicted.peak_hz == approx(where, rel=0.01)
     assert procedure.peak_db(network, drive, load) == approx(peak, abs=2e-3)
     assert -4.0 < peak < -2.0
+
+
+def test_selected_gate_loads_its_cm_node():
+    corner = synthetic_corner()
+    one, two = counts(*STAGE1), counts(8, 2, 2, 1, 1, 2)
+    peaks = {}
+    for code in ("00", "10", "11"):
+        network, drive, load = channel_cm_network(stage("one", one), stage("two", two), corner, AROUND, "outer", code)
+        loop = network.loop_gain(GRID, drive, load)
+        below = GRID <= 1e9
+        hand = hand_outer(one, two, corner, GRID[below], code)
+        assert np.max(np.abs(loop[below] / hand - 1)) < 1e-3, code
+        peaks[code] = (outer_loop(stage("one", one), stage("two", two), corner, AROUND, code).peak_db,
+                       hand_peak(one, two, corner, code)[0])
+    print(f"outer-loop peaks (model, hand) by code: {peaks}")
+    for code, (model, hand) in peaks.items():
+        assert model == approx(hand, abs=2e-3), code
+
+    # 200 kOhm to the pin's 10 pF shunts cm1 above 80 kHz, which slows stage 1's loop and lifts the peak
+    assert peaks["10"][0] - peaks["00"][0] > 0.3
+    assert abs(peaks["11"][0] - peaks["00"][0]) < peaks["10"][0] - peaks["00"][0]
+
+    # without Miller capacitance vref reaches no feed, so selecting it changes nothing
+    vref = outer_loop(stage("one", one), stage("two", two), corner, AROUND, "01")
+    assert vref.peak_db == approx(peaks["00"][0], abs=1e-6)
+    with pytest.raises(SizingError, match="no test code is called 12"):
+        channel_cm_network(stage("one", one), stage("two", two), corner, AROUND, "outer", "12")
+
+
+def test_outer_rule_takes_the_worst_code(monkeypatch):
+    corner = synthetic_corner()
+    one, two = counts(*STAGE1), counts(8, 2, 2, 1, 1, 2)
+    first = stage("one", one)
+    mission, selected = (hand_peak(one, two, corner, code)[0] for code in ("00", "10"))
+
+    def outer_of(trial, corner, code):
+        return channel_cm_network(first, trial, corner, AROUND, "outer", code)
+
+    # a bound between the two peaks: mission mode keeps it, code 10 does not
+    monkeypatch.setattr(procedure, "OUTER_PEAK_DB", (mission + selected) / 2)
+    alone, every = procedure.outer_rule(outer_of, codes=("00",)), procedure.outer_rule(outer_of)
+    print(f"peaks: mission {mission:.3f} dB, code 10 {selected:.3f} dB")
+    assert alone.measure(stage("two", two), [corner]) == [approx(mission, abs=2e-3)]
+    assert every.measure(stage("two", two), [corner]) == [approx(selected, abs=0.01)]
+    assert not alone.broken(stage("two", two), [corner])
+    assert every.broken(stage("two", two), [corner])
+
+    # the mission-mode peak falls 1.1 dB between the screen's grid points, so the rule refines it
+    sampled = procedure.screened_peaks([outer_of(stage("two", two), corner, "00")], 100.0)[0]
+    assert mission - sampled > 1.0
 
 
 def test_sharp_peak_is_found_between_grid_points():

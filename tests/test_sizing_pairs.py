@@ -1,0 +1,121 @@
+"""Known-answer tests of the search for both estimators."""
+
+import copy
+from collections import Counter
+
+import numpy as np
+import pytest
+
+from sizing import SizingError, procedure
+from sizing.netlist import Stage
+from sizing.predict import common_mode_error, outer_loop
+from sizing.stages import TEST_CODES, Surroundings, channel_cm_network, cm_stage_part
+from sizing_support import synthetic_corner
+
+AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
+
+
+def stage(name, gain_units, i2=1, i3=1, i4=1, i5=1, i7=1):
+    counts = {"i1": gain_units, "i1b": gain_units, "i6": gain_units, "i6b": gain_units, "i2": i2, "i2b": i2,
+              "i3": i3, "i4": i4, "i5": i5, "i7": i7}
+    return Stage(name, {position: [1] * units for position, units in counts.items()})
+
+
+@pytest.fixture
+def small(monkeypatch):
+    """A search small enough to check by hand: I3 and I5 of 2 or 4 units, ratios up to 4."""
+    monkeypatch.setattr(procedure, "DIODE_UNITS", (2, 4))
+    monkeypatch.setattr(procedure, "RATIO_MAX", 4)
+    monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 4.0)
+    monkeypatch.setattr(procedure, "MARGIN_DEG", 30.0)
+    monkeypatch.setattr(procedure, "OUTER_PEAK_DB", -5.92)
+    monkeypatch.setattr(procedure, "CM_ERROR_PCT", 2.5)
+    corner = synthetic_corner()
+    skewed = copy.deepcopy(corner)
+    skewed.name, skewed.trip = "skewed", 0.43
+    return corner, skewed
+
+
+def rules_broken(one, two, corner, skewed):
+    """The rules that a pair breaks, each judged on its own: CM levels, both margins, the refined outer loop."""
+    broken = []
+    for at in (corner, skewed):
+        if abs(common_mode_error(one, two, at, AROUND)["cm_err_pct"]) > procedure.CM_ERROR_PCT:
+            broken.append("cm error")
+    if abs(common_mode_error(one, two, corner, AROUND)["cm1_err_pct"]) > procedure.CM_ERROR_PCT:
+        broken.append("stage-1 cm error")
+    for loop in ("cm1", "cm2"):
+        if procedure.margin(*channel_cm_network(one, two, corner, AROUND, loop)) < procedure.MARGIN_DEG:
+            broken.append("margin")
+    peak = max(outer_loop(one, two, corner, AROUND, code).peak_db for code in TEST_CODES)
+    if peak > procedure.OUTER_PEAK_DB:
+        broken.append("outer loop")
+    return broken, peak
+
+
+def test_pair_search_takes_the_first_pair_that_keeps_every_rule(small, monkeypatch):
+    corner, skewed = small
+    first, second = stage("one", 4), stage("two", 8)
+    search = procedure.PairSearch(first, second, [corner], AROUND, [skewed])
+    assert (len(search.ones), len(search.twos)) == (14, 113)
+
+    # the candidates come best first: lambda, then rho, then beta
+    keys = [procedure.preference(one) for one in search.ones]
+    assert keys == sorted(keys, reverse=True)
+
+    # every pair in order, each rule judged on its own
+    expected, passed, peaks = None, Counter(), []
+    for column, two in enumerate(search.twos):
+        broken, peak = rules_broken(search.ones[0], two, corner, skewed)
+        if broken in ([], ["outer loop"]):
+            peaks.append(peak)
+        if not broken:
+            expected = column
+            break
+        passed[broken[0]] += 1
+    print(f"first pair at stage-2 rank {expected}, passed over: {passed}, peaks {peaks}")
+    assert expected == 6 and passed == Counter({"outer loop": 6})
+
+    # the case stays clear of the bound, so neither the screen nor the refinement can flip it
+    assert all(abs(peak - procedure.OUTER_PEAK_DB) > 0.05 for peak in peaks)
+    for slack in (100.0, procedure.SCREEN_SLACK_DB):
+        monkeypatch.setattr(procedure, "SCREEN_SLACK_DB", slack)
+        pairing = procedure.PairSearch(first, second, [corner], AROUND, [skewed]).pair(AROUND)
+        assert (pairing.rank1, pairing.rank2) == (0, expected)
+        assert procedure.estimator_counts(pairing.stage2) == procedure.estimator_counts(search.twos[expected])
+    assert pairing.passed["stage 2"] == Counter({"outer loop": 6})
+
+    # a bound that no pair keeps fails clearly
+    monkeypatch.setattr(procedure, "OUTER_PEAK_DB", -20.0)
+    with pytest.raises(SizingError, match="no pair of estimators"):
+        procedure.PairSearch(first, second, [corner], AROUND, [skewed]).pair(AROUND)
+
+
+def test_output_cm_rules_need_no_load(small, monkeypatch):
+    corner, skewed = small
+    monkeypatch.setattr(procedure, "CM_ERROR_PCT", 0.001)
+    search = procedure.PairSearch(stage("one", 4), stage("two", 8), [corner], AROUND, [skewed])
+    assert not len(search.rows) and not len(search.columns)
+    with pytest.raises(SizingError, match="keeps the output CM and stage 1's CM"):
+        search.pair(AROUND)
+
+
+def test_outer_estimate_is_exact_on_the_middle_row_and_column(small):
+    corner, _ = small
+    ones = [procedure._trial(stage("one", 4), corner, i2, 2, i4, 2) for i2 in (1, 2, 3) for i4 in (2, 3)]
+    twos = [procedure._trial(stage("two", 8), corner, i2, 2, i4, 2) for i2 in (1, 2, 4) for i4 in (2, 4, 6)]
+    frames = procedure.PairFrames([corner], AROUND)
+    estimate = frames.estimate({corner.name: [cm_stage_part(one, corner, 1) for one in ones]},
+                               {corner.name: [cm_stage_part(two, corner, 2) for two in twos]})
+    assert estimate.shape == (6, 9)
+
+    # the worst code's peak on the screen's grid, pair by pair
+    exact = np.array([[max(20 * np.log10(np.max(np.abs(network.loop_gain(procedure.OUTER_GRID, drive, load))))
+                           for network, drive, load in (channel_cm_network(one, two, corner, AROUND, "outer", code)
+                                                        for code in TEST_CODES))
+                       for two in twos] for one in ones])
+    middle1, middle2 = len(ones) // 2, len(twos) // 2
+    print(f"estimate minus exact, dB:\n{np.round(estimate - exact, 3)}")
+    assert estimate[:, middle2] == pytest.approx(exact[:, middle2], abs=1e-9)
+    assert estimate[middle1, :] == pytest.approx(exact[middle1, :], abs=1e-9)
+    assert np.max(np.abs(estimate - exact)) < procedure.SCREEN_SLACK_DB
