@@ -11,8 +11,8 @@ import numpy as np
 
 from . import SizingError
 from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
-from .netlist import (POSITIONS, channel_lines, model_nets, net_capacitance, read_load, read_ota, read_testbus,
-                      spice_number, wire_loads)
+from .netlist import (POSITIONS, channel_lines, expand_includes, model_nets, net_capacitance, read_load, read_ota,
+                      read_testbus, spice_number, wire_loads)
 from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
                       ota_noise, outer_loop, power_by_position)
 from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
@@ -305,7 +305,7 @@ def main():
     if missing:
         raise SizingError(f"the cell files {', '.join(missing)} are missing")
     stage1, stage2, nets = read_ota("".join((started / path).read_text() + "\n" for path in CELL_FILES))
-    netlist_text = netlist.read_text()
+    netlist_text = expand_includes(netlist)
     capacitance = net_capacitance(netlist_text, "bb_ota", model_nets(nets))
     inputs, input_cross, vref_wire = wire_loads(stage1, stage2, nets, capacitance)
     bus = read_testbus(netlist_text)

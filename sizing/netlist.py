@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import SizingError
 
@@ -48,8 +49,9 @@ def logical_lines(text):
 
 
 def subcircuits(text):
-    """{name: (ports, body lines)} of every .subckt in a netlist."""
-    found, current = {}, None
+    """{name: (ports, body lines)} of every .subckt in a netlist; as in ngspice, the first definition of a name
+    counts."""
+    found, current, skipping = {}, None, False
     for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
@@ -57,16 +59,36 @@ def subcircuits(text):
             if current:
                 raise SizingError(f"nested .subckt {words[1]} inside {current}")
             current = words[1].lower()
-            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            skipping = current in found
+            if not skipping:
+                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
         elif keyword == ".ends":
             if not current:
                 raise SizingError("an .ends without its .subckt")
             current = None
-        elif current:
+        elif current and not skipping:
             found[current][1].append(line)
     if current:
         raise SizingError(f".subckt {current} has no .ends")
     return found
+
+
+def expand_includes(path, depth=0):
+    """The text of a netlist with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if depth > 4:
+        raise SizingError(f"{path} nests .include more than four levels deep")
+    if not path.is_file():
+        raise SizingError(f"the netlist {path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", line, re.I)
+        if match:
+            included = Path(match[1]) if Path(match[1]).is_absolute() else path.parent / match[1]
+            lines.append(expand_includes(included, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def element(line):

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from sizing import SizingError
-from sizing.netlist import (bus_instance, channel_lines, code_levels, kit_strength, model_nets, net_capacitance,
-                            read_load, read_ota, read_testbus, spice_number, wire_loads)
+from sizing.netlist import (bus_instance, channel_lines, code_levels, expand_includes, kit_strength, model_nets,
+                            net_capacitance, read_load, read_ota, read_testbus, spice_number, subcircuits, wire_loads)
 from sizing.simulate import closed_loop_deck, open_loop_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -83,6 +83,25 @@ def test_wire_loads_of_a_flat_extraction():
         net_capacitance(flat.replace("feed2", "feed2_x"), "bb_ota", model_nets(nets))
     with pytest.raises(SizingError, match="no subcircuit bb_ota"):
         net_capacitance(flat.replace("bb_ota", "bb_core"), "bb_ota", model_nets(nets))
+
+
+def test_included_netlist_is_read_and_the_first_definition_counts(tmp_path):
+    # signoff includes a netlist given by file and puts an extracted cell ahead of any schematic of it
+    (tmp_path / "flat").mkdir()
+    (tmp_path / "flat" / "bb_ota.sp").write_text((CASES / "sizing_ota_flat.spice").read_text())
+    (tmp_path / "cells.spice").write_text('* cells\n.include "flat/bb_ota.sp"\n' + ota_text())
+    text = expand_includes(tmp_path / "cells.spice")
+    assert subcircuits(text)["bb_ota"][1][0].startswith("X0 o1m ip vss vss")
+    stage1, stage2, nets = read_ota(ota_text())
+    capacitance = net_capacitance(text, "bb_ota", model_nets(nets))
+    assert capacitance.to_ground["cm1"] == approx(4e-15)
+
+    (tmp_path / "broken.spice").write_text(".include missing.sp\n")
+    with pytest.raises(SizingError, match="missing.sp is missing"):
+        expand_includes(tmp_path / "broken.spice")
+    (tmp_path / "loop.spice").write_text(".include loop.spice\n")
+    with pytest.raises(SizingError, match="more than four levels"):
+        expand_includes(tmp_path / "loop.spice")
 
 
 def test_hierarchy_is_flattened_with_extraction_names():
