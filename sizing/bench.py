@@ -184,8 +184,8 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
         figure(f"choice_cm1_err_{corner.name}_pct", levels["cm1_err_pct"])
     figure("choice_differs", len(differs))
     used = ", ".join(corner.name for corner in margin_corners)
-    note(f"the choice keeps {GAIN_FLOOR_DB + GAIN_MARGIN_DB:g} dB, {MARGIN_DEG:g} degrees, the outer CM loop's peak "
-         f"at {OUTER_PEAK_DB:g} dB in every test code and both stages' CM within {CM_ERROR_PCT:g}% at {used}, "
+    note(f"the choice keeps {GAIN_FLOOR_DB + GAIN_MARGIN_DB:g} dB, {MARGIN_DEG:g} degrees on every loop and the outer "
+         f"CM loop's peak at {OUTER_PEAK_DB:g} dB in every test code, and both stages' CM within {CM_ERROR_PCT:g}% at {used}, "
          f"the output CM within {CM_ERROR_PCT:g}% at the skewed corners, the noise budget at every corner and "
          f"the estimator within {ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
     if differs:

@@ -300,8 +300,8 @@ class PairFrames:
 
     def __init__(self, corners, around):
         self.corners = list(corners)
-        self.loops = {(corner.name, loop): cm_frame(corner, around, loop) for corner in corners
-                      for loop in ("cm1", "cm2")}
+        self.loops = {(corner.name, loop, code): cm_frame(corner, around, loop, code) for corner in corners
+                      for loop in ("cm1", "cm2") for code in TEST_CODES}
         self.outer = {(corner.name, code): cm_frame(corner, around, "outer", code) for corner in corners
                       for code in TEST_CODES}
 
@@ -310,15 +310,15 @@ class PairFrames:
         (G, C) by corner name."""
         ordered = (lambda name: (parts[name], other[name])) if number == 1 else \
             (lambda name: (other[name], parts[name]))
-        breaks = [cm_assemble(self.loops[corner.name, f"cm{number}"], *ordered(corner.name))
+        breaks = [cm_assemble(self.loops[corner.name, f"cm{number}", "00"], *ordered(corner.name))
                   for corner in self.corners]
         return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
 
     def broken(self, first, second):
-        """The first of the two margins and the outer loop that a pair breaks, or None; first and second hold
-        each stage's (G, C) by corner name."""
-        breaks = [cm_assemble(self.loops[corner.name, loop], first[corner.name], second[corner.name])
-                  for loop in ("cm1", "cm2") for corner in self.corners]
+        """The first of the two margins and the outer loop that a pair breaks in any test code, or None; first
+        and second hold each stage's (G, C) by corner name."""
+        breaks = [cm_assemble(self.loops[corner.name, loop, code], first[corner.name], second[corner.name])
+                  for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
         if any(margin_of(loop) < MARGIN_DEG for loop in loop_gains(breaks, SCREEN_GRID)):
             return "margin"
         outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
@@ -359,8 +359,8 @@ class PairSearch:
     highest-ranked stage 2. Each stage's candidates keep their own margin beside the other stage's
     smallest estimator, with the largest load given, where a margin is widest. A pair must keep the
     output CM and stage 1's CM at every corner given and the output CM at the skewed ones, which no
-    load changes. At a load it must then keep both margins beside each other and the outer loop in
-    every test code. A pair whose estimated outer loop lies more than SCREEN_SLACK_DB over the bound
+    load changes. At a load it must then keep both margins beside each other and the outer loop, each
+    in every test code. A pair whose estimated outer loop lies more than SCREEN_SLACK_DB over the bound
     is not checked.
     """
 

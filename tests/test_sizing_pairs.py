@@ -37,7 +37,8 @@ def small(monkeypatch):
 
 
 def rules_broken(one, two, corner, skewed):
-    """The rules that a pair breaks, each judged on its own: CM levels, both margins, the refined outer loop."""
+    """The rules that a pair breaks, each judged on its own: CM levels, both margins and the refined outer loop,
+    each in every test code."""
     broken = []
     for at in (corner, skewed):
         if abs(common_mode_error(one, two, at, AROUND)["cm_err_pct"]) > procedure.CM_ERROR_PCT:
@@ -45,8 +46,9 @@ def rules_broken(one, two, corner, skewed):
     if abs(common_mode_error(one, two, corner, AROUND)["cm1_err_pct"]) > procedure.CM_ERROR_PCT:
         broken.append("stage-1 cm error")
     for loop in ("cm1", "cm2"):
-        if procedure.margin(*channel_cm_network(one, two, corner, AROUND, loop)) < procedure.MARGIN_DEG:
-            broken.append("margin")
+        for code in TEST_CODES:
+            if procedure.margin(*channel_cm_network(one, two, corner, AROUND, loop, code)) < procedure.MARGIN_DEG:
+                broken.append("margin")
     peak = max(outer_loop(one, two, corner, AROUND, code).peak_db for code in TEST_CODES)
     if peak > procedure.OUTER_PEAK_DB:
         broken.append("outer loop")
