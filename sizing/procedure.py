@@ -315,15 +315,22 @@ class PairFrames:
         return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
 
     def broken(self, first, second):
-        """The first of the two margins and the outer loop that a pair breaks in any test code, or None; first
-        and second hold each stage's (G, C) by corner name."""
+        """The first of the outer loop and the two margins that a pair breaks in any test code, or None; first
+        and second hold each stage's (G, C) by corner name.
+
+        The outer loop's sampled peaks come first, because they end most of the pairs that fail.
+        """
+        outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
+                 for corner in self.corners for code in TEST_CODES]
+        sampled = [float(20 * np.log10(np.max(np.abs(loop)))) for loop in loop_gains(outer, OUTER_GRID)]
+        if max(sampled) > OUTER_PEAK_DB:
+            return "outer loop"
         breaks = [cm_assemble(self.loops[corner.name, loop, code], first[corner.name], second[corner.name])
                   for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
         if any(margin_of(loop) < MARGIN_DEG for loop in loop_gains(breaks, SCREEN_GRID)):
             return "margin"
-        outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
-                 for corner in self.corners for code in TEST_CODES]
-        if max(screened_peaks(outer, OUTER_PEAK_DB)) > OUTER_PEAK_DB:
+        near = [found for found, peak in zip(outer, sampled) if peak > OUTER_PEAK_DB - REFINE_DB]
+        if any(network_peak(*found, OUTER_GRID).peak_db > OUTER_PEAK_DB for found in near):
             return "outer loop"
         return None
 
@@ -536,18 +543,14 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
 
     # Note that the search halves the range of loads, on the ground that a larger load never loses a pair.
     low, high = -1, len(sides) - 1
-    if pairing_at(high) is None:
-        raise SizingError("no output load up to the bandwidth limit lets both estimators keep every rule")
-    if pairing_at(0) is not None:
-        high = 0
-    else:
-        low = 0
     while high - low > 1:
         middle = (low + high) // 2
         if pairing_at(middle) is None:
             low = middle
         else:
             high = middle
+    if pairing_at(high) is None:
+        raise SizingError("no output load up to the bandwidth limit lets both estimators keep every rule")
     side, pairing, loaded = sides[high], found[high], with_load(around, sides[high])
     chosen1, chosen2 = pairing.stage1, pairing.stage2
 
