@@ -117,10 +117,11 @@ results table names.
      - The stab testbench opens the outer loop for the local loops with an
        AC-only clamp of the OTA input CM, which keeps the network's
        loading, and measures the outer loop with both local loops closed,
-       in every test code. Its peak is -6.1 dB at tt in mission mode and
-       -3.8 dB in code 10. The sizing procedure holds it at -5 dB in mission
-       mode. A stage 2 of 24 units took it to +2.4 dB in a prototype run
-       outside signoff.
+       in every test code. Its peak is -4.9 dB at tt in code 10, the worst
+       code (stab testbench, schematic). The sizing procedure models the
+       selected gate and holds the peak at -4 dB in every test code. A
+       stage 2 of 24 units without the output load took it to +2.4 dB in a
+       prototype run outside signoff.
      - the project's ``cm_outer_loop`` row (stab testbench) and
        ``sizing_outer_loop`` row;
        the outer-loop tests in ``tests/test_measure_*``.

@@ -19,13 +19,17 @@ and was not simulated here.
 Fix
 ---
 
-Stage 2 keeps eight units per gain inverter. The sizing procedure models the
-outer loop as a CM half circuit of the whole channel and keeps its peak 5 dB
-under unity in mission mode at tt, slow and fast, which holds stage 2's
-lambda at 1. The stab testbench measures the outer loop with both local loops
-closed, in mission mode and in each test code, and the project's
-``cm_outer_loop`` row holds its peak at -3 dB or lower. The peak is -6.1 dB at
-tt in mission mode and -3.8 dB in code 10, where the selected gate loads cm1,
-in the whole ``signoff run`` that ``.ci/run`` made, on the schematic.
-The stab testbench measures each local loop with the outer loop opened by an
-AC-only clamp of the OTA input CM, which keeps the network's loading.
+The output load goes from each output to vss, so it slows the common mode
+as much as the differential mode. A capacitor between the two outputs
+would slow only the differential loop and leave the stage gains fast above
+the local loops' crossovers. The sizing procedure models the outer loop as
+a CM half circuit of the whole channel, with the selected test-bus gate,
+its series resistor and the pin load in each test code, and keeps its peak
+at -4 dB or lower in every code at tt, slow and fast. The stab testbench
+measures the outer loop with both local loops closed, in mission mode and
+in each test code, and the project's ``cm_outer_loop`` row holds its peak
+at -3 dB or lower. The worst code is code 10, where the selected gate loads
+cm1: -4.9 dB at tt, -9.8 dB at slow and -4.6 dB at fast (stab testbench at
+each corner, on the schematic). The stab testbench measures each local loop
+with the outer loop opened by an AC-only clamp of the OTA input CM, which
+keeps the network's loading.

@@ -37,21 +37,23 @@ units       (dB)              at tt       peak at tt
 24          4.01              35.9 deg    +2.4 dB         tt unstable
 ==========  ================  ==========  ==============  ==================
 
-The sizing bench repeats the count on the present cells in every run. At
-slow it prints ``stage2_floor_units = 24`` (the fewest stage-2 units that
-reach 4.0 dB) and ``stage2_floor_pm_tt_deg = 35.3`` (the differential margin
-at tt with that stage 2), from the model.
-
 The limit is in the kit cell itself. At slow the output conductance of a unit
 over its own output capacitance puts every inverter-driven node's pole at
 2.5 MHz or lower, whatever the count, while a 0.6 MHz closed-loop bandwidth
-needs a loop crossover near 4 MHz. Neither stage can be the non-dominant
-pole at that crossover.
+needs a loop crossover near 4 MHz. Without a capacitor of its own, neither
+stage can be the dominant pole that sets that crossover.
 
 Fix
 ---
 
-None yet. The design keeps eight units per stage-2 gain inverter, which meets
-every tt row. The slow rows stay in ``signoff/pending`` with their figures. A
-fix needs a change of architecture (more supply headroom or a device with a
-lower threshold), which the specification does not allow as it stands.
+A ``cap_cmim`` from each output to vss makes the output the dominant pole,
+so stage 2 can take the units that slow needs without losing the margin at
+tt. The sizing procedure chooses both: 32 units per stage-2 gain and CMFB
+position, the fewest that give 4.45 dB at slow in its model, and a load of
+61 x 61 um (5.6 pF at tt), the smallest that keeps 55 degrees of
+differential margin and lets both CM estimators keep their rules. The
+channel then gives 4.42 dB and 93.3 nV/rtHz at slow, a bandwidth of
+0.68 MHz, and a differential margin of 88.1 degrees there, with every
+stability row met at tt, slow and fast in every test code. These figures
+come from the ac, noise and stab testbenches at each corner, on the
+schematic.

@@ -1,6 +1,6 @@
 # Sizing of the inverter OTA
 
-The `sizing` package characterises the kit inverter at each corner. It then applies the alpha, lambda, rho and beta procedure of the standard-cell CMFB ("A Standard-Cell-Based CMFB for Fully Synthesizable OTAs", section 2) to `bb_stage1` and `bb_stage2`, and compares its predictions with ngspice runs of the netlist. It runs as the command bench `sizing` of the sign-off configuration:
+The `sizing` package characterises the kit inverter at each corner. It then chooses the stage-2 size, the output load and the CM estimators of `bb_stage1` and `bb_stage2` by the alpha, lambda, rho and beta procedure of the standard-cell CMFB ("A Standard-Cell-Based CMFB for Fully Synthesizable OTAs", section 2), and compares its predictions with ngspice runs of the netlist. It runs as the command bench `sizing` of the sign-off configuration:
 
 ```toml
 [[bench]]
@@ -9,11 +9,20 @@ command = "python3 -m sizing.bench"
 cell = ["bb_ota", "bb_testbus"]
 ```
 
-The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm node of each stage. While you work, you can run it at one corner with `signoff sim signoff/baseband.toml sizing --corner tt`. One run takes 23 to 28 s of CPU, with at most two single-threaded ngspice processes at a time. About 10 s of that is the procedure.
+The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm node of each stage. While you work, you can run it at one corner with `signoff sim signoff/baseband.toml sizing --corner tt`. One run takes 31 s of CPU at each of tt, slow and fast, with at most two single-threaded ngspice processes at a time (this bench on the schematic of this revision).
 
 ## What a run does
 
-Every run simulates the kit inverters `sg13g2_inv_1` to `_16` at the running corner from `$SIGNOFF_HEADER`, together with a seeded mismatch run of 200 `inv_1` and 200 `inv_4` instances. It also simulates the inverters at the other corners of `signoff/baseband.limits.toml`, because the procedure must hold its rules and its noise budget at every corner. Those headers are the corner header with the process, passive corners, temperature and supply rewritten. The same run simulates `bb_ota` in the channel's network from `$SIGNOFF_NETLIST`. The test decoder is left out of that testbench, and `bb_testbus` stays in with every gate held off (each NMOS gate at 0 V and each PMOS gate at vdd) and the pin loaded with 100 MOhm and 10 pF.
+The instance counts come from the cell files `cells/bb_stage1.spice`, `cells/bb_stage2.spice` and `cells/bb_ota.spice`, and the output load and the channel's wires from `cells/bb_channel.spice`. The netlist in `$SIGNOFF_NETLIST` is simulated as it is given, the schematic or the flat extracted core, and the model takes its wire capacitance from that netlist (see below). Every run simulates the kit inverters `sg13g2_inv_1` to `_16` at the running corner from `$SIGNOFF_HEADER`, together with a seeded mismatch run of 200 `inv_1` and 200 `inv_4` instances. It also simulates the inverters at the other corners of `signoff/baseband.limits.toml` and at the eight skewed corners below, because the procedure must hold its rules at every one of them. Those headers are the corner header with the process, passive corners, temperature and supply rewritten.
+
+| Skewed corner | MOS | Supply | Temperature | Passives, diodes |
+|---|---|---|---|---|
+| `sf_072v_0c` to `sf_088v_85c` | sf | 0.72 V and 0.88 V | 0 C and 85 C | typical |
+| `fs_072v_0c` to `fs_088v_85c` | fs | 0.72 V and 0.88 V | 0 C and 85 C | typical |
+
+The kit has no skewed diode corner, so the diodes stay typical there, as in signoff's own header.
+
+The same run simulates `bb_ota` in the channel's network. The test decoder is left out of that testbench, and `bb_testbus` stays in with every gate held off (each NMOS gate at 0 V and each PMOS gate at vdd) and the pin loaded with 100 MOhm and 10 pF. The outer CM loop is measured again in each test code, with that code's gate turned on.
 
 The tables are written under `$SIGNOFF_DIR/tables/CORNER/` and read back through the same checks that reject a hand-edited or damaged file.
 
@@ -21,12 +30,16 @@ The tables are written under `$SIGNOFF_DIR/tables/CORNER/` and read back through
 |---|---|
 | `inverter_unit.txt` | per kit strength at its trip point: trip voltage, supply current, G, Go, A, input, output and Miller capacitance, input-referred noise at 1 kHz, 100 kHz and 1 MHz |
 | `gmid_nmos.txt`, `gmid_pmos.txt` | the `inv_1` devices (0.74 um and 1.12 um, L 0.13 um, kit junction areas) swept at Vds = vdd/2: ID, gm, gds, gm/ID, ID/W |
-| `passives.txt` | Rin, Rf and Cf of the channel's network, the supply current of `bb_vref`, the off capacitance of the test bus on `cm1` and `cm2`, and the source resistance and capacitance of `bb_vref` with the bus's off vref gate on it |
+| `passives.txt` | Rin, Rf and Cf of the channel's network, the supply current of `bb_vref`, the source resistance and capacitance of `bb_vref`, the off capacitance of the test bus on `vref`, `cm1` and `cm2`, the area and edge terms of `cap_cmim`, and for each selected gate its resistance to the pin and its capacitance on the node |
 | `mismatch.txt` | trip-point sigma of `inv_1` and `inv_4`, with every draw and with the per-instance dl and dw draws alone |
+
+The `cap_cmim` terms come from two squares of 20 and 60 um. A selected gate is measured with its node at its own level (the `inv_1` trip point for `cm1` and `cm2`, the divider's level for `vref`) and the pin held at the same level: the path's conductance at 1 Hz gives the on-resistance and the series resistor together, and the node's susceptance at 1 MHz gives the gate's capacitance there.
 
 ## Model
 
-Each position is the sum of its instances, taken from the row of each instance's strength. Every CM loop comes from one CM half circuit of the whole channel, with both sides of each stage merged. Each stage has three nodes (stage output, `cm` and `feed`) and the I6 gates past its feed strap. The network adds the OTA input with Rin and half the source, Rf and Cf from the output wire back to the input, the output and wire loads, the test bus on `cm1` and `cm2`, and `vref`. Miller capacitances stay branches between their nodes, so the Miller effect follows from the node equations rather than from a fixed factor.
+Each position is the sum of its instances, taken from the row of each instance's strength. Every CM loop comes from one CM half circuit of the whole channel, with both sides of each stage merged. Each stage has three nodes (stage output, `cm` and `feed`) and the I6 gates past its feed strap. The network adds the OTA input with Rin and half the source, Rf and Cf from the output wire back to the input, the loads on each output, the test bus on `cm1` and `cm2`, `vref` and the analog test pin. Miller capacitances stay branches between their nodes, so the Miller effect follows from the node equations rather than from a fixed factor.
+
+Each output carries the testbench's 1 pF, the channel's wire and the `cap_cmim` load of `bb_channel`, whose capacitance at a corner is the area term times its area plus the edge term times its perimeter. The load sits in the differential half circuit once and in the CM half circuit on both merged sides. With the chosen 61 um load it is 5.59 pF at tt, 6.15 pF at slow and 5.03 pF at fast (this bench at each corner).
 
 The half circuit is broken where the testbench breaks it:
 
@@ -35,60 +48,111 @@ The half circuit is broken where the testbench breaks it:
 | `cm1`, `cm2` | that stage's feed strap | the other stage's loop closed, the output wire shorted, the OTA input CM clamped by 2 S as the testbench's AC clamp does |
 | outer | the output wire, core side to network side | both stage loops closed, the input free |
 
-The outer loop runs through both stages, each of which inverts the CM, so it is positive feedback at DC. Above a stage loop's crossover the stage's CM gain rises toward its differential gain, and Cf returns most of the output CM, so the loop peaks between about 4 MHz (slow) and 400 MHz (fast). The bench gives its peak in dB, found on the grid and then refined between the neighbours of the highest point, because a lightly damped loop can peak between grid points.
+The outer loop runs through both stages, each of which inverts the CM, so it is positive feedback at DC. Above a stage loop's crossover the stage's CM gain rises toward its differential gain, and Cf returns most of the output CM, so the loop peaks between about 3 MHz (slow) and 400 MHz (fast). The bench gives its peak in dB, found on the grid and then refined between the neighbours of every local maximum within 3 dB of the highest, because a lightly damped loop can peak between grid points and a loop with two lobes can sample its lower lobe highest.
 
-`bb_vref` feeds the I7 gates of both stages through its source resistance (40 kOhm at tt), measured with its capacitance at every corner. The I7 Miller capacitance moves `vref` with each feed node, and I7 turns that back into feed current. For a stage 2 of 9 gain units with I2 = 3, I3 = I4 = I5 = 1 and I7 = 4 at the fast corner, the model gives 65.5 degrees of CM margin against 65.3 simulated, where it gave 57.0 with `vref` held (scratch runs of this bench on a netlist with that stage 2, outside the repository).
+In a test code other than 00 the selected gate joins its node (`vref`, `cm1` or `cm2`) to the pin through its measured resistance, and its on capacitance replaces the off capacitance on the node. The pin carries 100 MOhm and 10 pF. Code 10 raises the outer loop most, because the pin shunts `cm1` above about 1 MHz at tt (16 kOhm into 10 pF) and so slows stage 1's loop.
+
+`bb_vref` feeds the I7 gates of both stages through its source resistance (40 kOhm at tt), measured with its capacitance at every corner. The I7 Miller capacitance moves `vref` with each feed node, and I7 turns that back into feed current.
 
 The differential loop is a half circuit of the input, the stage-1 output and both sides of the output wire. Loop gains come from voltage and current injection, the same way as in the simulation.
 
-The test bus is measured in the unit run of each corner. Its gates are held off, `cm1` and `cm2` are biased at the `inv_1` trip point, and each is driven in turn at 1 MHz. The capacitance that this gives (about 19 fF at every corner) is placed on the cm node of the matching stage. The model leaves out the selected test codes, in which a gate is on and the pin's 10 kOhm and 10 pF load the node. Those codes are left to the stab testbench.
-
-The DC common mode is solved for both stages in the network, with every inverter linearised about its trip point. For stage 1 alone this equals equations 4 and 17. Note that the estimator term of equation 17 carries eps4 as well as eps2, which the nodal solution shows. The closed-loop gain is G0/(1 + (1 + Rf/Rin')/A0). Here A0 must include the current that the source drives forward through Rin and Rf into the OTA output. At the slow corner this current takes about 2 dB off the gain that the loaded A0 alone would give (this bench at slow), so the bench prints both `pred_a0_db` and `pred_a0_eff_db`.
+The DC common mode is solved for both stages in the network, with every inverter linearised about its trip point. For stage 1 alone this equals equations 4 and 17. Note that the estimator term of equation 17 carries eps4 as well as eps2, which the nodal solution shows. The closed-loop gain is G0/(1 + (1 + Rf/Rin')/A0). Here A0 must include the current that the source drives forward through Rin and Rf into the OTA output. At the slow corner this current takes about 2 dB off the gain that the loaded A0 alone would give (this bench at slow), so the bench prints both `pred_a0_db` and `pred_a0_eff_db`. The bandwidth is where the closed half circuit's gain falls 3 dB under its value at 10 kHz, as in the ac testbench.
 
 The offset of a position of n instances of N units in total is a/N + b/n in variance. Here a is the area term of one unit and b the term that the kit draws once per instance. Both come from the mismatch table.
 
+### Wire capacitance
+
+The model takes the wire capacitance from the capacitors of the netlist that the bench simulates. A hierarchical netlist is flattened first, with inner nets named as an extraction names them (`x1/n` becomes `x1_n`), and a netlist that signoff includes by file is read through its `.include`. The first definition of a subcircuit counts, as in ngspice.
+
+| `bb_ota` net | Model node |
+|---|---|
+| `o1p`, `o1m` (stage 1's outputs, stage 2's inputs) | stage-1 output |
+| `op`, `om` | stage-2 output |
+| `cm1`, `feed1`, `g6_1` and `cm2`, `feed2`, `g6_2` | each stage's estimator, feed and I6 gates |
+| `ip`, `im` | OTA input |
+| `vref` | `vref` |
+
+A capacitor from a model net to a supply, the substrate or a net that the model does not carry loads that model net. One between the two outputs of a stage, or between `ip` and `im`, counts twice in the differential half circuit and not at all in common mode. One between two other model nets loads both. The bench prints what it took as `wire_*_ff`, and a note counts any resistors inside `bb_ota`, whose pieces of net the model does not see. A flat netlist of `bb_ota` in which a model net is missing stops the run.
+
 ## Procedure
 
-Every rule holds at every corner of the specification (tt, slow and fast), because the outer loop peaks highest at fast.
+Every rule holds at every corner of the specification (tt, slow and fast), and the output CM at the skewed corners too.
 
 1. Stage 1's gain positions (I1, I1', and I6, I6' with alpha = 1) take the smallest kit strength whose 16 instances give 2 v_unit/sqrt(N1) of at most 50 nV/rtHz at every corner.
-2. Stage 2 may take at most the most `inv_1` units that keep 55 degrees of differential margin. From there it steps down one unit at a time until both estimators can be chosen (steps 3 to 6) and still keep that margin.
-3. For each stage, I3 and I5 are tried at 1 to 4 units. Lambda is raised at rho = 1 while the stage keeps every rule, then rho is raised at that lambda. I7 follows equation 10 (beta = 2 lambda eps2), rounded to whole units. Lambda and beta rho stay at or below 16.
-4. A stage keeps its rules beside the other stage: 55 degrees of its own CM-loop margin, a peak of the outer loop of at most -5 dB in mission mode, and an output CM error of at most 2% of vref.
-5. The estimator and reference of a stage (I2, I2', I3, I4, I5 and I7) may take at most half as many units as its gain and CMFB inverters (I1, I1', I6 and I6'). A step that would exceed this share ends the search just as a broken rule does.
-6. Among the choices that keep every rule, the largest lambda wins, then the largest rho, then the largest beta. Among equal ratios the fewest units win.
+2. Stage 2 takes the fewest units per gain and CMFB position that give 4.45 dB of closed-loop gain and at most 95 nV/rtHz at every corner. A count that passes 200 uW at tt first stops the procedure. Where the count equals the netlist's, the netlist's instances are kept.
+3. The load is a square `cap_cmim` in whole micrometres, at most 75 um (the kit's largest MIM device, MIM.g, 5625 um2). Its floor is the smallest side that keeps 55 degrees of differential margin at every corner, and its ceiling the largest that keeps 0.63 MHz of bandwidth.
+4. Between those bounds the load is the smallest at which both estimators can keep every rule (below). The sides are halved rather than tried one by one, on the ground that a larger load never loses a pair.
+5. For each stage, I3 and I5 take 1 to 4 units. Rho rises from 1, and at each rho lambda rises until three steps in a row break the stage's own 55-degree margin, beside the other stage's smallest estimator and at the largest load. I7 follows equation 10 (beta = 2 lambda eps2) at tt, rounded to whole units. Lambda and beta rho stay at or below 16, and a stage's estimator and reference (I2, I2', I3, I4, I5 and I7) take at most half as many units as its gain and CMFB inverters.
+6. The candidates of each stage are ranked: the larger lambda first, then rho, then beta, and among equal ratios the fewer units. Stage 1 keeps its priority, so the pair whose stage 1 ranks highest wins, and beside that stage 1 the highest-ranked stage 2.
 
-The two stages share the outer loop, so one must be chosen first. Stage 1 keeps its priority. Its search starts from the stage-1 choice that keeps its own margin alone. The stage-2 estimator that gives the outer loop its lowest peak with that stage 1 is taken as its partner, and stage 1 is chosen again beside it. The partner is found again for each new stage 1, for at most three rounds, until stage 1 settles. Stage 2 then takes the largest ratios that the rules leave it beside that stage 1, and stage 1 is checked once more beside the final stage 2.
+A pair must keep these rules:
 
-The -5 dB bound leaves room for the test codes. A selected bus gate puts its on-resistance, the 10 kOhm series resistor and the 10 pF pin load on `cm1` or `cm2`, which raises the peak by up to 2.6 dB (code 10 at tt, stab testbench, before the present estimator sizes), and the stab testbench holds every code to -3 dB. Each stage-2 unit raises the peak by 1.2 to 1.5 dB between 6 and 9 units, and at 9 and 10 units no pair that the search tries keeps both the outer loop and the CM error. This is why the outer loop also bounds the stage-2 size.
+| Rule | Bound | Where |
+|---|---|---|
+| output CM error | 2% of vref | tt, slow, fast and the eight skewed corners |
+| stage 1's CM error | 2% of vref | tt, slow, fast |
+| each stage's CM-loop margin, beside the other stage | 55 degrees | tt, slow, fast, every test code |
+| peak of the outer CM loop | -4 dB | tt, slow, fast, every test code |
 
-The CM-error bound takes half of the 4% row, because the cm testbench draws no mismatch. A small lambda with I7 rounded from a small I4 can leave 3% at the fast corner, which the other rules would accept. The predicted error is the nodal DC solution of both stages in the network, which matches the simulation within 0.005 percentage points.
+The CM bounds take half of the 4% row, because the cm testbench draws no mismatch. Stage 1's CM is held too, because the startup testbench holds both stages' CM within 4% of vref. The outer loop keeps 1 dB under the stab testbench's -3 dB row for extraction and mismatch, and the model reads it 0.2 to 0.8 dB higher than the simulation as well (below).
 
-I3 and I5 may be single units, because they carry only the common mode and matching does not need two. The mismatch of one `inv_1` there moves the output CM by 1 to 4 mV (sigma at tt, lambda from 3 down to 1), against the 16 mV that 4% of vref allows. A `note:` line says for each stage which rule ended lambda and which ended rho, and another says why each larger stage 2 was given up.
+The CM rules do not depend on the load, so the pairs that keep them are found once, with the output CM of every stage 2 beside each stage 1 solved together. At each load the search then checks these pairs in order. The outer loop of a pair is estimated first as the product of its stage 1 beside a middle stage 2 and its stage 2 beside a middle stage 1, over the middle pair. That estimate lay within 0.8 dB of the whole half circuit for 300 random pairs at 58 um (model, on the tables of a tt run of this bench, with a script outside the repository), so a pair whose estimate lies more than 1 dB over the bound is not checked. The search gives up after 400 checked pairs at one load.
 
-The choice is printed as `choice_*`, and `choice_differs` counts the positions where the netlist differs from it. The choice counts units. Where it changes a position, the model takes that many `inv_1` instances, and where it keeps a position's units, the netlist's instances. Equation 10 is evaluated with A at tt in every run, so every corner makes the same choice.
+I3 and I5 may be single units, because they carry only the common mode and matching does not need two. The mismatch of one `inv_1` there moves the output CM by 1 to 4 mV (sigma at tt, lambda from 3 down to 1), against the 16 mV that 4% of vref allows.
+
+A `note:` line says, for each stage, which rules held back the candidates ranked above the chosen one, and another says at which loads no pair was found. The choice is printed as `choice_*`, and `choice_differs` counts the positions and the load where the cells differ from it. The choice counts units. Where it changes a position, the model takes that many `inv_1` instances, and where it keeps a position's units, the cells' instances, of any kit strength. Equation 10 is evaluated with A at tt in every run, so every corner makes the same choice.
+
+## The present choice
+
+The cells follow the choice (`choice_differs = 0` at tt, slow and fast, this bench on the schematic).
+
+| Figure | Choice |
+|---|---|
+| stage 1 | 16 x `inv_4` per gain and CMFB position; I2 5, I3 4, I4 2, I5 2, I7 4 units (lambda 1.25, rho 1, beta 2) |
+| stage 2 | 32 units per gain and CMFB position; I2 2, I3 3, I4 9, I5 3, I7 11 units (lambda 0.67, rho 3, beta 1.22) |
+| load | 61 x 61 um on each output; floor 56 um, ceiling 70 um; no pair at 58 and 60 um |
+| power at tt | 179 uW predicted, 182 uW simulated |
+
+| Figure | Unit | tt | slow | fast |
+|---|---|---|---|---|
+| closed-loop gain, predicted | dB | 5.58 | 4.46 | 5.46 |
+| closed-loop gain, simulated | dB | 5.57 | 4.42 | 5.46 |
+| noise, simulated | nV/rtHz | 66.3 | 93.3 | 71.3 |
+| bandwidth, predicted | MHz | 1.01 | 0.69 | 1.25 |
+| differential margin, predicted and simulated | deg | 57.9, 58.4 | 87.1, 88.1 | 61.9, 62.0 |
+| stage-1 CM margin, predicted and simulated | deg | 60.4, 60.6 | 58.2, 59.0 | 64.0, 63.8 |
+| stage-2 CM margin, predicted and simulated | deg | 64.5, 64.6 | 77.0, 77.6 | 78.0, 77.2 |
+| outer CM loop in code 10 (the worst), predicted and simulated | dB | -4.54, -4.95 | -8.98, -9.75 | -4.31, -4.61 |
+| output CM error, simulated | % | 0.36 | 0.28 | 0.46 |
+
+These figures come from this bench at each corner on the schematic. The predicted output CM error at the skewed corners is at most 1.97% (sf at 0.72 V and 85 C). The cm testbench gave at most 1.72% there, with stage 1's own CM 3.2 to 8.3% away from vref (the cm testbench at the eight skewed corners, schematic, in a configuration outside the repository that defines them).
+
+Which rules shaped the choice: the higher-ranked stage-1 estimators found no stage 2 that keeps the output CM within 2% at the skewed corners (10) or stage 1's CM within 2% (3), and beside the chosen stage 1 the higher-ranked stage-2 estimators broke stage 1's CM (365), the skewed output CM (179), the outer loop (6) or the output CM at tt, slow or fast (1).
 
 ## Printed figures
 
 | Group | Figures |
 |---|---|
 | unit | `unit_current_ua`, `unit_noise_nv`, `unit_gain`, `unit_trip_v` and the rest of the `inv_1` row, `unit_sigma_area_mv`, `unit_sigma_instance_mv`, the gm/ID cross-check `gmid_g_us`, and the bus's off capacitance `bus_cm1_ff` and `bus_cm2_ff` |
-| netlist | `count_s1_i1` to `count_s2_i7` in units, `net_s1_lambda`, `net_s1_rho`, `net_s1_beta`, `net_s1_estimator_units`, `net_s1_estimator_power_uw` and the same for stage 2 |
-| choice | `choice_*`, `choice_power_uw`, `choice_s1_estimator_units` against `choice_s1_estimator_limit_units` with `choice_s1_estimator_power_uw` (and the same for stage 2), the chosen `choice_cm_err_pct`, `choice_cm1_err_pct`, `choice_pm_cm1_deg`, `choice_pm_cm2_deg` and `choice_pm_dm_deg` at this corner, `choice_cm_outer_peak_tt_db` and the same at slow and fast, `choice_differs`, `stage2_pm_limit_units` (the differential-margin bound of step 2), `stage2_floor_units` (fewest stage-2 units that reach 4.0 dB at this corner) and `stage2_floor_pm_tt_deg` (the tt differential margin at that size) |
-| prediction | `pred_ad1`, `pred_ad2`, `pred_a0_db`, `pred_gain_db`, `pred_cm_err_pct`, `pred_pm_cm1_deg`, `pred_pm_cm2_deg`, `pred_pm_dm_deg`, `pred_cm_outer_dc_db`, `pred_cm_outer_peak_db` and `pred_cm_outer_peak_mhz`, `pred_offset_mv`, `pred_noise_nv`, `pred_power_uw` and the power of each position, the section-2 figures `eq_*` of each stage |
-| simulation | `sim_*` for the same figures except the offset |
+| wires | `wire_s1_op_ff` to `wire_s2_g6_ff`, `wire_s1_cross_ff`, `wire_s2_cross_ff`, `wire_ip_ff`, `wire_im_ff`, `wire_input_cross_ff`, `wire_vref_ff`, taken from the simulated netlist |
+| netlist | `count_s1_i1` to `count_s2_i7` in units, `net_s1_lambda`, `net_s1_rho`, `net_s1_beta`, `net_s1_estimator_units`, `net_s1_estimator_power_uw` and the same for stage 2, `net_load_w_um`, `net_load_l_um` |
+| choice | `choice_*` of every position and ratio, `choice_load_um` with `choice_load_floor_um`, `choice_load_ceiling_um` and `choice_load_pf` at this corner, `choice_power_uw`, each stage's estimator units against its limit, the chosen `choice_gain_db`, `choice_noise_nv`, `choice_bw_mhz`, `choice_cm_err_pct`, `choice_cm1_err_pct` and the three margins at this corner, `choice_cm_outer_peak_CORNER_db` with the worst code `choice_cm_outer_code_CORNER` (as a binary number: 2 is code 10) at each margin corner, `choice_cm_err_SKEWED_pct` and `choice_cm1_err_SKEWED_pct` at each skewed corner, `choice_differs` |
+| prediction | `pred_ad1`, `pred_ad2`, `pred_a0_db`, `pred_gain_db`, `pred_cm_err_pct`, `pred_pm_cm1_deg`, `pred_pm_cm2_deg`, `pred_pm_dm_deg`, `pred_cm_outer_dc_db`, `pred_cm_outer_peak_db` and `pred_cm_outer_peak_mhz` in code 00, `pred_cm_outer_peak_01_db`, `_10_db` and `_11_db`, `pred_load_pf`, `pred_bw_mhz`, `pred_offset_mv`, `pred_noise_nv`, `pred_power_uw` and the power of each position, the section-2 figures `eq_*` of each stage |
+| simulation | `sim_*` for the same figures except the offset, the load and the bandwidth |
 | difference | `diff_*`, simulation minus prediction, in dB, degrees, percentage points, nV/rtHz or uW, and `diff_noise_pct`, `diff_power_pct` |
 
-The simulated outer loop comes from the same double injection across the output wires as in the stab testbench, with both stage loops closed and the test bus off, as in code 00. It reads the peak at the testbench's 20 points a decade. A loop whose gain stays below 0 dB has no phase margin. The bench then prints its DC gain only and says so in a `note:` line. The stage-2 CM loop at the slow corner is such a case. The offset prediction has no simulated partner here, because the mismatch runs belong to the offset testbench.
+The simulated outer loop comes from the same double injection across the output wires as in the stab testbench, with both stage loops closed, once in code 00 and once with each gate turned on. It reads the peak at the testbench's 20 points a decade. A loop whose gain stays below 0 dB has no phase margin, and the bench then prints its DC gain only and says so in a `note:` line. The offset prediction has no simulated partner here, because the mismatch runs belong to the offset testbench.
 
 ## Limits of the model
 
-- The model reads the outer loop's peak 0.35 to 0.45 dB higher than the simulation at tt and fast, and 0.6 to 0.7 dB higher at slow (this bench at each corner). The bound is therefore slightly conservative.
-- The selected test codes are not modelled. You must run the stab testbench on a choice before you adopt it.
-- The pair search is not exhaustive. It tries one stage-2 partner for each stage 1 (the one with the lowest peak), so a stage-2 size can be given up although another pair would keep every rule.
-- The injection sources short `Rwire_feed` and the output wires, which moves poles of a few GHz only.
+- The model reads the outer loop's peak 0.2 to 0.4 dB higher than the simulation at tt and fast, and 0.5 to 0.8 dB higher at slow, in every code (this bench at each corner). The bound is therefore slightly conservative.
+- The model reads the output CM error at the skewed corners 0.02 to 0.53 points further from vref than the cm testbench, most at sf, 0.72 V and 0 C (the cm testbench at the eight skewed corners against this bench's prediction, schematic).
+- The pair search is not exhaustive. A stage's candidates keep their own margin beside the other stage's smallest estimator, the outer-loop estimate passes over pairs more than 1 dB over the bound, and the search stops after 400 checked pairs at a load, so a smaller load or a higher-ranked pair can be given up although it would keep every rule.
+- No estimator pair holds stage 1's own CM within 4% at the skewed corners together with 55 degrees on every loop in every code, up to the 70 um ceiling (the procedure with that rule added, model, on the tables of a tt run, with a change outside the repository). The cm testbench puts stage 1's CM 7.4% and 8.3% from vref at sf and 0.72 V (0 C and 85 C), which the startup testbench's 4% band would not pass there.
+- A capacitor between two model nets other than a stage's two outputs loads both nets to ground, which leaves out its Miller effect.
+- The injection sources short the feed straps and the output wires, which moves poles of a few GHz only.
 - The mismatch run uses the corner's own `_mismatch` section of the kit (`mos_tt_mismatch` at tt).
 
 ## Tests
 
-`tests/test_sizing_*.py` holds known-answer tests with inputs in `tests/cases/sizing_*`. They need no simulator. Run them with `.venv/bin/python -m pytest tests/ -q`.
+`tests/test_sizing_*.py` holds known-answer tests with inputs in `tests/cases/sizing_*`. They need no simulator. Run them with `.venv/bin/python -m pytest tests/ -q`. Among them, `tests/cases/sizing_ota_flat.spice` is a small flat `bb_ota`, written as a capacitance-only extraction writes one, on which the wire reader is tested.
