@@ -11,9 +11,9 @@ import numpy as np
 from . import SizingError
 from .model import beta_for_bias, frequency_grid, loop_figures, loop_gains, network_peak
 from .netlist import KIT_STRENGTHS
-from .predict import bandwidth, common_mode_error, noise_density, power_by_position
+from .predict import bandwidth, noise_density, power_by_position
 from .spice import progress
-from .stages import (TEST_CODES, channel_cm_network, closed_loop_gain, cm_assemble, cm_frame, cm_stage_part, dc_first,
+from .stages import (TEST_CODES, closed_loop_gain, cm_assemble, cm_frame, cm_stage_part, dc_first,
                      dc_second, dm_network, effective_open_loop, make_stage, output_levels)
 
 MARGIN_DEG = 55.0
@@ -96,10 +96,6 @@ def stage1_strengths(corners, budget=NOISE_BUDGET):
     return required, [KIT_STRENGTHS[-1]] * math.ceil(needed / KIT_STRENGTHS[-1])
 
 
-def peak_db(network, drive, load, grid=SCREEN_GRID):
-    return network_peak(network, drive, load, grid).peak_db
-
-
 def margin(network, drive, load):
     """Phase margin of one loop on SCREEN_GRID; inf for a loop that never reaches 0 dB, -inf for one that
     cannot be read."""
@@ -164,37 +160,6 @@ class Rule:
         return any(not self.low <= value <= self.high for value in self.measure(trial, self.corners or corners))
 
 
-def margin_rule(loop_of):
-    """The stage's own CM loop keeps MARGIN_DEG; loop_of(trial, corner) gives (network, drive, load)."""
-    def margins(trial, corners):
-        breaks = [loop_of(trial, corner) for corner in corners]
-        return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
-
-    return Rule("margin", f"{MARGIN_DEG:g} degrees of CM-loop margin", margins, low=MARGIN_DEG)
-
-
-def outer_rule(outer_of, codes=TEST_CODES):
-    """The outer CM loop peaks at OUTER_PEAK_DB at most in every test code.
-
-    outer_of(trial, corner, code) gives (network, drive, load). The worst code of each corner is returned.
-    """
-    def worst(trial, corners):
-        breaks = [outer_of(trial, corner, code) for corner in corners for code in codes]
-        peaks = screened_peaks(breaks, OUTER_PEAK_DB)
-        return [max(peaks[number * len(codes):(number + 1) * len(codes)]) for number in range(len(corners))]
-
-    return Rule("outer loop", f"the outer CM loop at {OUTER_PEAK_DB:g} dB in every test code", worst,
-                high=OUTER_PEAK_DB)
-
-
-def level_rule(error_of, corners=None):
-    """The output CM error stays within CM_ERROR_PCT; error_of(trial, corner) gives it in % of vref."""
-    where = " at the skewed corners" if corners else ""
-    return Rule("skewed cm error" if corners else "cm error", f"the output CM within {CM_ERROR_PCT:g}%{where}",
-                lambda trial, corners: [abs(error_of(trial, corner)) for corner in corners], high=CM_ERROR_PCT,
-                corners=corners)
-
-
 def margin_of(loop):
     """Phase margin of a loop gain on SCREEN_GRID; inf for one that never reaches 0 dB, -inf for one that
     cannot be read."""
@@ -206,37 +171,18 @@ def margin_of(loop):
         return -math.inf
 
 
-def screened_peaks(breaks, bound):
+def screened_peaks(breaks, bound, loops=None):
     """Peaks of loop gains in dB on OUTER_GRID; those that come within REFINE_DB of bound are refined.
 
-    A refined peak is never lower than its sampled one, so a loop sampled over the bound is already out.
+    loops may hold the loop gains of the breaks on OUTER_GRID already. A refined peak is never lower
+    than its sampled one, so a loop sampled over the bound is already out.
     """
-    loops = loop_gains(breaks, OUTER_GRID)
+    loops = loop_gains(breaks, OUTER_GRID) if loops is None else loops
     peaks = [float(20 * np.log10(np.max(np.abs(loop)))) for loop in loops]
     if max(peaks) > bound:
         return peaks
     return [network_peak(*found, OUTER_GRID).peak_db if peak > bound - REFINE_DB else peak
             for peak, found in zip(peaks, breaks)]
-
-
-def channel_rules(number, other, around, skewed=()):
-    """The margin, CM-error and outer-loop rules for trials of stage number (1 or 2) beside the other stage.
-
-    The cheap rules come first, so that a trial that breaks one is given up early.
-    """
-    def pair(trial):
-        return (trial, other) if number == 1 else (other, trial)
-
-    def error(trial, corner):
-        return common_mode_error(*pair(trial), corner, around)["cm_err_pct"]
-
-    rules = [margin_rule(lambda trial, corner: channel_cm_network(*pair(trial), corner, around, f"cm{number}")),
-             level_rule(error)]
-    if skewed:
-        rules.append(level_rule(error, list(skewed)))
-    rules.append(outer_rule(lambda trial, corner, code: channel_cm_network(*pair(trial), corner, around, "outer",
-                                                                           code)))
-    return rules
 
 
 def broken_rule(trial, corners, rules):
@@ -282,19 +228,6 @@ def ranked(stage, corners, rules):
     return sorted(found, key=preference, reverse=True)
 
 
-def choose_estimator(stage, corners, rules):
-    """The best estimator of ranked, or SizingError when none keeps the rules within the estimator share."""
-    found = ranked(stage, corners, rules)
-    if not found:
-        raise SizingError(f"{stage.name}: no estimator keeps {' and '.join(rule.text for rule in rules)} "
-                          f"within {ESTIMATOR_SHARE:g} of the gain units")
-    return found[0]
-
-
-def estimator_counts(stage):
-    return tuple(stage.units(position) for position in ESTIMATOR_POSITIONS)
-
-
 class PairFrames:
     """The CM frames of the channel at the margin corners, which every pair of stages shares."""
 
@@ -322,15 +255,14 @@ class PairFrames:
         """
         outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
                  for corner in self.corners for code in TEST_CODES]
-        sampled = [float(20 * np.log10(np.max(np.abs(loop)))) for loop in loop_gains(outer, OUTER_GRID)]
-        if max(sampled) > OUTER_PEAK_DB:
+        loops = loop_gains(outer, OUTER_GRID)
+        if np.max(np.abs(loops)) > 10 ** (OUTER_PEAK_DB / 20):
             return "outer loop"
         breaks = [cm_assemble(self.loops[corner.name, loop, code], first[corner.name], second[corner.name])
                   for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
         if any(margin_of(loop) < MARGIN_DEG for loop in loop_gains(breaks, SCREEN_GRID)):
             return "margin"
-        near = [found for found, peak in zip(outer, sampled) if peak > OUTER_PEAK_DB - REFINE_DB]
-        if any(network_peak(*found, OUTER_GRID).peak_db > OUTER_PEAK_DB for found in near):
+        if max(screened_peaks(outer, OUTER_PEAK_DB, loops)) > OUTER_PEAK_DB:
             return "outer loop"
         return None
 

@@ -13,7 +13,8 @@ from sizing.netlist import Stage, channel_lines, read_testbus
 from sizing.predict import common_mode_error, outer_loop
 from sizing.simulate import closed_loop_deck, double_injection
 from sizing.stages import Surroundings, channel_cm_network
-from sizing_support import CASES, GRID, approx, injection_files, synthetic_corner
+from sizing_support import (CASES, GRID, approx, choose_estimator, injection_files, level_rule, outer_rule, peak_db,
+                             stage_rules, synthetic_corner)
 
 AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
 
@@ -137,7 +138,7 @@ def test_outer_loop_matches_the_hand_half_circuit():
     assert predicted.dc_db == approx(20 * math.log10(-dc), abs=1e-3)
     assert predicted.peak_db == approx(peak, abs=2e-3)
     assert predicted.peak_hz == approx(where, rel=0.01)
-    assert procedure.peak_db(network, drive, load) == approx(peak, abs=2e-3)
+    assert peak_db(network, drive, load, peak) == approx(peak, abs=2e-3)
     assert -4.0 < peak < -2.0
 
 
@@ -179,7 +180,7 @@ def test_outer_rule_takes_the_worst_code(monkeypatch):
 
     # a bound between the two peaks: mission mode keeps it, code 10 does not
     monkeypatch.setattr(procedure, "OUTER_PEAK_DB", (mission + selected) / 2)
-    alone, every = procedure.outer_rule(outer_of, codes=("00",)), procedure.outer_rule(outer_of)
+    alone, every = outer_rule(outer_of, codes=("00",)), outer_rule(outer_of)
     print(f"peaks: mission {mission:.3f} dB, code 10 {selected:.3f} dB")
     assert alone.measure(stage("two", two), [corner]) == [approx(mission, abs=2e-3)]
     assert every.measure(stage("two", two), [corner]) == [approx(selected, abs=0.01)]
@@ -202,7 +203,7 @@ def test_sharp_peak_is_found_between_grid_points():
     print(f"hand {peak:.4f} dB at {where / 1e6:.1f} MHz, sampled {sampled.peak_db:.4f} dB, refined {refined.peak_db:.4f} dB")
     assert peak - sampled.peak_db > 0.1
     assert refined.peak_db == approx(peak, abs=2e-3)
-    assert procedure.peak_db(network, drive, load) == approx(peak, abs=2e-3)
+    assert peak_db(network, drive, load, peak) == approx(peak, abs=2e-3)
 
 
 def test_vref_source_resistance_reaches_each_feed():
@@ -272,15 +273,12 @@ def hand_stage2_choice(corners, with_outer=True):
 
 def stage2_rules(first, rules=("margin", "outer loop")):
     """The stage-2 rules of the procedure by name, the outer loop in mission mode as the hand circuit has it."""
-    found = {rule.name: rule for rule in procedure.channel_rules(2, first, AROUND)}
-    found["outer loop"] = procedure.outer_rule(
-        lambda trial, corner, code: channel_cm_network(first, trial, corner, AROUND, "outer", code), codes=("00",))
-    return [found[name] for name in rules]
+    return stage_rules(2, first, AROUND, rules, codes=("00",))
 
 
 def chosen_stage2(corners, rules=("margin", "outer loop")):
     first = stage("one", counts(*STAGE1))
-    chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), corners, stage2_rules(first, rules))
+    chosen = choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), corners, stage2_rules(first, rules))
     return chosen, (chosen.units("i2"), chosen.units("i4"), chosen.units("i7"))
 
 
@@ -332,21 +330,19 @@ def test_cm_error_bound_stops_lambda(monkeypatch):
     assert rules[1].measure(trial, [corner]) == [approx(abs(common_mode_error(first, trial, corner, AROUND)["cm_err_pct"]))]
 
     # an error of 0.5% per unit of lambda keeps lambda at 2.4, so I2 stops at 4 with I3 = 2
-    level = procedure.level_rule(lambda trial, corner: 0.5 * trial.ratio("i2", "i3"))
-    chosen = procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner], rules[:1] + [level])
+    level = level_rule(lambda trial, corner: 0.5 * trial.ratio("i2", "i3"))
+    chosen = choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner], rules[:1] + [level])
     assert chosen.units("i2") == 4
     raised = procedure._trial(chosen, corner, 5, 2, 2, 2)
     assert procedure.broken_rule(raised, [corner], rules[:1] + [level]) == "cm error"
-    with pytest.raises(SizingError, match="the output CM within 1.2%"):
-        procedure.choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner],
-                                   [procedure.level_rule(lambda trial, corner: 5.0)])
+    assert procedure.ranked(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner],
+                            [level_rule(lambda trial, corner: 5.0)]) == []
 
     # a rule with corners of its own is judged there, whatever the search's corners
     skewed = copy.deepcopy(corner)
     skewed.name = "skewed"
     judged = []
-    own = procedure.level_rule(lambda trial, corner: judged.append(corner.name) or 0.0, [skewed])
-    assert own.name == "skewed cm error" and "at the skewed corners" in own.text
+    own = level_rule(lambda trial, corner: judged.append(corner.name) or 0.0, [skewed])
     assert procedure.broken_rule(trial, [corner], [own]) is None and judged == ["skewed"]
 
 

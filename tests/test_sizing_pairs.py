@@ -10,7 +10,7 @@ from sizing import SizingError, procedure
 from sizing.netlist import Stage
 from sizing.predict import common_mode_error, outer_loop
 from sizing.stages import TEST_CODES, Surroundings, channel_cm_network, cm_stage_part
-from sizing_support import synthetic_corner
+from sizing_support import estimator_counts, synthetic_corner
 
 AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
 
@@ -84,7 +84,7 @@ def test_pair_search_takes_the_first_pair_that_keeps_every_rule(small, monkeypat
         monkeypatch.setattr(procedure, "SCREEN_SLACK_DB", slack)
         pairing = procedure.PairSearch(first, second, [corner], AROUND, [skewed]).pair(AROUND)
         assert (pairing.rank1, pairing.rank2) == (0, expected)
-        assert procedure.estimator_counts(pairing.stage2) == procedure.estimator_counts(search.twos[expected])
+        assert estimator_counts(pairing.stage2) == estimator_counts(search.twos[expected])
     assert pairing.passed["stage 2"] == Counter({"outer loop": 6})
 
     # a bound that no pair keeps fails clearly

@@ -10,8 +10,9 @@ from scipy.optimize import brentq
 
 from sizing import SizingError, procedure
 from sizing.netlist import Stage
-from sizing.stages import cm_network, corner_from_tables
+from sizing.stages import Surroundings, cm_network, corner_from_tables
 from sizing.tables import read_table
+from sizing_support import choose_estimator, margin_rule
 
 CASES = Path(__file__).parent / "cases"
 NEXT_STAGE_C = 1.25e-12
@@ -99,7 +100,7 @@ def run_procedure(corners):
     def loop_of(trial, corner):
         return cm_network(trial, corner, 0.0, NEXT_STAGE_C), "f", "g"
 
-    return procedure.choose_estimator(stage(), corners, [procedure.margin_rule(loop_of)])
+    return choose_estimator(stage(), corners, [margin_rule(loop_of)])
 
 
 @pytest.fixture
@@ -137,10 +138,23 @@ def test_worst_corner_decides_in_either_order(small_search):
         assert (chosen.units("i2"), chosen.units("i4")) == alone[:2]
 
 
+def no_candidates(corner):
+    """The ranked candidates of the synthetic stage by its own margin, and the pair search's answer to none."""
+    def loop_of(trial, corner):
+        return cm_network(trial, corner, 0.0, NEXT_STAGE_C), "f", "g"
+
+    found = procedure.ranked(stage(), [corner], [margin_rule(loop_of)])
+    around = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
+    with pytest.raises(SizingError) as error:
+        procedure.PairSearch(stage(), stage(), [corner], around)
+    return found, str(error.value)
+
+
 def test_no_estimator_with_margin_fails(small_search, monkeypatch):
     monkeypatch.setattr(procedure, "MARGIN_DEG", 95.0)
-    with pytest.raises(SizingError, match="no estimator keeps 95 degrees"):
-        run_procedure([synthetic_corner()])
+    found, message = no_candidates(synthetic_corner())
+    assert found == []
+    assert "no estimator keeps 95 degrees of CM-loop margin" in message
 
 
 @pytest.mark.parametrize("noise_nv, strength, instances", [
@@ -261,5 +275,6 @@ def test_single_unit_diodes_win_a_larger_lambda(monkeypatch):
 
 def test_no_estimator_within_the_share_fails(small_search, monkeypatch):
     monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 0.1)
-    with pytest.raises(SizingError, match="within 0.1 of the gain units"):
-        run_procedure([synthetic_corner()])
+    found, message = no_candidates(synthetic_corner())
+    assert found == []
+    assert "within 0.1 of the gain units" in message
