@@ -24,7 +24,7 @@ RATIO_MAX = 16
 STAGE2_MAX_UNITS = 64
 SCREEN_GRID = frequency_grid(1e4, 1e10, 12)
 
-# the outer loop peaks between about 4 and 400 MHz, so its screen starts at 100 kHz
+# the outer loop peaks between about 3 and 400 MHz, so its screen starts at 100 kHz
 OUTER_GRID = frequency_grid(1e5, 1e10, 12)
 
 # Stage 2 aims 0.4 dB over the gain floor for extraction and mismatch, and 0.05 dB more, because the model
