@@ -9,7 +9,7 @@ command = "python3 -m sizing.bench"
 cell = ["bb_ota", "bb_testbus"]
 ```
 
-The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm node of each stage. While you work, you can run it at one corner with `signoff sim signoff/baseband.toml sizing --corner tt`. One run takes 31 s of CPU at each of tt, slow and fast, with at most two single-threaded ngspice processes at a time (this bench on the schematic of this revision).
+The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm node of each stage. While you work, you can run it at one corner with `signoff sim signoff/baseband.toml sizing --corner tt`. One run takes 29 to 34 s of CPU at tt, slow and fast, with at most two single-threaded ngspice processes at a time (this bench on the schematic of this revision).
 
 ## What a run does
 
