@@ -6,7 +6,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 SIGNOFF_ENV := PATH=$(BIN):$$PATH
 CONFIG := signoff/baseband.toml
 
-.PHONY: all venv netlists func test signoff check pending clean
+.PHONY: all venv netlists func test signoff check pending clean mismatch mismatch-doc crossings crossings-doc
 
 all: netlists
 
@@ -32,6 +32,21 @@ signoff: venv netlists
 	$(SIGNOFF_ENV) signoff run $(CONFIG)
 
 check: test signoff
+
+# long records outside CI: their pages in doc/ keep failures too
+mismatch: venv netlists
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run mismatch
+	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
+
+mismatch-doc: venv
+	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
+
+crossings: venv netlists
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run crossings
+	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
+
+crossings-doc: venv
+	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
 
 pending:
 	@cat signoff/pending
