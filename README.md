@@ -135,6 +135,16 @@ packages are listed in `requirements.txt` and go into `.venv`.
 While working, run one testbench at one corner with
 `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/baseband.toml BENCH --corner tt`.
 
+Two records are too long for CI. Each runs with one command, keeps its
+outputs under `build/`, and rewrites its page in `doc/`, failures included.
+Both start at most two ngspice processes at a time.
+
+| Command | What it does |
+|---|---|
+| `make mismatch` | the offset and the output CM error over 300 fixed-seed mismatch samples at tt, written to `doc/mismatch.rst` (about 30 minutes) |
+| `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` (about 9 minutes) |
+| `make mismatch-doc`, `make crossings-doc` | rewrite a page from the outputs already under `build/` |
+
 ## Ports
 
 | Port | Direction | Description |
@@ -164,5 +174,6 @@ While working, run one testbench at one corner with
 | `measure/` | the testbenches' post scripts (loop gain, settling, tone fit) |
 | `sizing/` | the sizing script and its sign-off bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `sweeps/` | the crossing-corner configuration and the scripts that run the long records and write their pages |
 | `tests/` | pytest cases, the planted faults and their self-made inputs |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the notes on design failures and the pages of the long records |
