@@ -93,9 +93,13 @@ XI7_1 feed vref vdd vss sg13g2_inv_1
 XI7_2 feed vref vdd vss sg13g2_inv_1
 XI7_3 feed vref vdd vss sg13g2_inv_1
 
-* estimated wire loads, replaced by extraction once drawn
-Cwire_g6 g6 vss 20f
-Cwire_op op vss 15f
-Cwire_om om vss 15f
-Cwire_cm cm vss 5f
+* dummies at the ends of the I1 and I6 rows
+XDUM_0 vss vdd vdd vss sg13g2_inv_4 ; one at each end of every matched row, off with Y on vss
+XDUM_1 vss vdd vdd vss sg13g2_inv_4
+XDUM_2 vss vdd vdd vss sg13g2_inv_4
+XDUM_3 vss vdd vdd vss sg13g2_inv_4
+XDUM_4 vss vdd vdd vss sg13g2_inv_4
+XDUM_5 vss vdd vdd vss sg13g2_inv_4
+XDUM_6 vss vdd vdd vss sg13g2_inv_4
+XDUM_7 vss vdd vdd vss sg13g2_inv_4
 .ends bb_stage1

@@ -59,9 +59,9 @@ XI7_3 feed vref vdd vss sg13g2_inv_1
 XI7_4 feed vref vdd vss sg13g2_inv_1
 XI7_5 feed vref vdd vss sg13g2_inv_1
 
-* estimated wire loads, replaced by extraction once drawn
-Cwire_g6 g6 vss 5f
-Cwire_op op vss 10f
-Cwire_om om vss 10f
-Cwire_cm cm vss 5f
+* dummies at the ends of the I1 and I6 rows
+XDUM_0 vss vdd vdd vss sg13g2_inv_4 ; one at each end of every matched row, off with Y on vss
+XDUM_1 vss vdd vdd vss sg13g2_inv_4
+XDUM_2 vss vdd vdd vss sg13g2_inv_4
+XDUM_3 vss vdd vdd vss sg13g2_inv_4
 .ends bb_stage2

@@ -16,6 +16,7 @@ POSITIONS = {
     "i5": ("feed", "feed"), "i7": ("feed", "vref"),
 }
 _INSTANCE = re.compile(r"^xi(1b|1|6b|6|2b|2|3|4|5|7)_\w+$", re.IGNORECASE)
+_DUMMY = re.compile(r"^xdum_\w+$", re.IGNORECASE)
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -119,6 +120,10 @@ def read_stage(subckts, name):
                 wire_caps[node] = wire_caps.get(node, 0.0) + value
             else:
                 wire_resistors.append((instance, nodes[0], nodes[1], value))
+            continue
+        if _DUMMY.match(instance):
+            if nodes != ["vss", "vdd", "vdd", "vss"]:
+                raise SizingError(f"{name}: dummy {instance} connects {' '.join(nodes)}, not vss vdd vdd vss (off)")
             continue
         match = _INSTANCE.match(instance)
         if not match:

@@ -63,6 +63,17 @@ def test_broken_netlists_fail(old, new, says):
         read_ota(text.replace(old, new, 1))
 
 
+def test_dummies_are_not_counted():
+    text = ota_text().replace("XI7_0 feed vref vdd vss sg13g2_inv_1",
+                              "XDUM_0 vss vdd vdd vss sg13g2_inv_4\nXI7_0 feed vref vdd vss sg13g2_inv_1", 1)
+    stage1, stage2, between = read_ota(text)
+    assert stage1.units("i7") == 5 and stage1.units("i1") == 12
+    assert sum(stage1.units(position) for position in stage1.positions) == sum(
+        read_ota(ota_text())[0].units(position) for position in stage1.positions)
+    with pytest.raises(SizingError, match="dummy XDUM_0 connects vss ip vdd vss"):
+        read_ota(text.replace("XDUM_0 vss vdd", "XDUM_0 vss ip", 1))
+
+
 def test_missing_ota_fails():
     with pytest.raises(SizingError, match="no subcircuit bb_ota"):
         read_ota(ota_text().replace("bb_ota", "bb_other"))
