@@ -5,8 +5,9 @@ VENV := .venv
 BIN := $(CURDIR)/$(VENV)/bin
 SIGNOFF_ENV := PATH=$(BIN):$$PATH
 CONFIG := signoff/baseband.toml
+CONFIGS := signoff/baseband.toml signoff/core.toml
 
-.PHONY: all venv netlists func test signoff check pending clean
+.PHONY: all venv netlists layout picture func test signoff check pending clean
 
 all: netlists
 
@@ -21,15 +22,23 @@ include rtl/rules.mk
 
 netlists: build/cells/bb_testdec.spice
 
+# the drawn core, from the instance lists of the stage cells
+layout: $(VENV)/installed
+	$(BIN)/python layout/bb_ota.py build/gds/bb_ota.gds
+
+# the layout picture in doc/, committed with its generator
+picture: layout
+	$(BIN)/python layout/picture.py build/gds/bb_ota.gds doc/bb_ota_layout.png
+
 # the main job: the whole channel amplifying a 100 kHz tone at typical
-func: venv netlists
+func: venv netlists layout
 	$(SIGNOFF_ENV) signoff sim $(CONFIG) func --corner tt
 
-test: venv netlists
+test: venv netlists layout
 	$(BIN)/python -m pytest -q tests
 
-signoff: venv netlists
-	$(SIGNOFF_ENV) signoff run $(CONFIG)
+signoff: venv netlists layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF_ENV) signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 

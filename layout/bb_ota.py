@@ -1,0 +1,512 @@
+"""bb_ota core layout"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT_GDS = KIT / "gds/sg13g2_stdcell.gds"
+KIT_SPICE = KIT / "spice/sg13g2_stdcell.spice"
+STAGE_FILES = ("cells/bb_stage1.spice", "cells/bb_stage2.spice", "cells/bb_ota.spice")
+TOP = "bb_ota"
+
+# layers
+ACTIV = (1, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_TEXT = (10, 25)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_TEXT = (30, 25)
+
+# kit rows
+GRID = 0.005
+SITE = 0.48
+ROW_HEIGHT = 3.78
+RAIL_HALF = 0.22
+FILLERS = ("sg13g2_fill_2", "sg13g2_fill_1")
+
+# vias and straps
+VIA = 0.19
+SIDE_ENCLOSURE = 0.005
+WIRE = round(VIA + 2 * SIDE_ENCLOSURE, 3)
+END_ENCLOSURE = 0.05
+MIN_AREA = 0.144
+MIN_SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21}
+
+# Each row has six M3 tracks. None sits between 1.5 and 2.0 um, where the kit
+# cells' A and Y pins take their Via1, so no Via2 lands on a Via1.
+TRACKS = (0.35, 0.83, 1.31, 2.35, 2.83, 3.31)
+SPINE_PITCH = 0.48
+BAR_WIDTH = 0.6
+
+# LU.b: every N+ area outside a well lies within 20 um of a substrate tie
+TIE_REACH = 20.0
+
+# M1.e, M1.f, M2.e, M2.f, M3.e, M3.f: the space beside a wide line over a long run
+WIDE_RULES = {
+    METAL1: ((0.3, 1.0, 0.22), (10.0, 10.0, 0.6)),
+    METAL2: ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6)),
+    METAL3: ((0.39, 1.0, 0.24), (10.0, 10.0, 0.6)),
+}
+
+PAIRS_PER_ROW = 8
+POSITION = re.compile(r"^x(i1b|i1|i6b|i6|i2b|i2|i3|i4|i5|i7|dum)_\w+$", re.IGNORECASE)
+ESTIMATOR_ORDER = ("i3", "i4", "i5", "i7")
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def space(layer, width, run):
+    """Least space beside a line of this width over this parallel run."""
+    needed = MIN_SPACE[layer]
+    for wide, long, rule in WIDE_RULES[layer]:
+        if width > wide and run > long:
+            needed = max(needed, rule)
+    return needed
+
+
+# netlists
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def read_subcircuits(texts):
+    """{name: (ports, [(instance, nodes, model)])} of every .subckt in the texts."""
+    found = {}
+    for source, text in texts:
+        current = None
+        for line in logical_lines(text):
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif keyword == ".ends":
+                current = None
+            elif current:
+                plain = [word for word in words if "=" not in word]
+                if words[0][0].lower() != "x":
+                    raise LayoutError(f"{source}: {words[0]} in {current} is no kit-cell instance, so it cannot be drawn")
+                if len(plain) != len(words):
+                    raise LayoutError(f"{source}: {words[0]} carries parameters, which a kit-cell reference cannot take")
+                found[current][1].append((plain[0], [node.lower() for node in plain[1:-1]], plain[-1].lower()))
+    return found
+
+
+def kit_ports(text):
+    return {words[1].lower(): [port.lower() for port in words[2:]]
+            for words in (line.split() for line in logical_lines(text)) if words[0].lower() == ".subckt"}
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+    position: str = ""
+
+
+def core_instances(subckts, ports_of):
+    """Every kit-cell instance of bb_ota with its pins on bb_ota's nets, by stage."""
+    if TOP not in subckts:
+        raise LayoutError(f"no subcircuit {TOP} in {', '.join(STAGE_FILES)}")
+    top_ports, body = subckts[TOP]
+    stages = {}
+    for name, nodes, model in body:
+        if model not in subckts:
+            raise LayoutError(f"{TOP}: {name} instantiates {model}, which is no stage of the core")
+        ports, lines = subckts[model]
+        if len(nodes) != len(ports):
+            raise LayoutError(f"{TOP}: {name} connects {len(nodes)} nets to the {len(ports)} ports of {model}")
+        nets = dict(zip(ports, nodes))
+        placed = []
+        for instance, inner, cell in lines:
+            if cell not in ports_of:
+                raise LayoutError(f"{model}: {instance} is a {cell}, not a cell of the kit's library")
+            if len(inner) != len(ports_of[cell]):
+                raise LayoutError(f"{model}: {instance} connects {len(inner)} nets to {cell}, which has {len(ports_of[cell])} pins")
+            match = POSITION.match(instance)
+            if not match:
+                raise LayoutError(f"{model}: {instance} names no position (XI1_, XI1B_, ... XI7_, XDUM_), so it has no place")
+            pins = {pin: nets.get(net, f"{name.lower()}_{net}") for pin, net in zip(ports_of[cell], inner)}
+            placed.append(Instance(f"{name}/{instance}", cell, pins, match[1].lower()))
+        stages[name] = placed
+    return top_ports, stages
+
+
+# row plan
+
+@dataclass
+class Row:
+    stage: str
+    kind: str
+    cells: list = field(default_factory=list)
+
+    def width(self, widths):
+        return sum(widths[instance.cell] for instance in self.cells)
+
+
+def take(groups, position):
+    return groups.pop(position, [])
+
+
+def matched_rows(stage, groups, first, second, dummies):
+    """Rows that interdigitate two matched positions instance by instance, a dummy at each end."""
+    left, right = take(groups, first), take(groups, second)
+    if len(left) != len(right):
+        raise LayoutError(f"{stage}: {first.upper()} has {len(left)} instances and {second.upper()} {len(right)}, so they cannot be interdigitated")
+    if not left:
+        raise LayoutError(f"{stage}: no instance in position {first.upper()}")
+    count = math.ceil(len(left) / PAIRS_PER_ROW)
+    rows, start = [], 0
+    for index in range(count):
+        pairs = len(left) // count + (1 if index < len(left) % count else 0)
+        row = Row(stage, f"{first}/{second}")
+
+        # Start every other row with the second position, so each pair shares its centroid.
+        for pair in range(start, start + pairs):
+            row.cells += [left[pair], right[pair]] if index % 2 == 0 else [right[pair], left[pair]]
+        start += pairs
+
+        if len(dummies) < 2:
+            raise LayoutError(f"{stage}: the row of {first.upper()}/{second.upper()} needs a dummy at each end; "
+                              f"add XDUM_ instances (Y on vss, A on vdd) until each matched row has two")
+        row.cells = [dummies.pop(0)] + row.cells + [dummies.pop(0)]
+        rows.append(row)
+    return rows
+
+
+def estimator_rows(stage, groups, width_of, row_width):
+    """The CM estimator, the CMFB amplifier and the reference inverter, I2 and I2' interdigitated."""
+    left, right = take(groups, "i2"), take(groups, "i2b")
+    if len(left) != len(right):
+        raise LayoutError(f"{stage}: I2 has {len(left)} instances and I2B {len(right)}, so they cannot be interdigitated")
+    sequence = [instance for pair in zip(left, right) for instance in pair]
+    for position in ESTIMATOR_ORDER:
+        sequence += take(groups, position)
+    rows = [Row(stage, "estimator")]
+    for instance in sequence:
+        if rows[-1].cells and rows[-1].width(width_of) + width_of[instance.cell] > row_width:
+            rows.append(Row(stage, "estimator"))
+        rows[-1].cells.append(instance)
+    return rows
+
+
+def plan_rows(stages, width_of):
+    """Stage 1 from the bottom up, then stage 2, with the two estimator rows side by side."""
+    plans = {}
+    for stage, instances in stages.items():
+        groups = {}
+        for instance in instances:
+            groups.setdefault(instance.position, []).append(instance)
+        dummies = take(groups, "dum")
+        for dummy in dummies:
+            if dummy.pins.get("a") != "vdd" or dummy.pins.get("y") != "vss":
+                raise LayoutError(f"{stage}: dummy {dummy.name} must have A on vdd and Y on vss")
+        matched = matched_rows(stage, groups, "i1", "i1b", dummies) + matched_rows(stage, groups, "i6", "i6b", dummies)
+        if dummies:
+            raise LayoutError(f"{stage}: {len(dummies)} XDUM_ instances are left over; the matched rows take exactly two each")
+        row_width = max(row.width(width_of) for row in matched)
+        estimator = estimator_rows(stage, groups, width_of, row_width)
+        if groups:
+            raise LayoutError(f"{stage}: positions {', '.join(sorted(groups))} have no place in the rows")
+        plans[stage] = (matched, estimator)
+    if len(plans) != 2:
+        raise LayoutError(f"{TOP} must hold exactly two stages, not {len(plans)}")
+    (first_matched, first_estimator), (second_matched, second_estimator) = plans.values()
+    return first_matched + first_estimator + second_estimator + second_matched
+
+
+# kit cells
+
+@dataclass
+class KitCell:
+    cell: gdstk.Cell
+    width: float
+    pins: dict
+
+
+def pin_rectangles(cell):
+    """Centre of the Metal1 pin shape under each pin label."""
+    pins = {}
+    for label in cell.labels:
+        if (label.layer, label.texttype) != METAL1_TEXT:
+            continue
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) == METAL1_PIN and polygon.contain(label.origin):
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                pins[label.text.lower()] = ((x0, y0, x1, y1), (snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
+    return pins
+
+
+def check_ties(name, cell):
+    """Every N+ area outside the well lies within TIE_REACH of the cell's own rail tie."""
+    shapes = {key: [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == key]
+              for key in (ACTIV, PSD, NWELL)}
+    well_bottom = min((box[0][1] for box in shapes[NWELL]), default=math.inf)
+    ties = [box for box in shapes[ACTIV] if box[1][1] <= well_bottom
+            and any(box[0][1] >= implant[0][1] and box[1][1] <= implant[1][1] for implant in shapes[PSD])]
+    active = [box for box in shapes[ACTIV] if box[1][1] <= well_bottom and box not in ties]
+    if active and not ties:
+        raise LayoutError(f"{name} has N+ active outside its well and no substrate tie in its rail")
+    for box in active:
+        reach = min(max(box[1][1] - tie[0][1], tie[1][1] - box[0][1]) for tie in ties)
+        if reach > TIE_REACH:
+            raise LayoutError(f"{name}: N+ active lies {reach:.2f} um from its tie, over the {TIE_REACH} um of LU.b")
+
+
+def load_kit(names):
+    if not KIT_GDS.is_file() or not KIT_SPICE.is_file():
+        raise LayoutError(f"the kit's standard cells are not at {KIT} (is PDK_ROOT set?)")
+    library = gdstk.read_gds(str(KIT_GDS))
+    cells = {cell.name: cell for cell in library.cells}
+    kit = {}
+    for name in names:
+        if name not in cells:
+            raise LayoutError(f"{name} is not in {KIT_GDS}")
+        cell = cells[name]
+        boundary = [polygon for polygon in cell.polygons if polygon.layer == 189 and polygon.datatype == 4]
+        if len(boundary) != 1:
+            raise LayoutError(f"{name} has no single cell boundary (189/4)")
+        (x0, y0), (x1, y1) = boundary[0].bounding_box()
+        if abs(y1 - y0 - ROW_HEIGHT) > GRID or abs(x0) > GRID or abs(y0) > GRID:
+            raise LayoutError(f"{name} is not a {ROW_HEIGHT} um row cell with its origin at the corner")
+        check_ties(name, cell)
+        kit[name] = KitCell(cell, snap(x1 - x0), pin_rectangles(cell))
+    return kit
+
+
+# drawing
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+    def via(self, layer, x, y):
+        self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def vertical(self, layer, x, y0, y1):
+        """A strap that ends an enclosure past the vias at y0 and y1, stretched to the least area."""
+        low, high = min(y0, y1) - VIA / 2 - END_ENCLOSURE, max(y0, y1) + VIA / 2 + END_ENCLOSURE
+        short = MIN_AREA / WIRE - (high - low)
+        if short > 0:
+            low, high = low - short / 2 - GRID, high + short / 2 + GRID
+        self.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
+
+    def horizontal(self, layer, y, x0, x1):
+        low, high = min(x0, x1) - VIA / 2 - END_ENCLOSURE, max(x0, x1) + VIA / 2 + END_ENCLOSURE
+        short = MIN_AREA / WIRE - (high - low)
+        if short > 0:
+            low, high = low - short / 2 - GRID, high + short / 2 + GRID
+        self.box(layer, low, y - WIRE / 2, high, y + WIRE / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+
+def assign_tracks(row):
+    """Input nets take the lower tracks and output nets the upper, so gates and drains keep apart."""
+    inputs, outputs = [], []
+    for instance in row.cells:
+        if instance.position == "dum":
+            continue
+        for pin, net in instance.pins.items():
+            if net in ("vdd", "vss"):
+                continue
+            group = outputs if pin == "y" else inputs
+            if net not in inputs + outputs:
+                group.append(net)
+    inputs = [net for net in inputs if net not in outputs]
+    if len(inputs) + len(outputs) > len(TRACKS):
+        raise LayoutError(f"a {row.kind} row of {row.stage} needs {len(inputs) + len(outputs)} tracks, more than its {len(TRACKS)}")
+    tracks = dict(zip(inputs, TRACKS))
+    tracks.update(zip(outputs, reversed(TRACKS)))
+    return tracks
+
+
+def draw(rows, kit, top_ports, labelled):
+    library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(TOP)
+    drawing = Drawing(top)
+    widths = {name: kit_cell.width for name, kit_cell in kit.items()}
+
+    # check the strap pitches against the wide-line rules
+    row_width = snap(math.ceil(max(row.width(widths) for row in rows) / SITE - 1e-6) * SITE)
+    pitch = min(b - a for a, b in zip(TRACKS, TRACKS[1:]))
+    if pitch - WIRE < space(METAL3, WIRE, row_width) or SPINE_PITCH - WIRE < space(METAL2, WIRE, len(rows) * ROW_HEIGHT):
+        raise LayoutError("the track or spine pitch is under the Metal2 or Metal3 space")
+    rail_gap = space(METAL1, BAR_WIDTH, len(rows) * ROW_HEIGHT)
+
+    # place the rows, every other one flipped to share its rails
+    track_spans = {}
+    for index, row in enumerate(rows):
+        flipped = index % 2 == 1
+        origin_y = (index + 1) * ROW_HEIGHT if flipped else index * ROW_HEIGHT
+        sign = -1 if flipped else 1
+        tracks = assign_tracks(row)
+        fill = row_width - row.width(widths)
+        cells = list(row.cells)
+        for filler in FILLERS:
+            while fill >= widths[filler] - GRID:
+                cells.append(Instance("", filler, {}))
+                fill = snap(fill - widths[filler])
+        if fill > GRID:
+            raise LayoutError(f"row {index} cannot be filled to {row_width} um")
+
+        x = 0.0
+        stubs = []
+        for instance in cells:
+            top.add(gdstk.Reference(kit[instance.cell].cell, (snap(x), snap(origin_y)), x_reflection=flipped))
+            for pin, net in instance.pins.items():
+                if pin in ("vdd", "vss") or (net in ("vdd", "vss") and instance.position != "dum"):
+                    continue
+                if pin not in kit[instance.cell].pins:
+                    raise LayoutError(f"{instance.name}: {instance.cell} has no labelled pin {pin.upper()}")
+                (px, py) = kit[instance.cell].pins[pin][1]
+                via_x, via_y = snap(x + px), snap(origin_y + sign * py)
+
+                # Tie a dummy's pins to the rails that the cell itself carries.
+                if net in ("vdd", "vss"):
+                    target = snap(origin_y + sign * (ROW_HEIGHT if net == "vdd" else 0.0))
+                    drawing.via(VIA1, via_x, via_y)
+                    drawing.via(VIA1, via_x, target)
+                    drawing.vertical(METAL2, via_x, via_y, target)
+                    stubs.append(via_x)
+                    continue
+
+                track_y = snap(origin_y + sign * tracks[net])
+                drawing.via(VIA1, via_x, via_y)
+                drawing.via(VIA2, via_x, track_y)
+                drawing.vertical(METAL2, via_x, via_y, track_y)
+                stubs.append(via_x)
+                span = track_spans.setdefault((index, net), [track_y, via_x, via_x])
+                span[1], span[2] = min(span[1], via_x), max(span[2], via_x)
+            x = snap(x + widths[instance.cell])
+
+        stubs.sort()
+        for a, b in zip(stubs, stubs[1:]):
+            if b - a - WIRE < MIN_SPACE[METAL2]:
+                raise LayoutError(f"row {index}: the Metal2 straps at {a} and {b} um are too close")
+
+    # join the rails of each supply with a Metal1 bar at either end
+    rails = range(len(rows) + 1)
+    vss_rails = [index * ROW_HEIGHT for index in rails if index % 2 == 0]
+    vdd_rails = [index * ROW_HEIGHT for index in rails if index % 2 == 1]
+    vss_left = -rail_gap - BAR_WIDTH
+    drawing.box(METAL1, vss_left, min(vss_rails) - RAIL_HALF, vss_left + BAR_WIDTH, max(vss_rails) + RAIL_HALF)
+    for y in vss_rails:
+        drawing.box(METAL1, vss_left, y - RAIL_HALF, 0.0, y + RAIL_HALF)
+    vdd_right = row_width + rail_gap + BAR_WIDTH
+    drawing.box(METAL1, vdd_right - BAR_WIDTH, min(vdd_rails) - RAIL_HALF, vdd_right, max(vdd_rails) + RAIL_HALF)
+    for y in vdd_rails:
+        drawing.box(METAL1, row_width, y - RAIL_HALF, vdd_right, y + RAIL_HALF)
+    drawing.label(METAL1_TEXT, "vss", vss_left + BAR_WIDTH / 2, vss_rails[0])
+    drawing.label(METAL1_TEXT, "vdd", vdd_right - BAR_WIDTH / 2, vdd_rails[0])
+
+    # run a Metal2 spine in the left channel for every net on more than one row
+    rows_of = {}
+    for (index, net) in track_spans:
+        rows_of.setdefault(net, []).append(index)
+    spines = sorted((net for net, used in rows_of.items() if len(used) > 1), key=lambda net: (min(rows_of[net]), net))
+    spine_x = {net: snap(vss_left - SPINE_PITCH - position * SPINE_PITCH) for position, net in enumerate(spines)}
+    for (index, net), (track_y, low, high) in sorted(track_spans.items()):
+        if net in spine_x:
+            low = spine_x[net]
+            drawing.via(VIA2, low, track_y)
+        drawing.horizontal(METAL3, track_y, low, high)
+    for net, x in spine_x.items():
+        ys = [track_spans[(index, net)][0] for index in rows_of[net]]
+        drawing.vertical(METAL2, x, min(ys), max(ys))
+
+    # label the ports and the probed inner nets
+    missing = []
+    for net in list(top_ports) + list(labelled):
+        if net in ("vdd", "vss"):
+            continue
+        if net in spine_x:
+            ys = [track_spans[(index, net)][0] for index in rows_of[net]]
+            drawing.label(METAL2_TEXT, net, spine_x[net], (min(ys) + max(ys)) / 2)
+        elif net in rows_of:
+            track_y, low, high = track_spans[(rows_of[net][0], net)]
+            drawing.label(METAL3_TEXT, net, low, track_y)
+        else:
+            missing.append(net)
+    if missing:
+        raise LayoutError(f"ports {', '.join(missing)} reach no kit-cell pin, so they cannot be labelled")
+
+    library.add(top)
+    for kit_cell in kit.values():
+        library.add(kit_cell.cell)
+    return library, row_width
+
+
+def build(output, sources=STAGE_FILES, labelled=("o1p", "o1m")):
+    texts = [(source, (ROOT / source).read_text()) for source in sources]
+    subckts = read_subcircuits(texts)
+    ports_of = kit_ports(KIT_SPICE.read_text()) if KIT_SPICE.is_file() else {}
+    if not ports_of:
+        raise LayoutError(f"the kit's SPICE library is not at {KIT_SPICE} (is PDK_ROOT set?)")
+    top_ports, stages = core_instances(subckts, ports_of)
+    count = sum(len(instances) for instances in stages.values())
+    print(f"bb_ota layout: read {count} kit-cell instances from {', '.join(sources)}")
+
+    names = sorted({instance.cell for instances in stages.values() for instance in instances} | set(FILLERS))
+    kit = load_kit(names)
+    rows = plan_rows(stages, {name: kit_cell.width for name, kit_cell in kit.items()})
+    print(f"bb_ota layout: {len(rows)} rows: " + ", ".join(f"{row.stage} {row.kind} ({len(row.cells)})" for row in rows))
+
+
+    library, width = draw(rows, kit, top_ports, labelled)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    print(f"bb_ota layout: wrote {output}, rows {width:.2f} um wide and {len(rows) * ROW_HEIGHT:.2f} um high")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the bb_ota core from kit cells.")
+    parser.add_argument("output", nargs="?", default="build/gds/bb_ota.gds")
+    arguments = parser.parse_args(argv)
+    try:
+        build(arguments.output)
+    except (LayoutError, OSError) as error:
+        print(f"bb_ota layout: ERROR: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,126 @@
+"""Known-answer tests of the core layout script."""
+
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from layout import bb_ota, picture
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = {"y": ["y", "a", "vdd", "vss"]}
+KIT_PORTS = {f"sg13g2_inv_{strength}": PORTS["y"] for strength in (1, 2, 4)}
+WIDTHS = {"sg13g2_inv_1": 1.44, "sg13g2_inv_2": 1.92, "sg13g2_inv_4": 2.88}
+
+
+def small_core(text=None):
+    text = text if text is not None else (CASES / "layout_core.spice").read_text()
+    subckts = bb_ota.read_subcircuits([("layout_core.spice", text)])
+    return bb_ota.core_instances(subckts, KIT_PORTS)
+
+
+def short_names(row):
+    return [instance.name.split("/")[1] for instance in row.cells]
+
+
+def test_pairs_alternate_in_each_row_and_swap_between_rows():
+    ports, stages = small_core()
+    rows = bb_ota.plan_rows(stages, WIDTHS)
+    assert [row.kind for row in rows] == ["i1/i1b", "i1/i1b", "i6/i6b", "estimator", "estimator", "i1/i1b", "i1/i1b", "i6/i6b"]
+    assert short_names(rows[0]) == ["XDUM_0", "XI1_0", "XI1B_0", "XI1_1", "XI1B_1", "XI1_2", "XI1B_2",
+                                    "XI1_3", "XI1B_3", "XI1_4", "XI1B_4", "XDUM_1"]
+    assert short_names(rows[1])[1:3] == ["XI1B_5", "XI1_5"]
+    assert short_names(rows[2]) == ["XDUM_4", "XI6_0", "XI6B_0", "XI6_1", "XI6B_1", "XI6_2", "XI6B_2", "XDUM_5"]
+    assert short_names(rows[3]) == ["XI2_0", "XI2B_0", "XI2_1", "XI2B_1", "XI3_0", "XI4_0", "XI5_0", "XI7_0"]
+
+
+def test_pins_land_on_the_core_nets():
+    ports, stages = small_core()
+    first, second = stages.values()
+    by_name = {instance.name: instance for instance in first + second}
+    assert by_name["Xstage1/XI1_0"].pins == {"y": "o1m", "a": "ip", "vdd": "vdd", "vss": "vss"}
+    assert by_name["Xstage2/XI1B_3"].pins == {"y": "op", "a": "o1m", "vdd": "vdd", "vss": "vss"}
+    assert by_name["Xstage2/XI7_0"].pins["y"] == "feed2"
+    assert ports[:4] == ["ip", "im", "op", "om"]
+
+
+def test_inputs_take_the_lower_tracks():
+    ports, stages = small_core()
+    rows = bb_ota.plan_rows(stages, WIDTHS)
+    tracks = bb_ota.assign_tracks(rows[0])
+    assert tracks == {"ip": 0.35, "im": 0.83, "o1m": 3.31, "o1p": 2.83}
+    assert bb_ota.assign_tracks(rows[3])["cm1"] == 3.31
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("XI1B_9 op im vdd vss sg13g2_inv_4\n", "", "I1 has 10 instances and I1B 9"),
+    ("XDUM_5 vss vdd vdd vss sg13g2_inv_4\n", "", "needs a dummy at each end"),
+    ("XDUM_5 vss vdd vdd vss sg13g2_inv_4\n", "XDUM_5 vss vdd vdd vss sg13g2_inv_4\nXDUM_6 vss vdd vdd vss sg13g2_inv_4\n", "1 XDUM_ instances are left over"),
+    ("XDUM_0 vss vdd", "XDUM_0 vss ip", "must have A on vdd and Y on vss"),
+    ("XI4_0 feed cm", "XSPARE_0 feed cm", "names no position"),
+    ("XI4_0 feed cm vdd vss sg13g2_inv_1", "Cwire_cm cm vss 5f", "no kit-cell instance"),
+    ("XI5_0 feed feed vdd vss sg13g2_inv_1", "XI5_0 feed feed vdd vss nokit_inv_1", "not a cell of the kit"),
+    ("XI5_0 feed feed vdd vss sg13g2_inv_1", "XI5_0 feed feed vdd vss sg13g2_inv_1 m=2", "carries parameters"),
+])
+def test_what_cannot_be_placed_fails(old, new, says):
+    text = (CASES / "layout_core.spice").read_text()
+    assert old in text
+    with pytest.raises(bb_ota.LayoutError, match=says):
+        ports, stages = small_core(text.replace(old, new, 1))
+        bb_ota.plan_rows(stages, WIDTHS)
+
+
+def test_wide_line_spaces():
+    assert bb_ota.space(bb_ota.METAL1, 0.3, 5.0) == 0.18
+    assert bb_ota.space(bb_ota.METAL1, 0.31, 5.0) == 0.22
+    assert bb_ota.space(bb_ota.METAL1, 0.31, 0.9) == 0.18
+    assert bb_ota.space(bb_ota.METAL2, 0.39, 5.0) == 0.21
+    assert bb_ota.space(bb_ota.METAL2, 0.4, 1.1) == 0.24
+    assert bb_ota.space(bb_ota.METAL3, 10.5, 10.5) == 0.6
+    assert bb_ota.space(bb_ota.METAL3, 10.5, 9.0) == 0.24
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bb_ota, "KIT_SPICE", Path("/nokit/sg13g2_stdcell.spice"))
+    with pytest.raises(bb_ota.LayoutError, match="is PDK_ROOT set"):
+        bb_ota.build(tmp_path / "core.gds")
+
+
+def test_drawn_core(tmp_path):
+    output = tmp_path / "bb_ota.gds"
+    bb_ota.build(output)
+    library = gdstk.read_gds(str(output))
+    top = next(cell for cell in library.cells if cell.name == "bb_ota")
+
+    # count the placed inverters against the cell files
+    text = "".join((ROOT / source).read_text() for source in bb_ota.STAGE_FILES)
+    expected = {}
+    for cell in re.findall(r"^X\S+ .* (sg13g2_inv_\d+)\s*(?:;.*)?$", text, re.MULTILINE | re.IGNORECASE):
+        expected[cell] = expected.get(cell, 0) + 1
+    placed = {}
+    for reference in top.references:
+        if reference.cell.name.startswith("sg13g2_inv"):
+            placed[reference.cell.name] = placed.get(reference.cell.name, 0) + 1
+    assert placed == expected
+
+    # check the grid and the port labels
+    for polygon in top.polygons:
+        for x, y in polygon.points:
+            assert abs(x / bb_ota.GRID - round(x / bb_ota.GRID)) < 1e-6
+            assert abs(y / bb_ota.GRID - round(y / bb_ota.GRID)) < 1e-6
+    labels = {label.text for label in top.labels}
+    assert labels == {"ip", "im", "op", "om", "cm1", "cm2", "feed1", "g6_1", "feed2", "g6_2", "vref", "vdd", "vss", "o1p", "o1m"}
+
+
+def test_picture_of_a_small_gds(tmp_path):
+    library = gdstk.Library("small")
+    cell = library.new_cell("bb_ota")
+    cell.add(gdstk.rectangle((0, 0), (4, 1), layer=8, datatype=0))
+    cell.add(gdstk.Label("vss", (2, 0.5), layer=8, texttype=25))
+    library.write_gds(str(tmp_path / "small.gds"))
+    size = picture.draw(tmp_path / "small.gds", tmp_path / "small.png", dpi=40)
+    assert 0 < size < picture.MAX_BYTES
+    assert (tmp_path / "small.png").read_bytes()[:4] == b"\x89PNG"
+    assert picture.main([str(tmp_path / "missing.gds"), str(tmp_path / "missing.png")]) == 1
