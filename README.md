@@ -33,11 +33,12 @@ The supply is 0.72 to 0.88 V (0.8 V nominal) and the temperature 0 to 85 C.
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone with the cells of this revision. They are
-from the schematic with estimated wire loads: the core is not drawn yet, so
-no row is met on an extracted layout. The status column is
-signoff's own verdict for the row. Rows that miss stand in `signoff/pending`
-with their reason.
+`.ci/run` made on a clean clone before the core was drawn. They are from the
+schematic with estimated wire loads, so no row of this table is met on an
+extracted layout. The status column is signoff's own verdict for the row.
+The drawn core's figures, extracted and schematic at each corner, are in the
+section "Extracted against schematic" of the core layout notes. Rows that
+miss stand in `signoff/pending` with their reason.
 
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | Status |
@@ -127,6 +128,7 @@ On a machine with ngspice, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and
 | Command | What it does |
 |---|---|
 | `make func` | builds the decoder netlist and the Python environment, then runs the main job: the whole channel amplifying a 100 kHz tone to 400 mVppd at tt, with its figures printed |
+| `make layout` | draws the amplifier core from kit cells into `build/gds/bb_ota.gds` |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs what the run needs and calls `make check`. The Python
@@ -163,6 +165,7 @@ While working, run one testbench at one corner with
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `measure/` | the testbenches' post scripts (loop gain, settling, tone fit) |
 | `sizing/` | the sizing script and its sign-off bench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the core's layout script and the script that paints its picture |
+| `signoff/` | the sign-off configurations (the channel and the drawn core), the locked limits and the pending list |
 | `tests/` | pytest cases, the planted faults and their self-made inputs |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the core layout notes and the notes on design failures |
