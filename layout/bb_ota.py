@@ -21,6 +21,7 @@ TOP = "bb_ota"
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+BOUNDARY = (189, 4)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -222,7 +223,7 @@ def estimator_rows(stage, groups, width_of, row_width):
 
 
 def plan_rows(stages, width_of):
-    """Stage 1 from the bottom up, then stage 2, with the two estimator rows side by side."""
+    """Stage 1 from the bottom up, then stage 2, so the two estimator rows are adjacent."""
     plans = {}
     for stage, instances in stages.items():
         groups = {}
@@ -264,7 +265,7 @@ def pin_rectangles(cell):
         for polygon in cell.polygons:
             if (polygon.layer, polygon.datatype) == METAL1_PIN and polygon.contain(label.origin):
                 (x0, y0), (x1, y1) = polygon.bounding_box()
-                pins[label.text.lower()] = ((x0, y0, x1, y1), (snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
+                pins[label.text.lower()] = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
     return pins
 
 
@@ -294,7 +295,7 @@ def load_kit(names):
         if name not in cells:
             raise LayoutError(f"{name} is not in {KIT_GDS}")
         cell = cells[name]
-        boundary = [polygon for polygon in cell.polygons if polygon.layer == 189 and polygon.datatype == 4]
+        boundary = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
         if len(boundary) != 1:
             raise LayoutError(f"{name} has no single cell boundary (189/4)")
         (x0, y0), (x1, y1) = boundary[0].bounding_box()
@@ -394,7 +395,7 @@ def draw(rows, kit, top_ports, labelled):
                     continue
                 if pin not in kit[instance.cell].pins:
                     raise LayoutError(f"{instance.name}: {instance.cell} has no labelled pin {pin.upper()}")
-                (px, py) = kit[instance.cell].pins[pin][1]
+                px, py = kit[instance.cell].pins[pin]
                 via_x, via_y = snap(x + px), snap(origin_y + sign * py)
 
                 # Tie a dummy's pins to the rails that the cell itself carries.

@@ -82,6 +82,18 @@ def test_wide_line_spaces():
     assert bb_ota.space(bb_ota.METAL3, 10.5, 9.0) == 0.24
 
 
+def test_tie_reach():
+    cell = gdstk.Cell("tall_inverter")
+    cell.add(gdstk.rectangle((0, -0.15), (1, 0.15), layer=1, datatype=0))
+    cell.add(gdstk.rectangle((-0.1, -0.2), (1.1, 0.2), layer=14, datatype=0))
+    cell.add(gdstk.rectangle((-0.2, 30), (1.2, 32), layer=31, datatype=0))
+    cell.add(gdstk.rectangle((0.2, 19.0), (0.8, 19.8), layer=1, datatype=0))
+    bb_ota.check_ties("tall_inverter", cell)
+    cell.add(gdstk.rectangle((0.2, 20.0), (0.8, 20.4), layer=1, datatype=0))
+    with pytest.raises(bb_ota.LayoutError, match="20.55 um from its tie"):
+        bb_ota.check_ties("tall_inverter", cell)
+
+
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bb_ota, "KIT_SPICE", Path("/nokit/sg13g2_stdcell.spice"))
     with pytest.raises(bb_ota.LayoutError, match="is PDK_ROOT set"):
