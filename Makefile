@@ -6,6 +6,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 SIGNOFF_ENV := PATH=$(BIN):$$PATH
 CONFIG := signoff/baseband.toml
 CONFIGS := signoff/baseband.toml signoff/core.toml
+JOBS ?=
 
 .PHONY: all venv netlists layout picture func test signoff check pending clean
 
@@ -38,7 +39,7 @@ test: venv netlists layout
 	$(BIN)/python -m pytest -q tests
 
 signoff: venv netlists layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF_ENV) signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF_ENV) signoff run $(if $(JOBS),-j $(JOBS)) $$config || status=1; done; exit $$status
 
 check: test signoff
 

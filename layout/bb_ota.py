@@ -47,9 +47,11 @@ END_ENCLOSURE = 0.05
 MIN_AREA = 0.144
 MIN_SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21}
 
-# Each row has six M3 tracks. None sits between 1.5 and 2.0 um, where the kit
-# cells' A and Y pins take their Via1, so no Via2 lands on a Via1.
-TRACKS = (0.35, 0.83, 1.31, 2.35, 2.83, 3.31)
+# Each row has six M3 tracks. The outer ones stay 0.5 um from the rails, so a
+# strap down to a track keeps the Metal2 space from a dummy's strap that ends on
+# the rail from either side. None sits between 1.5 and 2.0 um, where the kit
+# cells' A and Y pins take their Via1.
+TRACKS = (0.5, 0.98, 1.46, 2.32, 2.8, 3.28)
 SPINE_PITCH = 0.48
 BAR_WIDTH = 0.6
 
@@ -325,6 +327,7 @@ class Drawing:
         if short > 0:
             low, high = low - short / 2 - GRID, high + short / 2 + GRID
         self.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
+        return (snap(x - WIRE / 2), snap(low), snap(x + WIRE / 2), snap(high))
 
     def horizontal(self, layer, y, x0, x1):
         low, high = min(x0, x1) - VIA / 2 - END_ENCLOSURE, max(x0, x1) + VIA / 2 + END_ENCLOSURE
@@ -357,6 +360,20 @@ def assign_tracks(row):
     return tracks
 
 
+def check_straps(straps):
+    """Metal2 straps of two nets never touch, and no two straps stand closer than the Metal2 space."""
+    ordered = sorted(straps, key=lambda strap: strap[1][0])
+    for index, (net, (x0, y0, x1, y1)) in enumerate(ordered):
+        for other, (u0, v0, u1, v1) in ordered[index + 1:]:
+            if u0 - x1 >= MIN_SPACE[METAL2]:
+                break
+            dx, dy = max(u0 - x1, x0 - u1, 0.0), max(v0 - y1, y0 - v1, 0.0)
+            if dx == dy == 0.0 and other == net:
+                continue
+            if math.hypot(dx, dy) < MIN_SPACE[METAL2] - GRID / 2:
+                raise LayoutError(f"the Metal2 straps of {net} at ({x0}, {y0}) and {other} at ({u0}, {v0}) are too close")
+
+
 def draw(rows, kit, top_ports, labelled):
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
     top = gdstk.Cell(TOP)
@@ -372,6 +389,7 @@ def draw(rows, kit, top_ports, labelled):
 
     # place the rows, every other one flipped to share its rails
     track_spans = {}
+    straps = []
     for index, row in enumerate(rows):
         flipped = index % 2 == 1
         origin_y = (index + 1) * ROW_HEIGHT if flipped else index * ROW_HEIGHT
@@ -387,7 +405,6 @@ def draw(rows, kit, top_ports, labelled):
             raise LayoutError(f"row {index} cannot be filled to {row_width} um")
 
         x = 0.0
-        stubs = []
         for instance in cells:
             top.add(gdstk.Reference(kit[instance.cell].cell, (snap(x), snap(origin_y)), x_reflection=flipped))
             for pin, net in instance.pins.items():
@@ -398,28 +415,23 @@ def draw(rows, kit, top_ports, labelled):
                 px, py = kit[instance.cell].pins[pin]
                 via_x, via_y = snap(x + px), snap(origin_y + sign * py)
 
-                # Tie a dummy's pins to the rails that the cell itself carries.
+                # tie a dummy's pins to its own rails
                 if net in ("vdd", "vss"):
                     target = snap(origin_y + sign * (ROW_HEIGHT if net == "vdd" else 0.0))
                     drawing.via(VIA1, via_x, via_y)
                     drawing.via(VIA1, via_x, target)
-                    drawing.vertical(METAL2, via_x, via_y, target)
-                    stubs.append(via_x)
+                    straps.append((net, drawing.vertical(METAL2, via_x, via_y, target)))
                     continue
 
                 track_y = snap(origin_y + sign * tracks[net])
                 drawing.via(VIA1, via_x, via_y)
                 drawing.via(VIA2, via_x, track_y)
-                drawing.vertical(METAL2, via_x, via_y, track_y)
-                stubs.append(via_x)
+                straps.append((net, drawing.vertical(METAL2, via_x, via_y, track_y)))
                 span = track_spans.setdefault((index, net), [track_y, via_x, via_x])
                 span[1], span[2] = min(span[1], via_x), max(span[2], via_x)
             x = snap(x + widths[instance.cell])
 
-        stubs.sort()
-        for a, b in zip(stubs, stubs[1:]):
-            if b - a - WIRE < MIN_SPACE[METAL2]:
-                raise LayoutError(f"row {index}: the Metal2 straps at {a} and {b} um are too close")
+    check_straps(straps)
 
     # join the rails of each supply with a Metal1 bar at either end
     rails = range(len(rows) + 1)

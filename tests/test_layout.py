@@ -50,8 +50,8 @@ def test_inputs_take_the_lower_tracks():
     ports, stages = small_core()
     rows = bb_ota.plan_rows(stages, WIDTHS)
     tracks = bb_ota.assign_tracks(rows[0])
-    assert tracks == {"ip": 0.35, "im": 0.83, "o1m": 3.31, "o1p": 2.83}
-    assert bb_ota.assign_tracks(rows[3])["cm1"] == 3.31
+    assert tracks == {"ip": 0.5, "im": 0.98, "o1m": 3.28, "o1p": 2.8}
+    assert bb_ota.assign_tracks(rows[3])["cm1"] == 3.28
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -80,6 +80,18 @@ def test_wide_line_spaces():
     assert bb_ota.space(bb_ota.METAL2, 0.4, 1.1) == 0.24
     assert bb_ota.space(bb_ota.METAL3, 10.5, 10.5) == 0.6
     assert bb_ota.space(bb_ota.METAL3, 10.5, 9.0) == 0.24
+
+
+def test_strap_spacing():
+    left = ("o1p", (0.0, 0.0, 0.2, 1.0))
+    bb_ota.check_straps([left, ("o1m", (0.41, 0.5, 0.61, 1.5))])
+    bb_ota.check_straps([left, ("o1p", (0.1, 0.9, 0.3, 2.0))])
+    with pytest.raises(bb_ota.LayoutError, match="straps of o1p .* and o1m .* are too close"):
+        bb_ota.check_straps([("o1m", (0.4, 0.5, 0.6, 1.5)), left])
+    with pytest.raises(bb_ota.LayoutError, match="too close"):
+        bb_ota.check_straps([left, ("vss", (0.0, 1.15, 0.2, 1.6))])
+    with pytest.raises(bb_ota.LayoutError, match="too close"):
+        bb_ota.check_straps([left, ("o1m", (0.1, 0.9, 0.3, 2.0))])
 
 
 def test_tie_reach():
