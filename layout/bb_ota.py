@@ -469,8 +469,8 @@ def draw(rows, kit, top_ports, labelled):
         if net in ("vdd", "vss"):
             continue
         if net in spine_x:
-            ys = [track_spans[(index, net)][0] for index in rows_of[net]]
-            drawing.label(METAL2_TEXT, net, spine_x[net], (min(ys) + max(ys)) / 2)
+            ys = sorted(track_spans[(index, net)][0] for index in rows_of[net])
+            drawing.label(METAL2_TEXT, net, spine_x[net], ys[spines.index(net) % len(ys)])
         elif net in rows_of:
             track_y, low, high = track_spans[(rows_of[net][0], net)]
             drawing.label(METAL3_TEXT, net, low, track_y)
