@@ -42,6 +42,8 @@ stage lists more or fewer than two for each of its matched rows.
 
 Each pin gets a Via1 and a vertical Metal2 strap to the Metal3 track of its
 net in the same row. Inputs take the lower tracks and outputs the upper ones.
+The outer tracks stay 0.5 um from the rails, so that a strap to a track keeps
+the Metal2 space from a dummy's strap to the rail on either side.
 A net used in more than one row has a vertical Metal2 spine in the channel on
 the left of the rows. The vss rails are joined by a Metal1 bar on the left
 and the vdd rails by one on the right.
@@ -80,8 +82,9 @@ typed once beside the code that uses them.
   supply bars are 0.6 um wide and stand 0.22 um from the other net's Metal1,
   the M1.e space beside a line wider than 0.3 um over a run above 1 um. The
   Metal2 and Metal3 straps are 0.2 um wide, under the 0.39 um at which the
-  wider space of 0.24 um applies, and the script checks their pitch against
-  the space that the rules give for their width and length. Nothing is drawn
+  wider space of 0.24 um applies. The script checks the track and spine
+  pitch against the space that the rules give for their width and length,
+  and every pair of Metal2 straps against the Metal2 space. Nothing is drawn
   on Metal4, Metal5 or TopMetal2.
 
 The kit's KLayout deck judges both rules in every ``signoff run
@@ -99,7 +102,7 @@ Sign-off
 
 ``signoff/core.toml`` judges the drawn core: zero DRC errors in the kit's
 KLayout deck, an LVS match (292 devices and 13 ports), and a
-capacitance-only extraction (433 fF of wiring) that the testbenches then
+capacitance-only extraction (429 fF of wiring) that the testbenches then
 simulate. Its own row is the open-loop gain of bb_ota alone into the
 channel's network (``benches/open_loop.sp``, with the two straps added in
 the testbench). The floor is 21.6 dB, the open-loop gain at which the
@@ -131,26 +134,26 @@ testbench prints a figure for each test code, the worst one is given.
 Figure                  tt (extr. / sch.)      slow (extr. / sch.)    fast (extr. / sch.)
 ======================  =====================  =====================  =====================
 gain (dB)               5.575 / 5.575          4.426 / 4.426          5.456 / 5.456
-bandwidth (MHz)         1.009 / 1.010          0.746 / 0.668          1.251 / 1.253
+bandwidth (MHz)         1.009 / 1.010          0.745 / 0.668          1.252 / 1.253
 noise (nV/rtHz)         66.23 / 66.23          93.21 / 93.22          71.22 / 71.22
 CM error (%)            0.736 / 0.736          0.564 / 0.564          0.954 / 0.954
 test bus (mV)           0.233 / 0.233          1.338 / 1.338          0.193 / 0.193
 power (uW)              176.6 / 176.6          5.614 / 5.614          2447 / 2447
 function gain (dB)      5.532 / 5.532          4.667 / 4.651          5.426 / 5.426
-DM margin (deg)         51.77 / 60.88          82.13 / 90.09          55.98 / 64.31
-stage-1 CM margin       62.58 / 63.61          61.80 / 61.63          64.29 / 64.96
+DM margin (deg)         51.84 / 60.88          82.19 / 90.09          56.05 / 64.31
+stage-1 CM margin       62.62 / 63.61          61.77 / 61.63          64.27 / 64.96
 (deg)
-stage-2 CM margin       59.05 / 60.89          72.56 / 74.86          61.77 / 62.30
+stage-2 CM margin       59.08 / 60.89          72.58 / 74.86          61.85 / 62.30
 (deg)
-outer CM loop (dB)      -4.75 / -5.25          -9.69 / -10.23         -4.89 / -4.82
-start-up (us)           0 / 0                  0.096 / 0.126          0 / 0
+outer CM loop (dB)      -4.82 / -5.25          -9.76 / -10.23         -4.96 / -4.82
+start-up (us)           0 / 0                  0.097 / 0.126          0 / 0
 ======================  =====================  =====================  =====================
 
-Every row is met on the extracted core at all three corners. The wiring
-costs the differential loop about 9 degrees of margin at tt and 8 at fast
-(51.8 and 56.0 degrees against the 45-degree row), and the outer CM loop
-0.5 dB at tt. The offset row (50 mismatch samples) was not run on the
-extracted core.
+Every row is met on the extracted core at all three corners (the power row
+is judged at tt only). The wiring costs the differential loop about 9
+degrees of margin at tt and 8 at fast (51.8 and 56.1 degrees against the
+45-degree row), and the outer CM loop 0.4 dB at tt. The offset row (50
+mismatch samples) was not run on the extracted core.
 
 Changing the counts
 -------------------
