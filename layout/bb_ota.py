@@ -310,6 +310,15 @@ def load_kit(names):
 
 # drawing
 
+def strap_ends(a, b):
+    """Ends of a strap that runs an endcap past the vias at a and b and has at least the least area."""
+    low, high = min(a, b) - VIA / 2 - END_ENCLOSURE, max(a, b) + VIA / 2 + END_ENCLOSURE
+    short = MIN_AREA / WIRE - (high - low)
+    if short > 0:
+        low, high = low - short / 2 - GRID, high + short / 2 + GRID
+    return low, high
+
+
 class Drawing:
     def __init__(self, cell):
         self.cell = cell
@@ -321,19 +330,12 @@ class Drawing:
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
     def vertical(self, layer, x, y0, y1):
-        """A strap that ends an enclosure past the vias at y0 and y1, stretched to the least area."""
-        low, high = min(y0, y1) - VIA / 2 - END_ENCLOSURE, max(y0, y1) + VIA / 2 + END_ENCLOSURE
-        short = MIN_AREA / WIRE - (high - low)
-        if short > 0:
-            low, high = low - short / 2 - GRID, high + short / 2 + GRID
+        low, high = strap_ends(y0, y1)
         self.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
         return (snap(x - WIRE / 2), snap(low), snap(x + WIRE / 2), snap(high))
 
     def horizontal(self, layer, y, x0, x1):
-        low, high = min(x0, x1) - VIA / 2 - END_ENCLOSURE, max(x0, x1) + VIA / 2 + END_ENCLOSURE
-        short = MIN_AREA / WIRE - (high - low)
-        if short > 0:
-            low, high = low - short / 2 - GRID, high + short / 2 + GRID
+        low, high = strap_ends(x0, x1)
         self.box(layer, low, y - WIRE / 2, high, y + WIRE / 2)
 
     def label(self, layer, text, x, y):
