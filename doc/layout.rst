@@ -152,8 +152,14 @@ start-up (us)           0 / 0                  0.097 / 0.126          0 / 0
 Every row is met on the extracted core at all three corners (the power row
 is judged at tt only). The wiring costs the differential loop about 9
 degrees of margin at tt and 8 at fast (51.8 and 56.1 degrees against the
-45-degree row), and the outer CM loop 0.4 dB at tt. The offset row (50
-mismatch samples) was not run on the extracted core.
+45-degree row), and the outer CM loop 0.4 dB at tt.
+
+The offset row gave a sigma of 2.77 mV over 50 mismatch samples on the
+extracted core, in ``make check JOBS=2`` on this revision. Note that the
+extraction lists each finger of a kit cell as a transistor of its own, so
+the mismatch run draws every finger apart, where the schematic draws once
+for each kit cell. The figure is therefore not comparable with a schematic
+run, and no schematic run of the offset row was made on these cells.
 
 Changing the counts
 -------------------
