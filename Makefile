@@ -45,14 +45,14 @@ check: test signoff
 
 # long records outside CI: their pages in doc/ keep failures too
 mismatch: venv netlists
-	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run mismatch
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run mismatch $(if $(JOBS),--cores $(JOBS))
 	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
 
 mismatch-doc: venv
 	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
 
 crossings: venv netlists
-	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run crossings
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run crossings $(if $(JOBS),--cores $(JOBS))
 	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
 
 crossings-doc: venv

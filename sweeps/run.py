@@ -14,10 +14,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/baseband.toml"
 CROSSINGS = "sweeps/crossings.toml"
 CROSSING_BENCHES = ("cm", "tbus", "startup", "ac", "stab")
-MISMATCH_BENCHES = ("offset", "cm")
 SAMPLES = 300
 
-# The machine is shared, so signoff may hand out two cores, and each ngspice run takes one.
+# The specification judges the offset on the schematic. Note that the extracted core lists every finger of a
+# kit cell as its own transistor, which draws its own mismatch, so only the CM record runs on the extraction.
+MISMATCH_RUNS = (("offset", ["--schematic"]), ("cm", []))
+
+# The machine is often shared, so signoff hands out two cores unless told otherwise, and each ngspice run takes one.
 CORES = 2
 
 # what a run's figures depend on, for the record of uncommitted changes
@@ -41,15 +44,17 @@ def crossing_corners(path):
     return names
 
 
-def planned_runs(record, root=ROOT):
+def planned_runs(record, root=ROOT, cores=CORES):
+    if cores < 1:
+        raise RecordError(f"a record needs at least one core, not {cores}")
     if record == "mismatch":
         return [{"name": bench, "samples": SAMPLES,
-                 "command": ["signoff", "sim", CONFIG, bench, "--samples", str(SAMPLES), "-j", str(CORES),
+                 "command": ["signoff", "sim", CONFIG, bench, "--samples", str(SAMPLES), *options, "-j", str(cores),
                              "--out", f"build/mismatch/{bench}"]}
-                for bench in MISMATCH_BENCHES]
+                for bench, options in MISMATCH_RUNS]
     if record == "crossings":
         return [{"name": corner, "samples": 0,
-                 "command": ["signoff", "sim", CROSSINGS, *CROSSING_BENCHES, "--corner", corner, "-j", str(CORES),
+                 "command": ["signoff", "sim", CROSSINGS, *CROSSING_BENCHES, "--corner", corner, "-j", str(cores),
                              "--out", f"build/crossings/{corner}"]}
                 for corner in crossing_corners(root / CROSSINGS)]
     raise RecordError(f"unknown record {record!r}: choose mismatch or crossings")
@@ -87,11 +92,12 @@ def simulate(command, log, root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a long record outside CI and keep its outputs under build/.")
     parser.add_argument("record", choices=("mismatch", "crossings"))
+    parser.add_argument("--cores", type=int, default=CORES, help=f"ngspice runs at once (default {CORES})")
     arguments = parser.parse_args(argv)
     folder = ROOT / "build" / arguments.record
 
     try:
-        runs = planned_runs(arguments.record)
+        runs = planned_runs(arguments.record, cores=arguments.cores)
         commit, changed = revision()
     except RecordError as error:
         print(f"ERROR: {error}", file=sys.stderr)
@@ -104,7 +110,7 @@ def main(argv=None):
     print(f"{arguments.record}: {len(runs)} runs at commit {commit[:12]}"
           + (f", with uncommitted changes in {', '.join(changed)}" if changed else ""), flush=True)
 
-    # run each command in turn, so that no more than CORES simulations run at once
+    # run each command in turn, so that no more than the given cores run simulations at once
     for number, run in enumerate(runs, 1):
         command_text = shlex.join(run["command"])
         print(f"{arguments.record}: run {number} of {len(runs)}: {command_text}", flush=True)

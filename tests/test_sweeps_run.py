@@ -10,12 +10,21 @@ from sweeps.run import RecordError
 from conftest import ROOT
 
 
-def test_mismatch_runs_300_samples_of_offset_and_cm_on_two_cores():
+def test_mismatch_runs_300_samples_of_offset_on_the_schematic_and_cm_on_two_cores():
     planned = run.planned_runs("mismatch")
     assert [entry["name"] for entry in planned] == ["offset", "cm"]
-    assert planned[0]["command"] == ["signoff", "sim", "signoff/baseband.toml", "offset", "--samples", "300", "-j", "2",
-                                     "--out", "build/mismatch/offset"]
+    assert planned[0]["command"] == ["signoff", "sim", "signoff/baseband.toml", "offset", "--samples", "300",
+                                     "--schematic", "-j", "2", "--out", "build/mismatch/offset"]
+    assert planned[1]["command"] == ["signoff", "sim", "signoff/baseband.toml", "cm", "--samples", "300",
+                                     "-j", "2", "--out", "build/mismatch/cm"]
     assert all(entry["samples"] == 300 for entry in planned)
+
+
+def test_the_core_count_reaches_every_command_and_zero_fails():
+    planned = run.planned_runs("crossings", cores=6)
+    assert all(entry["command"][entry["command"].index("-j") + 1] == "6" for entry in planned)
+    with pytest.raises(RecordError):
+        run.planned_runs("mismatch", cores=0)
 
 
 def test_crossings_run_every_corner_of_the_configuration_in_turn():
