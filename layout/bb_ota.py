@@ -23,7 +23,6 @@ PSD = (14, 0)
 NWELL = (31, 0)
 BOUNDARY = (189, 4)
 METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -41,18 +40,28 @@ FILLERS = ("sg13g2_fill_2", "sg13g2_fill_1")
 
 # vias and straps
 VIA = 0.19
+VIA_SPACE = 0.22
 SIDE_ENCLOSURE = 0.005
 WIRE = round(VIA + 2 * SIDE_ENCLOSURE, 3)
 END_ENCLOSURE = 0.05
+M1_ENCLOSURE = 0.01
 MIN_AREA = 0.144
 MIN_SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21}
 
 # Each row has six M3 tracks. The outer ones stay 0.5 um from the rails, so a
 # strap down to a track keeps the Metal2 space from a dummy's strap that ends on
 # the rail from either side. None sits between 1.5 and 2.0 um, where the kit
-# cells' A and Y pins take their Via1.
+# cells' A pins take their Via1. A net that two rows hold on their facing outer
+# tracks runs over the rail between them instead, 0.98 um from the next track.
 TRACKS = (0.5, 0.98, 1.46, 2.32, 2.8, 3.28)
-SPINE_PITCH = 0.48
+
+# The two nets of a pair take tracks 0 and 5, or 2 and 3, never neighbours.
+# A net without its partner in the row takes a middle track first.
+PAIR_SLOTS = ((0, 5), (2, 3), (1, 4))
+SINGLE_SLOTS = (2, 3, 1, 4, 0, 5)
+
+# Spines stand two Metal2 pitches apart, the halves on either side of the rows.
+SPINE_PITCH = 0.96
 BAR_WIDTH = 0.6
 
 # LU.b: every N+ area outside a well lies within 20 um of a substrate tie
@@ -66,6 +75,7 @@ WIDE_RULES = {
 }
 
 PAIRS_PER_ROW = 8
+MATCHED = (("i1", "i1b"), ("i6", "i6b"), ("i2", "i2b"))
 POSITION = re.compile(r"^x(i1b|i1|i6b|i6|i2b|i2|i3|i4|i5|i7|dum)_\w+$", re.IGNORECASE)
 ESTIMATOR_ORDER = ("i3", "i4", "i5", "i7")
 
@@ -224,8 +234,59 @@ def estimator_rows(stage, groups, width_of, row_width):
     return rows
 
 
+@dataclass
+class Halves:
+    partner: dict
+    side: dict
+
+
+def half_circuits(stages):
+    """Split the nets of the matched pairs into two halves of the differential circuit.
+
+    Partners go to opposite halves, and an inverter of a matched pair keeps its
+    input and output in the same half, so a net's neighbour in its own half is
+    the input that drives it or the output that it drives.
+    """
+    partner, same = {}, []
+    for stage, instances in stages.items():
+        groups = {}
+        for instance in instances:
+            groups.setdefault(instance.position, []).append(instance)
+        for first, second in MATCHED:
+            for left, right in zip(groups.get(first, []), groups.get(second, [])):
+                paired = []
+                for pin, net in left.pins.items():
+                    other = right.pins.get(pin)
+                    if other is None or other == net or net in ("vdd", "vss"):
+                        continue
+                    for one, two in ((net, other), (other, net)):
+                        if partner.setdefault(one, two) != two:
+                            raise LayoutError(f"{stage}: {one} pairs with both {partner[one]} and {two}")
+                    paired.append(pin)
+                if "a" in paired and "y" in paired:
+                    same += [(left.pins["a"], left.pins["y"]), (right.pins["a"], right.pins["y"])]
+
+    # colour the pairs, walking from each net not yet placed
+    side = {}
+    for start in partner:
+        if start in side:
+            continue
+        side[start], queue = 0, [start]
+        while queue:
+            net = queue.pop()
+            links = [(partner[net], 1 - side[net])]
+            links += [(other, side[net]) for link in same if net in link for other in link if other != net]
+            for other, wanted in links:
+                if other not in side:
+                    side[other] = wanted
+                    queue.append(other)
+                elif side[other] != wanted:
+                    raise LayoutError(f"{net} and {other} cannot be split into two halves of the differential circuit")
+    return Halves(partner, side)
+
+
 def plan_rows(stages, width_of):
-    """Stage 1 from the bottom up, then stage 2, so the two estimator rows are adjacent."""
+    """Rows from the bottom up, those that carry stage 1's outputs first and together."""
     plans = {}
     for stage, instances in stages.items():
         groups = {}
@@ -235,18 +296,20 @@ def plan_rows(stages, width_of):
         for dummy in dummies:
             if dummy.pins.get("a") != "vdd" or dummy.pins.get("y") != "vss":
                 raise LayoutError(f"{stage}: dummy {dummy.name} must have A on vdd and Y on vss")
-        matched = matched_rows(stage, groups, "i1", "i1b", dummies) + matched_rows(stage, groups, "i6", "i6b", dummies)
+        gain = matched_rows(stage, groups, "i1", "i1b", dummies)
+        feedback = matched_rows(stage, groups, "i6", "i6b", dummies)
+        matched = gain + feedback
         if dummies:
             raise LayoutError(f"{stage}: {len(dummies)} XDUM_ instances are left over; the matched rows take exactly two each")
         row_width = max(row.width(width_of) for row in matched)
         estimator = estimator_rows(stage, groups, width_of, row_width)
         if groups:
             raise LayoutError(f"{stage}: positions {', '.join(sorted(groups))} have no place in the rows")
-        plans[stage] = (matched, estimator)
+        plans[stage] = (gain, feedback, estimator)
     if len(plans) != 2:
         raise LayoutError(f"{TOP} must hold exactly two stages, not {len(plans)}")
-    (first_matched, first_estimator), (second_matched, second_estimator) = plans.values()
-    return first_matched + first_estimator + second_estimator + second_matched
+    (first_gain, first_feedback, first_estimator), (second_gain, second_feedback, second_estimator) = plans.values()
+    return first_gain + first_feedback + second_gain + first_estimator + second_estimator + second_feedback
 
 
 # kit cells
@@ -258,17 +321,54 @@ class KitCell:
     pins: dict
 
 
-def pin_rectangles(cell):
-    """Centre of the Metal1 pin shape under each pin label."""
+def pin_shapes(cell):
+    """The Metal1 shape under each pin label, which may reach well past the pin rectangle."""
     pins = {}
     for label in cell.labels:
         if (label.layer, label.texttype) != METAL1_TEXT:
             continue
         for polygon in cell.polygons:
-            if (polygon.layer, polygon.datatype) == METAL1_PIN and polygon.contain(label.origin):
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                pins[label.text.lower()] = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+            if (polygon.layer, polygon.datatype) == METAL1 and polygon.contain(label.origin):
+                pins[label.text.lower()] = polygon
     return pins
+
+
+def free_bands(low, high, blocked):
+    """Parts of [low, high] outside every blocked interval."""
+    bands = []
+    for start, stop in sorted(blocked):
+        if start > low:
+            bands.append((low, min(start, high)))
+        low = max(low, stop)
+    if low <= high:
+        bands.append((low, high))
+    return [(start, stop) for start, stop in bands if start <= stop]
+
+
+def via_spot(shape, toward):
+    """Centre of a Via1 inside the pin's Metal1, as near the target height as it fits.
+
+    The via keeps M1_ENCLOSURE on every side and END_ENCLOSURE on two opposite
+    sides. Candidate columns lie midway between any two vertex columns.
+    """
+    (left, bottom), (right, top) = shape.bounding_box()
+    xs = sorted({snap(x) for x, _ in shape.points})
+    middle = snap((left + right) / 2)
+    best = None
+    for x in sorted({snap((a + b) / 2) for index, a in enumerate(xs) for b in xs[index + 1:]}):
+        for half_x, half_y in ((VIA / 2 + M1_ENCLOSURE, VIA / 2 + END_ENCLOSURE),
+                               (VIA / 2 + END_ENCLOSURE, VIA / 2 + M1_ENCLOSURE)):
+            column = gdstk.rectangle((x - half_x, bottom), (x + half_x, top))
+            outside = [piece.bounding_box() for piece in gdstk.boolean(column, shape, "not")]
+            blocked = [(snap(b[0][1] - half_y), snap(b[1][1] + half_y)) for b in outside]
+            for low, high in free_bands(snap(bottom + half_y), snap(top - half_y), blocked):
+                y = min(max(toward, low), high)
+                score = (round(abs(y - toward), 3), round(abs(x - middle), 3))
+                if best is None or score < best[0]:
+                    best = (score, (x, snap(y)))
+    if best is None:
+        raise LayoutError(f"a pin shape of {right - left:.3f} x {top - bottom:.3f} um has no room for a Via1")
+    return best[1]
 
 
 def check_ties(name, cell):
@@ -304,7 +404,7 @@ def load_kit(names):
         if abs(y1 - y0 - ROW_HEIGHT) > GRID or abs(x0) > GRID or abs(y0) > GRID:
             raise LayoutError(f"{name} is not a {ROW_HEIGHT} um row cell with its origin at the corner")
         check_ties(name, cell)
-        kit[name] = KitCell(cell, snap(x1 - x0), pin_rectangles(cell))
+        kit[name] = KitCell(cell, snap(x1 - x0), pin_shapes(cell))
     return kit
 
 
@@ -337,29 +437,76 @@ class Drawing:
     def horizontal(self, layer, y, x0, x1):
         low, high = strap_ends(x0, x1)
         self.box(layer, low, y - WIRE / 2, high, y + WIRE / 2)
+        return (snap(low), snap(y - WIRE / 2), snap(high), snap(y + WIRE / 2))
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
-def assign_tracks(row):
-    """Input nets take the lower tracks and output nets the upper, so gates and drains keep apart."""
-    inputs, outputs = [], []
+def row_nets(row):
+    """Signal nets of a row in the order of their first pin, each with the pins it meets there."""
+    nets = {}
     for instance in row.cells:
         if instance.position == "dum":
             continue
         for pin, net in instance.pins.items():
-            if net in ("vdd", "vss"):
-                continue
-            group = outputs if pin == "y" else inputs
-            if net not in inputs + outputs:
-                group.append(net)
-    inputs = [net for net in inputs if net not in outputs]
-    if len(inputs) + len(outputs) > len(TRACKS):
-        raise LayoutError(f"a {row.kind} row of {row.stage} needs {len(inputs) + len(outputs)} tracks, more than its {len(TRACKS)}")
-    tracks = dict(zip(inputs, TRACKS))
-    tracks.update(zip(outputs, reversed(TRACKS)))
+            if net not in ("vdd", "vss"):
+                nets.setdefault(net, set()).add(pin)
+    return nets
+
+
+def assign_tracks(row, halves, ports):
+    """Track of each net in the row: pairs on tracks far apart, the pair between the stages outermost."""
+    nets = row_nets(row)
+    pairs, singles = [], []
+    for net in nets:
+        partner = halves.partner.get(net)
+        if partner in nets:
+            pair = tuple(sorted((net, partner), key=lambda name: halves.side[name]))
+            if pair not in pairs:
+                pairs.append(pair)
+        else:
+            singles.append(net)
+    if len(nets) > len(TRACKS):
+        raise LayoutError(f"a {row.kind} row of {row.stage} needs {len(nets)} tracks, more than its {len(TRACKS)}")
+    if len(pairs) > len(PAIR_SLOTS):
+        raise LayoutError(f"a {row.kind} row of {row.stage} holds {len(pairs)} pairs, more than its {len(PAIR_SLOTS)} pair slots")
+
+    # Give the inner pair the outer tracks, then a pair that the row drives.
+    pairs.sort(key=lambda pair: (pair[0] in ports, "y" not in nets[pair[0]]))
+    tracks = {}
+    for pair, slots in zip(pairs, PAIR_SLOTS):
+        for net, slot in zip(pair, slots):
+            tracks[net] = TRACKS[slot]
+    free = [TRACKS[slot] for slot in SINGLE_SLOTS if TRACKS[slot] not in tracks.values()]
+    tracks.update(zip(singles, free))
     return tracks
+
+
+def share_rails(plans, halves):
+    """Move a pair net that two neighbouring rows hold on their facing outer tracks onto the rail between them.
+
+    Every other row is flipped, so the rail above an unflipped row faces track 5
+    of both rows and the rail above a flipped row faces track 0 of both.
+    """
+    for index, (below, above) in enumerate(zip(plans, plans[1:])):
+        slot = 5 if index % 2 == 0 else 0
+        nets = [next((net for net, height in tracks.items() if height == TRACKS[slot]), None) for tracks in (below, above)]
+        if nets[0] is not None and nets[0] == nets[1] and nets[0] in halves.side:
+            for tracks in (below, above):
+                tracks[nets[0]] = ROW_HEIGHT if slot == 5 else 0.0
+    return plans
+
+
+def landing_groups(xs):
+    """Strap positions on one track, grouped where neighbours stand closer than a via pitch."""
+    groups = []
+    for x in sorted(set(xs)):
+        if groups and x - groups[-1][-1] < VIA + VIA_SPACE - GRID / 2:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    return groups
 
 
 def check_straps(straps):
@@ -376,7 +523,7 @@ def check_straps(straps):
                 raise LayoutError(f"the Metal2 straps of {net} at ({x0}, {y0}) and {other} at ({u0}, {v0}) are too close")
 
 
-def draw(rows, kit, top_ports, labelled):
+def draw(rows, kit, top_ports, labelled, halves):
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
     top = gdstk.Cell(TOP)
     drawing = Drawing(top)
@@ -390,13 +537,13 @@ def draw(rows, kit, top_ports, labelled):
     rail_gap = space(METAL1, BAR_WIDTH, len(rows) * ROW_HEIGHT)
 
     # place the rows, every other one flipped to share its rails
-    track_spans = {}
+    plans = share_rails([assign_tracks(row, halves, top_ports) for row in rows], halves)
+    landings, spots = {}, {}
     straps = []
-    for index, row in enumerate(rows):
+    for index, (row, tracks) in enumerate(zip(rows, plans)):
         flipped = index % 2 == 1
         origin_y = (index + 1) * ROW_HEIGHT if flipped else index * ROW_HEIGHT
         sign = -1 if flipped else 1
-        tracks = assign_tracks(row)
         fill = row_width - row.width(widths)
         cells = list(row.cells)
         for filler in FILLERS:
@@ -414,24 +561,37 @@ def draw(rows, kit, top_ports, labelled):
                     continue
                 if pin not in kit[instance.cell].pins:
                     raise LayoutError(f"{instance.name}: {instance.cell} has no labelled pin {pin.upper()}")
-                px, py = kit[instance.cell].pins[pin]
+                height = (ROW_HEIGHT if net == "vdd" else 0.0) if net in ("vdd", "vss") else tracks[net]
+                spot = (instance.cell, pin, height)
+                if spot not in spots:
+                    spots[spot] = via_spot(kit[instance.cell].pins[pin], height)
+                px, py = spots[spot]
                 via_x, via_y = snap(x + px), snap(origin_y + sign * py)
 
                 # tie a dummy's pins to its own rails
                 if net in ("vdd", "vss"):
-                    target = snap(origin_y + sign * (ROW_HEIGHT if net == "vdd" else 0.0))
+                    target = snap(origin_y + sign * height)
                     drawing.via(VIA1, via_x, via_y)
                     drawing.via(VIA1, via_x, target)
                     straps.append((net, drawing.vertical(METAL2, via_x, via_y, target)))
                     continue
 
-                track_y = snap(origin_y + sign * tracks[net])
+                track_y = snap(origin_y + sign * height)
                 drawing.via(VIA1, via_x, via_y)
-                drawing.via(VIA2, via_x, track_y)
                 straps.append((net, drawing.vertical(METAL2, via_x, via_y, track_y)))
-                span = track_spans.setdefault((index, net), [track_y, via_x, via_x])
-                span[1], span[2] = min(span[1], via_x), max(span[2], via_x)
+                landings.setdefault((track_y, net), []).append(via_x)
             x = snap(x + widths[instance.cell])
+
+    # Land the straps on their tracks. Two rows that share a rail track can
+    # bring straps of one net closer than a Via2 pitch, so such a group gets
+    # one Via2 and a Metal2 bar along the track that joins its straps.
+    track_spans = {}
+    for (track_y, net), xs in landings.items():
+        track_spans[(track_y, net)] = [min(xs), max(xs)]
+        for group in landing_groups(xs):
+            drawing.via(VIA2, group[0], track_y)
+            if len(group) > 1:
+                straps.append((net, drawing.horizontal(METAL2, track_y, group[0], group[-1])))
 
     check_straps(straps)
 
@@ -450,20 +610,33 @@ def draw(rows, kit, top_ports, labelled):
     drawing.label(METAL1_TEXT, "vss", vss_left + BAR_WIDTH / 2, vss_rails[0])
     drawing.label(METAL1_TEXT, "vdd", vdd_right - BAR_WIDTH / 2, vdd_rails[0])
 
-    # run a Metal2 spine in the left channel for every net on more than one row
-    rows_of = {}
-    for (index, net) in track_spans:
-        rows_of.setdefault(net, []).append(index)
-    spines = sorted((net for net, used in rows_of.items() if len(used) > 1), key=lambda net: (min(rows_of[net]), net))
-    spine_x = {net: snap(vss_left - SPINE_PITCH - position * SPINE_PITCH) for position, net in enumerate(spines)}
-    for (index, net), (track_y, low, high) in sorted(track_spans.items()):
+    # Run a Metal2 spine for every net on more than one track, the one half of
+    # the pairs left of the rows and the other half right, so partners never
+    # run side by side. A net without a partner goes to the nearer side.
+    heights = {}
+    for track_y, net in sorted(track_spans):
+        heights.setdefault(net, []).append(track_y)
+    spines = sorted((net for net, ys in heights.items() if len(ys) > 1), key=lambda net: (heights[net][0], net))
+    spine_x, sides = {}, ([], [])
+    for net in spines:
+        if net in halves.side:
+            right = halves.side[net] == 1
+        else:
+            centres = [sum(track_spans[(track_y, net)]) / 2 for track_y in heights[net]]
+            right = sum(centres) / len(centres) > row_width / 2
+        position = len(sides[right])
+        sides[right].append(net)
+        if right:
+            spine_x[net] = snap(vdd_right + SPINE_PITCH + position * SPINE_PITCH)
+        else:
+            spine_x[net] = snap(vss_left - SPINE_PITCH - position * SPINE_PITCH)
+    for (track_y, net), (low, high) in sorted(track_spans.items()):
         if net in spine_x:
-            low = spine_x[net]
-            drawing.via(VIA2, low, track_y)
+            low, high = min(low, spine_x[net]), max(high, spine_x[net])
+            drawing.via(VIA2, spine_x[net], track_y)
         drawing.horizontal(METAL3, track_y, low, high)
     for net, x in spine_x.items():
-        ys = [track_spans[(index, net)][0] for index in rows_of[net]]
-        drawing.vertical(METAL2, x, min(ys), max(ys))
+        drawing.vertical(METAL2, x, heights[net][0], heights[net][-1])
 
     # label the ports and the probed inner nets
     missing = []
@@ -471,11 +644,10 @@ def draw(rows, kit, top_ports, labelled):
         if net in ("vdd", "vss"):
             continue
         if net in spine_x:
-            ys = sorted(track_spans[(index, net)][0] for index in rows_of[net])
-            drawing.label(METAL2_TEXT, net, spine_x[net], ys[spines.index(net) % len(ys)])
-        elif net in rows_of:
-            track_y, low, high = track_spans[(rows_of[net][0], net)]
-            drawing.label(METAL3_TEXT, net, low, track_y)
+            drawing.label(METAL2_TEXT, net, spine_x[net], heights[net][spines.index(net) % len(heights[net])])
+        elif net in heights:
+            track_y = heights[net][0]
+            drawing.label(METAL3_TEXT, net, track_spans[(track_y, net)][0], track_y)
         else:
             missing.append(net)
     if missing:
@@ -503,7 +675,7 @@ def build(output, sources=STAGE_FILES, labelled=("o1p", "o1m")):
     print(f"bb_ota layout: {len(rows)} rows: " + ", ".join(f"{row.stage} {row.kind} ({len(row.cells)})" for row in rows))
 
 
-    library, width = draw(rows, kit, top_ports, labelled)
+    library, width = draw(rows, kit, top_ports, labelled, half_circuits(stages))
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))

@@ -28,12 +28,14 @@ def short_names(row):
 def test_pairs_alternate_in_each_row_and_swap_between_rows():
     ports, stages = small_core()
     rows = bb_ota.plan_rows(stages, WIDTHS)
-    assert [row.kind for row in rows] == ["i1/i1b", "i1/i1b", "i6/i6b", "estimator", "estimator", "i1/i1b", "i1/i1b", "i6/i6b"]
+    assert [(row.stage, row.kind) for row in rows] == [
+        ("Xstage1", "i1/i1b"), ("Xstage1", "i1/i1b"), ("Xstage1", "i6/i6b"), ("Xstage2", "i1/i1b"),
+        ("Xstage2", "i1/i1b"), ("Xstage1", "estimator"), ("Xstage2", "estimator"), ("Xstage2", "i6/i6b")]
     assert short_names(rows[0]) == ["XDUM_0", "XI1_0", "XI1B_0", "XI1_1", "XI1B_1", "XI1_2", "XI1B_2",
                                     "XI1_3", "XI1B_3", "XI1_4", "XI1B_4", "XDUM_1"]
     assert short_names(rows[1])[1:3] == ["XI1B_5", "XI1_5"]
     assert short_names(rows[2]) == ["XDUM_4", "XI6_0", "XI6B_0", "XI6_1", "XI6B_1", "XI6_2", "XI6B_2", "XDUM_5"]
-    assert short_names(rows[3]) == ["XI2_0", "XI2B_0", "XI2_1", "XI2B_1", "XI3_0", "XI4_0", "XI5_0", "XI7_0"]
+    assert short_names(rows[5]) == ["XI2_0", "XI2B_0", "XI2_1", "XI2B_1", "XI3_0", "XI4_0", "XI5_0", "XI7_0"]
 
 
 def test_pins_land_on_the_core_nets():
@@ -46,12 +48,64 @@ def test_pins_land_on_the_core_nets():
     assert ports[:4] == ["ip", "im", "op", "om"]
 
 
-def test_inputs_take_the_lower_tracks():
+def test_each_inverter_keeps_its_input_and_output_in_one_half():
     ports, stages = small_core()
+    halves = bb_ota.half_circuits(stages)
+    assert halves.partner == {"o1m": "o1p", "o1p": "o1m", "ip": "im", "im": "ip", "om": "op", "op": "om"}
+    assert {net for net, side in halves.side.items() if side == 0} == {"o1m", "ip", "op"}
+    assert {net for net, side in halves.side.items() if side == 1} == {"o1p", "im", "om"}
+
+
+def test_crossed_pairs_cannot_be_split():
+    def inverter(name, position, a, y):
+        return bb_ota.Instance(name, "sg13g2_inv_4", {"y": y, "a": a}, position)
+    stages = {"Xstage1": [inverter("XI1_0", "i1", "ip", "om"), inverter("XI1B_0", "i1b", "im", "op"),
+                          inverter("XI6_0", "i6", "im", "om"), inverter("XI6B_0", "i6b", "ip", "op")]}
+    with pytest.raises(bb_ota.LayoutError, match="cannot be split into two halves"):
+        bb_ota.half_circuits(stages)
+
+
+def test_partners_take_tracks_far_apart():
+    ports, stages = small_core()
+    halves = bb_ota.half_circuits(stages)
     rows = bb_ota.plan_rows(stages, WIDTHS)
-    tracks = bb_ota.assign_tracks(rows[0])
-    assert tracks == {"ip": 0.5, "im": 0.98, "o1m": 3.28, "o1p": 2.8}
-    assert bb_ota.assign_tracks(rows[3])["cm1"] == 3.28
+    plans = [bb_ota.assign_tracks(row, halves, ports) for row in rows]
+    assert plans[0] == {"o1m": 0.5, "o1p": 3.28, "ip": 1.46, "im": 2.32}
+    assert plans[2] == {"o1m": 0.5, "o1p": 3.28, "g6_1": 1.46}
+    assert plans[3] == {"o1m": 0.5, "o1p": 3.28, "op": 1.46, "om": 2.32}
+    assert plans[5] == {"o1p": 3.28, "o1m": 0.5, "cm1": 1.46, "feed1": 2.32, "vref": 0.98}
+    assert plans[6]["op"] == 0.5 and plans[6]["om"] == 3.28
+
+
+def test_neighbours_share_a_rail_track():
+    ports, stages = small_core()
+    halves = bb_ota.half_circuits(stages)
+    rows = bb_ota.plan_rows(stages, WIDTHS)
+    plans = bb_ota.share_rails([bb_ota.assign_tracks(row, halves, ports) for row in rows], halves)
+    height = bb_ota.ROW_HEIGHT
+    assert [plan.get("o1p") for plan in plans] == [height, height, height, height, height, height, None, None]
+    assert [plan.get("o1m") for plan in plans] == [0.5, 0.0, 0.0, 0.0, 0.0, 0.5, None, None]
+    assert plans[6]["op"] == 0.5 and plans[7]["op"] == 0.5
+    assert plans[6]["om"] == height and plans[7]["om"] == height
+
+
+def test_via_spot_on_a_comb():
+    finger = gdstk.rectangle((0.0, 0.0), (0.26, 3.0))
+    bar = gdstk.rectangle((0.0, 1.5), (2.0, 1.9))
+    comb = gdstk.boolean(finger, bar, "or")[0]
+    assert bb_ota.via_spot(comb, 3.78) == (0.13, 2.855)
+    assert bb_ota.via_spot(comb, 0.0) == (0.13, 0.145)
+    assert bb_ota.via_spot(comb, 1.46) == (0.13, 1.46)
+    assert bb_ota.via_spot(comb, 1.7) == (1.0, 1.7)
+    with pytest.raises(bb_ota.LayoutError, match="no room for a Via1"):
+        bb_ota.via_spot(gdstk.rectangle((0.0, 0.0), (0.2, 3.0)), 1.0)
+
+
+def test_free_bands_and_landing_groups():
+    assert bb_ota.free_bands(0.0, 10.0, [(5.0, 6.0), (2.0, 3.0)]) == [(0.0, 2.0), (3.0, 5.0), (6.0, 10.0)]
+    assert bb_ota.free_bands(0.0, 1.0, [(-1.0, 2.0)]) == []
+    assert bb_ota.landing_groups([7.9, 4.805, 7.0, 4.79, 7.4]) == [[4.79, 4.805], [7.0, 7.4], [7.9]]
+    assert bb_ota.landing_groups([1.0, 1.41]) == [[1.0], [1.41]]
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -134,8 +188,12 @@ def test_drawn_core(tmp_path):
         for x, y in polygon.points:
             assert abs(x / bb_ota.GRID - round(x / bb_ota.GRID)) < 1e-6
             assert abs(y / bb_ota.GRID - round(y / bb_ota.GRID)) < 1e-6
-    labels = {label.text for label in top.labels}
-    assert labels == {"ip", "im", "op", "om", "cm1", "cm2", "feed1", "g6_1", "feed2", "g6_2", "vref", "vdd", "vss", "o1p", "o1m"}
+    labels = {label.text: label.origin for label in top.labels}
+    assert set(labels) == {"ip", "im", "op", "om", "cm1", "cm2", "feed1", "g6_1", "feed2", "g6_2", "vref", "vdd", "vss", "o1p", "o1m"}
+
+    # check that partners run their spines on either side of the rows
+    for net, partner in (("o1m", "o1p"), ("ip", "im"), ("op", "om")):
+        assert labels[net][0] < 0.0 < 40.0 < labels[partner][0]
 
 
 def test_picture_of_a_small_gds(tmp_path):
