@@ -175,7 +175,7 @@ Both start at most two ngspice processes at a time.
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `measure/` | the testbenches' post scripts (loop gain, settling, tone fit) |
 | `sizing/` | the sizing script and its sign-off bench |
-| `layout/` | the core's layout script and the script that paints its picture |
+| `layout/` | the core's layout script, the script that paints its picture and the one that sums its extracted wiring per net |
 | `signoff/` | the sign-off configurations (the channel and the drawn core), the locked limits and the pending list |
 | `sweeps/` | the crossing-corner configuration and the scripts that run the long records and write their pages |
 | `tests/` | pytest cases, the planted faults and their self-made inputs |
