@@ -44,14 +44,14 @@ signoff: venv netlists layout
 check: test signoff
 
 # long records outside CI: their pages in doc/ keep failures too
-mismatch: venv netlists
+mismatch: venv netlists layout
 	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run mismatch $(if $(JOBS),--cores $(JOBS))
 	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
 
 mismatch-doc: venv
 	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
 
-crossings: venv netlists
+crossings: venv netlists layout
 	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run crossings $(if $(JOBS),--cores $(JOBS))
 	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
 
