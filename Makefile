@@ -8,7 +8,7 @@ CONFIG := signoff/baseband.toml
 CONFIGS := signoff/baseband.toml signoff/core.toml
 JOBS ?=
 
-.PHONY: all venv netlists layout picture func test signoff check pending clean mismatch mismatch-doc crossings crossings-doc
+.PHONY: all venv netlists layout picture func test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves
 
 all: netlists
 
@@ -57,6 +57,13 @@ crossings: venv netlists layout
 
 crossings-doc: venv
 	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
+
+# datasheet curves at tt, slow and fast, committed as PNG with their generator
+curves: venv netlists layout
+	for corner in tt slow fast; do $(SIGNOFF_ENV) signoff sim sweeps/curves.toml curves --corner $$corner -j 1 --out build/curves/$$corner || exit 1; done
+	mkdir -p build/curves/runs
+	for corner in tt slow fast; do rm -rf build/curves/runs/$$corner; cp -r build/curves/$$corner/spec/curves/$$corner build/curves/runs/$$corner; done
+	$(BIN)/python -m sweeps.curves build/curves/runs doc
 
 pending:
 	@cat signoff/pending
