@@ -91,6 +91,7 @@ tran 0.2u 190u
 * Note that err_mv takes the node's unloaded level from mission mode, so the node's own source resistance counts.
 set codes = ( "01" "10" "11" )
 set times = ( 69.9u 129.9u 189.9u )
+set starts = ( 10u 70u 130u )
 set node_labels = ( vref_mv cm1_mv cm2_mv )
 set shift_labels = ( vref_shift_mv cm1_shift_mv cm2_shift_mv )
 let code = 1
@@ -142,6 +143,17 @@ repeat 3
   echo "$shift_label = $&shift_mv"
   echo "loaded_err_mv = $&loaded_mv"
   echo "err_mv = $&error_mv"
+
+  * time from the code change until atest stays within 5 mV of its settled level
+  set start = $starts[$&code]
+  let window = (time ge $start) and (time le $time)
+  let outside = abs(v(atest) - pin_level) gt 0.005
+  let last_out = vecmax(time * window * outside)
+  let settle_us = 0
+  if last_out > $start
+    let settle_us = (last_out - $start) * 1e6
+  end
+  echo "settle_us = $&settle_us"
   let code = code + 1
 end
 .endc
