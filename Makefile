@@ -60,9 +60,9 @@ crossings-doc: venv
 
 # datasheet curves at tt, slow and fast, committed as PNG with their generator
 curves: venv netlists layout
-	for corner in tt slow fast; do $(SIGNOFF_ENV) signoff sim sweeps/curves.toml curves --corner $$corner -j 1 --out build/curves/$$corner || exit 1; done
+	for corner in tt slow fast; do $(SIGNOFF_ENV) signoff sim sweeps/curves.toml curves cm_range --corner $$corner -j 1 --out build/curves/$$corner || exit 1; done
 	mkdir -p build/curves/runs
-	for corner in tt slow fast; do rm -rf build/curves/runs/$$corner; cp -r build/curves/$$corner/spec/curves/$$corner build/curves/runs/$$corner; done
+	for corner in tt slow fast; do rm -rf build/curves/runs/$$corner; mkdir -p build/curves/runs/$$corner; cp build/curves/$$corner/spec/curves/$$corner/*.txt build/curves/$$corner/spec/cm_range/$$corner/*.txt build/curves/runs/$$corner/; done
 	$(BIN)/python -m sweeps.curves build/curves/runs doc
 
 pending:

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 CORNERS = (("tt", "tt, 0.80 V, 27 C", "#1f5fa8"), ("slow", "ss, 0.72 V, 0 C, wcs", "#c0392b"),
            ("fast", "ff, 0.88 V, 85 C, bcs", "#2e8b57"))
 MAX_BYTES = 120_000
+CM_LIMIT_PCT = 4.0
 
 
 class CurveError(Exception):
@@ -35,15 +36,41 @@ def read_columns(path, count):
     return scale, [data[:, 2 * index + 1] for index in range(count)]
 
 
+def cm_window(shift, error, limit=CM_LIMIT_PCT):
+    """The source-CM shifts (mV) around zero between which the output CM error stays within limit (%)."""
+    shift, error = np.asarray(shift, float), np.abs(np.asarray(error, float))
+    if len(shift) < 3 or np.any(np.diff(shift) <= 0) or not shift[0] < 0 < shift[-1]:
+        raise CurveError("the source CM steps must rise through zero")
+    centre = int(np.argmin(np.abs(shift)))
+    if error[centre] > limit:
+        raise CurveError(f"the output CM error is {error[centre]:.2f}% at half supply, outside {limit:g}%")
+    edges = []
+    for step in (-1, 1):
+        index = centre
+        while 0 <= index + step < len(shift) and error[index + step] <= limit:
+            index += step
+        if not 0 <= index + step < len(shift):
+            edges.append(shift[index])
+            continue
+        inside, outside = index, index + step
+        fraction = (limit - error[inside]) / (error[outside] - error[inside])
+        edges.append(shift[inside] + fraction * (shift[outside] - shift[inside]))
+    return edges[0], edges[1]
+
+
 def plot(runs, folder, label):
-    """Write gain_phase.png and noise_density.png from the curves runs of the three corners."""
-    response, density = {}, {}
+    """Write gain_phase.png, noise_density.png and cm_range.png from the runs of the three corners."""
+    response, density, common = {}, {}, {}
     for corner, _, _ in CORNERS:
         run = runs / corner
         print(f"curves: reading {run}")
         frequency, (gain, phase) = read_columns(run / "response.txt", 2)
         response[corner] = frequency, gain, np.unwrap(np.radians(phase), period=2 * np.pi)
         density[corner] = read_columns(run / "density.txt", 1)
+        shift, (error, _) = read_columns(run / "cm_range.txt", 2)
+        low, high = cm_window(shift, error)
+        print(f"curves: {corner} output CM within {CM_LIMIT_PCT:g}% for source CM from {low:+.0f} to {high:+.0f} mV")
+        common[corner] = shift, error
 
     # gain and phase
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), sharex=True)
@@ -74,6 +101,20 @@ def plot(runs, folder, label):
     axes.legend(fontsize=8)
     axes.set_title(f"Input-referred noise density, {label}", fontsize=10)
     write(figure, folder / "noise_density.png")
+
+    # output CM error against the source CM
+    figure, axes = plt.subplots(figsize=(6.0, 3.6))
+    for corner, name, colour in CORNERS:
+        shift, error = common[corner]
+        axes.plot(shift, error, color=colour, marker="o", markersize=3, label=name)
+    for level in (-CM_LIMIT_PCT, CM_LIMIT_PCT):
+        axes.axhline(level, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("source CM minus half supply (mV)")
+    axes.set_ylabel("output CM error (% of vref)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"Output CM error against the input CM, {label}", fontsize=10)
+    write(figure, folder / "cm_range.png")
 
 
 def write(figure, path):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sweeps.curves import CurveError, read_columns
+from sweeps.curves import CurveError, cm_window, read_columns
 
 
 def write_table(path, frequency, *vectors):
@@ -37,3 +37,27 @@ def test_garbled_or_missing_tables_fail(tmp_path):
     (tmp_path / "text.txt").write_text("1 2\nthree four\n")
     with pytest.raises(CurveError, match="cannot read"):
         read_columns(tmp_path / "text.txt", 1)
+
+
+def test_cm_window_interpolates_both_edges():
+    shift = np.arange(-150.0, 151.0, 25.0)
+    error = 0.04 * shift + 0.5
+    low, high = cm_window(shift, error)
+    print(f"window {low:.1f} to {high:.1f} mV")
+    assert low == pytest.approx(-112.5) and high == pytest.approx(87.5)
+
+    # the same window with the error's sign turned over
+    assert cm_window(shift, -error) == pytest.approx((-112.5, 87.5))
+
+    # a window wider than the steps ends at the last step
+    assert cm_window(shift, 0.001 * shift) == pytest.approx((-150.0, 150.0))
+
+
+def test_cm_window_rejects_bad_steps():
+    shift = np.arange(-150.0, 151.0, 25.0)
+    with pytest.raises(CurveError, match="half supply"):
+        cm_window(shift, np.full(len(shift), 5.0))
+    with pytest.raises(CurveError, match="rise through zero"):
+        cm_window(shift[::-1], np.zeros(len(shift)))
+    with pytest.raises(CurveError, match="rise through zero"):
+        cm_window(shift[7:], np.zeros(len(shift) - 7))
