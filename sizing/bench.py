@@ -11,8 +11,8 @@ import numpy as np
 
 from . import SizingError
 from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
-from .netlist import (POSITIONS, channel_lines, expand_includes, model_nets, net_capacitance, read_load, read_ota,
-                      read_testbus, spice_number, wire_loads)
+from .netlist import (POSITIONS, channel_lines, core_wires, device_form, expand_includes, model_nets, net_capacitance,
+                      read_load, read_ota, read_testbus, spice_number)
 from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
                       ota_noise, outer_loop, power_by_position)
 from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
@@ -74,10 +74,10 @@ def skewed_corners(corners):
             for process in SKEWED_PROCESSES for vdd in supplies for temp in temps]
 
 
-def run_everything(name, work, header, netlist, vref_path, channel, bus, corners):
+def run_everything(name, work, header, netlist, vref_path, channel, bus, corners, pre_layout=None):
     """Run this corner's unit and mismatch decks, the other corners' unit decks and the bb_ota testbench."""
     named = channel[2]
-    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus)]
+    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus, pre_layout)]
     jobs += mismatch_jobs(work / "tables" / name, header)
     rewritten = []
     for corner in corners:
@@ -86,7 +86,7 @@ def run_everything(name, work, header, netlist, vref_path, channel, bus, corners
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(corner_header(header.read_text(), corner))
             rewritten.append(corner["name"])
-            jobs.append(unit_job(work / "tables" / corner["name"], path, named, vref_path, bus))
+            jobs.append(unit_job(work / "tables" / corner["name"], path, named, vref_path, bus, pre_layout))
     jobs += [("closed", work / "bench", closed_loop_deck(header, netlist, vref_path, channel, bus)),
              ("open", work / "bench", open_loop_deck(header, netlist, vref_path, channel, bus))]
     progress(f"running {len(jobs)} ngspice decks, two at a time")
@@ -307,7 +307,8 @@ def main():
     stage1, stage2, nets = read_ota("".join((started / path).read_text() + "\n" for path in CELL_FILES))
     netlist_text = expand_includes(netlist)
     capacitance = net_capacitance(netlist_text, "bb_ota", model_nets(nets))
-    inputs, input_cross, vref_wire = wire_loads(stage1, stage2, nets, capacitance)
+    wires = core_wires(nets, capacitance)
+    pre_layout = device_form(netlist_text, "bb_ota")
     bus = read_testbus(netlist_text)
 
     # read the channel's wires and output load
@@ -315,17 +316,19 @@ def main():
     named = channel[2]
     wire = {key: spice_number(named[key][2].split()[3]) for key in ("cwire_op", "cwire_ip") if key in named}
     load_width, load_length = read_load(named)
-    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0),
-                          wire.get("cwire_ip", 0.0) + (inputs["ip"] + inputs["im"]) / 2, 0.0,
-                          load_width, load_length, input_cross, vref_wire)
+    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0), wire.get("cwire_ip", 0.0), 0.0,
+                          load_width, load_length, wires)
     corners = specification_corners(name, float(told["SIGNOFF_VDD"]), float(told["SIGNOFF_TEMP"]))
     skewed = skewed_corners(corners)
-    print_wires(stage1, stage2, inputs, input_cross, vref_wire, capacitance)
+    print_wires(wires, capacitance)
+    if pre_layout is not None:
+        note(f"bb_ota of the simulated netlist gives each finger as a device with pre_layout={pre_layout:g}, so the unit "
+             "tables split the kit cells' fingers the same way")
 
     # run every deck
     os.chdir(work)
     rewritten = run_everything(name, work, header, netlist, (started / VREF).resolve(), channel, bus,
-                               corners + skewed)
+                               corners + skewed, pre_layout)
 
     # write and read back the tables
     progress("writing and reading the tables")
@@ -362,16 +365,12 @@ def main():
     figure("bench_cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
 
 
-def print_wires(stage1, stage2, inputs, input_cross, vref_wire, capacitance):
+def print_wires(wires, capacitance):
     """The wire capacitance that the model takes from the simulated netlist."""
-    for label, stage in (("s1", stage1), ("s2", stage2)):
-        for port in ("op", "om", "cm", "feed", "g6"):
-            figure(f"wire_{label}_{port}_ff", stage.wire_caps.get(port, 0.0) * 1e15)
-        figure(f"wire_{label}_cross_ff", stage.cross_c * 1e15)
-    figure("wire_ip_ff", inputs["ip"] * 1e15)
-    figure("wire_im_ff", inputs["im"] * 1e15)
-    figure("wire_input_cross_ff", input_cross * 1e15)
-    figure("wire_vref_ff", vref_wire * 1e15)
+    for label, value in sorted(wires.ground.items()):
+        figure(f"wire_{label}_ff", value * 1e15)
+    for (first, second), value in sorted(wires.between.items()):
+        figure(f"wire_{first}_{second}_ff", value * 1e15)
     if capacitance.resistors:
         note(f"bb_ota of the simulated netlist holds {capacitance.resistors} resistors; the model takes only the "
              "capacitance on its own nets")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .netlist import KIT_STRENGTHS, element, spice_number, subcircuits
+from .netlist import KIT_STRENGTHS, MOS_MODELS, element, spice_number, subcircuits
 from .stages import PIN_C, PIN_R
 from .spice import read_columns, write_complex
 from .tables import write_table
@@ -46,6 +46,34 @@ def kit_cells(library, strengths):
             raise SizingError(f"the kit's cell SPICE has no {name}")
         blocks.append(match[0])
     return "\n".join(blocks) + "\n"
+
+
+def as_extracted(cells_text, pre_layout):
+    """Kit cells with every finger split into a device of its own, as an extraction gives them.
+
+    Each finger takes its share of the width and the junction areas and perimeters, so the totals stay
+    the kit's, and every device carries the pre_layout value of the extracted netlist.
+    """
+    lines = []
+    for line in cells_text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or words[-1].lower() in (".ends",):
+            lines.append(line)
+            continue
+        name, nodes, model, parameters = element(line)
+        if model not in MOS_MODELS:
+            lines.append(line)
+            continue
+        fingers = round(spice_number(parameters.get("ng", "1")))
+        missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in parameters]
+        if fingers < 1 or missing:
+            raise SizingError(f"kit device {name} gives {fingers} fingers and lacks {' '.join(missing) or 'nothing'}")
+        shared = {key: spice_number(parameters[key]) / fingers for key in ("w", "ad", "as", "pd", "ps")}
+        for finger in range(fingers):
+            lines.append(f"{name}_{finger} {' '.join(nodes)} {model} w={shared['w']:.6g} l={parameters['l']} ng=1 "
+                         f"ad={shared['ad']:.6g} as={shared['as']:.6g} pd={shared['pd']:.6g} ps={shared['ps']:.6g} "
+                         f"pre_layout={pre_layout:g}")
+    return "\n".join(lines) + "\n"
 
 
 def unit_devices(library):
@@ -274,11 +302,14 @@ def corner_header(header, corner):
     return "\n".join(lines) + "\n"
 
 
-def unit_job(folder, header_path, channel_named, vref_path, bus):
+def unit_job(folder, header_path, channel_named, vref_path, bus, pre_layout=None):
+    """The unit deck of one corner; with pre_layout, the kit cells take the form of an extraction."""
     library = kit_library()
-    deck = unit_deck(header_path, kit_cells(library, KIT_STRENGTHS), unit_devices(library), channel_named, vref_path,
-                     bus)
-    return ("unit", folder, deck)
+    cells_text, devices = kit_cells(library, KIT_STRENGTHS), unit_devices(library)
+    if pre_layout is not None:
+        cells_text = as_extracted(cells_text, pre_layout)
+        devices = {model: f"{parameters} pre_layout={pre_layout:g}" for model, parameters in devices.items()}
+    return ("unit", folder, unit_deck(header_path, cells_text, devices, channel_named, vref_path, bus))
 
 
 def mismatch_jobs(folder, header_path):

@@ -109,9 +109,6 @@ def element(line):
 class Stage:
     name: str
     positions: dict
-    wire_caps: dict = field(default_factory=dict)
-    wire_resistors: list = field(default_factory=list)
-    cross_c: float = 0.0
 
     def units(self, position):
         return sum(self.positions[position])
@@ -127,22 +124,14 @@ def read_stage(subckts, name):
     if ports != STAGE_PORTS:
         raise SizingError(f"{name} has the ports {' '.join(ports)}, not {' '.join(STAGE_PORTS)}")
     positions = {position: [] for position in POSITIONS}
-    wire_caps, wire_resistors = {}, []
 
-    # sort lines into positions and wire loads
+    # sort instances into positions; wires count from the simulated netlist
     for line in body:
         if line.startswith("."):
             raise SizingError(f"{name}: unexpected control line {line.split()[0]}")
         instance, nodes, model, parameters = element(line)
         if model is None:
-            value = spice_number(parameters["value"])
-            if instance[0].lower() == "c":
-                if "vss" not in nodes:
-                    raise SizingError(f"{name}: wire capacitor {instance} is not to vss")
-                node = nodes[0] if nodes[1] == "vss" else nodes[1]
-                wire_caps[node] = wire_caps.get(node, 0.0) + value
-            else:
-                wire_resistors.append((instance, nodes[0], nodes[1], value))
+            spice_number(parameters["value"])
             continue
         if _DUMMY.match(instance):
             if nodes != ["vss", "vdd", "vdd", "vss"]:
@@ -163,11 +152,11 @@ def read_stage(subckts, name):
     empty = [position.upper() for position, strengths in positions.items() if not strengths]
     if empty:
         raise SizingError(f"{name}: no instance in position {', '.join(empty)}")
-    return Stage(name, positions, wire_caps, wire_resistors)
+    return Stage(name, positions)
 
 
 def read_ota(text):
-    """The two stages of bb_ota, with the wire capacitors of the cell text, and the bb_ota net of each stage port."""
+    """The two stages of bb_ota and the bb_ota net of each stage port."""
     subckts = subcircuits(text)
     if "bb_ota" not in subckts:
         raise SizingError("the netlist has no subcircuit bb_ota")
@@ -270,55 +259,70 @@ def net_capacitance(text, cell, model_nets):
     return NetCapacitance(to_ground, between, seen, resistors)
 
 
-def wire_loads(stage1, stage2, nets, capacitance):
-    """Give each stage the wire capacitance of its nets; returns the input's and vref's ({ip, im}, cross, vref)."""
-    owner = {}
-    for label, stage in (("s1", stage1), ("s2", stage2)):
-        stage.wire_caps = {}
-        stage.cross_c = 0.0
-    for port in ("op", "om", "cm", "feed", "g6"):
-        owner[nets["s1"][port]] = (stage1, port)
-    for port in ("op", "om", "cm", "feed", "g6"):
-        owner.setdefault(nets["s2"][port], (stage2, port))
-    inputs = {nets["s1"]["ip"]: "ip", nets["s1"]["im"]: "im"}
-    vref = nets["s1"]["vref"]
-    input_caps, vref_c, input_cross = {"ip": 0.0, "im": 0.0}, 0.0, 0.0
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-    # loads to ground
-    for net, value in capacitance.to_ground.items():
-        if net in owner:
-            stage, port = owner[net]
-            stage.wire_caps[port] = stage.wire_caps.get(port, 0.0) + value
-        elif net in inputs:
-            input_caps[inputs[net]] += value
-        elif net == vref:
-            vref_c += value
 
-    # a pair on both sides of one stage or of the input stays a cross capacitance; any other pair loads both nets
-    for (first, second), value in capacitance.between.items():
-        if first in owner and second in owner and owner[first][0] is owner[second][0] \
-                and {owner[first][1], owner[second][1]} == {"op", "om"}:
-            owner[first][0].cross_c += value
+def device_form(text, cell):
+    """The pre_layout value of a cell's own MOS devices, or None where the cell holds kit cells only.
+
+    An extraction gives every finger as a device of its own, with pre_layout=0 because it carries the
+    wiring capacitance itself. Devices of several fingers or of mixed pre_layout values fail, because no
+    unit table can stand for them.
+    """
+    found = set()
+    for instance, nodes, model, parameters in flat_elements(subcircuits(text), cell):
+        if model not in MOS_MODELS:
             continue
-        if {first, second} == set(inputs):
-            input_cross += value
-            continue
-        for net in (first, second):
-            if net in owner:
-                stage, port = owner[net]
-                stage.wire_caps[port] = stage.wire_caps.get(port, 0.0) + value
-            elif net in inputs:
-                input_caps[inputs[net]] += value
-            elif net == vref:
-                vref_c += value
-    return input_caps, input_cross, vref_c
+        if spice_number(parameters.get("ng", "1")) != 1:
+            raise SizingError(f"{cell}: device {instance} has {parameters['ng']} fingers, not one as an extraction "
+                              "gives them")
+        found.add(spice_number(parameters.get("pre_layout", "1")))
+    if len(found) > 1:
+        raise SizingError(f"{cell}: its devices mix pre_layout values {', '.join(f'{value:g}' for value in sorted(found))}")
+    return found.pop() if found else None
+
+
+# the model's label of each stage port that it carries
+_LABELS = {("s1", "ip"): "ip", ("s1", "im"): "im", ("s1", "vref"): "vref"}
+_LABELS |= {(stage, port): f"{stage[1]}{port}" for stage in ("s1", "s2") for port in ("op", "om", "cm", "feed", "g6")}
+
+
+def net_labels(nets):
+    """{bb_ota net: model label} of the nets that the model carries; stage 2's inputs are stage 1's outputs."""
+    labels = {}
+    for (stage, port), label in _LABELS.items():
+        net = nets[stage][port]
+        if labels.setdefault(net, label) != label:
+            raise SizingError(f"bb_ota: net {net} is both {labels[net]} and {label} of the model")
+    return labels
 
 
 def model_nets(nets):
     """The bb_ota nets that the model carries."""
-    found = {nets["s1"][port] for port in ("ip", "im", "op", "om", "cm", "feed", "g6", "vref")}
-    found |= {nets["s2"][port] for port in ("op", "om", "cm", "feed", "g6")}
-    return found
+    return set(net_labels(nets))
+
+
+@dataclass
+class Wires:
+    """Wire capacitance of bb_ota under the model's labels (ip, im, vref, 1op, 1om, 1cm, 1feed, 1g6 and the same
+    for stage 2): to ground on one label, and between two labels, each pair sorted."""
+    ground: dict = field(default_factory=dict)
+    between: dict = field(default_factory=dict)
+
+    def on(self, label):
+        """Every capacitance that touches a label."""
+        return self.ground.get(label, 0.0) + sum(value for pair, value in self.between.items() if label in pair)
+
+
+def core_wires(nets, capacitance):
+    """The wires of a net_capacitance of bb_ota under the model's labels."""
+    labels = net_labels(nets)
+    ground = {labels[net]: value for net, value in capacitance.to_ground.items()}
+    between = {}
+    for (first, second), value in capacitance.between.items():
+        pair = tuple(sorted((labels[first], labels[second])))
+        between[pair] = between.get(pair, 0.0) + value
+    return Wires(ground, between)
 
 
 def channel_lines(text):

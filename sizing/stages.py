@@ -7,7 +7,7 @@ import numpy as np
 from . import SizingError
 from .model import (Network, beta_for_bias, common_mode_gain, differential_gain, eps2, eps4, loop_factor,
                     offset_output, reference_gain)
-from .netlist import KIT_STRENGTHS, Stage
+from .netlist import KIT_STRENGTHS, Stage, Wires
 
 BOLTZMANN = 1.380649e-23
 
@@ -84,9 +84,6 @@ class Corner:
         return self.unit.g / self.unit.go
 
 
-_NODES = {"op": "o", "om": "o", "cm": "c", "feed": "f", "g6": "g"}
-
-
 def corner_from_tables(name, unit_table, passives, temp, vref=None):
     cells = {}
     for strength in KIT_STRENGTHS:
@@ -114,7 +111,8 @@ class Surroundings:
     """What the OTA sees in the channel and its bench.
 
     load_c is the bench's load on each output and load_width, load_length the channel's own cap_cmim
-    load (m). input_cross_c is a capacitance between the OTA inputs and vref_wire_c one on vref.
+    load (m). output_wire_c and input_wire_c are the channel's wires on each output and input, between_c
+    a capacitance to ground on each stage-1 output, and wires the capacitance inside bb_ota.
     """
     source_r: float
     load_c: float
@@ -123,8 +121,7 @@ class Surroundings:
     between_c: float
     load_width: float = 0.0
     load_length: float = 0.0
-    input_cross_c: float = 0.0
-    vref_wire_c: float = 0.0
+    wires: Wires = field(default_factory=Wires)
 
 
 def output_load(corner, around):
@@ -153,18 +150,46 @@ def make_stage(name, units, template=None):
             positions[position] = list(count)
         else:
             positions[position] = [1] * int(count)
-    if template is None:
-        return Stage(name, positions)
-    return Stage(name, positions, dict(template.wire_caps), list(template.wire_resistors), template.cross_c)
+    return Stage(name, positions)
 
 
-def _wire_caps(stage):
-    caps = {"o": 0.0, "c": 0.0, "f": 0.0, "g": 0.0}
-    for node, value in stage.wire_caps.items():
-        if node not in _NODES:
-            raise SizingError(f"{stage.name}: wire capacitor on node {node}, which the model does not know")
-        caps[_NODES[node]] += value
-    return caps
+# each wire label's node in the CM half circuit, and its node and side in the differential one, where the
+# CM-only nets are at AC ground
+CM_NODE = {"ip": "x", "im": "x", "vref": "r", "1op": "1o", "1om": "1o", "1cm": "1c", "1feed": "1f", "1g6": "1g",
+           "2op": "2o", "2om": "2o", "2cm": "2c", "2feed": "2f", "2g6": "2g"}
+DM_NODE = {"ip": ("x", 1), "im": ("x", -1), "1om": ("y", 1), "1op": ("y", -1), "2om": ("z", 1), "2op": ("z", -1)}
+
+
+def stamp_cm_wires(network, wires):
+    """Both sides merged: a capacitor between two nets of one node drops out, any other pair is a branch."""
+    for label, value in wires.ground.items():
+        network.shunt(CM_NODE[label], c=value)
+    for (first, second), value in wires.between.items():
+        if CM_NODE[first] != CM_NODE[second]:
+            network.branch(CM_NODE[first], CM_NODE[second], c=value)
+
+
+def stamp_dm_wires(network, wires):
+    """One side of the differential half circuit.
+
+    A capacitor and its mirror share the half circuit, so each counts half. One between the two sides of
+    a node is its own mirror and sees twice the voltage, so it counts twice.
+    """
+    for label, value in wires.ground.items():
+        if label in DM_NODE:
+            network.shunt(DM_NODE[label][0], c=value / 2)
+    for (first, second), value in wires.between.items():
+        one, other = DM_NODE.get(first), DM_NODE.get(second)
+        if one is None and other is None:
+            continue
+        if one is None or other is None:
+            network.shunt((one or other)[0], c=value / 2)
+        elif one[0] == other[0]:
+            network.shunt(one[0], c=2 * value)
+        elif one[1] == other[1]:
+            network.branch(one[0], other[0], c=value / 2)
+        else:
+            network.cross(one[0], other[0], c=value / 2)
 
 
 def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=None, cm_c=0.0):
@@ -174,7 +199,6 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     vref_node the I7 gates are. cm_c is what hangs on the cm port from outside the stage, such as the test bus.
     """
     cell = {position: cells_of(stage, corner, position) for position in stage.positions}
-    wires = _wire_caps(stage)
     o, c, f, g = (prefix + name for name in "ocfg")
     gain_pair = cell["i1"] + cell["i1b"]
     feedback_pair = cell["i6"] + cell["i6b"]
@@ -183,7 +207,7 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     # stamp the output pair
     network.shunt(o, gain_pair.go + feedback_pair.go,
                   gain_pair.cout + feedback_pair.cout - feedback_pair.cmiller
-                  + estimator_pair.cin - estimator_pair.cmiller + wires["o"])
+                  + estimator_pair.cin - estimator_pair.cmiller)
     network.branch(o, g, c=feedback_pair.cmiller)
     network.branch(o, c, c=estimator_pair.cmiller)
     network.inverter(g, o, feedback_pair.g)
@@ -197,14 +221,14 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     network.shunt(c, estimator_pair.go + cell["i3"].g + cell["i3"].go,
                   estimator_pair.cout - estimator_pair.cmiller
                   + cell["i3"].cin + cell["i3"].cout - 2 * cell["i3"].cmiller
-                  + cell["i4"].cin - cell["i4"].cmiller + wires["c"] + cm_c)
+                  + cell["i4"].cin - cell["i4"].cmiller + cm_c)
     network.branch(c, f, c=cell["i4"].cmiller)
     network.inverter(o, c, estimator_pair.g)
 
     # stamp the feed node
     network.shunt(f, cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go,
                   cell["i4"].cout - cell["i4"].cmiller + cell["i5"].cin + cell["i5"].cout
-                  - 2 * cell["i5"].cmiller + cell["i7"].cout + wires["f"])
+                  - 2 * cell["i5"].cmiller + cell["i7"].cout)
     network.inverter(c, f, cell["i4"].g)
     if vref_node:
         network.shunt(f, c=-cell["i7"].cmiller)
@@ -213,7 +237,7 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
         network.inverter(vref_node, f, cell["i7"].g)
 
     # stamp the I6 gates past the strap
-    network.shunt(g, 0.0, feedback_pair.cin - feedback_pair.cmiller + wires["g"])
+    network.shunt(g, 0.0, feedback_pair.cin - feedback_pair.cmiller)
 
 
 def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
@@ -258,7 +282,8 @@ def cm_frame(corner, around, broken, code="00"):
     network.shunt("x", 2 / (corner.r_in + around.source_r / 2), 2 * around.input_wire_c)
     network.shunt("w", 0.0, 2 * output_load(corner, around))
     network.branch("w", "x", g=2 / corner.r_f, c=2 * corner.c_f)
-    network.shunt("r", 1 / corner.r_vref, corner.c_vref + around.vref_wire_c)
+    network.shunt("r", 1 / corner.r_vref, corner.c_vref)
+    stamp_cm_wires(network, around.wires)
 
     # connect the selected node to the pin; its gate's on capacitance replaces the off one
     network.shunt("p", 1 / PIN_R, PIN_C)
@@ -303,31 +328,29 @@ def dm_network(stage1, stage2, corner, around):
     """
     one = {position: cells_of(stage1, corner, position) for position in stage1.positions}
     two = {position: cells_of(stage2, corner, position) for position in stage2.positions}
-    wires1, wires2 = _wire_caps(stage1), _wire_caps(stage2)
     network = Network(["x", "y", "z", "w"])
 
     # stamp the input node
     network.shunt("x", 1 / (corner.r_in + around.source_r / 2),
-                  around.input_wire_c + 2 * around.input_cross_c + one["i1"].cin - one["i1"].cmiller)
+                  around.input_wire_c + one["i1"].cin - one["i1"].cmiller)
     network.branch("x", "y", c=one["i1"].cmiller)
     network.inverter("x", "y", one["i1"].g)
 
     # stamp the stage-1 output
     network.shunt("y", one["i1"].go + one["i6"].go,
                   one["i1"].cout - one["i1"].cmiller + one["i6"].cout + one["i2b"].cin
-                  + two["i1b"].cin - two["i1b"].cmiller
-                  + wires1["o"] / 2 + 2 * stage1.cross_c + around.between_c)
+                  + two["i1b"].cin - two["i1b"].cmiller + around.between_c)
     network.cross("y", "z", c=two["i1b"].cmiller)
 
     # stamp the core output
     network.shunt("z", two["i1"].go + two["i6"].go,
-                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin + wires2["o"] / 2
-                  + 2 * stage2.cross_c)
+                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin)
     network.inverter("y", "z", -two["i1"].g)
 
-    # stamp the network side
+    # stamp the network side and the wires inside the core
     network.shunt("w", 0.0, output_load(corner, around))
     network.branch("w", "x", g=1 / corner.r_f, c=corner.c_f)
+    stamp_dm_wires(network, around.wires)
     return network
 
 

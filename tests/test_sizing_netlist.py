@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from sizing import SizingError
-from sizing.netlist import (bus_instance, channel_lines, code_levels, expand_includes, kit_strength, model_nets,
-                            net_capacitance, read_load, read_ota, read_testbus, spice_number, subcircuits, wire_loads)
+from sizing.netlist import (bus_instance, channel_lines, code_levels, core_wires, device_form, expand_includes,
+                            kit_strength, model_nets, net_capacitance, net_labels, read_load, read_ota, read_testbus,
+                            spice_number, subcircuits)
 from sizing.simulate import closed_loop_deck, open_loop_deck
 
 CASES = Path(__file__).parent / "cases"
@@ -44,13 +45,12 @@ def test_stage_ports_map_to_the_ota_nets():
 def test_wire_loads_of_the_schematic():
     stage1, stage2, nets = read_ota(ota_text())
     capacitance = net_capacitance(ota_text(), "bb_ota", model_nets(nets))
-    inputs, cross, vref = wire_loads(stage1, stage2, nets, capacitance)
+    wires = core_wires(nets, capacitance)
 
     # the stage's own 15 fF on each output and bb_ota's 10 fF between the stages
-    assert stage1.wire_caps == approx({"g6": 20e-15, "op": 25e-15, "om": 25e-15, "cm": 5e-15})
-    assert stage2.wire_caps == approx({"g6": 5e-15, "op": 10e-15, "om": 10e-15})
-    assert stage1.cross_c == 0 and stage2.cross_c == 0
-    assert inputs == {"ip": 0.0, "im": 0.0} and cross == 0 and vref == 0
+    assert wires.ground == approx({"1g6": 20e-15, "1op": 25e-15, "1om": 25e-15, "1cm": 5e-15, "2g6": 5e-15,
+                                   "2op": 10e-15, "2om": 10e-15})
+    assert wires.between == {}
     assert capacitance.resistors == 0
 
 
@@ -58,18 +58,16 @@ def test_wire_loads_of_a_flat_extraction():
     stage1, stage2, nets = read_ota(ota_text())
     flat = (CASES / "sizing_ota_flat.spice").read_text()
     capacitance = net_capacitance(flat, "bb_ota", model_nets(nets))
-    inputs, cross, vref = wire_loads(stage1, stage2, nets, capacitance)
-    print(f"stage 1 {stage1.wire_caps}, stage 2 {stage2.wire_caps}")
+    wires = core_wires(nets, capacitance)
+    print(f"to ground {wires.ground}, between {wires.between}")
 
-    # a capacitor to a supply, the substrate or an inner net loads its model net; one between a stage's
-    # outputs stays a cross capacitance, and one between two other model nets loads both
-    assert stage1.wire_caps == approx({"op": 12.5e-15, "om": 11e-15, "cm": 4e-15, "feed": 2e-15, "g6": 2e-15})
-    assert stage1.cross_c == approx(3e-15)
-    assert stage2.wire_caps == approx({"op": 8.5e-15, "om": 6e-15, "cm": 2.5e-15, "g6": 1.5e-15})
-    assert stage2.cross_c == approx(5e-15)
-    assert inputs == approx({"ip": 3e-15, "im": 3.5e-15})
-    assert cross == approx(2e-15)
-    assert vref == approx(6e-15)
+    # a capacitor to a supply, the substrate or an inner net loads its model net; one between two model
+    # nets stays a pair under the model's labels
+    assert wires.ground == approx({"1op": 12e-15, "1om": 11e-15, "1cm": 4e-15, "2op": 8e-15, "2om": 6e-15,
+                                   "2cm": 2.5e-15, "2g6": 1.5e-15, "ip": 3e-15, "im": 3.5e-15, "vref": 6e-15})
+    assert wires.between == approx({("1om", "1op"): 3e-15, ("1feed", "1g6"): 2e-15, ("2om", "2op"): 5e-15,
+                                    ("im", "ip"): 2e-15, ("1op", "2op"): 0.5e-15})
+    assert wires.on("1op") == approx(15.5e-15) and wires.on("1g6") == approx(2e-15)
     assert capacitance.resistors == 0
 
     # the inner net of the flat netlist is no model net and carries only its own load
@@ -83,6 +81,33 @@ def test_wire_loads_of_a_flat_extraction():
         net_capacitance(flat.replace("feed2", "feed2_x"), "bb_ota", model_nets(nets))
     with pytest.raises(SizingError, match="no subcircuit bb_ota"):
         net_capacitance(flat.replace("bb_ota", "bb_core"), "bb_ota", model_nets(nets))
+
+
+def test_each_model_net_has_one_label():
+    stage1, stage2, nets = read_ota(ota_text())
+    labels = net_labels(nets)
+    assert labels["o1p"] == "1op" and labels["o1m"] == "1om" and labels["op"] == "2op" and labels["vref"] == "vref"
+    assert labels["g6_1"] == "1g6" and labels["feed2"] == "2feed" and labels["ip"] == "ip"
+    assert len(set(labels.values())) == len(labels) == 13
+
+    # a net that is two different model nodes fails
+    nets["s2"]["cm"] = nets["s1"]["cm"]
+    with pytest.raises(SizingError, match="net cm1 is both 1cm and 2cm"):
+        net_labels(nets)
+
+
+def test_device_form_follows_the_extraction():
+    flat = (CASES / "sizing_ota_flat.spice").read_text()
+    assert device_form(flat, "bb_ota") == 0
+    assert device_form(ota_text(), "bb_ota") is None
+    first = "X0 o1m ip vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1"
+    assert first in flat
+    assert device_form(flat.replace(" pre_layout=0", ""), "bb_ota") == 1
+    with pytest.raises(SizingError, match="mix pre_layout values 0, 1"):
+        device_form(flat.replace(first + " ad=1.4e-13 as=1.95e-13 pd=1.125e-06 ps=1.65e-06 pre_layout=0",
+                                 first + " ad=1.4e-13 as=1.95e-13 pd=1.125e-06 ps=1.65e-06", 1), "bb_ota")
+    with pytest.raises(SizingError, match="X0 has 4 fingers"):
+        device_form(flat.replace(first, first.replace("ng=1", "ng=4"), 1), "bb_ota")
 
 
 def test_included_netlist_is_read_and_the_first_definition_counts(tmp_path):
@@ -147,7 +172,6 @@ def test_wrong_kit_name_fails():
     ("XI4_0 feed cm vdd vss sg13g2_inv_1", "XI4_0 feed om vdd vss sg13g2_inv_1", "position I4 needs feed cm"),
     ("XI4_0 feed cm vdd vss sg13g2_inv_1", "XSPARE_0 feed cm vdd vss sg13g2_inv_1", "names no position"),
     ("XI5_0 feed feed vdd vss sg13g2_inv_1\nXI5_1 feed feed vdd vss sg13g2_inv_1\n", "", "no instance in position I5"),
-    ("Cwire_g6 g6 vss 20f", "Cwire_g6 g6 feed 20f", "not to vss"),
     ("Xstage2 o1p o1m op om", "Xstage2 o1m o1p op om", "must drive stage 2's inputs"),
 ])
 def test_broken_netlists_fail(old, new, says):
