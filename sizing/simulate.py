@@ -10,9 +10,11 @@ from .stages import PIN_C, PIN_R
 
 SOURCE_R = 1e3
 LOAD_C = 1e-12
-SETTLE_S = 10e-6
+# The transient starts from the operating point and only confirms it, so it stays short. On the extracted
+# core a 10 us run at 5 ns steps took 18 s of the bench's 60.
+SETTLE_S = 4e-6
 WINDOW_S = 2e-6
-STEP_S = 5e-9
+STEP_S = 20e-9
 RIPPLE_LIMIT_V = 1e-3
 AC_RANGE = "dec 20 1e3 1e10"
 
