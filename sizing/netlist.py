@@ -107,8 +107,11 @@ def element(line):
 
 @dataclass
 class Stage:
+    """Kit-cell strengths of each position; levels holds the stage's own CM error (% of vref) by corner
+    name where the sizing procedure has solved it."""
     name: str
     positions: dict
+    levels: dict = field(default_factory=dict, compare=False, repr=False)
 
     def units(self, position):
         return sum(self.positions[position])

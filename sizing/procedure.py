@@ -9,14 +9,18 @@ from typing import Callable
 import numpy as np
 
 from . import SizingError
-from .model import beta_for_bias, frequency_grid, loop_figures, loop_gains, network_peak
+from .model import frequency_grid, loop_figures, loop_gains, network_peak
 from .netlist import KIT_STRENGTHS
 from .predict import bandwidth, noise_density, power_by_position
 from .spice import progress
 from .stages import (TEST_CODES, closed_loop_gain, cm_assemble, cm_frame, cm_stage_part, dc_first,
-                     dc_second, dm_network, effective_open_loop, make_stage, output_levels)
+                     dc_second, dm_network, effective_open_loop, make_stage, output_levels, own_errors)
 
 MARGIN_DEG = 55.0
+
+# The skewed corners keep 5 degrees over the 45-degree rows of the stab testbench, because the extracted
+# wiring between the stage-1 outputs leaves the differential loop short of 55 degrees at sf, 0.88 V and 0 C.
+SKEWED_MARGIN_DEG = 50.0
 NOISE_BUDGET = 50e-9
 GAIN_FLOOR_DB = 4.0
 MIN_INSTANCES = 16
@@ -44,8 +48,10 @@ LOAD_SIDES_UM = tuple(range(10, 76))
 OUTER_PEAK_DB = -4.0
 
 # The cm testbench draws no mismatch, so a pair may take half of the 4% row and leave the rest to the
-# mismatch of I3 and I5 (below) and of the other positions. The skewed corners keep the same share.
+# mismatch of I3 and I5 (below) and of the other positions. The skewed corners run without mismatch, against
+# the 4% of the cm row and of the startup testbench's band for both stages, so they take 3%.
 CM_ERROR_PCT = 2.0
+SKEWED_CM_ERROR_PCT = 3.0
 
 # I3 and I5 carry only the common mode. One inv_1 there (7.2 mV of trip sigma at tt) moves the output
 # CM by 1 to 4 mV for lambda from 3 down to 1, against the 16 mV that 4% of vref allows.
@@ -70,6 +76,11 @@ PAIR_CHECKS = 400
 # The outer loop's estimate from one row and one column of pairs lies within 0.8 dB of the whole network
 # (300 random pairs at 58 um), so a pair is checked when its estimate comes within 1 dB of the bound.
 SCREEN_SLACK_DB = 1.0
+
+# The estimate runs only in the frames (corner and test code) where the middle pair's outer loop comes
+# within this of its worst frame. Code 10 at the low supply is the worst nearly everywhere, and a frame
+# left out only lets more pairs through to the full check, which holds every frame.
+PROBE_DB = 3.0
 
 
 @dataclass
@@ -118,10 +129,18 @@ def with_load(around, side):
     return dataclasses.replace(around, load_width=side, load_length=side)
 
 
-def choose_reference(stage, corner):
-    """I7 units from equation 10, beta = 2 lambda eps2, rounded to whole inv_1 units."""
-    beta = beta_for_bias(corner.gain, stage.ratio("i2", "i3"))
-    return max(1, round(beta * stage.units("i4")))
+def choose_reference(stage, corners):
+    """I7 units that hold the stage's own CM nearest vref at its worst corner, its input at vref.
+
+    Equation 10 (beta = 2 lambda eps2) makes the reference gain 1, but the trip point's distance from
+    vref still reaches the output. With the input at vref the error is zero where
+    beta rho eps4 = 1 + 2 lambda rho eps2 eps4 + 2/A, about one unit of beta rho above equation 10, and the
+    whole-unit count nearest that at every corner is taken.
+    """
+    sevens = np.arange(1, RATIO_MAX * stage.units("i5") + 1)
+    errors = np.array([own_errors(stage, corner, sevens) for corner in corners])
+    best = int(np.argmin(np.max(np.abs(errors), axis=0)))
+    return int(sevens[best]), {corner.name: float(errors[number, best]) for number, corner in enumerate(corners)}
 
 
 def estimator_units(stage):
@@ -137,9 +156,12 @@ def fits_share(stage):
     return estimator_units(stage) <= estimator_limit(stage) * (1 + 1e-9)
 
 
-def _trial(stage, corner, i2, i3, i4, i5):
+def _trial(stage, corners, i2, i3, i4, i5):
     trial = with_units(stage, stage.name, i2=i2, i2b=i2, i3=i3, i4=i4, i5=i5)
-    return with_units(trial, stage.name, i7=choose_reference(trial, corner))
+    sevens, levels = choose_reference(trial, corners)
+    trial = with_units(trial, stage.name, i7=sevens)
+    trial.levels = levels
+    return trial
 
 
 @dataclass
@@ -194,29 +216,29 @@ def broken_rule(trial, corners, rules):
 
 
 def preference(stage):
-    """The larger lambda wins, then rho, then beta, and among equal ratios the fewer units."""
-    return stage.ratio("i2", "i3"), stage.ratio("i4", "i5"), stage.ratio("i7", "i4"), -estimator_units(stage)
+    """The larger lambda wins, then rho, and among equal ratios the fewer units."""
+    return stage.ratio("i2", "i3"), stage.ratio("i4", "i5"), -estimator_units(stage)
 
 
-def ranked(stage, corners, rules):
+def ranked(stage, corners, rules, levels=None):
     """Every estimator within the ratio limit and the share that keeps the rules at every corner given, best first.
 
-    I7 follows equation 10 at the first corner. For each I3 and I5, rho rises from 1, and at each rho
-    lambda rises until BROKEN_STEPS steps in a row break a rule. Rho stops after BROKEN_STEPS values
-    in a row with no lambda kept.
+    I7 holds the stage's own CM at the corners of levels (those given by default). For each I3 and I5,
+    rho rises from 1, and at each rho lambda rises until BROKEN_STEPS steps in a row break a rule. Rho
+    stops after BROKEN_STEPS values in a row with no lambda kept.
     """
-    first = corners[0]
+    levels = list(levels or corners)
     found = []
     for i3 in DIODE_UNITS:
         for i5 in DIODE_UNITS:
             empty = 0
             for i4 in range(i5, RATIO_MAX * i5 + 1):
-                lowest = _trial(stage, first, 1, i3, i4, i5)
+                lowest = _trial(stage, levels, 1, i3, i4, i5)
                 if lowest.units("i7") >= RATIO_MAX * i5 or not fits_share(lowest) or empty >= BROKEN_STEPS:
                     break
                 kept = misses = 0
                 for i2 in range(1, RATIO_MAX * i3 + 1):
-                    trial = _trial(stage, first, i2, i3, i4, i5)
+                    trial = _trial(stage, levels, i2, i3, i4, i5)
                     if trial.units("i7") >= RATIO_MAX * i5 or not fits_share(trial) or misses >= BROKEN_STEPS:
                         break
                     if broken_rule(trial, corners, rules) is None:
@@ -228,11 +250,17 @@ def ranked(stage, corners, rules):
     return sorted(found, key=preference, reverse=True)
 
 
-class PairFrames:
-    """The CM frames of the channel at the margin corners, which every pair of stages shares."""
+def margin_floors(corners, skewed=()):
+    """{corner name: the margin it must keep}."""
+    return {corner.name: MARGIN_DEG for corner in corners} | {corner.name: SKEWED_MARGIN_DEG for corner in skewed}
 
-    def __init__(self, corners, around):
-        self.corners = list(corners)
+
+class PairFrames:
+    """The CM frames of the channel at the margin and skewed corners, which every pair of stages shares."""
+
+    def __init__(self, corners, around, skewed=()):
+        self.floors = margin_floors(corners, skewed)
+        corners = self.corners = list(corners) + list(skewed)
         self.loops = {(corner.name, loop, code): cm_frame(corner, around, loop, code) for corner in corners
                       for loop in ("cm1", "cm2") for code in TEST_CODES}
         self.outer = {(corner.name, code): cm_frame(corner, around, "outer", code) for corner in corners
@@ -247,12 +275,18 @@ class PairFrames:
                   for corner in self.corners]
         return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
 
-    def broken(self, first, second):
+    def broken(self, first, second, probes=()):
         """The first of the outer loop and the two margins that a pair breaks in any test code, or None; first
         and second hold each stage's (G, C) by corner name.
 
-        The outer loop's sampled peaks come first, because they end most of the pairs that fail.
+        The outer loop's sampled peaks come first, in the frames of probes before the rest, because they
+        end most of the pairs that fail.
         """
+        if probes:
+            loops = loop_gains([cm_assemble(self.outer[key], first[key[0]], second[key[0]]) for key in probes],
+                               OUTER_GRID)
+            if np.max(np.abs(loops)) > 10 ** (OUTER_PEAK_DB / 20):
+                return "outer loop"
         outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
                  for corner in self.corners for code in TEST_CODES]
         loops = loop_gains(outer, OUTER_GRID)
@@ -260,29 +294,38 @@ class PairFrames:
             return "outer loop"
         breaks = [cm_assemble(self.loops[corner.name, loop, code], first[corner.name], second[corner.name])
                   for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
-        if any(margin_of(loop) < MARGIN_DEG for loop in loop_gains(breaks, SCREEN_GRID)):
+        floors = [self.floors[corner.name] for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
+        if any(margin_of(loop) < floor for loop, floor in zip(loop_gains(breaks, SCREEN_GRID), floors)):
             return "margin"
         if max(screened_peaks(outer, OUTER_PEAK_DB, loops)) > OUTER_PEAK_DB:
             return "outer loop"
         return None
 
-    def estimate(self, firsts, seconds):
-        """Outer-loop peak in dB of every pair of stages, worst code and corner, from one row and one column.
+    def probes(self, first, second):
+        """The (corner name, code) of every frame where the outer loop of one pair comes within PROBE_DB of its
+        worst; first and second hold each stage's (G, C) by corner name."""
+        keys = list(self.outer)
+        loops = loop_gains([cm_assemble(self.outer[key], first[key[0]], second[key[0]]) for key in keys], OUTER_GRID)
+        peaks = 20 * np.log10(np.max(np.abs(loops), axis=1))
+        return [key for key, peak in zip(keys, peaks) if peak >= np.max(peaks) - PROBE_DB]
+
+    def estimate(self, firsts, seconds, keys=None):
+        """Outer-loop peak in dB of every pair of stages, worst of the frames keys, from one row and one column.
 
         The loop is close to the product of a stage-1 factor and a stage-2 factor, so each pair is taken
         as its stage 1 beside a middle stage 2, times its stage 2 beside a middle stage 1, over both middles.
-        firsts and seconds hold lists of (G, C) by corner name.
+        firsts and seconds hold lists of (G, C) by corner name, and keys the (corner name, code) of the
+        frames, every frame by default.
         """
         middle1, middle2 = len(firsts[self.corners[0].name]) // 2, len(seconds[self.corners[0].name]) // 2
         worst = None
-        for corner in self.corners:
-            ones, twos = firsts[corner.name], seconds[corner.name]
-            for code in TEST_CODES:
-                frame = self.outer[corner.name, code]
-                row = np.abs(_gains([cm_assemble(frame, one, twos[middle2]) for one in ones]))
-                column = np.abs(_gains([cm_assemble(frame, ones[middle1], two) for two in twos]))
-                peak = np.max(row[:, None, :] * column[None, :, :] / row[middle1][None, None, :], axis=2)
-                worst = peak if worst is None else np.maximum(worst, peak)
+        for name, code in keys or list(self.outer):
+            ones, twos = firsts[name], seconds[name]
+            frame = self.outer[name, code]
+            row = np.abs(_gains([cm_assemble(frame, one, twos[middle2]) for one in ones]))
+            column = np.abs(_gains([cm_assemble(frame, ones[middle1], two) for two in twos]))
+            peak = np.max(row[:, None, :] * column[None, :, :] / row[middle1][None, None, :], axis=2)
+            worst = peak if worst is None else np.maximum(worst, peak)
         return 20 * np.log10(worst)
 
 
@@ -292,21 +335,23 @@ def _gains(breaks, chunk=200):
 
 
 class PairSearch:
-    """Both estimators for the given gain positions, searched once for the output CM and then at each load.
+    """Both estimators for the given gain positions, searched once for the CM levels and then at each load.
 
     Stage 1 keeps its priority: the pair whose stage 1 ranks highest wins, and beside that stage 1 the
-    highest-ranked stage 2. Each stage's candidates keep their own margin beside the other stage's
-    smallest estimator, with the largest load given, where a margin is widest. A pair must keep the
-    output CM and stage 1's CM at every corner given and the output CM at the skewed ones, which no
-    load changes. At a load it must then keep both margins beside each other and the outer loop, each
-    in every test code. A pair whose estimated outer loop lies more than SCREEN_SLACK_DB over the bound
-    is not checked.
+    highest-ranked stage 2. I7 of each candidate holds the stage's own CM at every corner, the skewed
+    ones too. Each stage's candidates keep their own CM within the bounds and their own margin beside
+    the other stage's smallest estimator, with the largest load given, where a margin is widest. A pair
+    must keep both stages' CM at every corner, which no load changes. At a load it must then keep both
+    margins beside each other and the outer loop at every corner, the skewed ones too, each in every
+    test code. A pair whose estimated outer loop lies more than SCREEN_SLACK_DB over the bound is not
+    checked.
     """
 
     def __init__(self, first, second, corners, around, skewed=()):
-        self.corners = list(corners)
+        self.corners, self.skewed = list(corners), list(skewed)
+        levels = self.corners + self.skewed
         frames = PairFrames(corners, around)
-        smallest = {number: {corner.name: cm_stage_part(_trial(stage, corners[0], 1, 1, 1, 1), corner, number)
+        smallest = {number: {corner.name: cm_stage_part(_trial(stage, levels, 1, 1, 1, 1), corner, number)
                              for corner in corners} for number, stage in ((1, first), (2, second))}
 
         def own_margin(number):
@@ -315,40 +360,50 @@ class PairSearch:
                             number, {corner.name: cm_stage_part(trial, corner, number) for corner in corners},
                             smallest[3 - number]))
 
-        self.ones, self.twos = ranked(first, corners, [own_margin(1)]), ranked(second, corners, [own_margin(2)])
-        if not self.ones or not self.twos:
-            raise SizingError(f"{(second if self.ones else first).name}: no estimator keeps {MARGIN_DEG:g} "
-                              f"degrees of CM-loop margin within {ESTIMATOR_SHARE:g} of the gain units")
-        progress(f"pairing {len(self.ones)} stage-1 and {len(self.twos)} stage-2 estimators for the output CM")
+        def own_level(name, group, bound):
+            return Rule(name, f"its own CM within {bound:g}%", high=bound, corners=group,
+                        measure=lambda trial, at: [abs(trial.levels[corner.name]) for corner in at])
 
-        # solve the output CM of every stage 2 beside each stage 1 at once
-        parts = {corner.name: [dc_second(two, corner) for two in self.twos] for corner in self.corners + list(skewed)}
+        rules = {number: [rule for rule in (own_level("own cm error", self.corners, CM_ERROR_PCT),
+                                            own_level("own skewed cm error", self.skewed, SKEWED_CM_ERROR_PCT))
+                          if rule.corners] + [own_margin(number)] for number in (1, 2)}
+        self.ones = ranked(first, corners, rules[1], levels)
+        self.twos = ranked(second, corners, rules[2], levels)
+        if not self.ones or not self.twos:
+            raise SizingError(f"{(second if self.ones else first).name}: no estimator keeps its own CM and "
+                              f"{MARGIN_DEG:g} degrees of CM-loop margin within {ESTIMATOR_SHARE:g} of the gain units")
+        progress(f"pairing {len(self.ones)} stage-1 and {len(self.twos)} stage-2 estimators for the CM levels")
+
+        # solve both stages' CM of every stage 2 beside each stage 1 at once
+        parts = {corner.name: [dc_second(two, corner) for two in self.twos] for corner in levels}
         self.reasons = np.full((len(self.ones), len(self.twos)), None, object)
         for row, one in enumerate(self.ones):
-            for name, group in (("skewed cm error", skewed), ("cm error", corners)):
+            for prefix, group, bound in (("skewed ", self.skewed, SKEWED_CM_ERROR_PCT), ("", self.corners, CM_ERROR_PCT)):
                 for corner in group:
                     middle, output = output_levels(dc_first(one, corner, around), parts[corner.name], corner)
-                    self.reasons[row, np.abs(output - corner.vref) / corner.vref * 100 > CM_ERROR_PCT] = name
-                    if group is corners:
-                        self.reasons[row, np.abs(middle - corner.vref) / corner.vref * 100 > CM_ERROR_PCT] = \
-                            "stage-1 cm error"
+                    self.reasons[row, np.abs(output - corner.vref) / corner.vref * 100 > bound] = prefix + "cm error"
+                    self.reasons[row, np.abs(middle - corner.vref) / corner.vref * 100 > bound] = \
+                        prefix + "stage-1 cm error"
 
         # stamp the candidates that some pair keeps
         kept = self.reasons == None  # noqa: E711
         self.rows, self.columns = np.flatnonzero(kept.any(axis=1)), np.flatnonzero(kept.any(axis=0))
         self.firsts = {corner.name: {row: cm_stage_part(self.ones[row], corner, 1) for row in self.rows}
-                       for corner in corners}
+                       for corner in levels}
         self.seconds = {corner.name: {column: cm_stage_part(self.twos[column], corner, 2) for column in self.columns}
-                        for corner in corners}
+                        for corner in levels}
 
     def pair(self, around):
         """The best pair at the load of around, or SizingError."""
         if not len(self.rows):
             raise SizingError("no pair of estimators keeps the output CM and stage 1's CM at every corner")
-        frames = PairFrames(self.corners, around)
-        estimate = frames.estimate({name: [stamps[row] for row in self.rows] for name, stamps in self.firsts.items()},
-                                   {name: [stamps[column] for column in self.columns]
-                                    for name, stamps in self.seconds.items()})
+        frames = PairFrames(self.corners, around, self.skewed)
+        ones = {name: [stamps[row] for row in self.rows] for name, stamps in self.firsts.items()}
+        twos = {name: [stamps[column] for column in self.columns] for name, stamps in self.seconds.items()}
+        middle = {name: (stamps[len(stamps) // 2], twos[name][len(twos[name]) // 2]) for name, stamps in ones.items()}
+        probes = frames.probes({name: pair[0] for name, pair in middle.items()},
+                               {name: pair[1] for name, pair in middle.items()})
+        estimate = frames.estimate(ones, twos, probes)
         reasons = self.reasons.copy()
         screened = reasons[np.ix_(self.rows, self.columns)]
         screened[(screened == None) & (estimate > OUTER_PEAK_DB + SCREEN_SLACK_DB)] = "outer loop"  # noqa: E711
@@ -364,7 +419,8 @@ class PairSearch:
                     raise SizingError(f"no pair of estimators keeps every rule within the first {PAIR_CHECKS} "
                                       "pairs that keep the CM and come near the outer loop's bound")
                 reasons[row, column] = frames.broken({name: stamps[row] for name, stamps in self.firsts.items()},
-                                                     {name: stamps[column] for name, stamps in self.seconds.items()})
+                                                     {name: stamps[column] for name, stamps in self.seconds.items()},
+                                                     probes)
                 if reasons[row, column] is None:
                     passed["stage 2"].update(reasons[row, :column])
                     return Pairing(self.ones[row], self.twos[column], row, column, len(self.ones), len(self.twos),
@@ -422,13 +478,14 @@ def stage2_units(stage1, stage2, corners, around):
                       f"{NOISE_LIMIT * 1e9:g} nV/rtHz at every corner")
 
 
-def load_bounds(stage1, stage2, corners, around):
-    """Smallest load side (m) that keeps the differential margin at every corner, and largest that keeps the
-    bandwidth; None where no side does."""
+def load_bounds(stage1, stage2, corners, around, skewed=()):
+    """Smallest load side (m) that keeps the differential margin at every corner, the skewed ones too, and
+    largest that keeps the bandwidth at the margin corners; None where no side does."""
     sides = [side * 1e-6 for side in LOAD_SIDES_UM]
+    floors = margin_floors(corners, skewed)
     floor = next((side for side in sides
-                  if all(dm_margin(stage1, stage2, corner, with_load(around, side)) >= MARGIN_DEG
-                         for corner in corners)), None)
+                  if all(dm_margin(stage1, stage2, corner, with_load(around, side)) >= floors[corner.name]
+                         for corner in list(corners) + list(skewed))), None)
     ceiling = next((side for side in reversed(sides)
                     if all(bandwidth(stage1, stage2, corner, with_load(around, side)) >= BANDWIDTH_LIMIT
                            for corner in corners)), None)
@@ -436,8 +493,9 @@ def load_bounds(stage1, stage2, corners, around):
 
 
 def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
-    """The procedure, starting from the netlist's stages; equation 10 takes A of the first margin corner."""
+    """The procedure, starting from the netlist's stages; the loops and levels hold at the skewed corners too."""
     notes = []
+    judged, floors = list(margin_corners) + list(skewed), margin_floors(margin_corners, skewed)
 
     # size stage 1 from the noise budget
     required, strengths = stage1_strengths(noise_corners)
@@ -448,7 +506,7 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
     units, second = stage2_units(first, stage2, margin_corners, around)
 
     # bound the load by the differential margin and the bandwidth
-    floor, ceiling = load_bounds(first, second, margin_corners, around)
+    floor, ceiling = load_bounds(first, second, margin_corners, around, skewed)
     if floor is None or ceiling is None or floor > ceiling:
         raise SizingError(f"no output load keeps {MARGIN_DEG:g} degrees of differential margin and "
                           f"{BANDWIDTH_LIMIT / 1e6:g} MHz at every corner with {units} stage-2 units")
@@ -464,8 +522,8 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
             loaded = with_load(around, sides[index])
             try:
                 pairing = search.pair(loaded)
-                if min(dm_margin(pairing.stage1, pairing.stage2, corner, loaded)
-                       for corner in margin_corners) < MARGIN_DEG:
+                if any(dm_margin(pairing.stage1, pairing.stage2, corner, loaded) < floors[corner.name]
+                       for corner in judged):
                     raise SizingError(f"the chosen estimators lose the {MARGIN_DEG:g}-degree differential margin")
                 found[index] = pairing
             except SizingError as error:
@@ -500,10 +558,11 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
     words = {"margin": f"a {MARGIN_DEG:g}-degree margin", "outer loop": f"the outer loop's {OUTER_PEAK_DB:g} dB",
              "cm error": f"the output CM within {CM_ERROR_PCT:g}%",
              "stage-1 cm error": f"stage 1's CM within {CM_ERROR_PCT:g}%",
-             "skewed cm error": f"the output CM within {CM_ERROR_PCT:g}% at the skewed corners"}
+             "skewed cm error": f"the output CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners",
+             "skewed stage-1 cm error": f"stage 1's CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners"}
     for label, rank, count, other in (("stage 1", pairing.rank1, pairing.count1, "with any stage 2"),
                                       ("stage 2", pairing.rank2, pairing.count2, "beside the chosen stage 1")):
         held = ", ".join(f"{number} by {words[name]}" for name, number in pairing.passed[label].most_common())
-        notes.append(f"{label} takes candidate {rank + 1} of {count} that keep their own margin"
+        notes.append(f"{label} takes candidate {rank + 1} of {count} that keep their own CM and margin"
                      + (f"; the higher-ranked ones {other} miss {held}" if held else ""))
     return Choice(chosen1, chosen2, side, required, floor, ceiling, notes)

@@ -409,6 +409,26 @@ def _dc_stage(network, stage, corner, prefix, input_node, reference):
     return {f: -cell["i7"].g * reference}
 
 
+def own_errors(stage, corner, sevens):
+    """Output CM error of a stage alone in % of vref, its input held at vref, for each I7 count in sevens.
+
+    Every inverter is linearised about its trip point, as in common_mode_dc, and I7 takes inv_1 units.
+    With the input and I7 at vref, r = vref - trip, the output sits at trip + r (G6 G7 - G1 Gf) /
+    (G6 G4 k + Go Gf), where k = G2 / (Go2 + G3 + Go3) is the estimator's gain, Gf the conductance on
+    feed, and G1, G6, G2 and Go count both sides.
+    """
+    sevens = np.asarray(sevens, float)
+    cell = {position: cells_of(stage, corner, position) for position in stage.positions if position != "i7"}
+    unit = corner.cells[1]
+    offset = corner.vref - corner.trip
+    g1, g6 = cell["i1"].g + cell["i1b"].g, cell["i6"].g + cell["i6b"].g
+    output_g = cell["i1"].go + cell["i1b"].go + cell["i6"].go + cell["i6b"].go
+    estimator = (cell["i2"].g + cell["i2b"].g) / (cell["i2"].go + cell["i2b"].go + cell["i3"].g + cell["i3"].go)
+    feed_g = cell["i4"].go + cell["i5"].g + cell["i5"].go + sevens * unit.go
+    output = offset * (g6 * sevens * unit.g - g1 * feed_g) / (g6 * cell["i4"].g * estimator + output_g * feed_g)
+    return (output - offset) / corner.vref * 100
+
+
 def _currents(currents):
     right = np.zeros(len(DC_NODES))
     for node, current in currents.items():

@@ -46,6 +46,27 @@ def injection_files(folder, network, drive="f", load="g", name="cm1"):
         (folder / f"{name}_{suffix}.txt").write_text("\n".join(rows) + "\n")
 
 
+def hand_error(corner, n2, n3, n4, n5, n7):
+    """Own CM error in % of vref of a stage of inv_1 units with alpha = 1, its input and I7 at vref.
+
+    By hand from the three node equations: with f = n5 + (n4 + n5 + n7) / A on feed and the estimator's
+    gain k = 2 lambda eps2, the output moves (n7 - f) / (n4 k + 2 f / A) times vref - trip from the
+    trip point, whatever the gain units.
+    """
+    gain = corner.unit.g / corner.unit.go
+    lam = n2 / n3
+    k = 2 * lam / (1 + (2 * lam + 1) / gain)
+    f = n5 + (n4 + n5 + n7) / gain
+    offset = corner.vref - corner.trip
+    return (offset * (n7 - f) / (n4 * k + 2 * f / gain) - offset) / corner.vref * 100
+
+
+def hand_reference(corners, n2, n3, n4, n5):
+    """The I7 count from 1 to RATIO_MAX n5 whose worst own error over the corners is least."""
+    counts = range(1, procedure.RATIO_MAX * n5 + 1)
+    return min(counts, key=lambda n7: max(abs(hand_error(corner, n2, n3, n4, n5, n7)) for corner in corners))
+
+
 # single-stage rules, for searches of one stage beside a fixed other stage
 
 

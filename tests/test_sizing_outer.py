@@ -13,8 +13,8 @@ from sizing.netlist import Stage, channel_lines, read_testbus
 from sizing.predict import common_mode_error, outer_loop
 from sizing.simulate import closed_loop_deck, double_injection
 from sizing.stages import Surroundings, channel_cm_network
-from sizing_support import (CASES, GRID, approx, choose_estimator, injection_files, level_rule, outer_rule, peak_db,
-                             stage_rules, synthetic_corner)
+from sizing_support import (CASES, GRID, approx, choose_estimator, hand_reference, injection_files, level_rule,
+                             outer_rule, peak_db, stage_rules, synthetic_corner)
 
 AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
 
@@ -98,11 +98,6 @@ def hand_stage2_margin(one, two, corner):
 
     crossover = brentq(lambda frequency: magnitude(frequency) - 1, 1.0, 1e12)
     return 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles)
-
-
-def hand_reference(corner, n2, n3, n4):
-    lam = n2 / n3
-    return max(1, round(2 * lam / (1 + (2 * lam + 1) / corner.gain) * n4))
 
 
 # the model against the hand circuit
@@ -245,23 +240,23 @@ def stage2_search(monkeypatch):
     monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 4.0)
 
     # the synthetic loop peaks near -2.6 dB, so the bound is moved there
-    monkeypatch.setattr(procedure, "OUTER_PEAK_DB", -2.55)
+    monkeypatch.setattr(procedure, "OUTER_PEAK_DB", -2.6)
 
 
 def hand_stage2_choice(corners, with_outer=True):
-    """The largest lambda, then rho, then beta over every I2 and I4 with I3 = I5 = 2, I7 from the first corner,
-    by the margin and the mission-mode peak."""
-    one, first = counts(*STAGE1), corners[0]
+    """The largest lambda, then rho, then the fewest units over every I2 and I4 with I3 = I5 = 2, I7 holding the
+    own CM at every corner, by the margin and the mission-mode peak."""
+    one = counts(*STAGE1)
     checked, kept = [], []
     for i2 in range(1, procedure.RATIO_MAX * 2 + 1):
         for i4 in range(2, procedure.RATIO_MAX * 2 + 1):
-            i7 = hand_reference(first, i2, 2, i4)
+            i7 = hand_reference(corners, i2, 2, i4, 2)
             if i7 >= procedure.RATIO_MAX * 2:
                 break
             two = counts(8, i2, 2, i4, 2, i7)
             margin = min(hand_stage2_margin(one, two, corner) for corner in corners)
             peak = max(hand_peak(one, two, corner)[0] for corner in corners)
-            key = (i2 / 2, i4 / 2, i7 / i4, -(2 * i2 + 2 + i4 + 2 + i7))
+            key = (i2 / 2, i4 / 2, -(2 * i2 + 2 + i4 + 2 + i7))
             checked.append((key, margin, peak))
             if margin >= procedure.MARGIN_DEG and (peak <= procedure.OUTER_PEAK_DB or not with_outer):
                 kept.append((key, (i2, i4, i7)))
@@ -296,7 +291,7 @@ def test_outer_bound_stops_lambda(stage2_search):
 
     # the outer loop, not the margin, ends lambda
     first = stage("one", counts(*STAGE1))
-    raised = procedure._trial(chosen, corner, expected[0] + 1, 2, 2, 2)
+    raised = procedure._trial(chosen, [corner], expected[0] + 1, 2, 2, 2)
     assert procedure.broken_rule(raised, [corner], stage2_rules(first)) == "outer loop"
     alone, checked = hand_stage2_choice([corner], with_outer=False)
     assert alone[0] > expected[0]
@@ -333,7 +328,7 @@ def test_cm_error_bound_stops_lambda(monkeypatch):
     level = level_rule(lambda trial, corner: 0.5 * trial.ratio("i2", "i3"))
     chosen = choose_estimator(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner], rules[:1] + [level])
     assert chosen.units("i2") == 4
-    raised = procedure._trial(chosen, corner, 5, 2, 2, 2)
+    raised = procedure._trial(chosen, [corner], 5, 2, 2, 2)
     assert procedure.broken_rule(raised, [corner], rules[:1] + [level]) == "cm error"
     assert procedure.ranked(stage("two", counts(8, 1, 2, 2, 2, 2)), [corner],
                             [level_rule(lambda trial, corner: 5.0)]) == []

@@ -13,6 +13,7 @@ from sizing.netlist import Stage
 from sizing.stages import Surroundings, cm_network, corner_from_tables
 from sizing.tables import read_table
 from sizing_support import choose_estimator, margin_rule
+from sizing_support import hand_reference as support_reference
 
 CASES = Path(__file__).parent / "cases"
 NEXT_STAGE_C = 1.25e-12
@@ -46,10 +47,7 @@ def stage():
 
 
 def hand_reference(corner, n2, n3, n4, n5):
-    """I7 units from beta = 2 lambda eps2, rounded."""
-    lam = n2 / n3
-    beta = 2 * lam / (1 + (2 * lam + 1) / corner.gain)
-    return max(1, round(beta * n4))
+    return support_reference([corner], n2, n3, n4, n5)
 
 
 def hand_margin(corner, n2, n3, n4, n5, n7):
@@ -74,26 +72,25 @@ def hand_margin(corner, n2, n3, n4, n5, n7):
 
 
 def hand_choice(corners):
-    """Largest lambda at rho = 1, then largest rho, with I3 = I5 = 2 and I7 from the first corner."""
-    first = corners[0]
+    """Largest lambda at rho = 1, then largest rho, with I3 = I5 = 2 and I7 holding the own CM at every corner."""
     margins = []
     i2_best = None
     for i2 in range(1, procedure.RATIO_MAX * 2 + 1):
-        i7 = hand_reference(first, i2, 2, 2, 2)
+        i7 = support_reference(corners, i2, 2, 2, 2)
         worst = min(hand_margin(corner, i2, 2, 2, 2, i7) for corner in corners)
         margins.append(worst)
         if worst >= procedure.MARGIN_DEG:
             i2_best = i2
     i4_best = 2
     for i4 in range(3, procedure.RATIO_MAX * 2 + 1):
-        i7 = hand_reference(first, i2_best, 2, i4, 2)
+        i7 = support_reference(corners, i2_best, 2, i4, 2)
         if i7 >= procedure.RATIO_MAX * 2:
             break
         worst = min(hand_margin(corner, i2_best, 2, i4, 2, i7) for corner in corners)
         margins.append(worst)
         if worst >= procedure.MARGIN_DEG:
             i4_best = i4
-    return i2_best, i4_best, hand_reference(first, i2_best, 2, i4_best, 2), margins
+    return i2_best, i4_best, support_reference(corners, i2_best, 2, i4_best, 2), margins
 
 
 def run_procedure(corners):
@@ -154,7 +151,7 @@ def test_no_estimator_with_margin_fails(small_search, monkeypatch):
     monkeypatch.setattr(procedure, "MARGIN_DEG", 95.0)
     found, message = no_candidates(synthetic_corner())
     assert found == []
-    assert "no estimator keeps 95 degrees of CM-loop margin" in message
+    assert "no estimator keeps its own CM and 95 degrees of CM-loop margin" in message
 
 
 @pytest.mark.parametrize("noise_nv, strength, instances", [
@@ -177,7 +174,7 @@ def test_noisiest_corner_sets_stage1_in_either_order():
 def hand_share_choice(corner, diodes, limit_units):
     """The hand choice over I3 and I5 sizes with a cap on the estimator's units.
 
-    The key is lambda, rho, beta and then the fewest units, as in the procedure.
+    The key is lambda, rho and then the fewest units, as in the procedure.
     """
     best, margins = None, []
     for n3 in diodes:
@@ -206,7 +203,7 @@ def hand_share_choice(corner, diodes, limit_units):
                     i4_best = i4
             i7 = hand_reference(corner, i2_best, n3, i4_best, n5)
             units = 2 * i2_best + n3 + i4_best + n5 + i7
-            key = (i2_best / n3, i4_best / n5, i7 / i4_best, -units)
+            key = (i2_best / n3, i4_best / n5, -units)
             if best is None or key > best[0]:
                 best = (key, (i2_best, n3, i4_best, n5, i7))
     return best[1], margins
@@ -220,7 +217,7 @@ def broken_steps(chosen, corner):
     """What the next step of lambda (at rho = 1) and of rho breaks: the share or the margin."""
     i2, i3, i4, i5 = (chosen.units(position) for position in ("i2", "i3", "i4", "i5"))
     answers = []
-    for trial in (procedure._trial(chosen, corner, i2 + 1, i3, i5, i5), procedure._trial(chosen, corner, i2, i3, i4 + 1, i5)):
+    for trial in (procedure._trial(chosen, [corner], i2 + 1, i3, i5, i5), procedure._trial(chosen, [corner], i2, i3, i4 + 1, i5)):
         if not procedure.fits_share(trial):
             answers.append("share")
         else:
@@ -234,18 +231,18 @@ def test_share_bounds_the_estimator(monkeypatch):
     monkeypatch.setattr(procedure, "RATIO_MAX", 8)
     corner = synthetic_corner()
 
-    # the margin alone takes I2 = 3, which needs 17 units
+    # the margin alone takes I2 = 3, which needs 20 units with the I7 that holds the own CM
     monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 4.0)
     alone = run_procedure([corner])
-    assert chosen_units(alone) == (3, 2, 2, 2, 5)
-    assert procedure.estimator_units(alone) == 17
+    assert chosen_units(alone) == (3, 2, 2, 2, 8)
+    assert procedure.estimator_units(alone) == 20
     assert broken_steps(alone, corner) == ("margin", "margin")
 
-    # half of the 32 gain units leaves 16, so lambda stops at 1 and rho takes what is left
+    # half of the 32 gain units leaves 16, which holds lambda and rho at 1
     monkeypatch.setattr(procedure, "ESTIMATOR_SHARE", 0.5)
     expected, margins = hand_share_choice(corner, (2,), 16)
     print(f"hand choice within 16 units: I2, I3, I4, I5, I7 = {expected}")
-    assert expected == (2, 2, 3, 2, 5)
+    assert expected == (2, 2, 2, 2, 6)
     assert all(abs(margin - procedure.MARGIN_DEG) > 1.0 for margin in margins)
     chosen = run_procedure([corner])
     assert chosen_units(chosen) == expected
@@ -262,11 +259,11 @@ def test_single_unit_diodes_win_a_larger_lambda(monkeypatch):
 
     # within 12.8 units, I3 of 2 reaches lambda 0.5 and I3 of 1 reaches lambda 1
     monkeypatch.setattr(procedure, "DIODE_UNITS", (2,))
-    assert chosen_units(run_procedure([corner])) == hand_share_choice(corner, (2,), 12.8)[0] == (1, 2, 3, 2, 3)
+    assert chosen_units(run_procedure([corner])) == hand_share_choice(corner, (2,), 12.8)[0] == (1, 2, 2, 2, 4)
     monkeypatch.setattr(procedure, "DIODE_UNITS", (1, 2))
     expected, margins = hand_share_choice(corner, (1, 2), 12.8)
     print(f"hand choice with single-unit diodes: I2, I3, I4, I5, I7 = {expected}")
-    assert expected == (1, 1, 1, 1, 2)
+    assert expected == (1, 1, 1, 1, 3)
     assert all(abs(margin - procedure.MARGIN_DEG) > 1.0 for margin in margins)
     chosen = run_procedure([corner])
     assert chosen_units(chosen) == expected
