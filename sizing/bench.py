@@ -16,10 +16,12 @@ from .netlist import (POSITIONS, channel_lines, core_wires, device_form, expand_
 from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
                       ota_noise, outer_loop, power_by_position)
 from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
-                        MARGIN_DEG, OUTER_PEAK_DB, choose, estimator_limit, estimator_units, with_load)
+                        MARGIN_DEG, OUTER_PEAK_DB, SKEWED_CM_ERROR_PCT, SKEWED_MARGIN_DEG, choose, dm_margin,
+                        estimator_limit, estimator_units, margin, with_load)
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
-from .stages import TEST_CODES, Surroundings, cells_of, common_mode_dc, corner_from_tables, output_load, stage_equations
+from .stages import (TEST_CODES, Surroundings, cells_of, channel_cm_network, common_mode_dc, corner_from_tables,
+                     output_load, own_errors, stage_equations)
 
 LIMITS = Path("signoff/baseband.limits.toml")
 CHANNEL = Path("cells/bb_channel.spice")
@@ -172,8 +174,8 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
         else:
             note(f"the chosen {loop_name} loop stays below 0 dB ({dc_db:.1f} dB at DC), so it has no phase margin")
 
-    # predict the outer loop at every margin corner in its worst code, and the CM at the skewed corners
-    for corner in margin_corners:
+    # predict the outer loop at every corner in its worst code, and the CM and least margin at the skewed corners
+    for corner in margin_corners + skewed_state:
         peaks = {code: outer_loop(choice.stage1, choice.stage2, corner, loaded, code).peak_db for code in TEST_CODES}
         worst = max(peaks, key=peaks.get)
         figure(f"choice_cm_outer_peak_{corner.name}_db", peaks[worst])
@@ -182,12 +184,22 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
         levels = common_mode_error(choice.stage1, choice.stage2, corner, loaded)
         figure(f"choice_cm_err_{corner.name}_pct", levels["cm_err_pct"])
         figure(f"choice_cm1_err_{corner.name}_pct", levels["cm1_err_pct"])
+        margins = [margin(*channel_cm_network(choice.stage1, choice.stage2, corner, loaded, loop, code))
+                   for loop in ("cm1", "cm2") for code in TEST_CODES]
+        figure(f"choice_pm_least_{corner.name}_deg",
+               min(margins + [dm_margin(choice.stage1, choice.stage2, corner, loaded)]))
+
+    # show each stage's own CM error at its worst corner
+    for label, chosen in (("s1", choice.stage1), ("s2", choice.stage2)):
+        errors = [own_errors(chosen, corner, [chosen.units("i7")])[0] for corner in margin_corners + skewed_state]
+        figure(f"choice_{label}_own_cm_err_pct", max(errors, key=abs))
     figure("choice_differs", len(differs))
     used = ", ".join(corner.name for corner in margin_corners)
     note(f"the choice keeps {GAIN_FLOOR_DB + GAIN_MARGIN_DB:g} dB, {MARGIN_DEG:g} degrees on every loop and the outer "
-         f"CM loop's peak at {OUTER_PEAK_DB:g} dB in every test code, and both stages' CM within {CM_ERROR_PCT:g}% at {used}, "
-         f"the output CM within {CM_ERROR_PCT:g}% at the skewed corners, the noise budget at every corner and "
-         f"the estimator within {ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
+         f"CM loop's peak at {OUTER_PEAK_DB:g} dB in every test code, and both stages' CM within {CM_ERROR_PCT:g}% "
+         f"at {used}; at the skewed corners it keeps {SKEWED_MARGIN_DEG:g} degrees, the same outer loop and both "
+         f"stages' CM within {SKEWED_CM_ERROR_PCT:g}%; it keeps the noise budget at every corner and the estimator "
+         f"within {ESTIMATOR_SHARE:g} of the gain units; I7 holds each stage's own CM at every corner")
     if differs:
         note("the netlist differs from the choice in " + ", ".join(differs))
     for text in choice.notes:
