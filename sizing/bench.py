@@ -319,7 +319,7 @@ def main():
     stage1, stage2, nets = read_ota("".join((started / path).read_text() + "\n" for path in CELL_FILES))
     netlist_text = expand_includes(netlist)
     capacitance = net_capacitance(netlist_text, "bb_ota", model_nets(nets))
-    wires = core_wires(nets, capacitance)
+    wires = core_wires(nets, capacitance, stage1, stage2)
     pre_layout = device_form(netlist_text, "bb_ota")
     bus = read_testbus(netlist_text)
 

@@ -305,27 +305,81 @@ def model_nets(nets):
     return set(net_labels(nets))
 
 
+def stage_pins(stage, number):
+    """{model label: kit-cell instances of stage number (1 or 2) with a pin on it}; an instance with both pins
+    on one net counts once."""
+    ports = dict(zip(STAGE_PORTS, (["ip", "im"] if number == 1 else ["1op", "1om"])
+                     + [f"{number}{port}" for port in ("op", "om", "cm", "feed", "g6")] + ["vref", "vdd", "vss"]))
+    found = {}
+    for position, (output, control) in POSITIONS.items():
+        for label in {ports[output], ports[control]}:
+            found[label] = found.get(label, 0) + len(stage.positions[position])
+    return found
+
+
 @dataclass
 class Wires:
     """Wire capacitance of bb_ota under the model's labels (ip, im, vref, 1op, 1om, 1cm, 1feed, 1g6 and the same
-    for stage 2): to ground on one label, and between two labels, each pair sorted."""
+    for stage 2): to ground on one label, and between two labels, each pair sorted.
+
+    pins holds the kit-cell instances of each stage with a pin on each label in the netlist that was
+    extracted, {stage number: {label: count}}. With pins, the wires are shared out to the stages (share).
+    """
     ground: dict = field(default_factory=dict)
     between: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
 
     def on(self, label):
         """Every capacitance that touches a label."""
         return self.ground.get(label, 0.0) + sum(value for pair, value in self.between.items() if label in pair)
 
+    def share(self, number, stage):
+        """The wires that stage number (1 or 2) brings when it takes the place of the extracted one.
 
-def core_wires(nets, capacitance):
-    """The wires of a net_capacitance of bb_ota under the model's labels."""
+        Each label's wire is split among the instances with a pin on it, so a stage brings the share of
+        its own instances, scaled to its own count. A capacitor between two labels takes half its value
+        from each label. Without pins nothing is shared and the wires stay whole outside the stages.
+        """
+        if not self.pins:
+            return Wires()
+        own = stage_pins(stage, number)
+        totals = {label: sum(counts.get(label, 0) for counts in self.pins.values()) for label in _all_labels(self)}
+
+        def part(label):
+            return own.get(label, 0) / totals[label] if totals[label] else 0.0
+
+        ground = {label: value * part(label) for label, value in self.ground.items() if part(label)}
+        between = {pair: value * (part(pair[0]) + part(pair[1])) / 2 for pair, value in self.between.items()
+                   if part(pair[0]) or part(pair[1])}
+        return Wires(ground, between)
+
+    def whole(self, stage1, stage2):
+        """Every wire of a pair of stages: the shares of both, or the wires as extracted without pins."""
+        if not self.pins:
+            return self
+        first, second = self.share(1, stage1), self.share(2, stage2)
+        ground = {label: first.ground.get(label, 0.0) + second.ground.get(label, 0.0)
+                  for label in set(first.ground) | set(second.ground)}
+        between = {pair: first.between.get(pair, 0.0) + second.between.get(pair, 0.0)
+                   for pair in set(first.between) | set(second.between)}
+        return Wires(ground, between)
+
+
+def _all_labels(wires):
+    return set(wires.ground) | {label for pair in wires.between for label in pair}
+
+
+def core_wires(nets, capacitance, stage1=None, stage2=None):
+    """The wires of a net_capacitance of bb_ota under the model's labels, with the pins of the stages that
+    were extracted where they are given."""
     labels = net_labels(nets)
     ground = {labels[net]: value for net, value in capacitance.to_ground.items()}
     between = {}
     for (first, second), value in capacitance.between.items():
         pair = tuple(sorted((labels[first], labels[second])))
         between[pair] = between.get(pair, 0.0) + value
-    return Wires(ground, between)
+    pins = {1: stage_pins(stage1, 1), 2: stage_pins(stage2, 2)} if stage1 and stage2 else {}
+    return Wires(ground, between, pins)
 
 
 def channel_lines(text):

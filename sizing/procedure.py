@@ -351,13 +351,14 @@ class PairSearch:
         self.corners, self.skewed = list(corners), list(skewed)
         levels = self.corners + self.skewed
         frames = PairFrames(corners, around)
-        smallest = {number: {corner.name: cm_stage_part(_trial(stage, levels, 1, 1, 1, 1), corner, number)
+        wires = around.wires
+        smallest = {number: {corner.name: cm_stage_part(_trial(stage, levels, 1, 1, 1, 1), corner, number, wires)
                              for corner in corners} for number, stage in ((1, first), (2, second))}
 
         def own_margin(number):
             return Rule("margin", f"{MARGIN_DEG:g} degrees of CM-loop margin", low=MARGIN_DEG,
                         measure=lambda trial, _: frames.margins(
-                            number, {corner.name: cm_stage_part(trial, corner, number) for corner in corners},
+                            number, {corner.name: cm_stage_part(trial, corner, number, wires) for corner in corners},
                             smallest[3 - number]))
 
         def own_level(name, group, bound):
@@ -388,9 +389,10 @@ class PairSearch:
         # stamp the candidates that some pair keeps
         kept = self.reasons == None  # noqa: E711
         self.rows, self.columns = np.flatnonzero(kept.any(axis=1)), np.flatnonzero(kept.any(axis=0))
-        self.firsts = {corner.name: {row: cm_stage_part(self.ones[row], corner, 1) for row in self.rows}
+        self.firsts = {corner.name: {row: cm_stage_part(self.ones[row], corner, 1, wires) for row in self.rows}
                        for corner in levels}
-        self.seconds = {corner.name: {column: cm_stage_part(self.twos[column], corner, 2) for column in self.columns}
+        self.seconds = {corner.name: {column: cm_stage_part(self.twos[column], corner, 2, wires)
+                                      for column in self.columns}
                         for corner in levels}
 
     def pair(self, around):

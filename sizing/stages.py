@@ -251,13 +251,16 @@ def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
 CM_NODES = ["x", "1o", "1c", "1f", "1g", "2o", "2c", "2f", "2g", "w", "r", "p"]
 
 
-def cm_stage_part(stage, corner, number):
-    """(G, C) of stage number (1 or 2) alone in the CM half circuit of the channel."""
+def cm_stage_part(stage, corner, number, wires=None):
+    """(G, C) of stage number (1 or 2) alone in the CM half circuit of the channel, with its share of the
+    wires given."""
     network = Network(CM_NODES)
     if number == 1:
         stamp_stage(network, stage, corner, "1", "x", "r", corner.bus_cm1)
     else:
         stamp_stage(network, stage, corner, "2", "1o", "r", corner.bus_cm2)
+    if wires is not None:
+        stamp_cm_wires(network, wires.share(number, stage))
     return network.g, network.c
 
 
@@ -283,7 +286,8 @@ def cm_frame(corner, around, broken, code="00"):
     network.shunt("w", 0.0, 2 * output_load(corner, around))
     network.branch("w", "x", g=2 / corner.r_f, c=2 * corner.c_f)
     network.shunt("r", 1 / corner.r_vref, corner.c_vref)
-    stamp_cm_wires(network, around.wires)
+    if not around.wires.pins:
+        stamp_cm_wires(network, around.wires)
 
     # connect the selected node to the pin; its gate's on capacitance replaces the off one
     network.shunt("p", 1 / PIN_R, PIN_C)
@@ -316,8 +320,8 @@ def cm_assemble(frame, first, second):
 
 def channel_cm_network(stage1, stage2, corner, around, broken, code="00"):
     """CM half circuit of the whole channel with both sides merged, broken as cm_frame says."""
-    return cm_assemble(cm_frame(corner, around, broken, code), cm_stage_part(stage1, corner, 1),
-                       cm_stage_part(stage2, corner, 2))
+    return cm_assemble(cm_frame(corner, around, broken, code), cm_stage_part(stage1, corner, 1, around.wires),
+                       cm_stage_part(stage2, corner, 2, around.wires))
 
 
 def dm_network(stage1, stage2, corner, around):
@@ -350,7 +354,7 @@ def dm_network(stage1, stage2, corner, around):
     # stamp the network side and the wires inside the core
     network.shunt("w", 0.0, output_load(corner, around))
     network.branch("w", "x", g=1 / corner.r_f, c=corner.c_f)
-    stamp_dm_wires(network, around.wires)
+    stamp_dm_wires(network, around.wires.whole(stage1, stage2))
     return network
 
 
