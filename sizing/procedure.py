@@ -82,6 +82,13 @@ SCREEN_SLACK_DB = 1.0
 # left out only lets more pairs through to the full check, which holds every frame.
 PROBE_DB = 3.0
 
+# A pair other than the netlist's own must keep the outer loop and the CM margins with room to spare,
+# because its wires are shared out from another layout. Moving stage 2 from one estimator to the next
+# changed the coupling between cm2 and feed2 from 9.9 to 0.5 fF with the routing tracks, and its outer
+# loop read -4.0 dB from the other layout and -5.1 dB from its own (this bench at tt on two extracted cores).
+GUARD_DB = 1.0
+GUARD_DEG = 2.0
+
 
 @dataclass
 class Choice:
@@ -215,6 +222,10 @@ def broken_rule(trial, corners, rules):
     return None
 
 
+def same_units(stage, other):
+    return all(stage.units(position) == other.units(position) for position in stage.positions)
+
+
 def preference(stage):
     """The larger lambda wins, then rho, and among equal ratios the fewer units."""
     return stage.ratio("i2", "i3"), stage.ratio("i4", "i5"), -estimator_units(stage)
@@ -275,29 +286,33 @@ class PairFrames:
                   for corner in self.corners]
         return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
 
-    def broken(self, first, second, probes=()):
+    def broken(self, first, second, probes=(), guarded=False):
         """The first of the outer loop and the two margins that a pair breaks in any test code, or None; first
-        and second hold each stage's (G, C) by corner name.
+        and second hold each stage's (G, C) by corner name, and guarded asks for GUARD_DB and GUARD_DEG
+        to spare.
 
         The outer loop's sampled peaks come first, in the frames of probes before the rest, because they
         end most of the pairs that fail.
         """
+        bound = OUTER_PEAK_DB - (GUARD_DB if guarded else 0.0)
+        spare = GUARD_DEG if guarded else 0.0
         if probes:
             loops = loop_gains([cm_assemble(self.outer[key], first[key[0]], second[key[0]]) for key in probes],
                                OUTER_GRID)
-            if np.max(np.abs(loops)) > 10 ** (OUTER_PEAK_DB / 20):
+            if np.max(np.abs(loops)) > 10 ** (bound / 20):
                 return "outer loop"
         outer = [cm_assemble(self.outer[corner.name, code], first[corner.name], second[corner.name])
                  for corner in self.corners for code in TEST_CODES]
         loops = loop_gains(outer, OUTER_GRID)
-        if np.max(np.abs(loops)) > 10 ** (OUTER_PEAK_DB / 20):
+        if np.max(np.abs(loops)) > 10 ** (bound / 20):
             return "outer loop"
         breaks = [cm_assemble(self.loops[corner.name, loop, code], first[corner.name], second[corner.name])
                   for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
-        floors = [self.floors[corner.name] for loop in ("cm1", "cm2") for corner in self.corners for code in TEST_CODES]
+        floors = [self.floors[corner.name] + spare for loop in ("cm1", "cm2") for corner in self.corners
+                  for code in TEST_CODES]
         if any(margin_of(loop) < floor for loop, floor in zip(loop_gains(breaks, SCREEN_GRID), floors)):
             return "margin"
-        if max(screened_peaks(outer, OUTER_PEAK_DB, loops)) > OUTER_PEAK_DB:
+        if max(screened_peaks(outer, bound, loops)) > bound:
             return "outer loop"
         return None
 
@@ -343,12 +358,13 @@ class PairSearch:
     the other stage's smallest estimator, with the largest load given, where a margin is widest. A pair
     must keep both stages' CM at every corner, which no load changes. At a load it must then keep both
     margins beside each other and the outer loop at every corner, the skewed ones too, each in every
-    test code. A pair whose estimated outer loop lies more than SCREEN_SLACK_DB over the bound is not
-    checked.
+    test code, with GUARD_DB and GUARD_DEG to spare unless it is the pair of the stages given. A pair whose
+    estimated outer loop lies more than SCREEN_SLACK_DB over the bound is not checked.
     """
 
     def __init__(self, first, second, corners, around, skewed=()):
         self.corners, self.skewed = list(corners), list(skewed)
+        self.netlist = (first, second)
         levels = self.corners + self.skewed
         frames = PairFrames(corners, around)
         wires = around.wires
@@ -420,9 +436,11 @@ class PairSearch:
                 if checked > PAIR_CHECKS:
                     raise SizingError(f"no pair of estimators keeps every rule within the first {PAIR_CHECKS} "
                                       "pairs that keep the CM and come near the outer loop's bound")
+                guarded = not (same_units(self.ones[row], self.netlist[0])
+                               and same_units(self.twos[column], self.netlist[1]))
                 reasons[row, column] = frames.broken({name: stamps[row] for name, stamps in self.firsts.items()},
                                                      {name: stamps[column] for name, stamps in self.seconds.items()},
-                                                     probes)
+                                                     probes, guarded)
                 if reasons[row, column] is None:
                     passed["stage 2"].update(reasons[row, :column])
                     return Pairing(self.ones[row], self.twos[column], row, column, len(self.ones), len(self.twos),

@@ -32,6 +32,8 @@ def small(monkeypatch):
     monkeypatch.setattr(procedure, "CM_ERROR_PCT", 2.5)
     monkeypatch.setattr(procedure, "SKEWED_CM_ERROR_PCT", 3.0)
     monkeypatch.setattr(procedure, "SKEWED_MARGIN_DEG", 25.0)
+    monkeypatch.setattr(procedure, "GUARD_DB", 0.0)
+    monkeypatch.setattr(procedure, "GUARD_DEG", 0.0)
     corner = synthetic_corner()
     skewed = copy.deepcopy(corner)
     skewed.name, skewed.trip = "skewed", 0.43
@@ -198,3 +200,25 @@ def test_probes_take_the_frames_near_the_worst(small, monkeypatch):
     expected = [key for key, value in peaks.items() if value >= worst - procedure.PROBE_DB]
     assert sorted(frames.probes(*parts)) == sorted(expected)
     assert max(peaks, key=peaks.get) in expected and len(expected) < len(peaks)
+
+
+def test_pairs_other_than_the_netlist_keep_the_guard(small, monkeypatch):
+    corner, skewed = small
+    first, second = stage("one", 4), stage("two", 8)
+    search = procedure.PairSearch(first, second, [corner], AROUND, [skewed])
+    chosen = search.pair(AROUND)
+    peak = max(outer_loop(chosen.stage1, chosen.stage2, at, AROUND, code).peak_db
+               for code in TEST_CODES for at in (corner, skewed))
+    print(f"chosen pair at ranks {chosen.rank1}, {chosen.rank2}, outer peak {peak:.3f} dB")
+
+    # with a guard wider than the pair's room, no candidate is left ...
+    room = procedure.OUTER_PEAK_DB - peak
+    assert 0.02 < room < 1.0
+    monkeypatch.setattr(procedure, "GUARD_DB", room + 0.02)
+    with pytest.raises(SizingError, match="no pair of estimators keeps"):
+        procedure.PairSearch(first, second, [corner], AROUND, [skewed]).pair(AROUND)
+
+    # ... but the pair stays when the cells hold it, because its wires are then its own
+    netlist = procedure.PairSearch(chosen.stage1, chosen.stage2, [corner], AROUND, [skewed]).pair(AROUND)
+    assert procedure.same_units(netlist.stage1, chosen.stage1) and procedure.same_units(netlist.stage2, chosen.stage2)
+    assert not procedure.same_units(netlist.stage2, search.twos[0])
