@@ -18,8 +18,8 @@ XCf_p ip outm cap_cmim w=32.5e-6 l=32.5e-6 ; 1.590 pF, with 100 kOhm a 1.00 MHz 
 XCf_m im outp cap_cmim w=32.5e-6 l=32.5e-6 ; matches XCf_p
 
 * output loads
-XCload_p outp vss cap_cmim w=61e-6 l=61e-6 ; 5.6 pF makes the output the dominant pole of both modes
-XCload_m outm vss cap_cmim w=61e-6 l=61e-6 ; matches XCload_p
+XCload_p outp vss cap_cmim w=60e-6 l=60e-6 ; 5.4 pF, the smallest that keeps 55 degrees of differential margin
+XCload_m outm vss cap_cmim w=60e-6 l=60e-6 ; matches XCload_p
 
 * test pin pull-downs, so that open pins read mission mode
 XRpd_t0 t0 vss vss rhigh w=0.5e-6 l=42e-6 b=7 ; 1.0 MOhm

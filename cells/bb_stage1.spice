@@ -70,28 +70,40 @@ XI6B_14 op g6 vdd vss sg13g2_inv_4
 XI6B_15 op g6 vdd vss sg13g2_inv_4
 
 * CM estimator I2, I2' and I3
-XI2_0 cm op vdd vss sg13g2_inv_1 ; 5 units, lambda = 1.25 with I3: the largest that keeps the outer CM loop 5 dB under unity
-XI2_1 cm op vdd vss sg13g2_inv_1
-XI2_2 cm op vdd vss sg13g2_inv_1
-XI2_3 cm op vdd vss sg13g2_inv_1
-XI2_4 cm op vdd vss sg13g2_inv_1
-XI2B_0 cm om vdd vss sg13g2_inv_1 ; matches I2
-XI2B_1 cm om vdd vss sg13g2_inv_1
-XI2B_2 cm om vdd vss sg13g2_inv_1
-XI2B_3 cm om vdd vss sg13g2_inv_1
-XI2B_4 cm om vdd vss sg13g2_inv_1
-XI3_0 cm cm vdd vss sg13g2_inv_2 ; 4 units keep the cm pole above the loop with the test-bus gate's off capacitance on cm
+XI2_00 cm op vdd vss sg13g2_inv_1 ; 11 units, lambda = 2.75 with I3: the largest that keeps 55 degrees on the CM loops
+XI2_01 cm op vdd vss sg13g2_inv_1
+XI2_02 cm op vdd vss sg13g2_inv_1
+XI2_03 cm op vdd vss sg13g2_inv_1
+XI2_04 cm op vdd vss sg13g2_inv_1
+XI2_05 cm op vdd vss sg13g2_inv_1
+XI2_06 cm op vdd vss sg13g2_inv_1
+XI2_07 cm op vdd vss sg13g2_inv_1
+XI2_08 cm op vdd vss sg13g2_inv_1
+XI2_09 cm op vdd vss sg13g2_inv_1
+XI2_10 cm op vdd vss sg13g2_inv_1
+XI2B_00 cm om vdd vss sg13g2_inv_1 ; matches I2
+XI2B_01 cm om vdd vss sg13g2_inv_1
+XI2B_02 cm om vdd vss sg13g2_inv_1
+XI2B_03 cm om vdd vss sg13g2_inv_1
+XI2B_04 cm om vdd vss sg13g2_inv_1
+XI2B_05 cm om vdd vss sg13g2_inv_1
+XI2B_06 cm om vdd vss sg13g2_inv_1
+XI2B_07 cm om vdd vss sg13g2_inv_1
+XI2B_08 cm om vdd vss sg13g2_inv_1
+XI2B_09 cm om vdd vss sg13g2_inv_1
+XI2B_10 cm om vdd vss sg13g2_inv_1
+XI3_0 cm cm vdd vss sg13g2_inv_2 ; 4 units
 XI3_1 cm cm vdd vss sg13g2_inv_2
 
 * CMFB amplifier I4, I5 and reference inverter I7
-XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units: against the 32 I6 gates this makes feed the dominant CM pole
-XI4_1 feed cm vdd vss sg13g2_inv_1
-XI5_0 feed feed vdd vss sg13g2_inv_1 ; rho = 1
-XI5_1 feed feed vdd vss sg13g2_inv_1
-XI7_0 feed vref vdd vss sg13g2_inv_1 ; beta = 2, equation 10 at tt
+XI4_0 feed cm vdd vss sg13g2_inv_1 ; 1 unit, rho = 1
+XI5_0 feed feed vdd vss sg13g2_inv_1 ; 1 unit, which carries the common mode alone
+XI7_0 feed vref vdd vss sg13g2_inv_1 ; 6 units, beta = 6: holds the stage's own CM nearest vref at every corner
 XI7_1 feed vref vdd vss sg13g2_inv_1
 XI7_2 feed vref vdd vss sg13g2_inv_1
 XI7_3 feed vref vdd vss sg13g2_inv_1
+XI7_4 feed vref vdd vss sg13g2_inv_1
+XI7_5 feed vref vdd vss sg13g2_inv_1
 
 * dummies at the ends of the I1 and I6 rows
 XDUM_0 vss vdd vdd vss sg13g2_inv_4 ; one at each end of every matched row, off with Y on vss

@@ -2,7 +2,7 @@
 .subckt bb_stage2 ip im op om cm feed g6 vref vdd vss
 
 * gain inverters I1 (ip to om) and I1' (im to op)
-XI1_0 om ip vdd vss sg13g2_inv_4 ; 32 units, the fewest that keep 4.45 dB of gain at the slow corner
+XI1_0 om ip vdd vss sg13g2_inv_4 ; 32 units, the fewest that keep 4.4 dB of gain at the slow corner
 XI1_1 om ip vdd vss sg13g2_inv_4
 XI1_2 om ip vdd vss sg13g2_inv_4
 XI1_3 om ip vdd vss sg13g2_inv_4
@@ -38,37 +38,34 @@ XI6B_6 op g6 vdd vss sg13g2_inv_4
 XI6B_7 op g6 vdd vss sg13g2_inv_4
 
 * CM estimator I2, I2' and I3
-XI2_0 cm op vdd vss sg13g2_inv_1 ; 2 units, lambda = 2/3 with I3: the sizing procedure's choice
+XI2_0 cm op vdd vss sg13g2_inv_1 ; 5 units, lambda = 2.5 with I3: the largest that keeps stage 1's CM-loop margin
 XI2_1 cm op vdd vss sg13g2_inv_1
+XI2_2 cm op vdd vss sg13g2_inv_1
+XI2_3 cm op vdd vss sg13g2_inv_1
+XI2_4 cm op vdd vss sg13g2_inv_1
 XI2B_0 cm om vdd vss sg13g2_inv_1 ; matches I2
 XI2B_1 cm om vdd vss sg13g2_inv_1
-XI3_0 cm cm vdd vss sg13g2_inv_1 ; 3 units
+XI2B_2 cm om vdd vss sg13g2_inv_1
+XI2B_3 cm om vdd vss sg13g2_inv_1
+XI2B_4 cm om vdd vss sg13g2_inv_1
+XI3_0 cm cm vdd vss sg13g2_inv_1 ; 2 units
 XI3_1 cm cm vdd vss sg13g2_inv_1
-XI3_2 cm cm vdd vss sg13g2_inv_1
 
 * CMFB amplifier I4, I5 and reference inverter I7
-XI4_0 feed cm vdd vss sg13g2_inv_1 ; 9 units, rho = 3: the CM loop gain that holds the output CM at sf and fs
+XI4_0 feed cm vdd vss sg13g2_inv_1 ; 2 units, rho = 1
 XI4_1 feed cm vdd vss sg13g2_inv_1
-XI4_2 feed cm vdd vss sg13g2_inv_1
-XI4_3 feed cm vdd vss sg13g2_inv_1
-XI4_4 feed cm vdd vss sg13g2_inv_1
-XI4_5 feed cm vdd vss sg13g2_inv_1
-XI4_6 feed cm vdd vss sg13g2_inv_1
-XI4_7 feed cm vdd vss sg13g2_inv_1
-XI4_8 feed cm vdd vss sg13g2_inv_1
-XI5_0 feed feed vdd vss sg13g2_inv_1 ; 3 units
+XI5_0 feed feed vdd vss sg13g2_inv_1 ; 2 units
 XI5_1 feed feed vdd vss sg13g2_inv_1
-XI5_2 feed feed vdd vss sg13g2_inv_1
-XI7_0 feed vref vdd vss sg13g2_inv_1 ; 11 units, equation 10 at tt rounded
-XI7_1 feed vref vdd vss sg13g2_inv_1
-XI7_2 feed vref vdd vss sg13g2_inv_1
-XI7_3 feed vref vdd vss sg13g2_inv_1
-XI7_4 feed vref vdd vss sg13g2_inv_1
-XI7_5 feed vref vdd vss sg13g2_inv_1
-XI7_6 feed vref vdd vss sg13g2_inv_1
-XI7_7 feed vref vdd vss sg13g2_inv_1
-XI7_8 feed vref vdd vss sg13g2_inv_1
-XI7_9 feed vref vdd vss sg13g2_inv_1
+XI7_00 feed vref vdd vss sg13g2_inv_1 ; 11 units, beta = 5.5: holds the stage's own CM nearest vref at every corner
+XI7_01 feed vref vdd vss sg13g2_inv_1
+XI7_02 feed vref vdd vss sg13g2_inv_1
+XI7_03 feed vref vdd vss sg13g2_inv_1
+XI7_04 feed vref vdd vss sg13g2_inv_1
+XI7_05 feed vref vdd vss sg13g2_inv_1
+XI7_06 feed vref vdd vss sg13g2_inv_1
+XI7_07 feed vref vdd vss sg13g2_inv_1
+XI7_08 feed vref vdd vss sg13g2_inv_1
+XI7_09 feed vref vdd vss sg13g2_inv_1
 XI7_10 feed vref vdd vss sg13g2_inv_1
 
 * dummies at the ends of the I1 and I6 rows

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
+from .characterize import corner_header, iv_job, mismatch_jobs, mismatch_table, unit_job, unit_tables
 from .netlist import (POSITIONS, channel_lines, core_wires, device_form, expand_includes, model_nets, net_capacitance,
                       read_load, read_ota, read_testbus, spice_number)
 from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
@@ -79,7 +79,8 @@ def skewed_corners(corners):
 def run_everything(name, work, header, netlist, vref_path, channel, bus, corners, pre_layout=None):
     """Run this corner's unit and mismatch decks, the other corners' unit decks and the bb_ota testbench."""
     named = channel[2]
-    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus, pre_layout)]
+    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus, pre_layout),
+            iv_job(work / "tables" / name, header, pre_layout)]
     jobs += mismatch_jobs(work / "tables" / name, header)
     rewritten = []
     for corner in corners:
@@ -88,7 +89,8 @@ def run_everything(name, work, header, netlist, vref_path, channel, bus, corners
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(corner_header(header.read_text(), corner))
             rewritten.append(corner["name"])
-            jobs.append(unit_job(work / "tables" / corner["name"], path, named, vref_path, bus, pre_layout))
+            jobs += [unit_job(work / "tables" / corner["name"], path, named, vref_path, bus, pre_layout),
+                     iv_job(work / "tables" / corner["name"], path, pre_layout)]
     jobs += [("closed", work / "bench", closed_loop_deck(header, netlist, vref_path, channel, bus)),
              ("open", work / "bench", open_loop_deck(header, netlist, vref_path, channel, bus))]
     progress(f"running {len(jobs)} ngspice decks, two at a time")
@@ -350,7 +352,7 @@ def main():
         tables[corner_name] = unit_tables(work / "tables" / corner_name, corner_name)
         unit = tables[corner_name]["inverter_unit"]
         state[corner_name] = corner_from_tables(corner_name, unit, tables[corner_name]["passives"], temp,
-                                                float(unit.meta["vref"]))
+                                                float(unit.meta["vref"]), tables[corner_name]["inverter_iv"])
     here = state[name]
     area, instance = mismatch_terms(mismatch_table(work / "tables" / name, name))
     print_units(here, tables[name], area, instance)

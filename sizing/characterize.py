@@ -18,6 +18,10 @@ SWEEP_STEP = 0.005
 DRAIN_STEP = 0.01
 CAP_FREQUENCY = 1e6
 
+# The estimator and feed nodes sit tens of mV from the trip point, and up to 250 mV at the skewed corners,
+# so the current of one inv_1 is tabled over its whole input and output range.
+IV_STEP = 0.01
+
 # Probe vref with 1 uA, not 1 A. Tens of kV on vref would reach cm1 through the bus's off gates.
 VREF_PROBE_A = 1e-6
 
@@ -256,6 +260,25 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
     return "\n".join(lines + control) + "\n"
 
 
+def iv_deck(header_path, cells_text):
+    """One inv_1 held at every point of an input and output grid, in a deck of its own.
+
+    Every point of a sweep solves the whole deck, so the walk stays out of the unit deck. One rising sweep
+    walks the grid, because the wrdata reader takes one rising scale.
+    """
+    lines = ["* sizing inverter current over its input and output", f".include {header_path}", cells_text,
+             "Vdd vdd 0 {vdd}", f".param iv_points = {{floor(vdd / {IV_STEP:g} + 0.5) + 1}}", "Vivwalk ivwalk 0 dc 0",
+             f"Bivin ivin 0 v = {IV_STEP:g} * floor((v(ivwalk) + 0.5) / iv_points)",
+             f"Bivout ivset 0 v = {IV_STEP:g} * (v(ivwalk) - iv_points * floor((v(ivwalk) + 0.5) / iv_points))",
+             "Viv ivout ivset dc 0", "Xiv ivout ivin vdd 0 sg13g2_inv_1"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+               "let iv_points = floor(v(vdd) / " + f"{IV_STEP:g}" + " + 0.5) + 1",
+               "let iv_last = iv_points * iv_points - 1", "dc vivwalk 0 $&iv_last 1", "let iv_in = v(ivin)",
+               "let iv_out = v(ivout)", "let iv_current = i(viv)", "wrdata iv.txt iv_in iv_out iv_current",
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
 def mismatch_deck(header_text, cells_text, instance_only):
     lines = ["* sizing mismatch of the trip point", header_text, cells_text, "Vdd vdd 0 {vdd}"]
 
@@ -310,6 +333,14 @@ def unit_job(folder, header_path, channel_named, vref_path, bus, pre_layout=None
         cells_text = as_extracted(cells_text, pre_layout)
         devices = {model: f"{parameters} pre_layout={pre_layout:g}" for model, parameters in devices.items()}
     return ("unit", folder, unit_deck(header_path, cells_text, devices, channel_named, vref_path, bus))
+
+
+def iv_job(folder, header_path, pre_layout=None):
+    """The inverter-curve deck of one corner, its inv_1 in the same form as the unit deck's."""
+    cells_text = kit_cells(kit_library(), (1,))
+    if pre_layout is not None:
+        cells_text = as_extracted(cells_text, pre_layout)
+    return ("iv", folder, iv_deck(header_path, cells_text))
 
 
 def mismatch_jobs(folder, header_path):
@@ -384,6 +415,12 @@ def unit_tables(folder, corner, library=None):
         passives[f"gate_r_{case}"] = 1e-3 / inward["in"][f"re_gate_{case}"][low]
         passives[f"gate_c_{case}"] = inward["in"][f"im_gate_{case}"][high] / omega * 1e15
     tables["passives"] = write_table(folder / "passives.txt", "passives", passives, meta)
+
+    # table the held inv_1; its source takes the current that the inverter drives into its output
+    iv = read_columns(folder / "iv.txt", ["iv_in", "iv_out", "iv_current"])
+    tables["inverter_iv"] = write_table(folder / "inverter_iv.txt", "inverter_iv",
+                                        {"vin": iv["iv_in"], "vout": iv["iv_out"], "current": iv["iv_current"] * 1e6},
+                                        meta)
 
     # differentiate the device sweeps
     sweep = read_columns(folder / "sweep.txt", ["idn0", "idn1", "idn2", "idp0", "idp1", "idp2"])

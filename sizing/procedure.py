@@ -31,9 +31,8 @@ SCREEN_GRID = frequency_grid(1e4, 1e10, 12)
 # the outer loop peaks between about 3 and 400 MHz, so its screen starts at 100 kHz
 OUTER_GRID = frequency_grid(1e5, 1e10, 12)
 
-# Stage 2 aims 0.4 dB over the gain floor for extraction and mismatch, and 0.05 dB more, because the model
-# reads the slow gain up to 0.1 dB above the netlist.
-GAIN_MARGIN_DB = 0.45
+# Stage 2 aims 0.4 dB over the gain floor for extraction and mismatch.
+GAIN_MARGIN_DB = 0.4
 
 # 5% under the 100 nV/rtHz noise row, 5% over the 0.6 MHz bandwidth row, and the power aimed at
 NOISE_LIMIT = 95e-9
@@ -286,6 +285,17 @@ class PairFrames:
                   for corner in self.corners]
         return [margin_of(loop) for loop in loop_gains(breaks, SCREEN_GRID)]
 
+    def keeps_own(self, number, parts, other, guarded=False):
+        """Whether stage number keeps its own CM-loop margin at every corner in every test code beside the
+        other stage, with GUARD_DEG to spare where guarded; parts and other hold (G, C) by corner name."""
+        ordered = (lambda name: (parts[name], other[name])) if number == 1 else \
+            (lambda name: (other[name], parts[name]))
+        breaks = [cm_assemble(self.loops[corner.name, f"cm{number}", code], *ordered(corner.name))
+                  for corner in self.corners for code in TEST_CODES]
+        floors = [self.floors[corner.name] + (GUARD_DEG if guarded else 0.0) for corner in self.corners
+                  for code in TEST_CODES]
+        return all(margin_of(loop) >= floor for loop, floor in zip(loop_gains(breaks, SCREEN_GRID), floors))
+
     def broken(self, first, second, probes=(), guarded=False):
         """The first of the outer loop and the two margins that a pair breaks in any test code, or None; first
         and second hold each stage's (G, C) by corner name, and guarded asks for GUARD_DB and GUARD_DEG
@@ -368,8 +378,9 @@ class PairSearch:
         levels = self.corners + self.skewed
         frames = PairFrames(corners, around)
         wires = around.wires
-        smallest = {number: {corner.name: cm_stage_part(_trial(stage, levels, 1, 1, 1, 1), corner, number, wires)
-                             for corner in corners} for number, stage in ((1, first), (2, second))}
+        smallest = self.smallest = {
+            number: {corner.name: cm_stage_part(_trial(stage, levels, 1, 1, 1, 1), corner, number, wires)
+                     for corner in levels} for number, stage in ((1, first), (2, second))}
 
         def own_margin(number):
             return Rule("margin", f"{MARGIN_DEG:g} degrees of CM-loop margin", low=MARGIN_DEG,
@@ -427,11 +438,28 @@ class PairSearch:
         screened[(screened == None) & (estimate > OUTER_PEAK_DB + SCREEN_SLACK_DB)] = "outer loop"  # noqa: E711
         reasons[np.ix_(self.rows, self.columns)] = screened
 
+        # A stage that loses its own margin beside the other's smallest estimator, where the margin is widest,
+        # is passed over with every partner. The netlist's own stages are judged without the guard.
+        own = {}
+
+        def keeps_own(number, index):
+            if (number, index) not in own:
+                stage, stamps = ((self.ones[index], self.firsts) if number == 1 else (self.twos[index], self.seconds))
+                guarded = not same_units(stage, self.netlist[number - 1])
+                own[number, index] = frames.keeps_own(number, {name: parts[index] for name, parts in stamps.items()},
+                                                      self.smallest[3 - number], guarded)
+            return own[number, index]
+
         # check the pairs left in order
         passed = {"stage 1": Counter(), "stage 2": Counter()}
         checked = 0
         for row in range(len(self.ones)):
+            if row in self.firsts[self.corners[0].name] and not keeps_own(1, row):
+                reasons[row, reasons[row] == None] = "margin"  # noqa: E711
             for column in np.flatnonzero(reasons[row] == None):  # noqa: E711
+                if not keeps_own(2, column):
+                    reasons[:, column][reasons[:, column] == None] = "margin"  # noqa: E711
+                    continue
                 checked += 1
                 if checked > PAIR_CHECKS:
                     raise SizingError(f"no pair of estimators keeps every rule within the first {PAIR_CHECKS} "

@@ -3,6 +3,8 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
+from scipy.optimize import brentq
 
 from . import SizingError
 from .model import (Network, beta_for_bias, common_mode_gain, differential_gain, eps2, eps4, loop_factor,
@@ -45,6 +47,36 @@ class Cells:
                      self.current * count, self.noise_current * float(np.sqrt(count)))
 
 
+class InverterCurve:
+    """The current that one inv_1 drives into its output (A) over a grid of input and output voltages."""
+
+    def __init__(self, table):
+        vin, vout, current = (np.asarray(table.columns[name], float) for name in ("vin", "vout", "current"))
+        inputs, outputs = np.unique(vin), np.unique(vout)
+        if len(inputs) < 4 or len(outputs) < 4 or len(vin) != len(inputs) * len(outputs):
+            raise SizingError(f"table {table.name} is no full grid of input and output voltages")
+        grid_in, grid_out = np.meshgrid(inputs, outputs, indexing="ij")
+        if not (np.allclose(vin, grid_in.ravel()) and np.allclose(vout, grid_out.ravel())):
+            raise SizingError(f"table {table.name} must walk the output voltage inside each input voltage")
+        self.low, self.high = float(inputs[0]), float(inputs[-1])
+        self.spline = RectBivariateSpline(inputs, outputs, current.reshape(grid_in.shape) * 1e-6)
+
+    def current(self, vin, vout):
+        return float(self.spline.ev(vin, vout))
+
+    def g(self, vin, vout):
+        return float(-self.spline.ev(vin, vout, dx=1))
+
+    def go(self, vin, vout):
+        return float(-self.spline.ev(vin, vout, dy=1))
+
+    def level(self, balance):
+        """The voltage in the curve's range where balance(v), a falling function, crosses zero."""
+        if not balance(self.low) > 0 > balance(self.high):
+            raise SizingError("no operating point lies in the range of the inverter table")
+        return brentq(balance, self.low, self.high, xtol=1e-7)
+
+
 @dataclass
 class Corner:
     """The unit table and passives of one corner, in SI units."""
@@ -70,6 +102,8 @@ class Corner:
     cmim_edge: float = 0.0
     gate_r: dict = field(default_factory=dict)
     gate_c: dict = field(default_factory=dict)
+    curve: InverterCurve = None
+    scales: dict = field(default_factory=dict, compare=False, repr=False)
 
     def cmim(self, width, length):
         """Capacitance of a cap_cmim of the given width and length (m)."""
@@ -84,7 +118,7 @@ class Corner:
         return self.unit.g / self.unit.go
 
 
-def corner_from_tables(name, unit_table, passives, temp, vref=None):
+def corner_from_tables(name, unit_table, passives, temp, vref=None, iv_table=None):
     cells = {}
     for strength in KIT_STRENGTHS:
         row = unit_table.row("strength", strength)
@@ -103,7 +137,8 @@ def corner_from_tables(name, unit_table, passives, temp, vref=None):
                   values["bus_cm1"] * 1e-15, values["bus_cm2"] * 1e-15, values["r_vref"] * 1e3,
                   values["c_vref"] * 1e-15, values["bus_vref"] * 1e-15, values["cmim_area"] * 1e-3,
                   values["cmim_edge"] * 1e-9, {node: values[f"gate_r_{node}"] * 1e3 for node in nodes},
-                  {node: values[f"gate_c_{node}"] * 1e-15 for node in nodes})
+                  {node: values[f"gate_c_{node}"] * 1e-15 for node in nodes},
+                  InverterCurve(iv_table) if iv_table is not None else None)
 
 
 @dataclass
@@ -138,6 +173,48 @@ def cells_of(stage, corner, position):
         cell = corner.cells[strength].times(strengths.count(strength))
         total = cell if total is None else total + cell
     return total
+
+
+def operating_points(stage, corner):
+    """{position: (input, output)} in V of a stage whose input and output sit at vref.
+
+    The I6 gates take the level that balances the gain and CMFB inverters on the output, and the estimator
+    node the level that balances I2 and I2' against I3. The estimator node sits about 2 lambda times the
+    trip point's distance from vref away from the trip point, 26 mV at the slow corner with lambda 2.5.
+    """
+    curve, ref = corner.curve, corner.vref
+    gain_units = stage.units("i1") + stage.units("i1b")
+    feedback_units = stage.units("i6") + stage.units("i6b")
+    estimator_units = stage.units("i2") + stage.units("i2b")
+    feed = curve.level(lambda v: feedback_units * curve.current(v, ref) + gain_units * curve.current(ref, ref))
+    cm = curve.level(lambda v: estimator_units * curve.current(ref, v) + stage.units("i3") * curve.current(v, v))
+    return {"i1": (ref, ref), "i1b": (ref, ref), "i6": (feed, ref), "i6b": (feed, ref), "i2": (ref, cm),
+            "i2b": (ref, cm), "i3": (cm, cm), "i4": (cm, feed), "i5": (feed, feed), "i7": (ref, feed)}
+
+
+def bias_scales(stage, corner):
+    """{position: (scale of G, scale of Go)} of inv_1 at the stage's operating points against the trip point.
+
+    The scales depend on the ratios of the gain, CMFB and estimator units only, and are kept on the
+    corner for each ratio. In subthreshold G is 1.4 times that at the trip point 26 mV away.
+    """
+    key = (round((stage.units("i6") + stage.units("i6b")) / (stage.units("i1") + stage.units("i1b")), 9),
+           round((stage.units("i2") + stage.units("i2b")) / stage.units("i3"), 9))
+    if key not in corner.scales:
+        curve, trip = corner.curve, corner.trip
+        g, go = curve.g(trip, trip), curve.go(trip, trip)
+        corner.scales[key] = {position: (curve.g(*point) / g, curve.go(*point) / go)
+                              for position, point in operating_points(stage, corner).items()}
+    return corner.scales[key]
+
+
+def biased_cells(stage, corner, position):
+    """cells_of with G and Go at the stage's operating point where the corner has an inverter curve."""
+    cell = cells_of(stage, corner, position)
+    if corner.curve is None:
+        return cell
+    g, go = bias_scales(stage, corner)[position]
+    return Cells(cell.g * g, cell.go * go, cell.cin, cell.cout, cell.cmiller, cell.current, cell.noise_current)
 
 
 def make_stage(name, units, template=None):
@@ -198,7 +275,7 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     The nodes are named prefix + o, c, f, g. Without input_node the I1 inputs are held, and without
     vref_node the I7 gates are. cm_c is what hangs on the cm port from outside the stage, such as the test bus.
     """
-    cell = {position: cells_of(stage, corner, position) for position in stage.positions}
+    cell = {position: biased_cells(stage, corner, position) for position in stage.positions}
     o, c, f, g = (prefix + name for name in "ocfg")
     gain_pair = cell["i1"] + cell["i1b"]
     feedback_pair = cell["i6"] + cell["i6b"]
@@ -330,8 +407,8 @@ def dm_network(stage1, stage2, corner, around):
     Stage 2 takes y's mirror, so its gate capacitance to z is a cross element and its
     transconductance has the opposite sign.
     """
-    one = {position: cells_of(stage1, corner, position) for position in stage1.positions}
-    two = {position: cells_of(stage2, corner, position) for position in stage2.positions}
+    one = {position: biased_cells(stage1, corner, position) for position in stage1.positions}
+    two = {position: biased_cells(stage2, corner, position) for position in stage2.positions}
     network = Network(["x", "y", "z", "w"])
 
     # stamp the input node
@@ -367,14 +444,14 @@ def closed_network(stage1, stage2, corner, around):
 
 def stage_gains(stage1, stage2, corner):
     """Differential DC gains of both stages without any load."""
-    one = {position: cells_of(stage1, corner, position) for position in ("i1", "i6")}
-    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    one = {position: biased_cells(stage1, corner, position) for position in ("i1", "i6")}
+    two = {position: biased_cells(stage2, corner, position) for position in ("i1", "i6")}
     return one["i1"].g / (one["i1"].go + one["i6"].go), two["i1"].g / (two["i1"].go + two["i6"].go)
 
 
 def loaded_stage2_gain(stage2, corner, around):
     """Stage-2 gain into Rf in series with Rin and half the source, as in the open-loop testbench."""
-    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    two = {position: biased_cells(stage2, corner, position) for position in ("i1", "i6")}
     load = 1 / (corner.r_f + corner.r_in + around.source_r / 2)
     return two["i1"].g / (two["i1"].go + two["i6"].go + load)
 
@@ -386,7 +463,7 @@ def effective_open_loop(stage1, stage2, corner):
     once the output conductance is no longer far above 1/Rf (the slow corner).
     """
     first, _ = stage_gains(stage1, stage2, corner)
-    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    two = {position: biased_cells(stage2, corner, position) for position in ("i1", "i6")}
     transconductance = first * two["i1"].g
     return (transconductance - 1 / corner.r_f) / (two["i1"].go + two["i6"].go + 1 / corner.r_f)
 

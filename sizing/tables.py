@@ -33,6 +33,9 @@ SCHEMAS = {
         ("gate_r_vref", "kOhm", "positive"), ("gate_r_cm1", "kOhm", "positive"), ("gate_r_cm2", "kOhm", "positive"),
         ("gate_c_vref", "fF", "positive"), ("gate_c_cm1", "fF", "positive"), ("gate_c_cm2", "fF", "positive"),
     ],
+    "inverter_iv": [
+        ("vin", "V", "finite"), ("vout", "V", "finite"), ("current", "uA", "finite"),
+    ],
     "mismatch": [
         ("strength", "1", "positive"), ("samples", "1", "positive"), ("sigma_full", "mV", "positive"),
         ("sigma_instance", "mV", "positive"),

@@ -126,9 +126,9 @@ def test_stage2_takes_the_fewest_units_that_keep_the_gain_target(monkeypatch):
     monkeypatch.setattr(procedure, "NOISE_LIMIT", 1.0)
     monkeypatch.setattr(procedure, "POWER_LIMIT", 1.0)
 
-    # a stage 2 of 0.5 uS units reaches 4.45 dB only at some tens of units
+    # a stage 2 of 0.5 uS units reaches 4.4 dB only at some tens of units
     gains = {units: hand_gain_db(corner, units) for units in range(1, 65)}
-    expected = min(units for units, gain in gains.items() if gain >= 4.45)
+    expected = min(units for units, gain in gains.items() if gain >= 4.4)
     print(f"hand: {expected} units give {gains[expected]:.3f} dB, {expected - 1} give {gains[expected - 1]:.3f} dB")
     assert 10 < expected < 60
     units, chosen = procedure.stage2_units(stage(STAGE1), stage(STAGE2), [corner], AROUND)

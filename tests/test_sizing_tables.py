@@ -1,5 +1,6 @@
 """Known-answer tests of the sizing tables."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -233,7 +234,28 @@ def test_unit_run_reduces_to_known_figures(tmp_path):
         sweep[f"idp{index}"] = 0.5 * current * (1 + 0.2 * step)
     write_columns(tmp_path / "sweep.txt", sweep)
 
+    # the held inv_1 walks a 0.1 V grid: 23 uS and 1.3 uS about 0.41 V
+    points = np.arange(0.0, 0.8 + 0.05, 0.1)
+    vin, vout = (grid.ravel() for grid in np.meshgrid(points, points, indexing="ij"))
+    write_columns(tmp_path / "iv.txt", {"v(ivwalk)": np.arange(len(vin), dtype=float), "iv_in": vin, "iv_out": vout,
+                                        "iv_current": 23e-6 * (0.41 - vin) - 1.3e-6 * (vout - 0.41)})
+
     tables = unit_tables(tmp_path, "synthetic", LIBRARY)
+    iv = tables["inverter_iv"].columns
+    assert len(iv["vin"]) == 81 and iv["vin"][9] == approx(0.1) and iv["vout"][9] == approx(0.0)
+    assert iv["current"][0] == approx(23 * 0.41 + 1.3 * 0.41)
+
+    # a missing or short inverter walk fails
+    walk = read_columns(tmp_path / "iv.txt", [])
+    write_columns(tmp_path / "iv.txt", {name: values[:-1] for name, values in walk.items()})
+    with pytest.raises(SizingError, match="no full grid"):
+        corner_from_tables("synthetic", tables["inverter_unit"], tables["passives"], 27.0, 0.4,
+                           unit_tables(tmp_path, "synthetic", LIBRARY)["inverter_iv"])
+    (tmp_path / "iv.txt").unlink()
+    with pytest.raises(SizingError, match="iv.txt"):
+        unit_tables(tmp_path, "synthetic", LIBRARY)
+    write_columns(tmp_path / "iv.txt", walk)
+
     unit = tables["inverter_unit"].row("strength", 4)
     assert unit["g"] == approx(92.0)
     assert unit["go"] == approx(5.2)
@@ -270,6 +292,22 @@ def test_unit_run_reduces_to_known_figures(tmp_path):
     assert nmos["gds"][middle] / nmos["id"][middle] == approx(0.2, rel=1e-6)
     assert nmos["id_w"][middle] == approx(nmos["id"][middle] / 0.74)
     assert tables["gmid_pmos"].columns["id_w"][middle] == approx(tables["gmid_pmos"].columns["id"][middle] / 1.12)
+
+
+def test_iv_deck_walks_one_inverter_over_its_grid():
+    from sizing.characterize import iv_deck
+    lines = iv_deck("header.spice", ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n").splitlines()
+
+    # one inv_1 and nothing else that the sweep must solve
+    assert [line for line in lines if line[:1].upper() == "X"] == ["Xiv ivout ivin vdd 0 sg13g2_inv_1"]
+    assert "dc vivwalk 0 $&iv_last 1" in lines and "wrdata iv.txt iv_in iv_out iv_current" in lines
+
+    # the walk's index k sets the input to floor(k / n) steps and the output to k mod n steps (n = 81 at 0.8 V)
+    sources = {line.split()[0]: line.split("=", 1)[1].replace("v(ivwalk)", "k").replace("iv_points", "n")
+               for line in lines if line.startswith(("Bivin", "Bivout"))}
+    for k, vin, vout in ((0, 0.0, 0.0), (9, 0.0, 0.09), (81, 0.01, 0.0), (100, 0.01, 0.19), (6560, 0.8, 0.8)):
+        values = {name: eval(text, {"floor": math.floor, "k": k, "n": 81}) for name, text in sources.items()}
+        assert values["Bivin"] == approx(vin) and values["Bivout"] == approx(vout), k
 
 
 def test_unit_deck_measures_the_bus_off():
