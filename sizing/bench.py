@@ -10,16 +10,18 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .characterize import corner_header, mismatch_jobs, mismatch_table, unit_job, unit_tables
-from .netlist import (POSITIONS, channel_lines, expand_includes, model_nets, net_capacitance, read_load, read_ota,
-                      read_testbus, spice_number, wire_loads)
+from .characterize import corner_header, iv_job, mismatch_jobs, mismatch_table, unit_job, unit_tables
+from .netlist import (POSITIONS, channel_lines, core_wires, device_form, expand_includes, model_nets, net_capacitance,
+                      read_load, read_ota, read_testbus, spice_number)
 from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
                       ota_noise, outer_loop, power_by_position)
 from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
-                        MARGIN_DEG, OUTER_PEAK_DB, choose, estimator_limit, estimator_units, with_load)
+                        MARGIN_DEG, OUTER_PEAK_DB, SKEWED_CM_ERROR_PCT, SKEWED_MARGIN_DEG, choose, dm_margin,
+                        estimator_limit, estimator_units, margin, with_load)
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
-from .stages import TEST_CODES, Surroundings, cells_of, common_mode_dc, corner_from_tables, output_load, stage_equations
+from .stages import (TEST_CODES, Surroundings, cells_of, channel_cm_network, common_mode_dc, corner_from_tables,
+                     output_load, own_errors, stage_equations)
 
 LIMITS = Path("signoff/baseband.limits.toml")
 CHANNEL = Path("cells/bb_channel.spice")
@@ -74,10 +76,11 @@ def skewed_corners(corners):
             for process in SKEWED_PROCESSES for vdd in supplies for temp in temps]
 
 
-def run_everything(name, work, header, netlist, vref_path, channel, bus, corners):
+def run_everything(name, work, header, netlist, vref_path, channel, bus, corners, pre_layout=None):
     """Run this corner's unit and mismatch decks, the other corners' unit decks and the bb_ota testbench."""
     named = channel[2]
-    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus)]
+    jobs = [unit_job(work / "tables" / name, header, named, vref_path, bus, pre_layout),
+            iv_job(work / "tables" / name, header, pre_layout)]
     jobs += mismatch_jobs(work / "tables" / name, header)
     rewritten = []
     for corner in corners:
@@ -86,7 +89,8 @@ def run_everything(name, work, header, netlist, vref_path, channel, bus, corners
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(corner_header(header.read_text(), corner))
             rewritten.append(corner["name"])
-            jobs.append(unit_job(work / "tables" / corner["name"], path, named, vref_path, bus))
+            jobs += [unit_job(work / "tables" / corner["name"], path, named, vref_path, bus, pre_layout),
+                     iv_job(work / "tables" / corner["name"], path, pre_layout)]
     jobs += [("closed", work / "bench", closed_loop_deck(header, netlist, vref_path, channel, bus)),
              ("open", work / "bench", open_loop_deck(header, netlist, vref_path, channel, bus))]
     progress(f"running {len(jobs)} ngspice decks, two at a time")
@@ -172,8 +176,8 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
         else:
             note(f"the chosen {loop_name} loop stays below 0 dB ({dc_db:.1f} dB at DC), so it has no phase margin")
 
-    # predict the outer loop at every margin corner in its worst code, and the CM at the skewed corners
-    for corner in margin_corners:
+    # predict the outer loop at every corner in its worst code, and the CM and least margin at the skewed corners
+    for corner in margin_corners + skewed_state:
         peaks = {code: outer_loop(choice.stage1, choice.stage2, corner, loaded, code).peak_db for code in TEST_CODES}
         worst = max(peaks, key=peaks.get)
         figure(f"choice_cm_outer_peak_{corner.name}_db", peaks[worst])
@@ -182,12 +186,22 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
         levels = common_mode_error(choice.stage1, choice.stage2, corner, loaded)
         figure(f"choice_cm_err_{corner.name}_pct", levels["cm_err_pct"])
         figure(f"choice_cm1_err_{corner.name}_pct", levels["cm1_err_pct"])
+        margins = [margin(*channel_cm_network(choice.stage1, choice.stage2, corner, loaded, loop, code))
+                   for loop in ("cm1", "cm2") for code in TEST_CODES]
+        figure(f"choice_pm_least_{corner.name}_deg",
+               min(margins + [dm_margin(choice.stage1, choice.stage2, corner, loaded)]))
+
+    # show each stage's own CM error at its worst corner
+    for label, chosen in (("s1", choice.stage1), ("s2", choice.stage2)):
+        errors = [own_errors(chosen, corner, [chosen.units("i7")])[0] for corner in margin_corners + skewed_state]
+        figure(f"choice_{label}_own_cm_err_pct", max(errors, key=abs))
     figure("choice_differs", len(differs))
     used = ", ".join(corner.name for corner in margin_corners)
     note(f"the choice keeps {GAIN_FLOOR_DB + GAIN_MARGIN_DB:g} dB, {MARGIN_DEG:g} degrees on every loop and the outer "
-         f"CM loop's peak at {OUTER_PEAK_DB:g} dB in every test code, and both stages' CM within {CM_ERROR_PCT:g}% at {used}, "
-         f"the output CM within {CM_ERROR_PCT:g}% at the skewed corners, the noise budget at every corner and "
-         f"the estimator within {ESTIMATOR_SHARE:g} of the gain units; I7 follows equation 10 at {name}")
+         f"CM loop's peak at {OUTER_PEAK_DB:g} dB in every test code, and both stages' CM within {CM_ERROR_PCT:g}% "
+         f"at {used}; at the skewed corners it keeps {SKEWED_MARGIN_DEG:g} degrees, the same outer loop and both "
+         f"stages' CM within {SKEWED_CM_ERROR_PCT:g}%; it keeps the noise budget at every corner and the estimator "
+         f"within {ESTIMATOR_SHARE:g} of the gain units; I7 holds each stage's own CM at every corner")
     if differs:
         note("the netlist differs from the choice in " + ", ".join(differs))
     for text in choice.notes:
@@ -307,7 +321,8 @@ def main():
     stage1, stage2, nets = read_ota("".join((started / path).read_text() + "\n" for path in CELL_FILES))
     netlist_text = expand_includes(netlist)
     capacitance = net_capacitance(netlist_text, "bb_ota", model_nets(nets))
-    inputs, input_cross, vref_wire = wire_loads(stage1, stage2, nets, capacitance)
+    wires = core_wires(nets, capacitance, stage1, stage2)
+    pre_layout = device_form(netlist_text, "bb_ota")
     bus = read_testbus(netlist_text)
 
     # read the channel's wires and output load
@@ -315,17 +330,19 @@ def main():
     named = channel[2]
     wire = {key: spice_number(named[key][2].split()[3]) for key in ("cwire_op", "cwire_ip") if key in named}
     load_width, load_length = read_load(named)
-    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0),
-                          wire.get("cwire_ip", 0.0) + (inputs["ip"] + inputs["im"]) / 2, 0.0,
-                          load_width, load_length, input_cross, vref_wire)
+    around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0), wire.get("cwire_ip", 0.0), 0.0,
+                          load_width, load_length, wires)
     corners = specification_corners(name, float(told["SIGNOFF_VDD"]), float(told["SIGNOFF_TEMP"]))
     skewed = skewed_corners(corners)
-    print_wires(stage1, stage2, inputs, input_cross, vref_wire, capacitance)
+    print_wires(wires, capacitance)
+    if pre_layout is not None:
+        note(f"bb_ota of the simulated netlist gives each finger as a device with pre_layout={pre_layout:g}, so the unit "
+             "tables split the kit cells' fingers the same way")
 
     # run every deck
     os.chdir(work)
     rewritten = run_everything(name, work, header, netlist, (started / VREF).resolve(), channel, bus,
-                               corners + skewed)
+                               corners + skewed, pre_layout)
 
     # write and read back the tables
     progress("writing and reading the tables")
@@ -335,7 +352,7 @@ def main():
         tables[corner_name] = unit_tables(work / "tables" / corner_name, corner_name)
         unit = tables[corner_name]["inverter_unit"]
         state[corner_name] = corner_from_tables(corner_name, unit, tables[corner_name]["passives"], temp,
-                                                float(unit.meta["vref"]))
+                                                float(unit.meta["vref"]), tables[corner_name]["inverter_iv"])
     here = state[name]
     area, instance = mismatch_terms(mismatch_table(work / "tables" / name, name))
     print_units(here, tables[name], area, instance)
@@ -362,16 +379,12 @@ def main():
     figure("bench_cpu_s", sum(part.ru_utime + part.ru_stime for part in usage))
 
 
-def print_wires(stage1, stage2, inputs, input_cross, vref_wire, capacitance):
+def print_wires(wires, capacitance):
     """The wire capacitance that the model takes from the simulated netlist."""
-    for label, stage in (("s1", stage1), ("s2", stage2)):
-        for port in ("op", "om", "cm", "feed", "g6"):
-            figure(f"wire_{label}_{port}_ff", stage.wire_caps.get(port, 0.0) * 1e15)
-        figure(f"wire_{label}_cross_ff", stage.cross_c * 1e15)
-    figure("wire_ip_ff", inputs["ip"] * 1e15)
-    figure("wire_im_ff", inputs["im"] * 1e15)
-    figure("wire_input_cross_ff", input_cross * 1e15)
-    figure("wire_vref_ff", vref_wire * 1e15)
+    for label, value in sorted(wires.ground.items()):
+        figure(f"wire_{label}_ff", value * 1e15)
+    for (first, second), value in sorted(wires.between.items()):
+        figure(f"wire_{first}_{second}_ff", value * 1e15)
     if capacitance.resistors:
         note(f"bb_ota of the simulated netlist holds {capacitance.resistors} resistors; the model takes only the "
              "capacitance on its own nets")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .netlist import KIT_STRENGTHS, element, spice_number, subcircuits
+from .netlist import KIT_STRENGTHS, MOS_MODELS, element, spice_number, subcircuits
 from .stages import PIN_C, PIN_R
 from .spice import read_columns, write_complex
 from .tables import write_table
@@ -17,6 +17,10 @@ MISMATCH_SAMPLES = 200
 SWEEP_STEP = 0.005
 DRAIN_STEP = 0.01
 CAP_FREQUENCY = 1e6
+
+# The estimator and feed nodes sit tens of mV from the trip point, and up to 250 mV at the skewed corners,
+# so the current of one inv_1 is tabled over its whole input and output range.
+IV_STEP = 0.01
 
 # Probe vref with 1 uA, not 1 A. Tens of kV on vref would reach cm1 through the bus's off gates.
 VREF_PROBE_A = 1e-6
@@ -46,6 +50,34 @@ def kit_cells(library, strengths):
             raise SizingError(f"the kit's cell SPICE has no {name}")
         blocks.append(match[0])
     return "\n".join(blocks) + "\n"
+
+
+def as_extracted(cells_text, pre_layout):
+    """Kit cells with every finger split into a device of its own, as an extraction gives them.
+
+    Each finger takes its share of the width and the junction areas and perimeters, so the totals stay
+    the kit's, and every device carries the pre_layout value of the extracted netlist.
+    """
+    lines = []
+    for line in cells_text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or words[-1].lower() in (".ends",):
+            lines.append(line)
+            continue
+        name, nodes, model, parameters = element(line)
+        if model not in MOS_MODELS:
+            lines.append(line)
+            continue
+        fingers = round(spice_number(parameters.get("ng", "1")))
+        missing = [key for key in ("w", "l", "ad", "as", "pd", "ps") if key not in parameters]
+        if fingers < 1 or missing:
+            raise SizingError(f"kit device {name} gives {fingers} fingers and lacks {' '.join(missing) or 'nothing'}")
+        shared = {key: spice_number(parameters[key]) / fingers for key in ("w", "ad", "as", "pd", "ps")}
+        for finger in range(fingers):
+            lines.append(f"{name}_{finger} {' '.join(nodes)} {model} w={shared['w']:.6g} l={parameters['l']} ng=1 "
+                         f"ad={shared['ad']:.6g} as={shared['as']:.6g} pd={shared['pd']:.6g} ps={shared['ps']:.6g} "
+                         f"pre_layout={pre_layout:g}")
+    return "\n".join(lines) + "\n"
 
 
 def unit_devices(library):
@@ -228,6 +260,25 @@ def unit_deck(header_path, cells_text, devices, named, vref_path, bus):
     return "\n".join(lines + control) + "\n"
 
 
+def iv_deck(header_path, cells_text):
+    """One inv_1 held at every point of an input and output grid, in a deck of its own.
+
+    Every point of a sweep solves the whole deck, so the walk stays out of the unit deck. One rising sweep
+    walks the grid, because the wrdata reader takes one rising scale.
+    """
+    lines = ["* sizing inverter current over its input and output", f".include {header_path}", cells_text,
+             "Vdd vdd 0 {vdd}", f".param iv_points = {{floor(vdd / {IV_STEP:g} + 0.5) + 1}}", "Vivwalk ivwalk 0 dc 0",
+             f"Bivin ivin 0 v = {IV_STEP:g} * floor((v(ivwalk) + 0.5) / iv_points)",
+             f"Bivout ivset 0 v = {IV_STEP:g} * (v(ivwalk) - iv_points * floor((v(ivwalk) + 0.5) / iv_points))",
+             "Viv ivout ivset dc 0", "Xiv ivout ivin vdd 0 sg13g2_inv_1"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+               "let iv_points = floor(v(vdd) / " + f"{IV_STEP:g}" + " + 0.5) + 1",
+               "let iv_last = iv_points * iv_points - 1", "dc vivwalk 0 $&iv_last 1", "let iv_in = v(ivin)",
+               "let iv_out = v(ivout)", "let iv_current = i(viv)", "wrdata iv.txt iv_in iv_out iv_current",
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
 def mismatch_deck(header_text, cells_text, instance_only):
     lines = ["* sizing mismatch of the trip point", header_text, cells_text, "Vdd vdd 0 {vdd}"]
 
@@ -274,11 +325,22 @@ def corner_header(header, corner):
     return "\n".join(lines) + "\n"
 
 
-def unit_job(folder, header_path, channel_named, vref_path, bus):
+def unit_job(folder, header_path, channel_named, vref_path, bus, pre_layout=None):
+    """The unit deck of one corner; with pre_layout, the kit cells take the form of an extraction."""
     library = kit_library()
-    deck = unit_deck(header_path, kit_cells(library, KIT_STRENGTHS), unit_devices(library), channel_named, vref_path,
-                     bus)
-    return ("unit", folder, deck)
+    cells_text, devices = kit_cells(library, KIT_STRENGTHS), unit_devices(library)
+    if pre_layout is not None:
+        cells_text = as_extracted(cells_text, pre_layout)
+        devices = {model: f"{parameters} pre_layout={pre_layout:g}" for model, parameters in devices.items()}
+    return ("unit", folder, unit_deck(header_path, cells_text, devices, channel_named, vref_path, bus))
+
+
+def iv_job(folder, header_path, pre_layout=None):
+    """The inverter-curve deck of one corner, its inv_1 in the same form as the unit deck's."""
+    cells_text = kit_cells(kit_library(), (1,))
+    if pre_layout is not None:
+        cells_text = as_extracted(cells_text, pre_layout)
+    return ("iv", folder, iv_deck(header_path, cells_text))
 
 
 def mismatch_jobs(folder, header_path):
@@ -353,6 +415,12 @@ def unit_tables(folder, corner, library=None):
         passives[f"gate_r_{case}"] = 1e-3 / inward["in"][f"re_gate_{case}"][low]
         passives[f"gate_c_{case}"] = inward["in"][f"im_gate_{case}"][high] / omega * 1e15
     tables["passives"] = write_table(folder / "passives.txt", "passives", passives, meta)
+
+    # table the held inv_1; its source takes the current that the inverter drives into its output
+    iv = read_columns(folder / "iv.txt", ["iv_in", "iv_out", "iv_current"])
+    tables["inverter_iv"] = write_table(folder / "inverter_iv.txt", "inverter_iv",
+                                        {"vin": iv["iv_in"], "vout": iv["iv_out"], "current": iv["iv_current"] * 1e6},
+                                        meta)
 
     # differentiate the device sweeps
     sweep = read_columns(folder / "sweep.txt", ["idn0", "idn1", "idn2", "idp0", "idp1", "idp2"])

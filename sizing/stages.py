@@ -3,11 +3,13 @@
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
+from scipy.optimize import brentq
 
 from . import SizingError
 from .model import (Network, beta_for_bias, common_mode_gain, differential_gain, eps2, eps4, loop_factor,
                     offset_output, reference_gain)
-from .netlist import KIT_STRENGTHS, Stage
+from .netlist import KIT_STRENGTHS, Stage, Wires
 
 BOLTZMANN = 1.380649e-23
 
@@ -45,6 +47,36 @@ class Cells:
                      self.current * count, self.noise_current * float(np.sqrt(count)))
 
 
+class InverterCurve:
+    """The current that one inv_1 drives into its output (A) over a grid of input and output voltages."""
+
+    def __init__(self, table):
+        vin, vout, current = (np.asarray(table.columns[name], float) for name in ("vin", "vout", "current"))
+        inputs, outputs = np.unique(vin), np.unique(vout)
+        if len(inputs) < 4 or len(outputs) < 4 or len(vin) != len(inputs) * len(outputs):
+            raise SizingError(f"table {table.name} is no full grid of input and output voltages")
+        grid_in, grid_out = np.meshgrid(inputs, outputs, indexing="ij")
+        if not (np.allclose(vin, grid_in.ravel()) and np.allclose(vout, grid_out.ravel())):
+            raise SizingError(f"table {table.name} must walk the output voltage inside each input voltage")
+        self.low, self.high = float(inputs[0]), float(inputs[-1])
+        self.spline = RectBivariateSpline(inputs, outputs, current.reshape(grid_in.shape) * 1e-6)
+
+    def current(self, vin, vout):
+        return float(self.spline.ev(vin, vout))
+
+    def g(self, vin, vout):
+        return float(-self.spline.ev(vin, vout, dx=1))
+
+    def go(self, vin, vout):
+        return float(-self.spline.ev(vin, vout, dy=1))
+
+    def level(self, balance):
+        """The voltage in the curve's range where balance(v), a falling function, crosses zero."""
+        if not balance(self.low) > 0 > balance(self.high):
+            raise SizingError("no operating point lies in the range of the inverter table")
+        return brentq(balance, self.low, self.high, xtol=1e-7)
+
+
 @dataclass
 class Corner:
     """The unit table and passives of one corner, in SI units."""
@@ -70,6 +102,8 @@ class Corner:
     cmim_edge: float = 0.0
     gate_r: dict = field(default_factory=dict)
     gate_c: dict = field(default_factory=dict)
+    curve: InverterCurve = None
+    scales: dict = field(default_factory=dict, compare=False, repr=False)
 
     def cmim(self, width, length):
         """Capacitance of a cap_cmim of the given width and length (m)."""
@@ -84,10 +118,7 @@ class Corner:
         return self.unit.g / self.unit.go
 
 
-_NODES = {"op": "o", "om": "o", "cm": "c", "feed": "f", "g6": "g"}
-
-
-def corner_from_tables(name, unit_table, passives, temp, vref=None):
+def corner_from_tables(name, unit_table, passives, temp, vref=None, iv_table=None):
     cells = {}
     for strength in KIT_STRENGTHS:
         row = unit_table.row("strength", strength)
@@ -106,7 +137,8 @@ def corner_from_tables(name, unit_table, passives, temp, vref=None):
                   values["bus_cm1"] * 1e-15, values["bus_cm2"] * 1e-15, values["r_vref"] * 1e3,
                   values["c_vref"] * 1e-15, values["bus_vref"] * 1e-15, values["cmim_area"] * 1e-3,
                   values["cmim_edge"] * 1e-9, {node: values[f"gate_r_{node}"] * 1e3 for node in nodes},
-                  {node: values[f"gate_c_{node}"] * 1e-15 for node in nodes})
+                  {node: values[f"gate_c_{node}"] * 1e-15 for node in nodes},
+                  InverterCurve(iv_table) if iv_table is not None else None)
 
 
 @dataclass
@@ -114,7 +146,8 @@ class Surroundings:
     """What the OTA sees in the channel and its bench.
 
     load_c is the bench's load on each output and load_width, load_length the channel's own cap_cmim
-    load (m). input_cross_c is a capacitance between the OTA inputs and vref_wire_c one on vref.
+    load (m). output_wire_c and input_wire_c are the channel's wires on each output and input, between_c
+    a capacitance to ground on each stage-1 output, and wires the capacitance inside bb_ota.
     """
     source_r: float
     load_c: float
@@ -123,8 +156,7 @@ class Surroundings:
     between_c: float
     load_width: float = 0.0
     load_length: float = 0.0
-    input_cross_c: float = 0.0
-    vref_wire_c: float = 0.0
+    wires: Wires = field(default_factory=Wires)
 
 
 def output_load(corner, around):
@@ -143,6 +175,48 @@ def cells_of(stage, corner, position):
     return total
 
 
+def operating_points(stage, corner):
+    """{position: (input, output)} in V of a stage whose input and output sit at vref.
+
+    The I6 gates take the level that balances the gain and CMFB inverters on the output, and the estimator
+    node the level that balances I2 and I2' against I3. The estimator node sits about 2 lambda times the
+    trip point's distance from vref away from the trip point, 26 mV at the slow corner with lambda 2.5.
+    """
+    curve, ref = corner.curve, corner.vref
+    gain_units = stage.units("i1") + stage.units("i1b")
+    feedback_units = stage.units("i6") + stage.units("i6b")
+    estimator_units = stage.units("i2") + stage.units("i2b")
+    feed = curve.level(lambda v: feedback_units * curve.current(v, ref) + gain_units * curve.current(ref, ref))
+    cm = curve.level(lambda v: estimator_units * curve.current(ref, v) + stage.units("i3") * curve.current(v, v))
+    return {"i1": (ref, ref), "i1b": (ref, ref), "i6": (feed, ref), "i6b": (feed, ref), "i2": (ref, cm),
+            "i2b": (ref, cm), "i3": (cm, cm), "i4": (cm, feed), "i5": (feed, feed), "i7": (ref, feed)}
+
+
+def bias_scales(stage, corner):
+    """{position: (scale of G, scale of Go)} of inv_1 at the stage's operating points against the trip point.
+
+    The scales depend on the ratios of the gain, CMFB and estimator units only, and are kept on the
+    corner for each ratio. In subthreshold G is 1.4 times that at the trip point 26 mV away.
+    """
+    key = (round((stage.units("i6") + stage.units("i6b")) / (stage.units("i1") + stage.units("i1b")), 9),
+           round((stage.units("i2") + stage.units("i2b")) / stage.units("i3"), 9))
+    if key not in corner.scales:
+        curve, trip = corner.curve, corner.trip
+        g, go = curve.g(trip, trip), curve.go(trip, trip)
+        corner.scales[key] = {position: (curve.g(*point) / g, curve.go(*point) / go)
+                              for position, point in operating_points(stage, corner).items()}
+    return corner.scales[key]
+
+
+def biased_cells(stage, corner, position):
+    """cells_of with G and Go at the stage's operating point where the corner has an inverter curve."""
+    cell = cells_of(stage, corner, position)
+    if corner.curve is None:
+        return cell
+    g, go = bias_scales(stage, corner)[position]
+    return Cells(cell.g * g, cell.go * go, cell.cin, cell.cout, cell.cmiller, cell.current, cell.noise_current)
+
+
 def make_stage(name, units, template=None):
     """A stage of inv_1 instances, or of the template's instances where units match."""
     positions = {}
@@ -153,18 +227,46 @@ def make_stage(name, units, template=None):
             positions[position] = list(count)
         else:
             positions[position] = [1] * int(count)
-    if template is None:
-        return Stage(name, positions)
-    return Stage(name, positions, dict(template.wire_caps), list(template.wire_resistors), template.cross_c)
+    return Stage(name, positions)
 
 
-def _wire_caps(stage):
-    caps = {"o": 0.0, "c": 0.0, "f": 0.0, "g": 0.0}
-    for node, value in stage.wire_caps.items():
-        if node not in _NODES:
-            raise SizingError(f"{stage.name}: wire capacitor on node {node}, which the model does not know")
-        caps[_NODES[node]] += value
-    return caps
+# each wire label's node in the CM half circuit, and its node and side in the differential one, where the
+# CM-only nets are at AC ground
+CM_NODE = {"ip": "x", "im": "x", "vref": "r", "1op": "1o", "1om": "1o", "1cm": "1c", "1feed": "1f", "1g6": "1g",
+           "2op": "2o", "2om": "2o", "2cm": "2c", "2feed": "2f", "2g6": "2g"}
+DM_NODE = {"ip": ("x", 1), "im": ("x", -1), "1om": ("y", 1), "1op": ("y", -1), "2om": ("z", 1), "2op": ("z", -1)}
+
+
+def stamp_cm_wires(network, wires):
+    """Both sides merged: a capacitor between two nets of one node drops out, any other pair is a branch."""
+    for label, value in wires.ground.items():
+        network.shunt(CM_NODE[label], c=value)
+    for (first, second), value in wires.between.items():
+        if CM_NODE[first] != CM_NODE[second]:
+            network.branch(CM_NODE[first], CM_NODE[second], c=value)
+
+
+def stamp_dm_wires(network, wires):
+    """One side of the differential half circuit.
+
+    A capacitor and its mirror share the half circuit, so each counts half. One between the two sides of
+    a node is its own mirror and sees twice the voltage, so it counts twice.
+    """
+    for label, value in wires.ground.items():
+        if label in DM_NODE:
+            network.shunt(DM_NODE[label][0], c=value / 2)
+    for (first, second), value in wires.between.items():
+        one, other = DM_NODE.get(first), DM_NODE.get(second)
+        if one is None and other is None:
+            continue
+        if one is None or other is None:
+            network.shunt((one or other)[0], c=value / 2)
+        elif one[0] == other[0]:
+            network.shunt(one[0], c=2 * value)
+        elif one[1] == other[1]:
+            network.branch(one[0], other[0], c=value / 2)
+        else:
+            network.cross(one[0], other[0], c=value / 2)
 
 
 def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=None, cm_c=0.0):
@@ -173,8 +275,7 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     The nodes are named prefix + o, c, f, g. Without input_node the I1 inputs are held, and without
     vref_node the I7 gates are. cm_c is what hangs on the cm port from outside the stage, such as the test bus.
     """
-    cell = {position: cells_of(stage, corner, position) for position in stage.positions}
-    wires = _wire_caps(stage)
+    cell = {position: biased_cells(stage, corner, position) for position in stage.positions}
     o, c, f, g = (prefix + name for name in "ocfg")
     gain_pair = cell["i1"] + cell["i1b"]
     feedback_pair = cell["i6"] + cell["i6b"]
@@ -183,7 +284,7 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     # stamp the output pair
     network.shunt(o, gain_pair.go + feedback_pair.go,
                   gain_pair.cout + feedback_pair.cout - feedback_pair.cmiller
-                  + estimator_pair.cin - estimator_pair.cmiller + wires["o"])
+                  + estimator_pair.cin - estimator_pair.cmiller)
     network.branch(o, g, c=feedback_pair.cmiller)
     network.branch(o, c, c=estimator_pair.cmiller)
     network.inverter(g, o, feedback_pair.g)
@@ -197,14 +298,14 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
     network.shunt(c, estimator_pair.go + cell["i3"].g + cell["i3"].go,
                   estimator_pair.cout - estimator_pair.cmiller
                   + cell["i3"].cin + cell["i3"].cout - 2 * cell["i3"].cmiller
-                  + cell["i4"].cin - cell["i4"].cmiller + wires["c"] + cm_c)
+                  + cell["i4"].cin - cell["i4"].cmiller + cm_c)
     network.branch(c, f, c=cell["i4"].cmiller)
     network.inverter(o, c, estimator_pair.g)
 
     # stamp the feed node
     network.shunt(f, cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go,
                   cell["i4"].cout - cell["i4"].cmiller + cell["i5"].cin + cell["i5"].cout
-                  - 2 * cell["i5"].cmiller + cell["i7"].cout + wires["f"])
+                  - 2 * cell["i5"].cmiller + cell["i7"].cout)
     network.inverter(c, f, cell["i4"].g)
     if vref_node:
         network.shunt(f, c=-cell["i7"].cmiller)
@@ -213,7 +314,7 @@ def stamp_stage(network, stage, corner, prefix="", input_node=None, vref_node=No
         network.inverter(vref_node, f, cell["i7"].g)
 
     # stamp the I6 gates past the strap
-    network.shunt(g, 0.0, feedback_pair.cin - feedback_pair.cmiller + wires["g"])
+    network.shunt(g, 0.0, feedback_pair.cin - feedback_pair.cmiller)
 
 
 def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
@@ -227,13 +328,16 @@ def cm_network(stage, corner, output_g, output_c, cm_c=0.0):
 CM_NODES = ["x", "1o", "1c", "1f", "1g", "2o", "2c", "2f", "2g", "w", "r", "p"]
 
 
-def cm_stage_part(stage, corner, number):
-    """(G, C) of stage number (1 or 2) alone in the CM half circuit of the channel."""
+def cm_stage_part(stage, corner, number, wires=None):
+    """(G, C) of stage number (1 or 2) alone in the CM half circuit of the channel, with its share of the
+    wires given."""
     network = Network(CM_NODES)
     if number == 1:
         stamp_stage(network, stage, corner, "1", "x", "r", corner.bus_cm1)
     else:
         stamp_stage(network, stage, corner, "2", "1o", "r", corner.bus_cm2)
+    if wires is not None:
+        stamp_cm_wires(network, wires.share(number, stage))
     return network.g, network.c
 
 
@@ -258,7 +362,9 @@ def cm_frame(corner, around, broken, code="00"):
     network.shunt("x", 2 / (corner.r_in + around.source_r / 2), 2 * around.input_wire_c)
     network.shunt("w", 0.0, 2 * output_load(corner, around))
     network.branch("w", "x", g=2 / corner.r_f, c=2 * corner.c_f)
-    network.shunt("r", 1 / corner.r_vref, corner.c_vref + around.vref_wire_c)
+    network.shunt("r", 1 / corner.r_vref, corner.c_vref)
+    if not around.wires.pins:
+        stamp_cm_wires(network, around.wires)
 
     # connect the selected node to the pin; its gate's on capacitance replaces the off one
     network.shunt("p", 1 / PIN_R, PIN_C)
@@ -291,8 +397,8 @@ def cm_assemble(frame, first, second):
 
 def channel_cm_network(stage1, stage2, corner, around, broken, code="00"):
     """CM half circuit of the whole channel with both sides merged, broken as cm_frame says."""
-    return cm_assemble(cm_frame(corner, around, broken, code), cm_stage_part(stage1, corner, 1),
-                       cm_stage_part(stage2, corner, 2))
+    return cm_assemble(cm_frame(corner, around, broken, code), cm_stage_part(stage1, corner, 1, around.wires),
+                       cm_stage_part(stage2, corner, 2, around.wires))
 
 
 def dm_network(stage1, stage2, corner, around):
@@ -301,33 +407,31 @@ def dm_network(stage1, stage2, corner, around):
     Stage 2 takes y's mirror, so its gate capacitance to z is a cross element and its
     transconductance has the opposite sign.
     """
-    one = {position: cells_of(stage1, corner, position) for position in stage1.positions}
-    two = {position: cells_of(stage2, corner, position) for position in stage2.positions}
-    wires1, wires2 = _wire_caps(stage1), _wire_caps(stage2)
+    one = {position: biased_cells(stage1, corner, position) for position in stage1.positions}
+    two = {position: biased_cells(stage2, corner, position) for position in stage2.positions}
     network = Network(["x", "y", "z", "w"])
 
     # stamp the input node
     network.shunt("x", 1 / (corner.r_in + around.source_r / 2),
-                  around.input_wire_c + 2 * around.input_cross_c + one["i1"].cin - one["i1"].cmiller)
+                  around.input_wire_c + one["i1"].cin - one["i1"].cmiller)
     network.branch("x", "y", c=one["i1"].cmiller)
     network.inverter("x", "y", one["i1"].g)
 
     # stamp the stage-1 output
     network.shunt("y", one["i1"].go + one["i6"].go,
                   one["i1"].cout - one["i1"].cmiller + one["i6"].cout + one["i2b"].cin
-                  + two["i1b"].cin - two["i1b"].cmiller
-                  + wires1["o"] / 2 + 2 * stage1.cross_c + around.between_c)
+                  + two["i1b"].cin - two["i1b"].cmiller + around.between_c)
     network.cross("y", "z", c=two["i1b"].cmiller)
 
     # stamp the core output
     network.shunt("z", two["i1"].go + two["i6"].go,
-                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin + wires2["o"] / 2
-                  + 2 * stage2.cross_c)
+                  two["i1"].cout - two["i1"].cmiller + two["i6"].cout + two["i2b"].cin)
     network.inverter("y", "z", -two["i1"].g)
 
-    # stamp the network side
+    # stamp the network side and the wires inside the core
     network.shunt("w", 0.0, output_load(corner, around))
     network.branch("w", "x", g=1 / corner.r_f, c=corner.c_f)
+    stamp_dm_wires(network, around.wires.whole(stage1, stage2))
     return network
 
 
@@ -340,14 +444,14 @@ def closed_network(stage1, stage2, corner, around):
 
 def stage_gains(stage1, stage2, corner):
     """Differential DC gains of both stages without any load."""
-    one = {position: cells_of(stage1, corner, position) for position in ("i1", "i6")}
-    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    one = {position: biased_cells(stage1, corner, position) for position in ("i1", "i6")}
+    two = {position: biased_cells(stage2, corner, position) for position in ("i1", "i6")}
     return one["i1"].g / (one["i1"].go + one["i6"].go), two["i1"].g / (two["i1"].go + two["i6"].go)
 
 
 def loaded_stage2_gain(stage2, corner, around):
     """Stage-2 gain into Rf in series with Rin and half the source, as in the open-loop testbench."""
-    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    two = {position: biased_cells(stage2, corner, position) for position in ("i1", "i6")}
     load = 1 / (corner.r_f + corner.r_in + around.source_r / 2)
     return two["i1"].g / (two["i1"].go + two["i6"].go + load)
 
@@ -359,7 +463,7 @@ def effective_open_loop(stage1, stage2, corner):
     once the output conductance is no longer far above 1/Rf (the slow corner).
     """
     first, _ = stage_gains(stage1, stage2, corner)
-    two = {position: cells_of(stage2, corner, position) for position in ("i1", "i6")}
+    two = {position: biased_cells(stage2, corner, position) for position in ("i1", "i6")}
     transconductance = first * two["i1"].g
     return (transconductance - 1 / corner.r_f) / (two["i1"].go + two["i6"].go + 1 / corner.r_f)
 
@@ -384,6 +488,26 @@ def _dc_stage(network, stage, corner, prefix, input_node, reference):
     network.inverter(c, f, cell["i4"].g)
     network.shunt(f, cell["i4"].go + cell["i5"].g + cell["i5"].go + cell["i7"].go)
     return {f: -cell["i7"].g * reference}
+
+
+def own_errors(stage, corner, sevens):
+    """Output CM error of a stage alone in % of vref, its input held at vref, for each I7 count in sevens.
+
+    Every inverter is linearised about its trip point, as in common_mode_dc, and I7 takes inv_1 units.
+    With the input and I7 at vref, r = vref - trip, the output sits at trip + r (G6 G7 - G1 Gf) /
+    (G6 G4 k + Go Gf), where k = G2 / (Go2 + G3 + Go3) is the estimator's gain, Gf the conductance on
+    feed, and G1, G6, G2 and Go count both sides.
+    """
+    sevens = np.asarray(sevens, float)
+    cell = {position: cells_of(stage, corner, position) for position in stage.positions if position != "i7"}
+    unit = corner.cells[1]
+    offset = corner.vref - corner.trip
+    g1, g6 = cell["i1"].g + cell["i1b"].g, cell["i6"].g + cell["i6b"].g
+    output_g = cell["i1"].go + cell["i1b"].go + cell["i6"].go + cell["i6b"].go
+    estimator = (cell["i2"].g + cell["i2b"].g) / (cell["i2"].go + cell["i2b"].go + cell["i3"].g + cell["i3"].go)
+    feed_g = cell["i4"].go + cell["i5"].g + cell["i5"].go + sevens * unit.go
+    output = offset * (g6 * sevens * unit.g - g1 * feed_g) / (g6 * cell["i4"].g * estimator + output_g * feed_g)
+    return (output - offset) / corner.vref * 100
 
 
 def _currents(currents):
