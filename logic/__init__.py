@@ -1,0 +1,5 @@
+"""Decoder logic bench and flow."""
+
+
+class LogicError(Exception):
+    pass
