@@ -8,7 +8,7 @@ CONFIG := signoff/baseband.toml
 CONFIGS := signoff/baseband.toml signoff/core.toml
 JOBS ?=
 
-.PHONY: all venv netlists layout picture func test signoff check pending clean mismatch mismatch-doc crossings crossings-doc
+.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc
 
 all: netlists
 
@@ -34,6 +34,13 @@ picture: layout
 # the main job: the whole channel amplifying a 100 kHz tone at typical
 func: venv netlists layout
 	$(SIGNOFF_ENV) signoff sim $(CONFIG) func --corner tt
+
+# the decoder's Icarus benches, and its stock OpenROAD flow in build/flow
+logic: venv
+	$(BIN)/python -m logic.bench
+
+flow: venv
+	$(BIN)/python -m logic.flow
 
 test: venv netlists layout
 	$(BIN)/python -m pytest -q tests

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import LogicError
-from .reports import testbench_counts
+from .reports import bench_counts
 
 RTL = Path("rtl/bb_testdec.sv")
 TESTBENCH = Path("rtl/bb_testdec_tb.sv")
@@ -59,8 +59,8 @@ def main(arguments=None):
         # run both benches before judging either
         bench_log = run_testbench(work, "bb_testdec_tb", [options.rtl, options.testbench])
         reset_log = run_testbench(work, "bb_testdec_reset_tb", [options.rtl, options.reset_test])
-        bench = testbench_counts(bench_log, "bb_testdec_tb", ("checks", "failures"))
-        reset = testbench_counts(reset_log, "bb_testdec_reset_tb", ("checks", "unknowns", "failures"))
+        bench = bench_counts(bench_log, "bb_testdec_tb", ("checks", "failures"))
+        reset = bench_counts(reset_log, "bb_testdec_reset_tb", ("checks", "unknowns", "failures"))
     except LogicError as error:
         print(f"ERROR: {error}", file=sys.stderr, flush=True)
         return 1

@@ -17,7 +17,7 @@ ROUTE_METRIC = "detailedroute__route__drc_errors"
 WORST_TOLERANCE_NS = 6e-5
 
 
-def testbench_counts(text, bench, counters):
+def bench_counts(text, bench, counters):
     """Counters that a testbench printed, checked against its FAIL and UNKNOWN lines."""
     found = {}
     listed = {"failures": 0, "unknowns": 0}
