@@ -10,6 +10,9 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/bb_testdec.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Note that every tool gets one thread, because the machine's cores are shared with other runs.
+export NUM_CORES = 1
+
 # repair and report at both Liberty corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
