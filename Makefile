@@ -8,7 +8,7 @@ CONFIG := signoff/baseband.toml
 CONFIGS := signoff/baseband.toml signoff/core.toml
 JOBS ?=
 
-.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc
+.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves
 
 all: netlists
 
@@ -51,19 +51,26 @@ signoff: venv netlists layout
 check: test signoff
 
 # long records outside CI: their pages in doc/ keep failures too
-mismatch: venv netlists
+mismatch: venv netlists layout
 	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run mismatch $(if $(JOBS),--cores $(JOBS))
 	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
 
 mismatch-doc: venv
 	$(BIN)/python -m sweeps.mismatch build/mismatch doc/mismatch.rst
 
-crossings: venv netlists
+crossings: venv netlists layout
 	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.run crossings $(if $(JOBS),--cores $(JOBS))
 	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
 
 crossings-doc: venv
 	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
+
+# datasheet curves at tt, slow and fast, committed as PNG with their generator
+curves: venv netlists layout
+	for corner in tt slow fast; do $(SIGNOFF_ENV) signoff sim sweeps/curves.toml curves cm_range --corner $$corner -j 1 --out build/curves/$$corner || exit 1; done
+	mkdir -p build/curves/runs
+	for corner in tt slow fast; do rm -rf build/curves/runs/$$corner; mkdir -p build/curves/runs/$$corner; cp build/curves/$$corner/spec/curves/$$corner/*.txt build/curves/$$corner/spec/cm_range/$$corner/*.txt build/curves/runs/$$corner/; done
+	$(BIN)/python -m sweeps.curves build/curves/runs doc
 
 pending:
 	@cat signoff/pending
