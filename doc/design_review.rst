@@ -5,8 +5,9 @@ The plan was reviewed before design by readers who had only the
 specification and the plan, and a second reading of the plan followed. Each
 finding below gives the failing case, its severity, what the design does
 about it and the test or run that covers it. The figures are from the
-schematic at tt unless a corner is named, from the runs that the README's
-results table names.
+whole ``signoff run signoff/baseband.toml`` of revision 6cf4ec3, with the
+core extracted, at tt unless a corner is named, and the offset on the
+schematic as the row is judged.
 
 .. list-table::
    :header-rows: 1
@@ -21,14 +22,14 @@ results table names.
      - CM loop ratios at the largest kit ratio give a stage-1 CM loop gain of
        50 to 80 through three inverter-only nodes, which oscillates.
      - serious
-     - The ratios stay small (stage 1: lambda 1.25, rho 1, beta 2; stage 2:
-       lambda 1, rho 1, beta 1.5). The 128 I6 gates on the stage-1 feed node
-       against two-unit I4 and I5 make feed the dominant CM pole, so no extra
-       capacitance is needed. The sizing script models the three nodes, the
+     - The CMFB gain stays small (stage 1: lambda 2.75, rho 1, beta 6;
+       stage 2: lambda 2.5, rho 1, beta 5.5). The 128 I6 gates on the
+       stage-1 feed node against one-unit I4 and I5 make feed the dominant
+       CM pole, so no extra capacitance is needed. The sizing script models the three nodes, the
        test bus's off capacitance on cm and the outer CM loop, and picks the
        largest ratios that keep 55 degrees and the outer loop 5 dB under
        unity at tt, slow and fast; the cells follow its choice. Stage-1 CM
-       margin 63.0 degrees and stage-2 86.2 degrees at tt.
+       margin 58.9 degrees and stage-2 59.3 degrees at tt, worst test code.
      - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows (stab testbench) at every
        corner; the sizing bench's predicted and simulated margins; the loop
        model's known-answer test in ``tests/test_sizing_*``; the func and
@@ -40,14 +41,14 @@ results table names.
      - The unit figures are measured at every corner by the sizing bench
        before the budget: 0.50 uA and 111 nV/rtHz at tt. Stage 1 uses 64
        units per gain and CMFB inverter for noise, and the channel draws
-       133 uW at tt. Power is counted by position, once.
+       188 uW at tt. Power is counted by position, once.
      - ``noise`` and ``power`` rows; the sizing bench's unit figures.
    * - DR-3
      - One large kit cell per position draws one length and width mismatch
        that does not shrink with area, 9.2 mV of offset sigma against 8 mV.
      - serious
      - I1, I1', I6 and I6' of stage 1 are each 16 separate sg13g2_inv_4
-       instances. 3.03 mV input-referred sigma over 50 samples at tt.
+       instances. 2.52 mV input-referred sigma over 50 samples at tt.
      - ``offset`` row (50 fixed-seed samples); the sizing bench's offset
        prediction with its per-instance term.
    * - DR-4
@@ -71,23 +72,27 @@ results table names.
        leaves about 19 fF of off capacitance on cm1 and cm2, which the
        sizing model carries; stage 1's I3 has four units for it. The pin load made the stage-1
        CM loop oscillate in code 10 at fast, so a 10 kOhm series resistor
-       isolates the pin. The error is 2.3 mV at slow.
+       isolates the pin. The error is 1.84 mV at slow.
      - ``test_bus`` row; the stab testbench, which measures every loop in
        every test code.
    * - DR-7
      - The decoder has no clock, so OpenROAD would report zero slack with
        nothing timed.
      - minor
-     - Not built yet: the decoder's flow comes with its logic bench.
-     - ``flow_setup`` and ``flow_hold`` rows, listed in ``signoff/pending``.
+     - The SDC sets a virtual clock with input and output delays on every
+       port, and the timing script stops when an endpoint is unconstrained
+       or no output is timed. Worst setup slack 11.4 ns and hold slack
+       8.2 ns over the slow and fast corners.
+     - ``flow_setup``, ``flow_hold`` and ``flow_routing`` rows (flow bench);
+       the report readers' tests in ``tests/test_logic.py``.
    * - DR-8
      - Undriven test pins let the decoder inputs float.
      - minor
      - bb_channel has 1.0 MOhm rhigh pull-downs on t0 and t1. The tbus
-       testbench also runs with the pins released. The Icarus reset test is
-       not built yet.
-     - ``test_bus`` testbench (released pins); ``logic_reset`` row, listed
-       in ``signoff/pending``.
+       testbench also runs with the pins released. The Icarus reset test
+       powers up with t0 and t1 released to 0 and counts unknown outputs:
+       none.
+     - ``test_bus`` testbench (released pins); ``logic_reset`` row.
    * - DR-9
      - An oscillating stage still gives an operating point, a wrapped phase
        reads -180.2 degrees as +179.8, and a first entry into a band passes
@@ -106,7 +111,7 @@ results table names.
      - The 60 nV stretch row needs four to sixteen times the stage-1 units,
        over the power row.
      - minor
-     - Printed only, never traded against power. 67.6 nV/rtHz at tt.
+     - Printed only, never traded against power. 66.4 nV/rtHz at tt.
      - ``noise_stretch`` row (stretch).
    * - R2-1
      - A local CM loop broken at its I6 gates leaves the outer CM loop
@@ -117,8 +122,8 @@ results table names.
      - The stab testbench opens the outer loop for the local loops with an
        AC-only clamp of the OTA input CM, which keeps the network's
        loading, and measures the outer loop with both local loops closed,
-       in every test code. Its peak is -4.9 dB at tt in code 10, the worst
-       code (stab testbench, schematic). The sizing procedure models the
+       in every test code. Its peak is -6.4 dB at tt and -5.4 dB at fast
+       in code 10, the worst code. The sizing procedure models the
        selected gate and holds the peak at -4 dB in every test code. A
        stage 2 of 24 units without the output load took it to +2.4 dB in a
        prototype run outside signoff.
@@ -134,3 +139,51 @@ results table names.
        or the differential output is outside its band, from 90% supply, and
        fails if any of the three is outside at the end.
      - ``startup`` row; the settling tests in ``tests/test_measure_*``.
+   * - TR-1
+     - At slow one inverter unit draws 8.5 nA, so eight units per stage-2
+       gain inverter gave a stage-2 gain under one into Rf + Rin: 0.81 dB of
+       closed-loop gain and 114.6 nV/rtHz. A larger stage 2 alone pushed the
+       differential crossover over the stage-1 pole at tt.
+     - serious
+     - A cap_cmim from each output to vss makes the output the dominant
+       pole. The sizing procedure chooses the stage-2 count (32 units, the
+       fewest for 4.4 dB at slow) and then the load (60 x 60 um, the
+       smallest for 55 degrees of differential margin). Slow gain 4.43 dB,
+       bandwidth 0.720 MHz, noise 93.3 nV/rtHz, DM margin 84.5 degrees. The
+       note "Slow corner: a wrong conclusion about the gain" gives the
+       history.
+     - ``gain``, ``bandwidth``, ``noise``, ``function`` and ``pm_*`` rows at
+       slow; the sizing bench's ``sizing_choice``, ``sizing_gain`` and
+       ``sizing_dm_margin`` rows at slow.
+   * - TR-2
+     - A capacitor between outp and outm slows only the differential loop,
+       and the outer CM loop peaked at +5.0 dB at 89 MHz at tt in a trial
+       run.
+     - serious
+     - The load capacitors go from each output to vss, so they slow the
+       common mode as much. Outer CM loop -6.4 dB at tt, -11.7 dB at slow
+       and -5.4 dB at fast, worst code.
+     - the project's ``cm_outer_loop`` row in every test code at every
+       corner; ``sizing_outer_loop``.
+   * - RV-3
+     - Once the core is drawn, a patch to a drawn cell's schematic leaves
+       the extracted simulation unchanged, so a circuit fault planted there
+       is not simulated.
+     - serious
+     - The CMFB-polarity fault patches the channel-level strap Rstrap_1 in
+       ``cells/bb_channel.spice``, which stays schematic. The layout fault
+       ``tests/faults/layout_missing_via.patch`` changes the layout script
+       and rebuilds the GDS with ``make layout``.
+     - signoff's faults check in ``signoff/baseband.toml`` (caught by
+       ``cm_error``) and ``signoff/core.toml`` (caught by LVS).
+   * - RV-4
+     - A selected test-bus gate adds about 2.3 dB to the outer CM loop in
+       code 10, while the procedure held only mission mode at -5 dB.
+     - serious
+     - The sizing model carries the selected gate, its 10 kOhm series
+       resistor and the pin load in each test code, and the procedure holds
+       the outer loop at -4 dB in every code at tt, slow and fast. The
+       isolation resistor stays at 10 kOhm. Worst code is code 10: -6.4 dB
+       at tt, -5.4 dB at fast.
+     - ``cm_outer_loop`` row in all four codes at every corner;
+       ``sizing_outer_loop``.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results table of the README"""
+"""Results tables of the README and the datasheet"""
 
 import argparse
 import csv
@@ -13,6 +13,8 @@ END = "<!-- end of results table -->"
 OWN_START = "<!-- own rows table: written by doc/results_table.py -->"
 OWN_END = "<!-- end of own rows table -->"
 UNIT_START = "<!-- unit table: written by doc/results_table.py -->"
+SHEET_START = "<!-- characteristics table: written by doc/results_table.py -->"
+SHEET_END = "<!-- end of characteristics table -->"
 UNIT_END = "<!-- end of unit table -->"
 CORNERS = ("tt", "slow", "fast")
 UNIT_FIGURES = (
@@ -103,8 +105,19 @@ def printed_values(spec_folder, figure, corner, logs=("run.log", "post.log", "co
     return numbers
 
 
+# the view that each bench simulates; signoff words its verdicts "on the schematic" while any cell has no layout
+VIEWS = {"logic": "RTL in Icarus", "flow": "routed decoder"}
+ROW_VIEWS = {"hd3": "model"}
+
+
+def view(row):
+    if row["name"] in ROW_VIEWS:
+        return ROW_VIEWS[row["name"]]
+    return VIEWS.get(row["figure"].partition(".")[0], "extracted core")
+
+
 def table(rows, values, status, spec_folder):
-    lines = ["| Row | Limit | Unit | tt | slow | fast | Status |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Unit | tt | slow | fast | View | Status |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         row_values = values.get(row["name"], {})
         corners = ("tt",) if "samples" in row else row.get("corners", CORNERS)
@@ -119,8 +132,58 @@ def table(rows, values, status, spec_folder):
                 cells.append(corner_text(printed, " (a)") if printed else "not measured")
         verdict = status.get(row.get("about", ""), "not in the run")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {verdict} |")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {view(row)} | {verdict} |")
     return "\n".join(lines)
+
+
+# rows of the datasheet, with the conditions and the view that each was simulated on
+SHEET_ROWS = (
+    ("gain", "closed-loop gain at 10 kHz", "extracted core"),
+    ("bandwidth", "-3 dB bandwidth", "extracted core"),
+    ("noise", "input noise density at 100 kHz", "extracted core"),
+    ("cm_error", "output CM error from Vref", "extracted core"),
+    ("offset", "input offset sigma, 50 samples at tt", "extracted core"),
+    ("test_bus", "test pin error, each code", "extracted core"),
+    ("power", "supply power at 0.8 V, 27 C", "extracted core"),
+    ("function", "gain of a 100 kHz tone at 400 mVppd", "extracted core"),
+    ("pm_differential", "differential phase margin, each code", "extracted core"),
+    ("pm_cm_stage1", "stage-1 CM phase margin, each code", "extracted core"),
+    ("pm_cm_stage2", "stage-2 CM phase margin, each code", "extracted core"),
+    ("cm_outer_loop", "outer CM loop peak, each code", "extracted core"),
+    ("startup", "settling after the supply ramp", "extracted core"),
+    ("model_gain", "model gain minus transistor gain", "model and extracted core"),
+    ("hd3", "HD3 at 400 mVppd and 100 kHz", "model"),
+)
+
+
+def sheet_cell(value):
+    return f"{value:.4g}" if value is not None else ""
+
+
+def sheet_table(rows, values, spec_folder):
+    by_name = {row["name"]: row for row in rows}
+    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
+    for name, description, source in SHEET_ROWS:
+        row = by_name.get(name)
+        if row is None:
+            fail(f"the datasheet row {name} is in no configuration read")
+        row_values = values.get(name, {})
+        corners = ("tt",) if "samples" in row else row.get("corners", CORNERS)
+        found = {corner: row_values.get(corner) or printed_values(spec_folder, row["figure"], corner)
+                 for corner in corners}
+        everything = [number for numbers in found.values() for number in numbers]
+        if not everything:
+            lines.append(f"| {description} | | not measured | | {row.get('unit', '')} | {limit_text(row)} | {source} |")
+            continue
+
+        # typical is the tt figure on the side of the limit
+        typical = found.get("tt") or []
+        typ = (max(typical) if "max" in row else min(typical)) if typical else None
+        low, high = (min(everything), max(everything)) if len(everything) > 1 else (None, None)
+        lines.append(f"| {description} | {sheet_cell(low)} | {sheet_cell(typ)} | {sheet_cell(high)} | "
+                     f"{row.get('unit', '')} | {limit_text(row)} | {source} |")
+    return "\n".join(lines) + "\n"
 
 
 def unit_table(spec_folder):
@@ -147,6 +210,7 @@ def main():
     parser.add_argument("--config", default="signoff/baseband.toml")
     parser.add_argument("--run", default="build/signoff/baseband", help="folder of a signoff run")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
     arguments = parser.parse_args()
 
     # read the run and the limits
@@ -169,6 +233,13 @@ def main():
     text = replace_between(text, UNIT_START, UNIT_END, unit_table(spec_folder), readme)
     readme.write_text(text)
     print(f"results table: {len(rows)} rows written to {readme}")
+
+    # the datasheet's characteristics
+    sheet = pathlib.Path(arguments.datasheet)
+    sheet_text = replace_between(sheet.read_text(), SHEET_START, SHEET_END,
+                                 sheet_table(rows + own_rows, values, spec_folder), sheet)
+    sheet.write_text(sheet_text)
+    print(f"results table: {len(SHEET_ROWS)} characteristics written to {sheet}")
 
 
 if __name__ == "__main__":
