@@ -1,0 +1,152 @@
+"""Known-answer tests of the model bench's readers: block runs and passives from synthetic tables."""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import wrdata
+from model import ModelError
+from model.bench import above_half_gain, block_parameters, passive_values, read_table
+from model.decks import PASSIVE_GROUPS
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREQUENCY = np.logspace(3, 8, 51)
+
+KNOWN = {"a1": 9.2, "p1": 45e6, "a2": 8.6, "p2": 110e6, "cin": 680e-15, "go2": 84e-6, "co2": 250e-15,
+         "gcm": 1.9e-3, "en": 6.4e-9, "fc": 1.9e6, "a0": 79.0, "k3": 0.12, "vos": 1.3e-4, "cm_err": 3.4e-3}
+
+
+def complex_columns(**vectors):
+    columns = {}
+    for name, vector in vectors.items():
+        columns[f"re_{name}"] = vector.real
+        columns[f"im_{name}"] = vector.imag
+    return columns
+
+
+def write_block(folder):
+    """The five tables of a block run, made from KNOWN."""
+    omega = 2 * math.pi * FREQUENCY
+    stage1 = KNOWN["a1"] / (1 + 1j * FREQUENCY / KNOWN["p1"])
+    output = stage1 * KNOWN["a2"] / (1 + 1j * FREQUENCY / KNOWN["p2"])
+    input_y = 1e-10 + 1j * omega * KNOWN["cin"]
+    wrdata.write(folder / "forward.txt", "frequency", FREQUENCY,
+                 complex_columns(stage1=stage1, output=output, input_y=input_y))
+    wrdata.write(folder / "output_dm.txt", "frequency", FREQUENCY,
+                 complex_columns(dm_y=KNOWN["go2"] + 1j * omega * KNOWN["co2"]))
+    wrdata.write(folder / "output_cm.txt", "frequency", FREQUENCY,
+                 complex_columns(cm_y=KNOWN["gcm"] + 1j * omega * 300e-15))
+
+    noise_frequency = np.logspace(2, 6, 21)
+    density = KNOWN["en"] * np.sqrt(1 + KNOWN["fc"] / noise_frequency)
+    wrdata.write(folder / "noise.txt", "frequency", noise_frequency, {"density": density})
+
+    # The output limits at 0.7 V, so the sweep reaches past the cubic's span as the bench's does.
+    vod = np.linspace(-0.7, 0.7, 1401)
+    swept = KNOWN["vos"] + (vod + KNOWN["k3"] * vod**3) / KNOWN["a0"]
+    reference = np.full_like(vod, 0.4)
+    wrdata.write(folder / "transfer.txt", "v-sweep", swept,
+                 {"vod": vod, "out_cm": reference * (1 + KNOWN["cm_err"]), "stage1_cm": reference * 1.015,
+                  "ref": reference})
+    return folder
+
+
+@pytest.fixture
+def block(tmp_path):
+    return write_block(tmp_path)
+
+
+def test_block_parameters_from_known_tables(block):
+    found, checks = block_parameters(block)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    assert found["a1"] == pytest.approx(KNOWN["a1"], rel=1e-6)
+    assert found["p1"] == pytest.approx(KNOWN["p1"], rel=1e-6)
+    assert found["go2"] == pytest.approx(KNOWN["go2"], rel=1e-6)
+    assert found["gm2"] == pytest.approx(KNOWN["a2"] * KNOWN["go2"], rel=1e-6)
+    assert found["co2"] == pytest.approx(KNOWN["co2"], rel=1e-6)
+    assert found["cin"] == pytest.approx(KNOWN["cin"], rel=1e-6)
+    assert found["gcm"] == pytest.approx(KNOWN["gcm"], rel=1e-6)
+    assert found["en"] == pytest.approx(KNOWN["en"], rel=1e-6)
+    assert found["fc"] == pytest.approx(KNOWN["fc"], rel=1e-6)
+    assert found["k3"] == pytest.approx(KNOWN["k3"], rel=1e-4)
+    assert found["vos"] == pytest.approx(KNOWN["vos"], rel=1e-4)
+    assert found["cm_err"] == pytest.approx(KNOWN["cm_err"], rel=1e-9)
+    assert checks["a2"] == pytest.approx(KNOWN["a2"], rel=1e-6)
+    assert checks["p2_hz"] == pytest.approx(KNOWN["p2"], rel=1e-6)
+    assert checks["a0_dc"] == pytest.approx(KNOWN["a0"], rel=1e-6)
+    assert checks["stage1_cm_err"] == pytest.approx(0.015, rel=1e-9)
+
+
+@pytest.mark.parametrize("table, case, message", [
+    ("forward.txt", "model_garbled_forward.txt", "not a number"),
+    ("noise.txt", "model_garbled_noise.txt", "lacks the vectors density"),
+    ("transfer.txt", "model_garbled_transfer.txt", "columns where the header has"),
+])
+def test_garbled_table_fails(block, table, case, message):
+    shutil.copy(CASES / case, block / table)
+    with pytest.raises(ModelError, match=message) as error:
+        block_parameters(block)
+    print(f"{case}: {error.value}")
+
+
+@pytest.mark.parametrize("table", ["forward.txt", "output_dm.txt", "output_cm.txt", "noise.txt", "transfer.txt"])
+def test_missing_table_fails(block, table):
+    (block / table).unlink()
+    with pytest.raises(ModelError, match="no such file"):
+        block_parameters(block)
+
+
+def test_read_table_names_missing_vectors(block):
+    with pytest.raises(ModelError, match="lacks the vectors vout"):
+        read_table(block / "transfer.txt", ["vod", "vout"])
+
+
+def test_above_half_gain_stops_at_half():
+    response = 10 / (1 + 1j * FREQUENCY / 1e6)
+    frequency, kept = above_half_gain(FREQUENCY, response, "stage")
+    assert np.all(np.abs(kept) >= 5)
+    assert frequency[-1] < math.sqrt(3) * 1e6 <= FREQUENCY[len(frequency)]
+
+
+def test_above_half_gain_needs_points():
+    response = 10 / (1 + 1j * FREQUENCY / 1e3) ** 4
+    with pytest.raises(ModelError, match="falls to half"):
+        above_half_gain(FREQUENCY, response, "stage")
+
+
+def write_passives(folder, values):
+    frequency = np.array([1e3, 1e4, 1e5, 1e6])
+    columns = {}
+    for group in PASSIVE_GROUPS:
+        if group.startswith("r"):
+            admittance = np.full(len(frequency), 1 / values[group], dtype=complex)
+        else:
+            admittance = 2j * math.pi * frequency * values[group]
+        columns |= complex_columns(**{f"y_{group}": admittance})
+    wrdata.write(folder / "passives.txt", "frequency", frequency, columns)
+
+
+def test_passive_values_keep_each_side(tmp_path):
+    values = {"rin_p": 50.0e3, "rin_m": 50.2e3, "rf_p": 50.0e3, "rf_m": 100.1e3, "cf_p": 1.59e-12,
+              "cf_m": 1.60e-12, "cload_p": 5.6e-12, "cload_m": 5.5e-12}
+    write_passives(tmp_path, values)
+    found = passive_values(tmp_path)
+    for group, value in values.items():
+        assert found[group] == pytest.approx(value, rel=1e-7)
+
+
+def test_passive_values_refuse_a_negative_part(tmp_path):
+    values = {"rin_p": 50e3, "rin_m": 50e3, "rf_p": -100e3, "rf_m": 100e3, "cf_p": 1.59e-12,
+              "cf_m": 1.59e-12, "cload_p": 5.6e-12, "cload_m": 5.6e-12}
+    write_passives(tmp_path, values)
+    with pytest.raises(ModelError, match="rf_p part measures"):
+        passive_values(tmp_path)
+
+
+def test_missing_passives_fail(tmp_path):
+    with pytest.raises(ModelError, match="no such file"):
+        passive_values(tmp_path)
