@@ -14,7 +14,7 @@ from measure import wrdata
 from measure.report import MeasureError
 from measure.tone import fit_harmonics
 from sizing import SizingError
-from sizing.netlist import channel_lines, element, spice_number
+from sizing.netlist import element, spice_number, subcircuits
 from sizing.spice import complex_column, run_decks
 
 from . import ModelError
@@ -137,6 +137,19 @@ def printed(log_text, names, run):
     return found
 
 
+def channel_elements(text):
+    """The ports of bb_channel and its elements by name, as (nodes, model, line)."""
+    found = subcircuits(text)
+    if "bb_channel" not in found:
+        raise ModelError(f"{CHANNEL} holds no subcircuit bb_channel")
+    ports, body = found["bb_channel"]
+    named = {}
+    for line in body:
+        name, nodes, model, _ = element(line)
+        named[name.lower()] = (nodes, model, line)
+    return ports, named
+
+
 def channel_network(named):
     """Straps, and the plain wire capacitance on each output and each OTA input of bb_channel."""
     straps = [line for name, (nodes, model, line) in sorted(named.items()) if name.startswith("rstrap")]
@@ -234,7 +247,7 @@ def main():
     for path in (CHANNEL, AC_BENCH):
         if not (root / path).is_file():
             raise ModelError(f"{path} is missing")
-    channel_ports, _, named = channel_lines((root / CHANNEL).read_text())
+    channel_ports, named = channel_elements((root / CHANNEL).read_text())
     straps, wires = channel_network(named)
     bench_text = (root / AC_BENCH).read_text()
 
