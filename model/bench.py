@@ -183,12 +183,19 @@ def block_parameters(folder):
     """The OTA's parameters from the bb_ota runs."""
     found = {}
 
-    # fit both stages above their half-gain point, outputs open
+    # take both stage gains at the lowest frequency, outputs open
     forward = read_columns(folder / "forward.txt", ["re_stage1", "re_output", "re_input_y"])
+    found["a1"] = at_frequency(forward, "stage1", LOW_HZ).real
+    a2 = (at_frequency(forward, "output", LOW_HZ) / at_frequency(forward, "stage1", LOW_HZ)).real
+
+    # fit each stage's pole above its half-gain point; stage 1 with the outputs held, as the load holds them
     frequency, stage1 = band(forward, "stage1", *FORWARD_BAND)
     _, output = band(forward, "output", *FORWARD_BAND)
-    found["a1"], (found["p1"],), error1 = poles(*above_half_gain(frequency, stage1, "stage 1"), 1, "stage 1")
-    a2, (p2,), error2 = poles(*above_half_gain(frequency, output / stage1, "stage 2"), 1, "stage 2")
+    _, (open_p1,), open_error1 = poles(*above_half_gain(frequency, stage1, "stage 1"), 1, "stage 1")
+    _, (p2,), error2 = poles(*above_half_gain(frequency, output / stage1, "stage 2"), 1, "stage 2")
+    held = read_columns(folder / "forward_held.txt", ["re_stage1_held"])
+    frequency, stage1_held = band(held, "stage1_held", *FORWARD_BAND)
+    held_a1, (found["p1"],), error1 = poles(*above_half_gain(frequency, stage1_held, "stage 1"), 1, "stage 1")
 
     # take the input capacitance near the closed-loop bandwidth
     frequency, input_y = band(forward, "input_y", *INPUT_C_BAND)
@@ -214,7 +221,8 @@ def block_parameters(folder):
     found["cm_err"] = levels["out_cm"] / levels["ref"] - 1
     a0_dc, found["k3"], _ = cubic(vod, swept - found["vos"], TRANSFER_SPAN_V, "differential transfer")
 
-    checks = {"a2": a2, "p2_hz": p2, "a0_dc": a0_dc, "stage1_fit_err": error1, "stage2_fit_err": error2,
+    checks = {"a2": a2, "p2_hz": p2, "held_a1": held_a1, "open_p1_hz": open_p1, "a0_dc": a0_dc,
+              "stage1_fit_err": error1, "open_stage1_fit_err": open_error1, "stage2_fit_err": error2,
               "output_y_fit_err": error_y, "noise_fit_err": error_noise,
               "stage1_cm_err": levels["stage1_cm"] / levels["ref"] - 1}
     return found, checks
@@ -291,10 +299,12 @@ def main():
         figure(f"param_{name}_{unit}" if unit else f"param_{name}", value * scale)
     figure("check_a2", checks["a2"])
     figure("check_p2_mhz", checks["p2_hz"] * 1e-6)
+    figure("check_held_a1", checks["held_a1"])
+    figure("check_open_p1_mhz", checks["open_p1_hz"] * 1e-6)
     figure("check_a0", parameters["a1"] * parameters["gm2"] / parameters["go2"])
     figure("check_a0_dc", checks["a0_dc"])
     figure("check_stage1_cm_err_pct", checks["stage1_cm_err"] * 100)
-    for name in ("stage1_fit_err", "stage2_fit_err", "output_y_fit_err", "noise_fit_err"):
+    for name in ("stage1_fit_err", "open_stage1_fit_err", "stage2_fit_err", "output_y_fit_err", "noise_fit_err"):
         figure(f"check_{name}_pct", checks[name] * 100)
     formula_db = 20 * math.log10(closed_loop_gain(parameters, SOURCE_R))
     figure("formula_gain_db", formula_db)

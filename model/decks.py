@@ -12,6 +12,8 @@ SWEEP_STEP_V = 1e-5
 NOISE_RANGE = "dec 5 100 1e6"
 AC_RANGE = "dec 10 1e3 1e9"
 PASSIVE_RANGE = "dec 1 1e3 1e6"
+HOLD_OPEN_F = 1e-18
+HOLD_SHORT_F = 1.0
 TONE_HZ = 100e3
 TONE_STEP_S = 10e-9
 TONE_PERIODS = 20
@@ -39,7 +41,8 @@ def block_deck(header_path, netlist_path, straps):
     lines += ["Vmid mid 0 {vdd/2}", "Vin drive 0 dc 0 ac 1",
               "Eip ip_drive mid drive 0 0.5", "Eim im_drive mid drive 0 -0.5",
               "Vsense_p ip_drive ip 0", "Vsense_m im_drive im 0",
-              "Iout_p 0 op dc 0 ac 0", "Iout_m 0 om dc 0 ac 0"]
+              "Iout_p 0 op dc 0 ac 0", "Iout_m 0 om dc 0 ac 0",
+              f"Chold_p op 0 {HOLD_OPEN_F:g}", f"Chold_m om 0 {HOLD_OPEN_F:g}"]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # sweep the differential input at DC
@@ -52,6 +55,12 @@ def block_deck(header_path, netlist_path, straps):
     control += [f"ac {AC_RANGE}", "let stage1 = v(xcore.o1p) - v(xcore.o1m)", "let output = v(op) - v(om)",
                 "let input_y = i(vsense_p) / v(ip)"]
     control += write_complex("forward.txt", ["stage1", "output", "input_y"])
+
+    # hold the outputs at AC ground, so that stage 2 puts only its own capacitance on stage 1
+    control += [f"alter chold_p = {HOLD_SHORT_F:g}", f"alter chold_m = {HOLD_SHORT_F:g}", f"ac {AC_RANGE}",
+                "let stage1_held = v(xcore.o1p) - v(xcore.o1m)",
+                f"alter chold_p = {HOLD_OPEN_F:g}", f"alter chold_m = {HOLD_OPEN_F:g}"]
+    control += write_complex("forward_held.txt", ["stage1_held"])
 
     # drive the outputs, differential then common mode, inputs held
     control += ["alter vin ac = 0", "alter iout_p ac = 0.5", "alter iout_m ac = -0.5", f"ac {AC_RANGE}",

@@ -28,13 +28,15 @@ def complex_columns(**vectors):
 
 
 def write_block(folder):
-    """The five tables of a block run, made from KNOWN."""
+    """The six tables of a block run, made from KNOWN; stage 1 is three times slower with the outputs open."""
     omega = 2 * math.pi * FREQUENCY
-    stage1 = KNOWN["a1"] / (1 + 1j * FREQUENCY / KNOWN["p1"])
-    output = stage1 * KNOWN["a2"] / (1 + 1j * FREQUENCY / KNOWN["p2"])
     input_y = 1e-10 + 1j * omega * KNOWN["cin"]
+    held = KNOWN["a1"] / (1 + 1j * FREQUENCY / KNOWN["p1"])
+    stage1 = KNOWN["a1"] / (1 + 1j * FREQUENCY / (KNOWN["p1"] / 3))
+    output = stage1 * KNOWN["a2"] / (1 + 1j * FREQUENCY / KNOWN["p2"])
     wrdata.write(folder / "forward.txt", "frequency", FREQUENCY,
                  complex_columns(stage1=stage1, output=output, input_y=input_y))
+    wrdata.write(folder / "forward_held.txt", "frequency", FREQUENCY, complex_columns(stage1_held=held))
     wrdata.write(folder / "output_dm.txt", "frequency", FREQUENCY,
                  complex_columns(dm_y=KNOWN["go2"] + 1j * omega * KNOWN["co2"]))
     wrdata.write(folder / "output_cm.txt", "frequency", FREQUENCY,
@@ -63,10 +65,10 @@ def test_block_parameters_from_known_tables(block):
     found, checks = block_parameters(block)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    assert found["a1"] == pytest.approx(KNOWN["a1"], rel=1e-6)
+    assert found["a1"] == pytest.approx(KNOWN["a1"], rel=1e-3)
     assert found["p1"] == pytest.approx(KNOWN["p1"], rel=1e-6)
     assert found["go2"] == pytest.approx(KNOWN["go2"], rel=1e-6)
-    assert found["gm2"] == pytest.approx(KNOWN["a2"] * KNOWN["go2"], rel=1e-6)
+    assert found["gm2"] == pytest.approx(KNOWN["a2"] * KNOWN["go2"], rel=1e-3)
     assert found["co2"] == pytest.approx(KNOWN["co2"], rel=1e-6)
     assert found["cin"] == pytest.approx(KNOWN["cin"], rel=1e-6)
     assert found["gcm"] == pytest.approx(KNOWN["gcm"], rel=1e-6)
@@ -75,7 +77,9 @@ def test_block_parameters_from_known_tables(block):
     assert found["k3"] == pytest.approx(KNOWN["k3"], rel=1e-4)
     assert found["vos"] == pytest.approx(KNOWN["vos"], rel=1e-4)
     assert found["cm_err"] == pytest.approx(KNOWN["cm_err"], rel=1e-9)
-    assert checks["a2"] == pytest.approx(KNOWN["a2"], rel=1e-6)
+    assert checks["a2"] == pytest.approx(KNOWN["a2"], rel=1e-3)
+    assert checks["held_a1"] == pytest.approx(KNOWN["a1"], rel=1e-6)
+    assert checks["open_p1_hz"] == pytest.approx(KNOWN["p1"] / 3, rel=1e-6)
     assert checks["p2_hz"] == pytest.approx(KNOWN["p2"], rel=1e-6)
     assert checks["a0_dc"] == pytest.approx(KNOWN["a0"], rel=1e-6)
     assert checks["stage1_cm_err"] == pytest.approx(0.015, rel=1e-9)
@@ -93,7 +97,7 @@ def test_garbled_table_fails(block, table, case, message):
     print(f"{case}: {error.value}")
 
 
-@pytest.mark.parametrize("table", ["forward.txt", "output_dm.txt", "output_cm.txt", "noise.txt", "transfer.txt"])
+@pytest.mark.parametrize("table", ["forward.txt", "forward_held.txt", "output_dm.txt", "output_cm.txt", "noise.txt", "transfer.txt"])
 def test_missing_table_fails(block, table):
     (block / table).unlink()
     with pytest.raises(ModelError, match="no such file"):
