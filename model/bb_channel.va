@@ -28,7 +28,8 @@ module bb_channel(inp, inm, outp, outm, vdd, vss);
     parameter real go2 = 50e-6 from (0:inf);
     parameter real co2 = 0.3e-12 from [0:inf);
     parameter real gcm = 1e-3 from (0:inf);
-    parameter real k3 = 0;
+    parameter real k3_gm = 0;
+    parameter real k3_out = 0;
 
     // errors and input noise
     parameter real cm_err = 0;
@@ -39,7 +40,7 @@ module bb_channel(inp, inm, outp, outm, vdd, vss);
     // The stage-1 pole sits on a 1 kOhm internal node, which carries no noise.
     localparam real r1 = 1e3;
 
-    real vid, v1, vod, vcm, target, fold;
+    real vid, v1, vod, vcm, target, drive, fold;
 
     analog begin
         // input resistors and feedback network
@@ -65,13 +66,14 @@ module bb_channel(inp, inm, outp, outm, vdd, vss);
         I(o1p, vss) <+ (V(o1p, vss) - a1 * vid / 2) / r1 + ddt(V(o1p, vss)) / (2 * `M_PI * p1 * r1);
         I(o1m, vss) <+ (V(o1m, vss) + a1 * vid / 2) / r1 + ddt(V(o1m, vss)) / (2 * `M_PI * p1 * r1);
 
-        // stage 2, with the cubic on its differential output
+        // stage 2, with a cubic on its transconductance and one on its output conductance
         v1 = V(o1p, o1m);
         vod = V(outp, outm);
-        fold = go2 * (vod + k3 * vod * vod * vod) / 2;
+        drive = gm2 * (v1 + k3_gm * v1 * v1 * v1) / 2;
+        fold = go2 * (vod + k3_out * vod * vod * vod) / 2;
         vcm = (V(outp, vss) + V(outm, vss)) / 2;
         target = (1 + cm_err) * V(vdd, vss) / 2;
-        I(outp, vss) <+ fold - gm2 * v1 / 2 + gcm * (vcm - target);
-        I(outm, vss) <+ -fold + gm2 * v1 / 2 + gcm * (vcm - target);
+        I(outp, vss) <+ fold - drive + gcm * (vcm - target);
+        I(outm, vss) <+ -fold + drive + gcm * (vcm - target);
     end
 endmodule

@@ -27,7 +27,10 @@ MODEL_SOURCE = Path("model/bb_channel.va")
 SOURCE_R = 1e3
 OUTPUT_VPPD = 0.4
 TRANSFER_SPAN_V = 0.25
+HELD_MARGIN = 1.5
 FIT_PERIODS = 10
+TONE_ATTEMPTS = 4
+TONE_TOLERANCE = 0.005
 FORWARD_BAND = (1e3, 1e8)
 OUTPUT_BAND = (1e3, 1e5)
 INPUT_C_BAND = (1e5, 1e6)
@@ -61,6 +64,16 @@ def environment():
         if not Path(found[name]).is_file():
             raise ModelError(f"{name} names no file: {found[name]}")
     return found
+
+
+def ota_source(netlist):
+    """The comment above bb_ota in the netlist that signoff gives, which says whether it is extracted."""
+    lines = netlist.read_text().splitlines()
+    for index, line in enumerate(lines):
+        if re.match(r"\s*\.subckt\s+bb_ota\s", line, re.I):
+            above = lines[index - 1].lstrip("* ").strip() if index and lines[index - 1].startswith("*") else ""
+            return above or "bb_ota, with no comment above it"
+    raise ModelError(f"{netlist} holds no subcircuit bb_ota")
 
 
 def compiled_model(root, work):
@@ -179,7 +192,7 @@ def passive_values(folder):
     return values
 
 
-def block_parameters(folder):
+def block_parameters(folder, tone_current):
     """The OTA's parameters from the bb_ota runs."""
     found = {}
 
@@ -219,13 +232,36 @@ def block_parameters(folder):
     found["vos"] = crossing(swept, vod, "differential transfer")
     levels = {name: float(np.interp(found["vos"], swept, table.real(name))) for name in ("out_cm", "stage1_cm", "ref")}
     found["cm_err"] = levels["out_cm"] / levels["ref"] - 1
-    a0_dc, found["k3"], _ = cubic(vod, swept - found["vos"], TRANSFER_SPAN_V, "differential transfer")
+    a0_dc, open_k3, _ = cubic(vod, swept - found["vos"], TRANSFER_SPAN_V, "differential transfer")
 
-    checks = {"a2": a2, "p2_hz": p2, "held_a1": held_a1, "open_p1_hz": open_p1, "a0_dc": a0_dc,
+    # fit the transconductance cubic over the output current that the tone needs, outputs held
+    held = read_table(folder / "held.txt", ["v1", "i_out"])
+    v1, current = held.real("v1"), held.real("i_out")
+    reach = HELD_MARGIN * tone_current
+    inside = np.abs(current) <= reach
+    if current.max() < reach or current.min() > -reach:
+        raise ModelError(f"the held run reaches {current.min():.4g} to {current.max():.4g} A, "
+                         f"not +-{reach:.4g} A")
+    # Cover the open-output sweep's range of v1 too, because the output cubic is found from both.
+    span = max(min(v1[inside].max(), -v1[inside].min()), TRANSFER_SPAN_V / a2)
+    half_gm, found["k3_gm"], _ = cubic(v1, current, span, "held transconductance")
+    found["k3_out"] = open_k3 + found["k3_gm"] / a2**2
+
+    checks = {"a2": a2, "p2_hz": p2, "held_gm2": 2 / half_gm, "held_span_v": span, "open_k3": open_k3, "held_a1": held_a1, "open_p1_hz": open_p1, "a0_dc": a0_dc,
               "stage1_fit_err": error1, "open_stage1_fit_err": open_error1, "stage2_fit_err": error2,
               "output_y_fit_err": error_y, "noise_fit_err": error_noise,
               "stage1_cm_err": levels["stage1_cm"] / levels["ref"] - 1}
     return found, checks
+
+
+def tone_current(passives):
+    """Peak output current of each side at 400 mVppd and 100 kHz into Rf, Cf and the load capacitor."""
+    omega = 2 * math.pi * decks.TONE_HZ
+    sides = []
+    for side in ("p", "m"):
+        capacitance = passives[f"cload_{side}"] + passives[f"cf_{side}"]
+        sides.append(OUTPUT_VPPD / 4 * abs(1 / passives[f"rf_{side}"] + 1j * omega * capacitance))
+    return max(sides)
 
 
 def tone_figures(folder):
@@ -249,6 +285,7 @@ def main():
     header = Path(told["SIGNOFF_HEADER"]).resolve()
     netlist = Path(told["SIGNOFF_NETLIST"]).resolve()
     osdi = compiled_model(root, work)
+    core_view = ota_source(netlist)
 
     # read the channel and the ac testbench
     progress(f"reading {CHANNEL} and {AC_BENCH} at corner {corner}")
@@ -262,6 +299,7 @@ def main():
     # run bb_ota alone, the passives alone and the transistor channel
     os.chdir(work)
     jobs = [("block", work / "block", decks.block_deck(header, netlist, straps)),
+            ("held", work / "block", decks.held_deck(header, netlist, straps)),
             ("passives", work / "passives", decks.passives_deck(header, decks.passive_groups(named))),
             ("channel", work / "channel", decks.channel_deck(header, netlist, (root / CHANNEL).resolve(), bench_text))]
     progress(f"running {len(jobs)} ngspice decks, two at a time")
@@ -271,28 +309,38 @@ def main():
     # fit the model
     progress("fitting the model's parameters")
     passives = passive_values(work / "passives")
-    ota, checks = block_parameters(work / "block")
+    ota, checks = block_parameters(work / "block", tone_current(passives))
     parameters = {group: passives[group] for group in decks.PASSIVE_GROUPS}
     parameters["cload_p"] += wires["outp"]
     parameters["cload_m"] += wires["outm"]
     parameters["cin"] = ota["cin"] + (wires["ip"] + wires["im"]) / 2
-    parameters |= {name: ota[name] for name in ("a1", "p1", "gm2", "go2", "co2", "gcm", "k3",
+    parameters |= {name: ota[name] for name in ("a1", "p1", "gm2", "go2", "co2", "gcm", "k3_gm", "k3_out",
                                                  "cm_err", "vos", "en", "fc")}
 
     # simulate the model in the ac testbench, then at 400 mVppd
+    note(f"block runs and transistor channel on {core_view}; hd3_dbc from the model's transient")
     progress("running the model in the ac testbench")
     logs = run_decks([("model_ac", work / "model", decks.model_ac_deck(header, bench_text, channel_ports,
                                                                           parameters, osdi))])
     modelled = printed(logs["model_ac"], ("gain_db", "bw_mhz"), "model")
+    # Rescale the source until the output swing is within 0.5% of 400 mVppd, because the gain moves with level.
     source_peak = OUTPUT_VPPD / 2 / 10 ** (modelled["gain_db"] / 20)
-    run_decks([("model_tone", work / "model", decks.model_tone_deck(header, bench_text, channel_ports,
-                                                                     parameters, osdi, source_peak))])
-    swing, hd3 = tone_figures(work / "model")
+    for attempt in range(TONE_ATTEMPTS):
+        progress(f"running the model's tone at {2 * source_peak * 1e3:.2f} mVppd from the source")
+        run_decks([("model_tone", work / "model", decks.model_tone_deck(header, bench_text, channel_ports,
+                                                                         parameters, osdi, source_peak))])
+        swing, hd3 = tone_figures(work / "model")
+        if abs(swing / OUTPUT_VPPD - 1) <= TONE_TOLERANCE:
+            break
+        source_peak *= OUTPUT_VPPD / swing
+    else:
+        raise ModelError(f"the model's tone gives {swing * 1e3:.1f} mVppd after {TONE_ATTEMPTS} runs, "
+                         f"not {OUTPUT_VPPD * 1e3:.0f}")
 
     # print the parameters, the checks and the comparison
     scales = {"rin": ("kohm", 1e-3), "rf": ("kohm", 1e-3), "cf": ("pf", 1e12), "cload": ("pf", 1e12),
               "cin": ("ff", 1e15), "a1": ("", 1), "p1": ("mhz", 1e-6), "gm2": ("us", 1e6), "go2": ("us", 1e6),
-              "co2": ("ff", 1e15), "gcm": ("us", 1e6), "k3": ("per_v2", 1), "cm_err": ("pct", 100),
+              "co2": ("ff", 1e15), "gcm": ("us", 1e6), "k3_gm": ("per_v2", 1), "k3_out": ("per_v2", 1), "cm_err": ("pct", 100),
               "vos": ("uv", 1e6), "en": ("nv", 1e9), "fc": ("khz", 1e-3)}
     for name, value in parameters.items():
         unit, scale = scales[name.removesuffix("_p").removesuffix("_m")]
@@ -300,6 +348,9 @@ def main():
     figure("check_a2", checks["a2"])
     figure("check_p2_mhz", checks["p2_hz"] * 1e-6)
     figure("check_held_a1", checks["held_a1"])
+    figure("check_held_gm2_us", checks["held_gm2"] * 1e6)
+    figure("check_held_span_mv", checks["held_span_v"] * 1e3)
+    figure("check_open_k3_per_v2", checks["open_k3"])
     figure("check_open_p1_mhz", checks["open_p1_hz"] * 1e-6)
     figure("check_a0", parameters["a1"] * parameters["gm2"] / parameters["go2"])
     figure("check_a0_dc", checks["a0_dc"])

@@ -12,6 +12,8 @@ SWEEP_STEP_V = 1e-5
 NOISE_RANGE = "dec 5 100 1e6"
 AC_RANGE = "dec 10 1e3 1e9"
 PASSIVE_RANGE = "dec 1 1e3 1e6"
+HELD_SPAN_V = 0.04
+HELD_STEP_V = 2e-5
 HOLD_OPEN_F = 1e-18
 HOLD_SHORT_F = 1.0
 TONE_HZ = 100e3
@@ -74,6 +76,23 @@ def block_deck(header_path, netlist_path, straps):
     control += ["alter vin ac = 1", f"noise v(op,om) vin {NOISE_RANGE}", "setplot previous",
                 "let density = inoise_spectrum", "wrdata noise.txt density"]
     control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def held_deck(header_path, netlist_path, straps):
+    """bb_ota with both outputs held at vref, so that stage 2 delivers its whole output current."""
+    lines = _head("model bb_ota with its outputs held", header_path, netlist_path)
+    lines += ["Vdd vdd 0 {vdd}", "Vvss vss 0 0", "Xvref vref vdd vss bb_vref",
+              "Xcore ip im op om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota"]
+    lines += straps
+    lines += ["Vmid mid 0 {vdd/2}", "Vin drive 0 dc 0",
+              "Eip ip mid drive 0 0.5", "Eim im mid drive 0 -0.5",
+              "Ehold_p hold_p 0 vref 0 1", "Ehold_m hold_m 0 vref 0 1",
+              "Vout_p op hold_p 0", "Vout_m om hold_m 0"]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"dc vin {-HELD_SPAN_V:g} {HELD_SPAN_V:g} {HELD_STEP_V:g}",
+               "let v1 = v(xcore.o1p) - v(xcore.o1m)", "let i_out = (i(vout_p) - i(vout_m)) / 2",
+               "wrdata held.txt v1 i_out", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 

@@ -12,11 +12,12 @@ from model import ModelError
 from model.bench import above_half_gain, block_parameters, passive_values, read_table
 from model.decks import PASSIVE_GROUPS
 
+TONE_CURRENT = 20e-6
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(3, 8, 51)
 
 KNOWN = {"a1": 9.2, "p1": 45e6, "a2": 8.6, "p2": 110e6, "cin": 680e-15, "go2": 84e-6, "co2": 250e-15,
-         "gcm": 1.9e-3, "en": 6.4e-9, "fc": 1.9e6, "a0": 79.0, "k3": 0.12, "vos": 1.3e-4, "cm_err": 3.4e-3}
+         "gcm": 1.9e-3, "en": 6.4e-9, "fc": 1.9e6, "a0": 79.0, "k3": 0.12, "k3_gm": 46.0, "vos": 1.3e-4, "cm_err": 3.4e-3}
 
 
 def complex_columns(**vectors):
@@ -28,7 +29,7 @@ def complex_columns(**vectors):
 
 
 def write_block(folder):
-    """The six tables of a block run, made from KNOWN; stage 1 is three times slower with the outputs open."""
+    """The seven tables of a block run, made from KNOWN; stage 1 is three times slower with the outputs open."""
     omega = 2 * math.pi * FREQUENCY
     input_y = 1e-10 + 1j * omega * KNOWN["cin"]
     held = KNOWN["a1"] / (1 + 1j * FREQUENCY / KNOWN["p1"])
@@ -53,6 +54,11 @@ def write_block(folder):
     wrdata.write(folder / "transfer.txt", "v-sweep", swept,
                  {"vod": vod, "out_cm": reference * (1 + KNOWN["cm_err"]), "stage1_cm": reference * 1.015,
                   "ref": reference})
+    # Stage 2 into held outputs, an expanding transconductance as in weak inversion
+    v1 = np.linspace(-0.4, 0.4, 801)
+    half_gm = KNOWN["a2"] * KNOWN["go2"] / 2
+    wrdata.write(folder / "held.txt", "v-sweep", v1 / KNOWN["a1"],
+                 {"v1": v1, "i_out": half_gm * (v1 + KNOWN["k3_gm"] * v1**3)})
     return folder
 
 
@@ -62,7 +68,7 @@ def block(tmp_path):
 
 
 def test_block_parameters_from_known_tables(block):
-    found, checks = block_parameters(block)
+    found, checks = block_parameters(block, TONE_CURRENT)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     assert found["a1"] == pytest.approx(KNOWN["a1"], rel=1e-3)
@@ -74,7 +80,10 @@ def test_block_parameters_from_known_tables(block):
     assert found["gcm"] == pytest.approx(KNOWN["gcm"], rel=1e-6)
     assert found["en"] == pytest.approx(KNOWN["en"], rel=1e-6)
     assert found["fc"] == pytest.approx(KNOWN["fc"], rel=1e-6)
-    assert found["k3"] == pytest.approx(KNOWN["k3"], rel=1e-4)
+    assert found["k3_gm"] == pytest.approx(KNOWN["k3_gm"], rel=1e-6)
+    assert found["k3_out"] == pytest.approx(KNOWN["k3"] + KNOWN["k3_gm"] / KNOWN["a2"] ** 2, rel=1e-4)
+    assert checks["held_gm2"] == pytest.approx(KNOWN["a2"] * KNOWN["go2"], rel=1e-6)
+    assert checks["open_k3"] == pytest.approx(KNOWN["k3"], rel=1e-4)
     assert found["vos"] == pytest.approx(KNOWN["vos"], rel=1e-4)
     assert found["cm_err"] == pytest.approx(KNOWN["cm_err"], rel=1e-9)
     assert checks["a2"] == pytest.approx(KNOWN["a2"], rel=1e-3)
@@ -93,15 +102,21 @@ def test_block_parameters_from_known_tables(block):
 def test_garbled_table_fails(block, table, case, message):
     shutil.copy(CASES / case, block / table)
     with pytest.raises(ModelError, match=message) as error:
-        block_parameters(block)
+        block_parameters(block, TONE_CURRENT)
     print(f"{case}: {error.value}")
 
 
-@pytest.mark.parametrize("table", ["forward.txt", "forward_held.txt", "output_dm.txt", "output_cm.txt", "noise.txt", "transfer.txt"])
+@pytest.mark.parametrize("table", ["forward.txt", "forward_held.txt", "output_dm.txt", "output_cm.txt", "noise.txt",
+                                   "transfer.txt", "held.txt"])
 def test_missing_table_fails(block, table):
     (block / table).unlink()
     with pytest.raises(ModelError, match="no such file"):
-        block_parameters(block)
+        block_parameters(block, TONE_CURRENT)
+
+
+def test_held_run_must_reach_the_tone_current(block):
+    with pytest.raises(ModelError, match="the held run reaches"):
+        block_parameters(block, 1e-3)
 
 
 def test_read_table_names_missing_vectors(block):

@@ -16,7 +16,7 @@ VDD = 0.8
 
 PARAMETERS = {"rin_p": 50e3, "rin_m": 50e3, "rf_p": 100e3, "rf_m": 100e3, "cf_p": 1.59e-12, "cf_m": 1.59e-12,
               "cload_p": 5.6e-12, "cload_m": 5.6e-12, "cin": 0.6e-12, "a1": 10.0, "p1": 20e6, "gm2": 20e-6,
-              "go2": 2e-6, "co2": 0.25e-12, "gcm": 50e-6, "k3": 0.0, "cm_err": 0.0, "vos": 0.0,
+              "go2": 2e-6, "co2": 0.25e-12, "gcm": 50e-6, "k3_gm": 0.0, "k3_out": 0.0, "cm_err": 0.0, "vos": 0.0,
               "en": 30e-9, "fc": 50e3}
 
 
@@ -95,7 +95,7 @@ def test_offset_and_cm_error_at_the_outputs(tmp_path, osdi):
 
 def test_third_order_coefficient_near_open_loop(tmp_path, osdi):
     # Rf of 1 TOhm opens the loop, so the input is the source and the output follows the inverse cubic.
-    parameters = PARAMETERS | {"rf_p": 1e12, "rf_m": 1e12, "rin_p": 1.0, "rin_m": 1.0, "k3": 0.5}
+    parameters = PARAMETERS | {"rf_p": 1e12, "rf_m": 1e12, "rin_p": 1.0, "rin_m": 1.0, "k3_out": 0.5}
     table = simulate(tmp_path, osdi, parameters,
                      ["dc vsp -4e-3 4e-3 0.5e-3", "let vid = v(inp) - v(inm)", "let vod = v(outp) - v(outm)"],
                      ["vid", "vod"])
