@@ -1,0 +1,158 @@
+Behavioural model
+=================
+
+``model/bb_channel.va`` is a Verilog-A model of one channel with the ports
+``inp inm outp outm vdd vss``. It contains the active-RC network and an OTA
+macromodel, and OpenVAF compiles it. The model uses only continuous-time
+constructs (``ddt``, ``white_noise``, ``flicker_noise``), so it is safe in
+ngspice's OSDI interface. Its parameters come from block runs of bb_ota and of
+the channel's kit passives at the corner that is being judged. The closed
+channel is never used for a fit, so the model's closed-loop gain is a
+prediction that can be held against the transistors.
+
+Equations
+---------
+
+Each side has its own network, named after the channel's instances. For the
+ip side:
+
+.. math::
+
+   I_{inp \to ip} = \frac{V_{inp} - V_{ip}}{R_{in,p}}, \qquad
+   I_{outm \to ip} = \frac{V_{outm} - V_{ip}}{R_{f,p}}
+      + C_{f,p} \frac{d}{dt}(V_{outm} - V_{ip})
+
+The im side is the same with ``outp``. Each OTA input has ``cin`` to vss, and
+each output has ``cload + co2``.
+
+Stage 1 is a differential gain with one pole, driven by the input plus the
+offset and the input noise:
+
+.. math::
+
+   v_{id} = V_{ip} - V_{im} - v_{os} + e_n, \qquad
+   v_1 = \frac{a_1}{1 + s / (2 \pi p_1)} \, v_{id}
+
+The noise density is :math:`e_n^2 (1 + f_c / f)`, as a ``white_noise`` and a
+``flicker_noise`` source. Stage 2 is a transconductance into each output with
+the output's own conductance, and a CM conductance that pulls the output CM to
+:math:`(1 + \epsilon_{cm}) V_{dd} / 2`:
+
+.. math::
+
+   I_{outp} = \frac{g_{o2}}{2} (v_{od} + k_{3,out} v_{od}^3)
+            - \frac{g_{m2}}{2} (v_1 + k_{3,gm} v_1^3)
+            + g_{cm} (v_{oc} - (1 + \epsilon_{cm}) V_{dd} / 2)
+
+and :math:`I_{outm}` with the first two terms negated. The network loads the
+outputs once, through Rf, Cf and the load capacitors. Because stage 2 is a
+transconductance with its own conductance, Rf's forward current reduces the
+loaded gain to :math:`(a_1 g_{m2} - 1/R_f) / (g_{o2} + 1/R_f)` per side, as
+it does on transistors. An open-loop gain measured with Rf + Rin in series as
+the load would read about 0.45 dB high at slow, where :math:`g_{o2}` is a sixth
+of :math:`1/R_f`.
+
+Parameters
+----------
+
+The ``model`` command bench (``python3 -m model.bench``) builds every deck
+from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the core is the
+extracted bb_ota once its layout key is set. bb_ota is driven from ideal
+sources at vdd/2, with bb_vref and the channel's CMFB straps around it.
+
+================================  ==================================================================
+Parameter                         Block run
+================================  ==================================================================
+rin, rf, cf, cload (each side)    Each group of kit passives alone, at 1 kHz (R) and 1 MHz (C); wire capacitors of bb_channel added
+a1                                Stage-1 differential gain at 1 kHz, outputs open
+p1                                One-pole fit of stage 1 down to half its gain, outputs held at AC ground by 1 F
+gm2, go2, co2                     go2 and co2 from a differential current into the outputs (inputs held), gm2 = a2 go2 with a2 the stage-2 gain at 1 kHz
+gcm                               CM current into the outputs at 1 kHz
+cin                               Input admittance from 100 kHz to 1 MHz, plus the wire capacitors
+vos, cm_err                       DC sweep of the input, outputs open: zero crossing and output CM over vref there
+k3_gm                             DC sweep with both outputs held at vref: cubic fit of the output current against v1 over 1.5 times the current of the 400 mVppd tone, or the open sweep's range of v1 if wider
+k3_out                            Cubic of the open-output sweep over +-0.25 V, with the part of k3_gm that it contains added back
+en, fc                            ``.noise`` of bb_ota from 100 Hz to 1 MHz, input-referred, fitted to white plus 1/f
+================================  ==================================================================
+
+Stage 1 is fitted with the outputs held because the closed loop's load holds
+them near AC ground at the frequencies where p1 matters. With the outputs
+open, the stage-2 Miller capacitance puts a pole 1.7 to 1.9 times lower on
+stage 1 and the model's bandwidth at slow reads 24% high.
+
+Every table is read with a check on its vectors, and a missing, garbled or
+short table stops the bench with an error. The bench prints the parameters
+(``param_*``) and its consistency checks (``check_*``), then runs the
+transistor channel and the model in the conditions of the ac testbench (1 kOhm
+differential source, 1 pF per output, gain at 10 kHz) and prints
+``gain_err_db``, the magnitude of the model's gain minus the transistors'.
+``hd3_dbc`` comes from a transient of the model at 100 kHz, with the source
+rescaled until the output is within 0.5% of 400 mVppd.
+
+Results
+-------
+
+Each row comes from ``signoff sim signoff/baseband.toml model --corner X``
+on commit 6939db0, with bb_ota extracted by Magic (capacitance only) and
+bb_vref, bb_testbus and bb_testdec as schematics. The transistor HD3 column is
+the func testbench's transient of the whole channel, run with ``signoff sim
+signoff/baseband.toml func --corner X`` on the same netlists, at its own level.
+
+======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
+Corner  Transistors  Model gain  gain_err_db  Transistor  Model      Model HD3    Transistor HD3 (func)
+        gain (dB)    (dB)                     BW (MHz)    BW (MHz)   (dBc)
+======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
+tt      5.5746       5.5746      0.00003      1.0095      1.0082     -92.50       -87.95 at 402 mVppd
+slow    4.4237       4.4229      0.00075      0.7070      0.7206     -39.36       -40.61 at 364 mVppd
+fast    5.4557       5.4557      0.0000       1.2517      1.2498     -78.63       -78.61 at 397 mVppd
+======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
+
+The model_gain row (at most 0.3 dB) is met at every corner with a wide margin.
+The gain at 10 kHz depends on the DC parameters only, and the block runs give
+these within 0.2% (``check_a0``, the model's open-loop gain, against
+``check_a0_dc`` from the DC sweep).
+
+The hd3 stretch row (at most -40 dBc) is missed at slow. The func transient
+on transistors gives -40.6 dBc there at 364 mVppd, and an HD3 that grows with
+the square of the level would be about -39 dBc at 400 mVppd, so the
+transistors agree with the model within about 1 dB. At slow one inverter unit draws 8.5 nA, so
+each stage-2 gain inverter has about 0.27 uA of bias and must deliver about
+1 uA peak into Rf, Cf and the load at 400 mVppd. Its transconductance then
+rises with the swing as in weak inversion (``k3_gm`` of 49 /V2 at slow against
+12 at tt and 1.2 at fast), and a loop gain of about 5 cannot
+correct it. A model that carried the cubic on the output conductance alone
+gave -90.6 dBc at slow, 50 dB better than the transistors, which is why the
+transconductance cubic is carried separately.
+
+At tt the model's HD3 is about 4.5 dB better than the transistors'. The model
+splits the nonlinearity of stage 2 into a function of v1 and a function of the
+output voltage, while the inverters also have cross terms between the two.
+This matters only far under the row.
+
+Planted fault
+-------------
+
+``tests/faults/channel_rf_unit_missing.patch`` leaves one of the two Rin units
+of Rf out on the ip side of bb_channel. The ac testbench then gives 2.48 dB at
+tt and 1.22 dB at slow, so the gain row fails at every corner, which is the
+row that the fault entry names. The model reads the patched network from its
+passive runs (``param_rf_p_kohm`` of 50.0), and its gain falls with the
+transistors' to 2.54 dB at tt, so model_gain stays met (0.056 dB). The model
+follows the circuit rather than a stored figure. These figures come from
+``signoff run signoff/baseband.toml --only faults`` (gain row) and from
+``signoff sim signoff/baseband.toml ac model --corner tt`` on a copy of commit
+6939db0 with the patch applied.
+
+Tests
+-----
+
+``tests/test_model_fit.py`` checks each fit on responses with known answers:
+one and two real poles, a conductance with a capacitance, a white level with a
+flicker corner, a cubic with a known coefficient, the offset crossing, and the
+nodal closed-loop gain for an ideal OTA, for the slow-corner case with
+:math:`g_{o2}` at a sixth of :math:`1/R_f`, and for a missing Rf unit.
+``tests/test_model_bench.py`` recovers every OTA parameter from synthetic
+block tables and requires a clear error for each missing or garbled table
+(``tests/cases/model_garbled_*.txt``). ``tests/test_model_va.py`` compiles the
+model and checks its gain, offset, output CM, cubic and noise density in
+ngspice against hand results.
