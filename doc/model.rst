@@ -93,18 +93,19 @@ Results
 -------
 
 Each row comes from ``signoff sim signoff/baseband.toml model --corner X``
-on commit 6939db0, with bb_ota extracted by Magic (capacitance only) and
+on commit bfc0328, with bb_ota extracted by Magic (capacitance only) and
 bb_vref, bb_testbus and bb_testdec as schematics. The transistor HD3 column is
-the func testbench's transient of the whole channel, run with ``signoff sim
-signoff/baseband.toml func --corner X`` on the same netlists, at its own level.
+the func testbench's transient of the whole channel, from the whole ``signoff
+run signoff/baseband.toml`` of commit 6cf4ec3, which has the same cells, at
+its own level.
 
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 Corner  Transistors  Model gain  gain_err_db  Transistor  Model      Model HD3    Transistor HD3 (func)
         gain (dB)    (dB)                     BW (MHz)    BW (MHz)   (dBc)
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
-tt      5.5746       5.5746      0.00003      1.0095      1.0082     -92.50       -87.95 at 402 mVppd
-slow    4.4237       4.4229      0.00075      0.7070      0.7206     -39.36       -40.61 at 364 mVppd
-fast    5.4557       5.4557      0.0000       1.2517      1.2498     -78.63       -78.61 at 397 mVppd
+tt      5.5712       5.5713      0.00008      1.0101      1.0088     -91.49       -87.52 at 402 mVppd
+slow    4.4287       4.4292      0.00051      0.7202      0.7360     -39.54       -40.80 at 364 mVppd
+fast    5.4504       5.4506      0.00014      1.2521      1.2503     -78.30       -78.21 at 397 mVppd
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 
 The model_gain row (at most 0.3 dB) is met at every corner with a wide margin.
@@ -113,18 +114,18 @@ these within 0.2% (``check_a0``, the model's open-loop gain, against
 ``check_a0_dc`` from the DC sweep).
 
 The hd3 stretch row (at most -40 dBc) is missed at slow. The func transient
-on transistors gives -40.6 dBc there at 364 mVppd, and an HD3 that grows with
+on transistors gives -40.8 dBc there at 364 mVppd, and an HD3 that grows with
 the square of the level would be about -39 dBc at 400 mVppd, so the
 transistors agree with the model within about 1 dB. At slow one inverter unit draws 8.5 nA, so
 each stage-2 gain inverter has about 0.27 uA of bias and must deliver about
 1 uA peak into Rf, Cf and the load at 400 mVppd. Its transconductance then
-rises with the swing as in weak inversion (``k3_gm`` of 49 /V2 at slow against
-12 at tt and 1.2 at fast), and a loop gain of about 5 cannot
+rises with the swing as in weak inversion (``k3_gm`` of 48 /V2 at slow against
+12 at tt and 1.3 at fast), and a loop gain of about 5 cannot
 correct it. A model that carried the cubic on the output conductance alone
 gave -90.6 dBc at slow, 50 dB better than the transistors, which is why the
 transconductance cubic is carried separately.
 
-At tt the model's HD3 is about 4.5 dB better than the transistors'. The model
+At tt the model's HD3 is about 4 dB better than the transistors'. The model
 splits the nonlinearity of stage 2 into a function of v1 and a function of the
 output voltage, while the inverters also have cross terms between the two.
 This matters only far under the row.
@@ -141,7 +142,10 @@ transistors' to 2.54 dB at tt, so model_gain stays met (0.056 dB). The model
 follows the circuit rather than a stored figure. These figures come from
 ``signoff run signoff/baseband.toml --only faults`` (gain row) and from
 ``signoff sim signoff/baseband.toml ac model --corner tt`` on a copy of commit
-6939db0 with the patch applied.
+6939db0 with the patch applied. That commit had the earlier CMFB counts of the
+stages, whose fault-free gain was within 0.01 dB of this revision's at tt and
+slow. On this revision the fault is run by the faults check of every
+``signoff run signoff/baseband.toml``, which the README's results name.
 
 Tests
 -----
