@@ -8,7 +8,7 @@ CONFIG := signoff/baseband.toml
 CONFIGS := signoff/baseband.toml signoff/core.toml
 JOBS ?=
 
-.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves
+.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves breaks
 
 all: netlists
 
@@ -71,6 +71,11 @@ curves: venv netlists layout
 	mkdir -p build/curves/runs
 	for corner in tt slow fast; do rm -rf build/curves/runs/$$corner; mkdir -p build/curves/runs/$$corner; cp build/curves/$$corner/spec/curves/$$corner/*.txt build/curves/$$corner/spec/cm_range/$$corner/*.txt build/curves/runs/$$corner/; done
 	$(BIN)/python -m sweeps.curves build/curves/runs doc
+
+# the stab testbench on the schematic with each stage's CM loop broken at the channel's strap and, in a patched
+# copy under build/breaks, at a strap inside the stage as before the core was drawn
+breaks: venv netlists
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.breaks $(if $(JOBS),--cores $(JOBS))
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,212 @@
+"""CM-loop break comparison"""
+
+import argparse
+import math
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from sweeps.records import RecordError, number, paragraph, parse_rows, rst_table
+from sweeps.run import git, revision, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/baseband.toml"
+PATCH = "sweeps/breaks_inside.patch"
+FOLDER = "build/breaks"
+CORNERS = ("tt", "slow", "fast")
+CODES = ("00", "01", "10", "11")
+CORES = 2
+
+# files that make builds and the copy needs, as they are not tracked
+GENERATED = ("build/cells/bb_testdec.spice",)
+
+# row, figure of the stab post script, and whether the largest value is the worst
+ROWS = (("pm_cm_stage1", "pm_cm1_deg", False),
+        ("pm_cm_stage2", "pm_cm2_deg", False),
+        ("pm_differential", "pm_dm_deg", False),
+        ("cm_outer_loop", "cm_outer_peak_db", True))
+
+READ_LINE = re.compile(r"^note: read \S*stab_(\d\d)\.txt: ")
+
+BREAKS = {"strap": "Rstrap_1 and Rstrap_2 in bb_channel", "inside": "Rwire_feed inside each stage"}
+
+
+def command(out, corner, cores):
+    return ["signoff", "sim", CONFIG, "stab", "--corner", corner, "-j", str(cores), "--schematic", "--out", str(out)]
+
+
+def copy_tree(root, tree):
+    """The project's tracked files and the generated netlists that the benches include, copied to tree."""
+    shutil.rmtree(tree, ignore_errors=True)
+    tree.mkdir(parents=True)
+    for name in git(root, "ls-files", "-z").split("\0"):
+        if not name or not (root / name).is_file():
+            continue
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / name, tree / name)
+    for name in GENERATED:
+        if not (root / name).is_file():
+            raise RecordError(f"{name} is missing: run make netlists first")
+        (tree / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(root / name, tree / name)
+
+
+def apply_patch(tree, patch):
+    try:
+        done = subprocess.run(["patch", "-p1", "--forward", "--batch", "--input", str(patch)], cwd=tree,
+                              capture_output=True, text=True)
+    except OSError as error:
+        raise RecordError(f"patch did not start: {error}") from None
+    if done.returncode != 0:
+        raise RecordError(f"{patch} does not apply to this revision's cells:\n{done.stdout}{done.stderr}")
+    return done.stdout.splitlines()
+
+
+def per_code(out, corner):
+    """Each row's figure in every test code at one corner, from the stab post script's log, None where it gave none."""
+    log = Path(out) / "spec" / "stab" / corner / "post.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise RecordError(f"cannot read {log}: {error.strerror}") from None
+
+    # split the log at each code's file, in the order of the post command
+    blocks, code = {}, None
+    for line in text.splitlines():
+        found = READ_LINE.match(line)
+        if found:
+            code = found[1]
+            if code not in CODES or code in blocks:
+                raise RecordError(f"{log}: unexpected file for code {code}")
+            blocks[code] = []
+        elif code is not None:
+            blocks[code].append(line)
+    if sorted(blocks) != sorted(CODES):
+        raise RecordError(f"{log} reads {len(blocks)} files, not one for each of the codes {', '.join(CODES)}")
+
+    found = {row: {} for row, _, _ in ROWS}
+    for code, lines in blocks.items():
+        for row, figure, _ in ROWS:
+            values = [number(match[1], f"{log}: {figure}") for match in
+                      (re.fullmatch(rf"\s*{figure}\s*=\s*(\S+)\s*", line) for line in lines) if match]
+            if len(values) > 1:
+                raise RecordError(f"{log}: {figure} is printed {len(values)} times for code {code}")
+            found[row][code] = values[0] if values else None
+    return found
+
+
+def worst(values, largest):
+    """The worst code and its value, or None for the value when a code gave none."""
+    if any(value is None for value in values.values()):
+        return ", ".join(code for code, value in values.items() if value is None), None
+    code = (max if largest else min)(values, key=values.get)
+    return code, values[code]
+
+
+def check_verdict(log, codes):
+    """Signoff's own value of each row at one corner must be the worst code. It gives none for every row of a run in
+    which the post script missed a figure, because the script then exits with an error."""
+    rows = parse_rows(Path(log).read_text(), log)
+    incomplete = any(value is None for values in codes.values() for value in values.values())
+    for row, _, largest in ROWS:
+        if row not in rows:
+            raise RecordError(f"{log} has no line for row {row}")
+        if not rows[row].measured:
+            if not incomplete:
+                raise RecordError(f"{log}: row {row} was not measured, although the post log has every figure")
+            continue
+        expected = worst(codes[row], largest)[1]
+        if expected is None or not math.isclose(rows[row].value, expected, rel_tol=1e-4, abs_tol=1e-3):
+            raise RecordError(f"{log}: row {row} reads {rows[row].value}, the post log gives {expected}")
+    return {row: rows[row].status for row, _, _ in ROWS}
+
+
+def table(results):
+    """One line for each corner and row: the worst code of each break and their difference."""
+    lines, gaps, missing = [], [], []
+    for corner in results["strap"]:
+        for row, _, largest in ROWS:
+            strap, inside = results["strap"][corner][row], results["inside"][corner][row]
+            strap_code, strap_value = worst(strap, largest)
+            inside_code, inside_value = worst(inside, largest)
+            gaps += [abs(strap[code] - inside[code]) for code in CODES
+                     if strap[code] is not None and inside[code] is not None]
+            if strap_value is None or inside_value is None:
+                missing.append(f"{row} at {corner}")
+                lines.append([corner, row, "-",
+                              f"{strap_value:.2f}" if strap_value is not None else f"no value in {strap_code}",
+                              f"{inside_value:.2f}" if inside_value is not None else f"no value in {inside_code}", "-"])
+                continue
+            code = strap_code if strap_code == inside_code else f"{strap_code} / {inside_code}"
+            lines.append([corner, row, code, f"{strap_value:.2f}", f"{inside_value:.2f}",
+                          f"{inside_value - strap_value:+.3f}"])
+    header = ["Corner", "Row", "Worst code", "Channel strap", "Inside the stage", "Difference"]
+    return rst_table(header, lines), max(gaps, default=None), missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the stab testbench with each stage's CM loop broken at the "
+                                                 "channel's strap and inside the stage, on the schematic.")
+    parser.add_argument("--cores", type=int, default=CORES, help=f"ngspice runs at once (default {CORES})")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
+    parser.add_argument("--read", action="store_true", help="only read the runs already in build/breaks")
+    arguments = parser.parse_args(argv)
+    folder = ROOT / FOLDER
+    corners = [name for name in arguments.corners.split(",") if name]
+    if arguments.cores < 1 or not corners:
+        print("ERROR: give at least one core and one corner", file=sys.stderr)
+        return 1
+
+    try:
+        commit, changed = revision()
+
+        # run both breaks, the old one in a patched copy
+        if not arguments.read:
+            tree = folder / "tree"
+            copy_tree(ROOT, tree)
+            print(f"breaks: copied the project at {commit[:12]} to {tree.relative_to(ROOT)}", flush=True)
+            for line in apply_patch(tree, ROOT / PATCH):
+                print(f"breaks: {line}", flush=True)
+            for corner in corners:
+                for name, root in (("strap", ROOT), ("inside", tree)):
+                    steps = command(folder / name / corner, corner, arguments.cores)
+                    where = "." if root == ROOT else root.relative_to(ROOT)
+                    print(f"breaks: {BREAKS[name]} at {corner}: {shlex.join(steps)} in {where}", flush=True)
+                    code = simulate(steps, folder / f"{name}_{corner}.log", root=root)
+                    if code not in (0, 1):
+                        raise RecordError(f"signoff exited with {code}; see {FOLDER}/{name}_{corner}.log")
+
+        # read every code at every corner
+        results = {name: {} for name in BREAKS}
+        for corner in corners:
+            for name in BREAKS:
+                results[name][corner] = per_code(folder / name / corner, corner)
+                statuses = check_verdict(folder / f"{name}_{corner}.log", results[name][corner])
+                print(f"breaks: {BREAKS[name]} at {corner}: "
+                      + ", ".join(f"{row} {status}" for row, status in statuses.items()), flush=True)
+        text, gap, missing = table(results)
+    except RecordError as error:
+        print(f"ERROR: {error}", file=sys.stderr)
+        return 1
+
+    gap_text = f"The largest difference in any code is {gap:.3f}." if gap is not None else "No code gave both values."
+    missing_text = f" No value in some code for {', '.join(missing)}." if missing else ""
+    note = paragraph(f"""
+        Schematic, commit {commit[:12]}{', with uncommitted changes in ' + ', '.join(changed) if changed else ''}.
+        {gap_text}{missing_text}""")
+    (folder / "table.rst").write_text(text + "\n" + note)
+    print(text + "\n" + note, end="")
+    print(f"breaks: wrote {FOLDER}/table.rst")
+
+    # A code without a value leaves the comparison incomplete, so it fails although the table is written.
+    if missing:
+        print(f"ERROR: no value in some code for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
