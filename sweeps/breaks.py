@@ -124,6 +124,20 @@ def check_verdict(log, codes):
     return {row: rows[row].status for row, _, _ in ROWS}
 
 
+def same_files(folder, corners):
+    """The AC results that the testbench wrote with each break, compared byte for byte, as (same, compared)."""
+    same = 0
+    for corner in corners:
+        for code in CODES:
+            files = [Path(folder) / name / corner / "spec" / "stab" / corner / f"stab_{code}.txt" for name in BREAKS]
+            try:
+                contents = [path.read_bytes() for path in files]
+            except OSError as error:
+                raise RecordError(f"cannot read {error.filename}: {error.strerror}") from None
+            same += contents[0] == contents[1]
+    return same, len(corners) * len(CODES)
+
+
 def table(results):
     """One line for each corner and row: the worst code of each break and their difference."""
     lines, gaps, missing = [], [], []
@@ -188,6 +202,7 @@ def main(argv=None):
                 print(f"breaks: {BREAKS[name]} at {corner}: "
                       + ", ".join(f"{row} {status}" for row, status in statuses.items()), flush=True)
         text, gap, missing = table(results)
+        same, compared = same_files(folder, corners)
     except RecordError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
@@ -196,7 +211,7 @@ def main(argv=None):
     missing_text = f" No value in some code for {', '.join(missing)}." if missing else ""
     note = paragraph(f"""
         Schematic, commit {commit[:12]}{', with uncommitted changes in ' + ', '.join(changed) if changed else ''}.
-        {gap_text}{missing_text}""")
+        {gap_text}{missing_text} The written AC results are identical in {same} of {compared} files.""")
     (folder / "table.rst").write_text(text + "\n" + note)
     print(text + "\n" + note, end="")
     print(f"breaks: wrote {FOLDER}/table.rst")

@@ -96,3 +96,16 @@ def test_the_table_gives_each_difference_and_names_the_missing_codes(tmp_path):
     lines = text.splitlines()
     assert ["tt", "pm_cm_stage1", "00", "59.47", "59.72", "+0.250"] in [line.split() for line in lines]
     assert any(line.startswith("fast") and "pm_cm_stage2" in line and "no value in 00" in line for line in lines)
+
+
+def test_the_written_results_are_compared_byte_for_byte(tmp_path):
+    for name in breaks.BREAKS:
+        folder = tmp_path / name / "tt" / "spec" / "stab" / "tt"
+        folder.mkdir(parents=True)
+        for code in breaks.CODES:
+            (folder / f"stab_{code}.txt").write_text(f"1e3 {code}\n")
+    assert breaks.same_files(tmp_path, ["tt"]) == (4, 4)
+    (tmp_path / "inside" / "tt" / "spec" / "stab" / "tt" / "stab_10.txt").write_text("1e3 10.0\n")
+    assert breaks.same_files(tmp_path, ["tt"]) == (3, 4)
+    with pytest.raises(RecordError):
+        breaks.same_files(tmp_path, ["tt", "slow"])
