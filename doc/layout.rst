@@ -21,16 +21,23 @@ that neighbouring rows share a supply rail. The kit cells carry their
 substrate and well ties in their rails, so no tap cell is placed. Short rows
 are filled to the common width with sg13g2_fill_2 and sg13g2_fill_1.
 
-======  =========  ==========================================================
-Rows    Stage      Contents
-======  =========  ==========================================================
-1, 2    stage 1    I1 and I1', interdigitated instance by instance
-3, 4    stage 1    I6 and I6', interdigitated instance by instance
-5       stage 2    I1 and I1', interdigitated instance by instance
-6       stage 1    I2 and I2' interdigitated, then I3, I4, I5 and I7
-7       stage 2    I2 and I2' interdigitated, then I3, I4, I5 and I7
-8       stage 2    I6 and I6', interdigitated instance by instance
-======  =========  ==========================================================
+======  =========  ===============================================  ===============
+Rows    Stage      Contents                                         Instances
+======  =========  ===============================================  ===============
+1, 2    stage 1    I1 and I1', interdigitated instance by instance  18 in each row
+3, 4    stage 1    I6 and I6', interdigitated instance by instance  18 in each row
+5       stage 2    I1 and I1', interdigitated instance by instance  18
+6       stage 1    11 pairs of I2 and I2' interdigitated, then      32
+                   I3 (two inv_2), I4, I5 and six I7
+7       stage 2    5 pairs of I2 and I2' interdigitated, then two   27
+                   each of I3, I4 and I5 and eleven I7
+8       stage 2    I6 and I6', interdigitated instance by instance  18
+======  =========  ===============================================  ===============
+
+Every matched row is full, with eight pairs and two dummies. ``make layout``
+places 167 kit-cell instances in rows 51.84 um wide, 30.24 um high in all,
+and ``signoff run signoff/core.toml`` reports an area of 1885.3 um\ :sup:`2`
+for the drawn core.
 
 Rows 1 to 6 hold every pin of the stage-1 outputs o1p and o1m, so those two
 nets stay within one block of neighbouring rows.
@@ -69,9 +76,9 @@ Because every other row is flipped, two neighbouring rows face each other
 with the same outer track. Where both rows hold one net there, the net runs
 on a single Metal3 track over the rail between them, and both rows strap to
 it. The six rows that carry o1p and o1m therefore need three tracks for o1p
-and three and a short one for o1m, where a track for each row and net would
-be twelve. Straps of one net that land closer than a via pitch on a shared
-track get one Via2 and a Metal2 bar along the track.
+and four for o1m, where a track for each row and net would be twelve. Straps
+of one net that land closer than a via pitch on a shared track get one Via2
+and a Metal2 bar along the track.
 
 A net on more than one track has a vertical Metal2 spine outside the rows.
 The first half runs its spines on the left and the second half on the
@@ -91,52 +98,40 @@ Wiring of the stage-1 outputs
 The stage-1 outputs set the non-dominant pole of the differential loop, so
 their wiring capacitance is what the extraction costs in DM margin. A
 capacitor between o1p and o1m counts twice in the differential half circuit.
-The table sums the capacitors of the extracted netlist for each net. Both
-columns are from ``signoff extract signoff/core.toml bb_ota`` followed by
-``python -m layout.wiring``, on the cells of this revision: the first with
-the layout script of the previous revision (partner tracks side by side,
-every spine on the left), the second with this one.
+The table sums the capacitors of the extracted netlist for each net, from
+``signoff extract signoff/core.toml bb_ota`` followed by ``python -m
+layout.wiring``.
 
-=======  ===============  ===============  ==========================================
-Net      Previous (fF)    This one (fF)    Largest parts now (fF)
-=======  ===============  ===============  ==========================================
-o1p      131.6            84.3             vdd 31.5, vss 18.7, im 11.5, g6_1 10.4
-o1m      132.1            86.3             vss 26.0, vdd 23.5, ip 12.5, g6_1 12.1
-op       52.9             41.1             vss 12.3, vdd 10.7, o1m 6.7, g6_2 6.6
-om       52.0             39.9             vdd 13.3, vss 8.6, o1p 6.7, g6_2 5.2
-ip       41.2             30.4             o1m 12.5, im 6.3, vss 5.9, vdd 4.9
-im       41.8             30.0             o1p 11.5, ip 6.3, vdd 6.3, vss 5.1
-g6_1     48.8             43.4             o1m 12.1, vss 10.5, o1p 10.4, vdd 10.1
-=======  ===============  ===============  ==========================================
+=======  ==========  ==========================================
+Net      Total (fF)  Largest parts (fF)
+=======  ==========  ==========================================
+o1p      87.8        vdd 32.9, vss 19.5, im 11.5, g6_1 10.4
+o1m      91.9        vss 27.4, vdd 24.3, ip 12.5, g6_1 12.1
+op       43.9        vss 12.9, vdd 11.1, o1m 7.1, g6_2 6.6
+om       41.5        vdd 14.0, vss 9.0, o1p 6.7, g6_2 5.2
+ip       30.4        o1m 12.5, im 6.3, vss 5.9, vdd 4.9
+im       30.0        o1p 11.5, ip 6.3, vdd 6.3, vss 5.1
+g6_1     43.4        o1m 12.1, vss 10.5, o1p 10.4, vdd 10.1
+=======  ==========  ==========================================
 
-The coupling between o1p and o1m fell from 53.1 to 2.0 fF, between op and
-om from 19.7 to 3.6 fF and between ip and im from 17.0 to 6.3 fF. The whole
-core carries 357.9 fF of wiring, against 438.8 fF before.
+Partners couple little: 2.2 fF between o1p and o1m, 3.7 fF between op and
+om and 6.3 fF between ip and im. The whole core carries 366.5 fF of wiring.
+An earlier revision of the cells was also drawn by an earlier layout script,
+which put partner tracks side by side and every spine on the left. On those
+cells it gave 53.1 fF between o1p and o1m and 438.8 fF in the whole core,
+and the routing described here gained 3.9 to 5.5 degrees of DM margin.
 
 Most of what is left on o1p and o1m is inside the kit cells. Extracted
 alone (``signoff extract signoff/core.toml sg13g2_inv_4``, and the same for
 sg13g2_inv_1), the output of an inv_4 carries 1.58 fF (0.62 to vdd, 0.50 to
 vss and 0.47 to its own input), the input of an inv_4 1.10 fF and the input
 of an inv_1 0.36 fF. Each stage-1 output drives 32 inv_4 outputs, 8 inv_4
-inputs of stage 2 and 5 inv_1 inputs of the stage-1 estimator, which comes to
-61.2 fF before any strap is drawn. The straps, tracks and spines add about
-23 fF to o1p and 25 fF to o1m, so a total under 70 fF cannot be reached with
-these cells and counts. Note that the schematic carries none of the cells'
-own wiring, so that part of the gap between schematic and extraction
-remains whatever the routing.
-
-The stab testbench gives the DM margin at each corner with the previous
-layout, with this one and on the schematic, from ``signoff sim
-signoff/baseband.toml stab --corner C -j 2`` on this revision's cells (worst
-test code):
-
-=========  ===============  ==========  ==========
-Corner     Previous layout  This one    Schematic
-=========  ===============  ==========  ==========
-tt         51.37            56.89       60.40
-slow       81.79            85.72       89.52
-fast       55.55            60.98       63.84
-=========  ===============  ==========  ==========
+inputs of stage 2 and 11 inv_1 inputs of the stage-1 estimator, which comes
+to 63.4 fF before any strap is drawn. The straps, tracks and spines add
+about 24 fF to o1p and 28 fF to o1m, so a total under 70 fF cannot be
+reached with these cells and counts. Note that the schematic carries none of
+the cells' own wiring, so that part of the gap between schematic and
+extraction remains whatever the routing.
 
 Ports
 -----
@@ -174,7 +169,7 @@ typed once beside the code that uses them.
   on Metal4, Metal5 or TopMetal2.
 
 The kit's KLayout deck judges both rules in every ``signoff run
-signoff/core.toml``. The run of this revision reported no violation, and its
+signoff/core.toml``. The run of revision fba7ecd reported no violation, and its
 logs show both tables executed, in ``front.log``::
 
     Starting 7.2 Latch-up table
@@ -187,8 +182,8 @@ Sign-off
 --------
 
 ``signoff/core.toml`` judges the drawn core: zero DRC errors in the kit's
-KLayout deck, an LVS match (316 devices and 13 ports), and a
-capacitance-only extraction (357.9 fF of wiring) that the testbenches then
+KLayout deck, an LVS match (334 devices and 13 ports), and a
+capacitance-only extraction (366.5 fF of wiring) that the testbenches then
 simulate. Its own row is the open-loop gain of bb_ota alone into the
 channel's network (``benches/open_loop.sp``, with the two straps added in
 the testbench). The floor is 21.6 dB, the open-loop gain at which the
@@ -197,11 +192,12 @@ closed-loop gain falls to the 4.0 dB of the gain row.
 =====================  ========  =======  =======  =======
 Row                    Limit     tt       slow     fast
 =====================  ========  =======  =======  =======
-open_loop_gain (dB)    21.6 min  37.31    27.23    34.64
+open_loop_gain (dB)    21.6 min  37.22    27.25    34.54
 =====================  ========  =======  =======  =======
 
 The figures are from ``signoff run -j 2 signoff/core.toml`` on the
-extracted layout of this revision, which passed. The planted fault
+extracted layout of revision fba7ecd, which passed DRC, LVS, extraction, the
+row and the fault. The planted fault
 ``tests/faults/layout_missing_via.patch`` leaves out the Via1 on the output
 of one stage-1 I1 finger, and the same run reports it caught by LVS.
 
@@ -211,45 +207,105 @@ Extracted against schematic
 ``signoff/baseband.toml`` gives bb_ota its layout, so every testbench of the
 channel simulates the extracted core. The table compares the extracted core
 with the schematic (which carries no estimated wire loads inside the core)
-at each corner. Each figure is from ``signoff sim signoff/baseband.toml ac
-noise cm stab startup tbus func power --corner C -j 2`` on this revision,
-with ``--schematic`` for the second value. Where a testbench prints a figure
-for each test code, the worst one is given.
+at each corner. The extracted figures are from the whole ``signoff run
+signoff/baseband.toml`` of revision fba7ecd, which passed every binding row,
+and the power at slow and fast from ``signoff sim signoff/baseband.toml power
+--corner tt,slow,fast -j 2`` on the same cells. The schematic figures are
+from ``signoff sim signoff/baseband.toml ac noise cm stab startup tbus func
+power --corner C -j 2 --schematic`` at each corner. Where a testbench prints
+a figure for each test code, the worst one is given.
 
 ======================  =====================  =====================  =====================
 Figure                  tt (extr. / sch.)      slow (extr. / sch.)    fast (extr. / sch.)
 ======================  =====================  =====================  =====================
-gain (dB)               5.575 / 5.575          4.424 / 4.424          5.456 / 5.456
-bandwidth (MHz)         1.010 / 1.010          0.707 / 0.674          1.252 / 1.253
-noise (nV/rtHz)         66.27 / 66.27          93.26 / 93.26          71.26 / 71.26
-CM error (%)            0.362 / 0.362          0.278 / 0.278          0.467 / 0.468
-test bus (mV)           0.233 / 0.233          1.338 / 1.338          0.193 / 0.193
-power (uW)              181.6 / 181.6          5.688 / 5.688          2517 / 2517
-function gain (dB)      5.532 / 5.532          4.657 / 4.649          5.425 / 5.426
-DM margin (deg)         56.89 / 60.40          85.72 / 89.52          60.98 / 63.84
-stage-1 CM margin       63.11 / 62.97          62.07 / 61.58          63.72 / 63.33
+gain (dB)               5.571 / 5.571          4.429 / 4.429          5.450 / 5.450
+bandwidth (MHz)         1.010 / 1.011          0.720 / 0.686          1.252 / 1.253
+noise (nV/rtHz)         66.38 / 66.38          93.34 / 93.35          71.36 / 71.36
+CM error (%)            0.022 / 0.022          0.005 / 0.005          0.053 / 0.053
+test bus (mV)           0.233 / 0.233          1.836 / 1.836          0.193 / 0.193
+power (uW)              188.0 / 188.0          5.788 / 5.788          2587 / 2587
+function gain (dB)      5.529 / 5.529          4.653 / 4.645          5.420 / 5.420
+DM margin (deg)         55.36 / 58.63          84.46 / 87.98          59.68 / 62.30 (a)
+stage-1 CM margin       58.90 / 59.47          59.20 / 59.38          60.39 / 60.80 (a)
 (deg)
-stage-2 CM margin       63.58 / 64.46          77.10 / 78.54          68.10 / 68.26
+stage-2 CM margin       59.35 / 60.73          71.42 / 73.31          66.78 / no value
 (deg)
-outer CM loop (dB)      -5.49 / -5.65          -10.42 / -10.42        -5.77 / -5.32
-start-up (us)           0 / 0                  0.105 / 0.119          0 / 0
+outer CM loop (dB)      -6.39 / -6.82          -11.75 / -12.14        -5.40 / -5.05 (a)
+start-up (us)           0 / 0                  0.026 / 0.055          0 / 0
 ======================  =====================  =====================  =====================
+
+(a) printed by the stab testbench but not judged by signoff, because the run
+gave no value for the stage-2 CM loop in code 00.
 
 Every row is met on the extracted core at all three corners (the power row
 is judged at tt only), apart from the 60 nV/rtHz stretch goal on noise,
 which the schematic misses as well. The extraction costs the differential
-loop 3.5 degrees of margin at tt, 3.8 at slow and 2.9 at fast. By the split
+loop 3.3 degrees of margin at tt, 3.5 at slow and 2.6 at fast. By the split
 in section "Wiring of the stage-1 outputs", most of that is the kit cells'
-own wiring. The CM
-margins and the outer CM loop move by less than 1.5 degrees and 0.5 dB.
+own wiring. The CM margins move by less than 2 degrees and the outer CM loop
+by less than 0.5 dB.
 
-The offset row gave a sigma of 3.01 mV over 50 mismatch samples on the
-extracted core, in ``signoff sim signoff/baseband.toml offset --corner tt
---samples 50 -j 2`` on this revision. Note that the extraction lists each
-finger of a kit cell as a transistor of its own, so the mismatch run draws
-every finger apart, where the schematic draws once for each kit cell. The
-figure is therefore not comparable with a schematic run, and no schematic
-run of the offset row was made on these cells.
+In code 00 at fast, the schematic's stage-2 CM loop reads -11.9 dB at 1 kHz,
+against about 25 dB in the other codes, so it never crosses 0 dB. That
+sweep starts from a false operating point. With the testbench's input CM
+clamp enabled, an operating point of the same netlist settles with the OTA
+inputs at 11 mV, where the clamp's hold node stands 11 uV from the input CM
+across its 1 GOhm resistor, a current under the solver's tolerance. The DM
+and outer-loop sweeps run with the clamp off and are not affected.
+The stage-1 CM figure of code 00 (90.85 degrees) comes from the same false
+point, but it is not the worst code. The extracted core reached the right
+operating point in every sweep of ``signoff sim signoff/baseband.toml stab
+--corner tt,slow,fast -j 2``, which repeats the extracted stab figures above,
+and its code 00 agrees with the other codes.
+
+The offset row gave a sigma of 2.52 mV over 50 mismatch samples in the same
+``signoff run signoff/baseband.toml``, on the schematic, where the
+specification judges it. Note that the extraction lists each finger of a kit
+cell as a transistor of its own, so a mismatch run on it would draw every
+finger apart, where the schematic draws once for each kit cell. These notes
+give no extracted offset figure for these cells.
+
+Break points of the CM loops
+----------------------------
+
+The stab testbench opens each stage's CM loop across the channel's CMFB
+strap, Rstrap_1 (feed1 to g6_1) or Rstrap_2 (feed2 to g6_2) in
+``cells/bb_channel.spice``. Before the core was drawn, an earlier revision of
+the cells held that strap inside each stage cell as Rwire_feed, and the
+testbench broke the loop there. Both breaks sit between the same two nodes,
+the outputs of I4, I5 and I7 and the gates of I6, so they must give the same
+loop gain.
+
+``make breaks`` checks this on the cells of this revision. It copies the
+project to ``build/breaks``, applies ``sweeps/breaks_inside.patch`` to the
+copy, which moves each strap back inside its stage with the same value and
+restores the old injection, and runs ``signoff sim signoff/baseband.toml stab
+--corner C -j 2 --schematic`` at tt, slow and fast in the project and in the
+copy. The table gives the worst test code of each row.
+
+======  ===============  ==========  ==============  ================  ==========
+Corner  Row              Worst code  Channel strap   Inside the stage  Difference
+======  ===============  ==========  ==============  ================  ==========
+tt      pm_cm_stage1     00          59.47           59.47             +0.000
+tt      pm_cm_stage2     01          60.73           60.73             +0.000
+tt      pm_differential  01          58.63           58.63             +0.000
+tt      cm_outer_loop    10          -6.82           -6.82             +0.000
+slow    pm_cm_stage1     00          59.38           59.38             +0.000
+slow    pm_cm_stage2     00          73.31           73.31             +0.000
+slow    pm_differential  10          87.98           87.98             +0.000
+slow    cm_outer_loop    10          -12.14          -12.14            +0.000
+fast    pm_cm_stage1     10          60.80           60.80             +0.000
+fast    pm_cm_stage2     -           no value in 00  no value in 00    -
+fast    pm_differential  10          62.30           62.30             +0.000
+fast    cm_outer_loop    10          -5.05           -5.05             +0.000
+======  ===============  ==========  ==============  ================  ==========
+
+The margins are in degrees and the outer CM loop in dB. The two breaks give
+the same figure in every code at every corner, and the AC results that the
+testbench writes are identical byte for byte in all 12 files. At fast, both
+runs reach the false operating point of section "Extracted against
+schematic" in code 00, so neither gives signoff a figure there, and
+``make breaks`` ends with an error although it writes its table.
 
 Changing the counts
 -------------------
