@@ -20,7 +20,7 @@ CORNERS = ("tt", "slow", "fast")
 CODES = ("00", "01", "10", "11")
 CORES = 2
 
-# files that make builds and the copy needs, as they are not tracked
+# generated files that the copy needs, since git does not track them
 GENERATED = ("build/cells/bb_testdec.spice",)
 
 # row, figure of the stab post script, and whether the largest value is the worst
