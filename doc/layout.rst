@@ -259,11 +259,12 @@ operating point in every sweep of ``signoff sim signoff/baseband.toml stab
 and its code 00 agrees with the other codes.
 
 The offset row gave a sigma of 2.52 mV over 50 mismatch samples in the same
-``signoff run signoff/baseband.toml``, on the schematic, where the
-specification judges it. Note that the extraction lists each finger of a kit
-cell as a transistor of its own, so a mismatch run on it would draw every
-finger apart, where the schematic draws once for each kit cell. These notes
-give no extracted offset figure for these cells.
+``signoff run signoff/baseband.toml``, on the extracted core, as signoff
+simulates every row once bb_ota has its layout. Note that the extraction
+lists each finger of a kit cell as a transistor of its own, so the mismatch
+run draws every finger apart, where the schematic draws once for each kit
+cell. The 300-sample record of ``make mismatch`` runs the offset on the
+schematic, where the specification judges it.
 
 Break points of the CM loops
 ----------------------------
