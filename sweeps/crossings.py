@@ -6,8 +6,8 @@ import sys
 import textwrap
 from pathlib import Path
 
-from sweeps.records import (RecordError, limit_text, load_config, netlist_words, paragraph, printed, read_rows,
-                            read_run, rst_table)
+from sweeps.records import (RecordError, limit_text, load_config, netlist_words, paragraph, printed, processes,
+                            read_rows, read_run, rst_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/crossings.toml"
@@ -117,7 +117,7 @@ def render(record, config_path, corners, outcomes):
     run = paragraph(f"""
         The figures come from commit {record['commit'][:12]}{changed}, simulated on what signoff reports as
         "{netlists}". The commands ran one after the other and took {minutes:.0f} minutes in all, with at most
-        two ngspice processes at a time:""")
+        {processes(record)} ngspice processes at a time:""")
     stage1 = paragraph("""
         The stage-1 CM error (cm.stage1_err_pct) has no row of its own. The startup row holds the CM of both
         stages within 4% of vref, so a large stage-1 error shows there.""")

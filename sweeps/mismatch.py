@@ -7,8 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from sweeps.records import (RecordError, limit_text, load_config, netlist_words, paragraph, printed, read_rows,
-                            read_run, rst_table)
+from sweeps.records import (RecordError, limit_text, load_config, netlist_words, paragraph, printed, processes,
+                            read_rows, read_run, rst_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/baseband.toml"
@@ -141,11 +141,12 @@ def render(record, spreads):
         reference inverters. CI judges the
         offset sigma over 50 samples. This record takes {samples} samples of both figures at tt (0.8 V, 27 C) with
         the kit's mismatch models on every transistor, resistor and capacitor. Sample n uses seed n, so the first
-        50 samples are those of CI's offset row.""")
+        50 samples are those of CI's offset row. The offset runs on the schematic, where the specification judges
+        it, and the CM error on the extracted core.""")
     run = paragraph(f"""
         The figures come from commit {record['commit'][:12]}{changed}, simulated on what signoff reports as
-        "{netlists}". The commands ran one after the other and took {minutes:.0f} minutes in all, with at most two
-        ngspice processes at a time:""")
+        "{netlists}". The commands ran one after the other and took {minutes:.0f} minutes in all, with at most
+        {processes(record)} ngspice processes at a time:""")
     corners = paragraph("""
         The cm command also runs the three CI corners without mismatch. Those runs belong to CI's own record and
         are left out here.""")

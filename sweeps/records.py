@@ -198,6 +198,17 @@ def netlist_words(path):
     return found[0]
 
 
+def processes(record):
+    """The most ngspice processes that a record's commands allowed, from their -j options."""
+    counts = []
+    for run in record["runs"]:
+        found = re.search(r"(?:^|\s)-j\s+(\d+)(?:\s|$)", run["command"])
+        if not found:
+            raise RecordError(f"run {run['name']} of the record gives no -j: {run['command']}")
+        counts.append(int(found.group(1)))
+    return max(counts)
+
+
 def paragraph(text):
     """Running text refilled to the page width."""
     return textwrap.fill(" ".join(text.split()), width=76, break_on_hyphens=False) + "\n"

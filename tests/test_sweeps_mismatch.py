@@ -32,7 +32,7 @@ def write_record(folder, offsets, errors, sigma=2.5, skip=None, extra=None):
             if extra == (bench, seed):
                 text += f"{figure} = {value}\n"
             (sample / "run.log").write_text(text)
-        runs.append({"name": bench, "command": f"signoff sim signoff/baseband.toml {bench} --samples {len(values)}",
+        runs.append({"name": bench, "command": f"signoff sim signoff/baseband.toml {bench} --samples {len(values)} -j 2",
                      "samples": len(values), "exit": 0, "seconds": 60.0, "log": f"{bench}.log", "out": bench})
     (folder / "run.json").write_text(json.dumps({"record": "mismatch", "commit": COMMIT, "changed": [], "runs": runs}))
 

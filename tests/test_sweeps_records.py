@@ -127,3 +127,15 @@ def test_netlist_words_need_signoffs_last_line(tmp_path):
     log.write_text("row gain, met on the schematic: 5.4 dB (at least 4) at tt\n")
     with pytest.raises(RecordError):
         records.netlist_words(log)
+
+
+def test_processes_takes_the_largest_core_count():
+    record = {"runs": [{"name": "a", "command": "signoff sim x.toml ac -j 2 --out build/a"},
+                       {"name": "b", "command": "signoff sim x.toml cm --samples 300 -j 5"}]}
+    assert records.processes(record) == 5
+
+
+def test_processes_refuses_a_command_without_a_core_count():
+    record = {"runs": [{"name": "a", "command": "signoff sim x.toml ac --out build/a"}]}
+    with pytest.raises(RecordError, match="gives no -j"):
+        records.processes(record)
