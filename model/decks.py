@@ -34,12 +34,15 @@ def _head(title, header_path, netlist_path=None):
     return lines
 
 
+def _core(straps):
+    return ["Vdd vdd 0 {vdd}", "Vvss vss 0 0", "Xvref vref vdd vss bb_vref",
+            "Xcore ip im op om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota", *straps]
+
+
 def block_deck(header_path, netlist_path, straps):
     """bb_ota alone with the channel's straps, its inputs driven from one differential source at vdd/2."""
     lines = _head("model bb_ota block runs", header_path, netlist_path)
-    lines += ["Vdd vdd 0 {vdd}", "Vvss vss 0 0", "Xvref vref vdd vss bb_vref",
-              "Xcore ip im op om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota"]
-    lines += straps
+    lines += _core(straps)
     lines += ["Vmid mid 0 {vdd/2}", "Vin drive 0 dc 0 ac 1",
               "Eip ip_drive mid drive 0 0.5", "Eim im_drive mid drive 0 -0.5",
               "Vsense_p ip_drive ip 0", "Vsense_m im_drive im 0",
@@ -82,9 +85,7 @@ def block_deck(header_path, netlist_path, straps):
 def held_deck(header_path, netlist_path, straps):
     """bb_ota with both outputs held at vref, so that stage 2 delivers its whole output current."""
     lines = _head("model bb_ota with its outputs held", header_path, netlist_path)
-    lines += ["Vdd vdd 0 {vdd}", "Vvss vss 0 0", "Xvref vref vdd vss bb_vref",
-              "Xcore ip im op om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota"]
-    lines += straps
+    lines += _core(straps)
     lines += ["Vmid mid 0 {vdd/2}", "Vin drive 0 dc 0",
               "Eip ip mid drive 0 0.5", "Eim im mid drive 0 -0.5",
               "Ehold_p hold_p 0 vref 0 1", "Ehold_m hold_m 0 vref 0 1",
