@@ -165,6 +165,46 @@ schematic as the row is judged.
        and -5.4 dB at fast, worst code.
      - the project's ``cm_outer_loop`` row in every test code at every
        corner; ``sizing_outer_loop``.
+   * - TR-3
+     - The inverters' trip point moves from the divider's half supply at the
+       skewed corners: with the trial 32-unit stage 2, the output CM error at
+       sf and 0.72 V was 5.8% at 85 C and 4.9% at 0 C against 4%.
+     - serious
+     - The sizing procedure holds each stage's own CM and the output CM at
+       the eight sf and fs crossings as well as at tt, slow and fast, and
+       chooses I7 for it (beta 6 in stage 1 and 5.5 in stage 2). The output
+       CM error is at most 0.43% at every sf and fs crossing.
+     - the crossing record (page "Crossing corners"), which runs the cm,
+       tbus and startup testbenches at every sf and fs crossing.
+   * - RV-1
+     - A model built from the OTA's open-loop gain with Rf + Rin in series
+       as its load reads the slow gain about 0.45 dB high, because Rf's
+       forward current counts against a stage-2 output conductance far
+       under 1/Rf there.
+     - serious
+     - The model carries stage 2 as a transconductance with its own output
+       conductance, both from block runs of bb_ota, and applies Rin, Rf,
+       Cf, the output capacitance and the load once, on each side. Its gain
+       at 10 kHz is within 0.0005 dB of the transistors at slow and within
+       0.0002 dB at tt and fast.
+     - ``model_gain`` row at every corner; the known-answer test of a stage
+       with an output conductance much smaller than 1/Rf in
+       ``tests/test_model_fit.py``.
+   * - RV-2
+     - With the core drawn, the sizing bench read kit-cell instances and the
+       stab testbench broke each CM loop across a wire resistor inside the
+       stage, which a capacitance-only extraction removes.
+     - serious
+     - The feed and I6-gate nets of each stage are core ports, joined by a
+       strap in ``cells/bb_channel.spice``, where the stab testbench breaks
+       the loop; benches of bb_ota alone add the straps. The sizing bench
+       reads the counts from the cell files and the wires from the
+       extracted netlist, and its twelve rows run on the extracted core.
+       The break at the strap gives the same margins as the old break inside
+       the stage, to the last digit, in every code at tt, slow and fast on
+       the schematic.
+     - the ``sizing_*`` rows on the extracted core; ``make breaks`` and the
+       section "Break points of the CM loops" of the core layout notes.
    * - RV-3
      - Once the core is drawn, a patch to a drawn cell's schematic leaves
        the extracted simulation unchanged, so a circuit fault planted there

@@ -64,7 +64,7 @@ def read_corner(folder, run, corners, rows):
     return results, stage1, netlist_words(log)
 
 
-def render(record, config_path, corners, outcomes):
+def render(record, config_path, corners, outcomes, history):
     minutes = sum(run["seconds"] for run in record["runs"]) / 60
     changed = f", with uncommitted changes in {', '.join(record['changed'])}" if record["changed"] else ""
     commands = "\n".join(f"   {run['command']}" for run in record["runs"])
@@ -161,6 +161,10 @@ Results
 {results}
 {result_table}
 {notes_text}
+Earlier runs
+------------
+
+{history}
 Rerunning
 ---------
 
@@ -172,6 +176,8 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="the record's folder, build/crossings")
     parser.add_argument("page", type=Path, help="the page to write, doc/crossings.rst")
     parser.add_argument("--config", default=CONFIG, help="the configuration that defines the crossings")
+    parser.add_argument("--history", type=Path, default=ROOT / "sweeps/crossings_history.rst",
+                        help="hand-written text on the earlier runs, with their failures")
     arguments = parser.parse_args(argv)
     try:
         corner_list, rows = load_config(ROOT / arguments.config, ROOT)
@@ -188,7 +194,10 @@ def main(argv=None):
             missed = [row["name"] for row, result in results if not result.status.startswith("met")]
             print(f"crossings: {run['name']}: {len(results)} rows, "
                   + (f"not met: {', '.join(missed)}" if missed else "all met"), flush=True)
-        text = render(record, arguments.config, corners, outcomes)
+        if not arguments.history.is_file():
+            raise RecordError(f"no file {arguments.history}, which holds the earlier runs")
+        history = arguments.history.read_text().strip() + "\n"
+        text = render(record, arguments.config, corners, outcomes, history)
     except RecordError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

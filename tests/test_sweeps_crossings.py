@@ -102,3 +102,14 @@ def test_a_missing_log_or_an_unknown_corner_fails(tmp_path):
     other.mkdir()
     write_record(other, corners=("sf_low_hot", "nowhere"))
     assert write_page(other)[0] == 1
+
+
+def test_page_carries_the_earlier_runs_and_fails_without_them(tmp_path):
+    write_record(tmp_path)
+    history = tmp_path / "history.rst"
+    history.write_text("The first record met 114 of the 120 row results.\n")
+    page = tmp_path / "page.rst"
+    assert crossings.main([str(tmp_path), str(page), "--config", CONFIG, "--history", str(history)]) == 0
+    assert "Earlier runs" in page.read_text() and "met 114 of the 120" in page.read_text()
+    missing = tmp_path / "missing.rst"
+    assert crossings.main([str(tmp_path), str(page), "--config", CONFIG, "--history", str(missing)]) == 1

@@ -18,8 +18,8 @@ The supply is 0.72 to 0.88 V (0.8 V nominal) and the temperature 0 to 85 C.
           Rin 50k            Rf 100k || Cf 1.59p (to outm)
  inp ──┬──/\/\──┬─────────────────────────────┐
       1k        │ ┌────────────── bb_ota ─────┴───────────┐
-   (source)     └─┤ip   bb_stage1 ── bb_stage2        op ├──┬── outp (1 pF)
-                ┌─┤im   (cm1)        (cm2)            om ├──┼── outm (1 pF)
+   (source)     └─┤ip   bb_stage1 ── bb_stage2        op ├──┬── outp (5.4 pF on chip, 1 pF outside)
+                ┌─┤im   (cm1)        (cm2)            om ├──┼── outm (5.4 pF on chip, 1 pF outside)
  inm ─────/\/\──┘ └──┬──────────────┬───────┬────────────┘  │
           Rin 50k    │ vref         │ cm1   │ cm2    Rf || Cf (to outp)
  bb_vref ────────────┤              │       │
@@ -30,15 +30,20 @@ The supply is 0.72 to 0.88 V (0.8 V nominal) and the temperature 0 to 85 C.
 
 `outp - outm = +2 (inp - inm)` in the passband.
 
+The datasheet, with the pins, the operating conditions, the characteristics
+at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone before the core was drawn. They are from the
-schematic with estimated wire loads, so no row of this table is met on an
-extracted layout. The status column is signoff's own verdict for the row.
-The drawn core's figures, extracted and schematic at each corner, are in the
-section "Extracted against schematic" of the core layout notes. Rows that
-miss stand in `signoff/pending` with their reason.
+`.ci/run` made on a clean clone of commit RUN_COMMIT. In every testbench the
+amplifier core bb_ota is its extracted layout (Magic, capacitance only), and
+bb_vref, bb_testbus and bb_testdec are their schematics, as the View column
+says. signoff words each verdict "on the schematic" because those three
+blocks have no layout. The offset row is 50 fixed-seed mismatch samples on
+the extracted core. The model rows compare the Verilog-A model with the
+extracted transistors at the same corner. Rows that miss stand in
+`signoff/pending` with their reason.
 
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | Status |
@@ -120,31 +125,49 @@ line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints; the design is not
 signed off while that list has rows.
 
+Four planted faults, each a patch in `tests/faults/` that signoff applies to
+a copy of the project, must be caught: the stage-1 CMFB strap tied to the
+wrong node (the `cm_error` row), one Rf unit left out on one side of the
+channel (the `gain` row), a via left out on one stage-1 finger in the layout
+script (LVS of `signoff/core.toml`), and the decoder's codes 10 and 11
+swapped (the `logic_bench` row).
+
 ## Getting started
 
-On a machine with ngspice, Yosys, the IHP SG13G2 kit under `$PDK_ROOT` and
-`signoff`, two commands do all the set-up:
+On a machine with ngspice, OpenVAF, Yosys, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT` and `signoff`, these commands do all the work:
 
 | Command | What it does |
 |---|---|
-| `make func` | builds the decoder netlist and the Python environment, then runs the main job: the whole channel amplifying a 100 kHz tone to 400 mVppd at tt, with its figures printed |
+| `make func` | builds the decoder netlist, the Python environment and the core layout, then runs the main job: the whole channel amplifying a 100 kHz tone to 400 mVppd at tt, with its figures printed |
 | `make layout` | draws the amplifier core from kit cells into `build/gds/bb_ota.gds` |
-| `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make picture` | paints `doc/bb_ota_layout.png` from that GDS |
+| `make logic` | runs the decoder's self-checking testbench and reset test in Icarus |
+| `make flow` | takes the decoder through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners |
+| `make check` | the test command: pytest, then `signoff run` on `signoff/baseband.toml` and `signoff/core.toml` |
 
-`.ci/run` installs what the run needs and calls `make check`. The Python
-packages are listed in `requirements.txt` and go into `.venv`.
+`.ci/run` checks the tools, installs what the run needs and calls `make
+check`. The Python packages are listed in `requirements.txt` and go into
+`.venv`.
 
 While working, run one testbench at one corner with
 `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/baseband.toml BENCH --corner tt`.
+The `model` bench compiles `model/bb_channel.va` with OpenVAF into its run
+folder, fits the model's parameters from block runs of bb_ota at that
+corner, and prints the model's gain error and HD3.
 
-Two records are too long for CI. Each runs with one command, keeps its
-outputs under `build/`, and rewrites its page in `doc/`, failures included.
-Both start at most two ngspice processes at a time.
+Four records are too long for CI. Each runs with one command and keeps its
+outputs under `build/`. The mismatch, crossing and curve records rewrite
+their page or plots in `doc/`, failures included. `JOBS=N` sets the cores
+that a record may use.
 
 | Command | What it does |
 |---|---|
-| `make mismatch` | the offset and the output CM error over 300 fixed-seed mismatch samples at tt, written to `doc/mismatch.rst` (about 30 minutes) |
-| `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` (about 9 minutes) |
+| `make mismatch` | the offset and the output CM error over 300 fixed-seed mismatch samples at tt, written to `doc/mismatch.rst` |
+| `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` |
+| `make curves` | gain, phase, noise density and output CM against the source CM at tt, slow and fast, plotted into `doc/` |
+| `make breaks` | the stab testbench on the schematic at tt, slow and fast with each CM loop broken at the channel-level strap and, in a patched copy, inside the stage as before the core was drawn; the table goes to `build/breaks/table.rst` |
 | `make mismatch-doc`, `make crossings-doc` | rewrite a page from the outputs already under `build/` |
 
 ## Ports
@@ -171,12 +194,14 @@ Both start at most two ngspice processes at a time.
 | Path | Contents |
 |---|---|
 | `cells/` | hand-written SPICE subcircuits, one block a file |
-| `rtl/` | the test-code decoder in SystemVerilog, its Yosys script and the converter that writes its SPICE netlist to `build/cells/` |
+| `rtl/` | the test-code decoder in SystemVerilog, its testbenches, its Yosys script and the converter that writes its SPICE netlist to `build/cells/` |
+| `logic/`, `flow/` | the decoder's Icarus and OpenROAD command benches, the flow's configuration, SDC and timing script |
+| `model/` | the Verilog-A model of the channel and its command bench |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `measure/` | the testbenches' post scripts (loop gain, settling, tone fit) |
 | `sizing/` | the sizing script and its sign-off bench |
 | `layout/` | the core's layout script, the script that paints its picture and the one that sums its extracted wiring per net |
 | `signoff/` | the sign-off configurations (the channel and the drawn core), the locked limits and the pending list |
-| `sweeps/` | the crossing-corner configuration and the scripts that run the long records and write their pages |
+| `sweeps/` | the crossing-corner and curve configurations and the scripts that run the long records and write their pages |
 | `tests/` | pytest cases, the planted faults and their self-made inputs |
-| `doc/` | the design review, the core layout notes, the notes on design failures and the pages of the long records |
+| `doc/` | the datasheet, the production test, the design review, the core layout notes, the model, the notes on design failures and the pages of the long records |

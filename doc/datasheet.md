@@ -1,0 +1,151 @@
+# litecell-baseband datasheet
+
+litecell-baseband is one channel of a fully differential baseband low-pass
+amplifier for the I/Q receive chain of a low-power radio on IHP SG13G2. It
+takes the mixer's output through on-chip 50 kOhm input resistors and gives a
+closed-loop gain of 2 (6 dB) with a 1 MHz pole set by 100 kOhm and 1.59 pF in
+the feedback. The amplifier core contains only sg13g2_stdcell inverters in
+two pseudo-differential stages, each with its own common-mode feedback and a
+reference inverter driven by a half-supply divider. An analog test pin puts
+the reference or either stage's common-mode node out, selected by two static
+test pins.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inm | input | differential input, through the on-chip 50 kOhm resistors |
+| outp, outm | output | differential output, CM at vref, 5.4 pF on chip to vss on each side |
+| t0, t1 | input | static test code, 1 MOhm pull-down on chip |
+| atest | output | analog test pin, off in mission mode |
+| vdd, vss | supply | 0.72 to 0.88 V |
+
+| t1 t0 | atest |
+|---|---|
+| 0 0 | off (mission mode, also with both pins open) |
+| 0 1 | vref, the half-supply reference |
+| 1 0 | cm1, the CM estimator node of the first stage |
+| 1 1 | cm2, the CM estimator node of the second stage |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply vdd | 0.72 | 0.8 | 0.88 | V |
+| temperature | 0 | 27 | 85 | C |
+| source resistance, differential | | 1 | | kOhm |
+| external load on each output | | 1 | | pF |
+| source CM minus vdd/2 (output CM within 4%) | -70 | 0 | +70 | mV |
+| load on atest | 100 | | | MOhm |
+| capacitance on atest | | | 10 | pF |
+
+The characteristics hold with the source CM at half supply, as the
+testbenches drive it. A mixer's output CM is rarely exactly there, and the
+input resistors carry the difference into the first stage's CMFB. The plot
+gives the output CM error against the source CM at the three corners. The
+4% limit holds for a source CM from -129 to +141 mV around half supply at
+tt, -71 to +75 mV at slow and over the whole +-150 mV swept at fast, so the
+range in the table is the slow one. These figures and the plot are from the
+cm_range testbench of `make curves` on commit fba7ecd, with the core
+extracted. The gain moves by less than 0.08 dB at
+tt and 0.07 dB at fast over that range, and stays between 4.38 and 4.70 dB at slow.
+
+![Output CM error against the source CM](cm_range.png)
+
+## Characteristics
+
+The typical column is the tt corner (0.8 V, 27 C). Min and max are over the
+tt, slow (ss, 0.72 V, 0 C, wcs passives) and fast (ff, 0.88 V, 85 C, bcs
+passives) corners and, where a figure is given for each test code, over the
+four codes. Every figure comes from the whole `signoff run
+signoff/baseband.toml` that `.ci/run` made on a clean clone of the revision
+that the README's results table names. The amplifier core is the extracted
+layout in every testbench, and the other blocks are their schematics. The
+generated table below is written by `doc/results_table.py` from that run.
+
+<!-- characteristics table: written by doc/results_table.py -->
+<!-- end of characteristics table -->
+
+![Gain and phase at the three corners](gain_phase.png)
+
+![Input-referred noise density at the three corners](noise_density.png)
+
+The curves are from `make curves` on commit fba7ecd (the `curves` and
+`cm_range` testbenches of `sweeps/curves.toml` at tt, slow and fast, on the
+extracted core), plotted by `sweeps/curves.py`. The density falls under 100 nV/rtHz from 25 kHz at tt,
+40 kHz at fast and 63 kHz at slow, and its floor is 53, 54 and 84 nV/rtHz
+there. Flicker noise of the gain inverters sets the density below about
+100 kHz.
+
+## Mismatch and crossing corners
+
+Over 300 fixed-seed mismatch samples at tt (`make mismatch` on commit
+fba7ecd, page "Offset and common-mode error over 300 mismatch samples"), the
+input-referred offset has a sigma of 3.10 mV on the schematic, where the
+specification judges it, and a worst sample of -10.3 mV. The output CM error
+on the extracted core has a mean magnitude of 1.0% and a sigma of 0.78%, and
+one sample of the 300 exceeds the 4% limit, at 4.81%. That miss stays open in
+`signoff/pending`.
+
+The crossing record (`make crossings` on commit bdcad28, page "Crossing
+corners", core extracted) runs the ac, cm, stab, startup and tbus
+testbenches at twelve more combinations of process, supply, temperature and
+passives: ss cold at 0.88 V, ff hot at 0.72 V, sf and fs at both supplies and
+both temperature ends, ss with bcs passives and ff with wcs passives. All 120
+row results are met. The thinnest are the gain of ss with bcs passives,
+4.14 dB against the 4.0 dB floor, where the lower Rin and Rf leave stage 2
+less gain into the network, and the differential margin of ss cold at
+0.88 V, 51.8 degrees. The output CM error stays under 0.43% at every skewed
+corner, and the outer CM loop under -4.7 dB.
+
+## Behavioural model
+
+`model/bb_channel.va` is a Verilog-A model of the channel for system
+simulation, compiled by OpenVAF and run in ngspice through OSDI. It carries
+the input and feedback networks of each side, a one-pole first stage, a
+second stage as a transconductance with its own output conductance, the
+output CM error, the offset, white and flicker input noise, and cubic terms
+for distortion. Its parameters are fitted from block runs of the extracted
+bb_ota and of the kit passives at the corner that is simulated, never from
+the closed channel, so its gain is a prediction. The page "Behavioural
+model" gives its equations and fits.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| model gain minus transistor gain at 10 kHz (dB) | 0.0001 | 0.0005 | 0.0001 | 0.3 max |
+| model bandwidth (MHz) | 1.009 | 0.736 | 1.250 | |
+| transistor bandwidth (MHz) | 1.010 | 0.720 | 1.252 | |
+| model HD3 at 400 mVppd, 100 kHz (dBc) | -91.5 | -39.5 | -78.3 | -40 max (stretch) |
+| transistor HD3 at the func level (dBc) | -87.5 at 402 mVppd | -40.8 at 364 mVppd | -78.2 at 397 mVppd | |
+
+The model figures are from `signoff sim signoff/baseband.toml model --corner
+C` on commit bfc0328, and the transistor HD3 from the func testbench of the
+whole sign-off run of commit 6cf4ec3, which has the same cells. The HD3
+stretch row is missed at slow, by the circuit as well as the model: at slow
+each stage-2 gain inverter has about 0.27 uA of bias for about 1 uA of peak
+output current at 400 mVppd, so its transconductance rises with the swing.
+
+## Test mode
+
+The production test procedure, with the pin readings at each corner, the
+windows and the waiting times, is in the page "Production test" of this
+folder.
+
+The test-code decoder is synthesised from `rtl/bb_testdec.sv` onto
+sg13g2_stdcell gates. The kit's Liberty is characterised at 1.08 V and above,
+so its timing does not cover the IP's 0.72 to 0.88 V. The decoder's function
+at those supplies is shown by the transistor-level tbus testbench, which
+checks every select and its complement in each code at tt, slow and fast. The
+decoder is static, and its timing only matters as the settling time that the
+production test waits.
+
+## Layout
+
+![bb_ota layout](bb_ota_layout.png)
+
+The core bb_ota is 51.84 um wide and 30.24 um high (1885 um2), in eight
+abutted rows of kit cells, with I1 and I1' of each stage, I6 and I6' and the
+estimator pairs interdigitated instance by instance, and a dummy at each end
+of every matched row. The page "Core layout" describes the floorplan,
+routing and sign-off. The input and feedback resistors, Cf, the output
+loads, the divider, the test bus and the decoder are not drawn.
