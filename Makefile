@@ -8,7 +8,7 @@ CONFIG := signoff/baseband.toml
 CONFIGS := signoff/baseband.toml signoff/core.toml
 JOBS ?=
 
-.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves breaks
+.PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves breaks attempt
 
 all: netlists
 
@@ -82,3 +82,8 @@ pending:
 
 clean:
 	rm -rf build
+
+# a design attempt on a copy, for a row that stays pending: stab at tt and the CM error over mismatch
+ATTEMPT ?= sweeps/attempts/stage2_cm_doubled.patch
+attempt: venv netlists
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.attempt $(ATTEMPT) $(if $(JOBS),--cores $(JOBS))
