@@ -42,10 +42,10 @@ Readings
 The pin reads the node within 5 mV into 100 MOhm and 10 pF after settling,
 in every code and at every corner, which the ``test_bus`` row holds. The
 readings and waiting times below are from the tbus testbench in the whole
-``signoff run signoff/baseband.toml`` of commit 6cf4ec3, with the core
-extracted. The testbench holds each code for 60 us and reads the pin at its
-end. The settling time is from the code change until the pin stays within
-5 mV of that final reading.
+``signoff run signoff/baseband.toml`` of commit 5a1b487 that the README's
+results name, with the core extracted. The testbench holds each code for 60 us and reads the pin at its
+end. The settling time is from the code change, whose edge takes 0.1 us,
+until the pin stays within 5 mV of that final reading.
 
 ==================  ========  ========  ========
 Figure              tt        slow      fast
@@ -57,16 +57,16 @@ cm2 node (mV)       443.6     391.9     502.2
 pin error, vref     0.23      1.34      0.19
 pin error, cm1      0.12      1.76      0.10
 pin error, cm2      0.11      1.84      0.08
-settling 00 to 01   2.20 us   7.64 us   1.74 us
-settling 01 to 10   0.46 us   6.61 us   0.21 us
-settling 10 to 11   0         0         0.03 us
+settling 00 to 01   2.25 us   7.73 us   1.80 us
+settling 01 to 10   0.54 us   6.67 us   0.29 us
+settling 10 to 11   0         0         0.10 us
 pin in code 00      45.5 mV   1.9 mV    156.7 mV
 ==================  ========  ========  ========
 
 The pin errors are in mV. In mission mode every gate is off and the pin is
 held only by the 100 MOhm load against the gates' leakage, so its level in
 code 00 means nothing. The largest step in the testbench is from that level
-to vref, which takes 7.6 us at slow. Wait at least 20 us after every code
+to vref, which takes 7.7 us at slow. Wait at least 20 us after every code
 change, which leaves more than twice that.
 
 Windows

@@ -107,7 +107,7 @@ def printed_values(spec_folder, figure, corner, logs=("run.log", "post.log", "co
 
 # the view that each bench simulates; signoff words its verdicts "on the schematic" while any cell has no layout
 VIEWS = {"logic": "RTL in Icarus", "flow": "routed decoder"}
-ROW_VIEWS = {"hd3": "model"}
+ROW_VIEWS = {"hd3": "model", "model_gain": "model and extracted core"}
 
 
 def view(row):
@@ -227,7 +227,9 @@ def main():
     # replace the tables between their markers
     readme = pathlib.Path(arguments.readme)
     text = readme.read_text()
-    body = table(rows, values, status, spec_folder) + "\n\n(a) printed by the testbench but not judged by signoff, because a run of the row gave no value; signoff/pending says why.\n"
+    body = table(rows, values, status, spec_folder) + "\n"
+    if " (a) |" in body:
+        body += "\n(a) printed by the testbench but not judged by signoff, because a run of the row gave no value; signoff/pending says why.\n"
     text = replace_between(text, START, END, body, readme)
     text = replace_between(text, OWN_START, OWN_END, table(own_rows, values, status, spec_folder) + "\n", readme)
     text = replace_between(text, UNIT_START, UNIT_END, unit_table(spec_folder), readme)

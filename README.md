@@ -36,7 +36,8 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone of commit RUN_COMMIT. In every testbench the
+`.ci/run` made on a clean clone of commit 5a1b487, with an empty HOME,
+in 17 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
 amplifier core bb_ota is its extracted layout (Magic, capacitance only), and
 bb_vref, bb_testbus and bb_testdec are their schematics, as the View column
 says. signoff words each verdict "on the schematic" because those three
@@ -46,31 +47,29 @@ extracted transistors at the same corner. Rows that miss stand in
 `signoff/pending` with their reason.
 
 <!-- results table: written by doc/results_table.py -->
-| Row | Limit | Unit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| gain | 4 min, 6.5 max | dB | 5.462 | 0.8101 | 5.433 | missed on the schematic |
-| bandwidth | 0.6 min, 1.6 max | MHz | 1.014 | 0.9966 | 1.253 | met on the schematic |
-| noise | 100 max | nV/rtHz | 67.5 | 114.6 | 72.94 | missed on the schematic |
-| cm_error | 4 max | % | 1.082 | 0.4738 | 1.457 | met on the schematic |
-| offset | 8 max | mV | 2.931 |  |  | met on the schematic |
-| test_bus | 5 max | mV | 0.0699 to 0.2329 | 0.8619 to 2.268 | 0.0489 to 0.1928 | met on the schematic |
-| power | 300 max | uW | 135.6 |  |  | met on the schematic |
-| noise_stretch (stretch) | 60 max | nV/rtHz | 67.5 |  |  | missed on the schematic (stretch) |
-| hd3 (stretch) | -40 max | dBc | not measured | not measured | not measured | not measured (stretch) |
-| model_gain | 0.3 max | dB | not measured | not measured | not measured | not measured |
-| function_tt | 4 min, 6.5 max | dB | 5.42 |  |  | met on the schematic |
-| function | 4 min, 6.5 max | dB | 5.42 | 3.332 | 5.403 | missed on the schematic |
-| pm_differential | 45 min | deg | 61.72 (a) | 108.8 (a) | 66.06 (a) | not measured |
-| pm_cm_stage1 | 45 min | deg | 62.97 to 75.31 (a) | 60.39 to 87.01 (a) | 66.21 to 67.16 (a) | not measured |
-| pm_cm_stage2 | 45 min | deg | 86.22 to 95.47 (a) | not measured | 85.7 to 87.66 (a) | not measured |
-| startup | 50 max | us | 0 | 0 | 0 | met on the schematic |
-| logic_bench | 0 max |  | not measured |  |  | not measured |
-| logic_reset | 0 max |  | not measured |  |  | not measured |
-| flow_routing | 0 max |  | not measured |  |  | not measured |
-| flow_setup | 0 min | ns | not measured |  |  | not measured |
-| flow_hold | 0 min | ns | not measured |  |  | not measured |
-
-(a) printed by the testbench but not judged by signoff, because a run of the row gave no value; signoff/pending says why.
+| Row | Limit | Unit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|---|
+| gain | 4 min, 6.5 max | dB | 5.571 | 4.429 | 5.45 | extracted core | met on the schematic |
+| bandwidth | 0.6 min, 1.6 max | MHz | 1.01 | 0.7202 | 1.252 | extracted core | met on the schematic |
+| noise | 100 max | nV/rtHz | 66.38 | 93.34 | 71.36 | extracted core | met on the schematic |
+| cm_error | 4 max | % | 0.02208 | 0.004917 | 0.053 | extracted core | met on the schematic |
+| offset | 8 max | mV | 2.524 |  |  | extracted core | met on the schematic |
+| test_bus | 5 max | mV | 0.1094 to 0.2331 | 1.338 to 1.836 | 0.083 to 0.1932 | extracted core | met on the schematic |
+| power | 300 max | uW | 188 |  |  | extracted core | met on the schematic |
+| noise_stretch (stretch) | 60 max | nV/rtHz | 66.38 |  |  | extracted core | missed on the schematic (stretch) |
+| hd3 (stretch) | -40 max | dBc | -91.49 | -39.54 | -78.3 | model | missed on the schematic (stretch) |
+| model_gain | 0.3 max | dB | 8e-05 | 0.00051 | 0.00014 | model and extracted core | met on the schematic |
+| function_tt | 4 min, 6.5 max | dB | 5.529 |  |  | extracted core | met on the schematic |
+| function | 4 min, 6.5 max | dB | 5.529 | 4.653 | 5.42 | extracted core | met on the schematic |
+| pm_differential | 45 min | deg | 55.36 to 55.37 | 84.46 to 84.54 | 59.68 | extracted core | met on the schematic |
+| pm_cm_stage1 | 45 min | deg | 58.9 to 65.11 | 59.2 to 73.56 | 60.39 to 63.01 | extracted core | met on the schematic |
+| pm_cm_stage2 | 45 min | deg | 59.35 to 70.74 | 71.42 to 102.1 | 66.78 to 81.03 | extracted core | met on the schematic |
+| startup | 50 max | us | 0 | 0.02587 | 0 | extracted core | met on the schematic |
+| logic_bench | 0 max |  | 0 |  |  | RTL in Icarus | met |
+| logic_reset | 0 max |  | 0 |  |  | RTL in Icarus | met |
+| flow_routing | 0 max |  | 0 |  |  | routed decoder | met |
+| flow_setup | 0 min | ns | 11.39 to 11.75 |  |  | routed decoder | met |
+| flow_hold | 0 min | ns | 8.167 to 8.407 |  |  | routed decoder | met |
 <!-- end of results table -->
 
 The project adds rows of its own: the outer CM loop's peak, the output CM
@@ -78,23 +77,23 @@ ripple of a settled transient, the rppd noise check, and the agreement of
 the sizing model with the netlist (simulated minus predicted).
 
 <!-- own rows table: written by doc/results_table.py -->
-| Row | Limit | Unit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| cm_outer_loop | -3 max | dB | -6.099 to -3.792 (a) | -12.17 to -11.46 (a) | -5.435 to -3.819 (a) | not measured |
-| cm_ripple | 1 max | mV | 0 | 0 | 0 | met on the schematic |
-| rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | met on the schematic |
-| sizing_choice | 0 max |  | 0 | 0 | 0 | met on the schematic |
-| sizing_outer_loop | -1 min, 1 max | dB | -0.3531 | -0.5759 | -0.3809 | met on the schematic |
-| sizing_gain | -0.3 min, 0.3 max | dB | -0.005066 | -0.1156 | -0.007415 | met on the schematic |
-| sizing_open_loop | -0.5 min, 0.5 max | dB | -0.09993 | -0.2062 | -0.1353 | met on the schematic |
-| sizing_stage1_gain | -0.5 min, 0.5 max | dB | -0.0671 | -0.1703 | -0.08756 | met on the schematic |
-| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.03283 | -0.03593 | -0.04775 | met on the schematic |
-| sizing_cm_error | -0.1 min, 0.1 max | % | -0.003315 | -0.001507 | 0.003752 | met on the schematic |
-| sizing_cm1_margin | -3 min, 3 max | deg | 0.1161 | 0.7503 | -0.3036 | met on the schematic |
-| sizing_cm2_margin | -3 min, 3 max | deg | 0.1079 (a) | not measured | -0.1032 (a) | not measured |
-| sizing_dm_margin | -3 min, 3 max | deg | 0.4465 | 1.287 | 0.1145 | met on the schematic |
-| sizing_noise | -5 min, 5 max | % | 0.6706 | 1.854 | 0.7025 | met on the schematic |
-| sizing_power | -5 min, 5 max | % | 1.345 | 0.9283 | 0.579 | met on the schematic |
+| Row | Limit | Unit | tt | slow | fast | View | Status |
+|---|---|---|---|---|---|---|---|
+| cm_outer_loop | -3 max | dB | -9.221 to -6.395 | -14.03 to -11.75 | -6.839 to -5.398 | extracted core | met on the schematic |
+| cm_ripple | 1 max | mV | 0 | 0 | 0 | extracted core | met on the schematic |
+| rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | extracted core | met on the schematic |
+| sizing_choice | 0 max |  | 0 | 0 | 0 | extracted core | met on the schematic |
+| sizing_outer_loop | -1 min, 1 max | dB | -0.1505 | -0.1077 | -0.09627 | extracted core | met on the schematic |
+| sizing_gain | -0.3 min, 0.3 max | dB | -0.0002977 | 0.001499 | -0.0007069 | extracted core | met on the schematic |
+| sizing_open_loop | -0.5 min, 0.5 max | dB | -0.007978 | 0.008256 | -0.01304 | extracted core | met on the schematic |
+| sizing_stage1_gain | -0.5 min, 0.5 max | dB | -0.004068 | -0.00207 | -0.002742 | extracted core | met on the schematic |
+| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.00391 | 0.01033 | -0.0103 | extracted core | met on the schematic |
+| sizing_cm_error | -0.1 min, 0.1 max | % | 0.01382 | 0.02072 | 0.008899 | extracted core | met on the schematic |
+| sizing_cm1_margin | -3 min, 3 max | deg | 0.1265 | 0.1804 | -0.0167 | extracted core | met on the schematic |
+| sizing_cm2_margin | -3 min, 3 max | deg | -0.1155 | 0.03381 | -0.8321 | extracted core | met on the schematic |
+| sizing_dm_margin | -3 min, 3 max | deg | 0.08029 | -0.1214 | 0.0727 | extracted core | met on the schematic |
+| sizing_noise | -5 min, 5 max | % | 1.374 | 1.73 | 0.5632 | extracted core | met on the schematic |
+| sizing_power | -5 min, 5 max | % | 2.836 | 1.661 | 1.258 | extracted core | met on the schematic |
 <!-- end of own rows table -->
 
 ### Kit inverter unit

@@ -58,12 +58,29 @@ The typical column is the tt corner (0.8 V, 27 C). Min and max are over the
 tt, slow (ss, 0.72 V, 0 C, wcs passives) and fast (ff, 0.88 V, 85 C, bcs
 passives) corners and, where a figure is given for each test code, over the
 four codes. Every figure comes from the whole `signoff run
-signoff/baseband.toml` that `.ci/run` made on a clean clone of the revision
-that the README's results table names. The amplifier core is the extracted
+signoff/baseband.toml` that `.ci/run` made on a clean clone of commit
+5a1b487, which the README's results table names. The amplifier core is the extracted
 layout in every testbench, and the other blocks are their schematics. The
 generated table below is written by `doc/results_table.py` from that run.
 
 <!-- characteristics table: written by doc/results_table.py -->
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| closed-loop gain at 10 kHz | 4.429 | 5.571 | 5.571 | dB | 4 min, 6.5 max | extracted core |
+| -3 dB bandwidth | 0.7202 | 1.01 | 1.252 | MHz | 0.6 min, 1.6 max | extracted core |
+| input noise density at 100 kHz | 66.38 | 66.38 | 93.34 | nV/rtHz | 100 max | extracted core |
+| output CM error from Vref | 0.004917 | 0.02208 | 0.053 | % | 4 max | extracted core |
+| input offset sigma, 50 samples at tt |  | 2.524 |  | mV | 8 max | extracted core |
+| test pin error, each code | 0.083 | 0.2331 | 1.836 | mV | 5 max | extracted core |
+| supply power at 0.8 V, 27 C |  | 188 |  | uW | 300 max | extracted core |
+| gain of a 100 kHz tone at 400 mVppd | 4.653 | 5.529 | 5.529 | dB | 4 min, 6.5 max | extracted core |
+| differential phase margin, each code | 55.36 | 55.36 | 84.54 | deg | 45 min | extracted core |
+| stage-1 CM phase margin, each code | 58.9 | 58.9 | 73.56 | deg | 45 min | extracted core |
+| stage-2 CM phase margin, each code | 59.35 | 59.35 | 102.1 | deg | 45 min | extracted core |
+| outer CM loop peak, each code | -14.03 | -6.395 | -5.398 | dB | -3 max | extracted core |
+| settling after the supply ramp | 0 | 0 | 0.02587 | us | 50 max | extracted core |
+| model gain minus transistor gain | 8e-05 | 8e-05 | 0.00051 | dB | 0.3 max | model and extracted core |
+| HD3 at 400 mVppd and 100 kHz | -91.49 | -91.49 | -39.54 | dBc | -40 max | model |
 <!-- end of characteristics table -->
 
 ![Gain and phase at the three corners](gain_phase.png)
