@@ -156,7 +156,7 @@ The `model` bench compiles `model/bb_channel.va` with OpenVAF into its run
 folder, fits the model's parameters from block runs of bb_ota at that
 corner, and prints the model's gain error and HD3.
 
-Four records are too long for CI. Each runs with one command and keeps its
+Five records are too long for CI. Each runs with one command and keeps its
 outputs under `build/`. The mismatch, crossing and curve records rewrite
 their page or plots in `doc/`, failures included. `JOBS=N` sets the cores
 that a record may use.
@@ -167,6 +167,7 @@ that a record may use.
 | `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` |
 | `make curves` | gain, phase, noise density and output CM against the source CM at tt, slow and fast, plotted into `doc/` |
 | `make breaks` | the stab testbench on the schematic at tt, slow and fast with each CM loop broken at the channel-level strap and, in a patched copy, inside the stage as before the core was drawn; the table goes to `build/breaks/table.rst` |
+| `make attempt` | applies a design patch (`ATTEMPT=`, default `sweeps/attempts/stage2_cm_doubled.patch`) to a copy in `build/attempt`, draws its core, and runs the stab testbench at tt and the CM error over 300 mismatch samples, for a row that stays pending |
 | `make mismatch-doc`, `make crossings-doc` | rewrite a page from the outputs already under `build/` |
 
 ## Ports
