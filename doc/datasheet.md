@@ -102,7 +102,8 @@ input-referred offset has a sigma of 3.10 mV on the schematic, where the
 specification judges it, and a worst sample of -10.3 mV. The output CM error
 on the extracted core has a mean magnitude of 1.0% and a sigma of 0.78%, and
 one sample of the 300 exceeds the 4% limit, at 4.81%. That miss stays open in
-`signoff/pending`.
+`signoff/pending`. The page "Output CM error under mismatch" gives its cause
+and a design that meets it on a patched copy, not yet adopted.
 
 The crossing record (`make crossings` on commit bdcad28, page "Crossing
 corners", core extracted) runs the ac, cm, stab, startup and tbus
