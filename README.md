@@ -36,8 +36,8 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone of commit 5a1b487, with an empty HOME,
-in 17 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
+`.ci/run` made on a clean clone of commit c78c690, with an empty HOME,
+in 10 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
 amplifier core bb_ota is its extracted layout (Magic, capacitance only), and
 bb_vref, bb_testbus and bb_testdec are their schematics, as the View column
 says. signoff words each verdict "on the schematic" because those three
