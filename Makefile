@@ -24,12 +24,16 @@ include rtl/rules.mk
 netlists: build/cells/bb_testdec.spice
 
 # the drawn core, from the instance lists of the stage cells
-layout: $(VENV)/installed
-	$(BIN)/python layout/bb_ota.py build/gds/bb_ota.gds
+# Note that it is drawn again only when the script or a cell changes, so that records started side by side
+# never rewrite the GDS under each other's simulations.
+GDS := build/gds/bb_ota.gds
+layout: $(GDS)
+$(GDS): $(VENV)/installed layout/bb_ota.py cells/bb_stage1.spice cells/bb_stage2.spice cells/bb_ota.spice
+	$(BIN)/python layout/bb_ota.py $@
 
 # the layout picture in doc/, committed with its generator
 picture: layout
-	$(BIN)/python layout/picture.py build/gds/bb_ota.gds doc/bb_ota_layout.png
+	$(BIN)/python layout/picture.py $(GDS) doc/bb_ota_layout.png
 
 # the main job: the whole channel amplifying a 100 kHz tone at typical
 func: venv netlists layout

@@ -35,6 +35,7 @@ Iinj_f2 0 xdut.feed2 dc 0 ac 0
 * AC-only clamp of the OTA input CM, which opens the outer CM loop and keeps its loading
 * Note that it holds the CM at its own operating point, so it moves no bias when enabled.
 Bsense in_cm 0 v = (v(xdut.ip) + v(xdut.im)) / 2
+* The inductor is a short at DC, so hold sits exactly on the CM, where 1 GOhm let the solver settle beside it.
 Lhold in_cm hold 1e9
 Chold hold 0 1
 Vclamp clamp_on 0 dc 0

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import wrdata
-from measure.report import MeasureError
+from measure.report import MeasureError, Report
 from measure.tone import fit_harmonics
 from sizing import SizingError
 from sizing.netlist import element, spice_number, subcircuits
@@ -44,14 +44,10 @@ def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def figure(name, value):
-    if not math.isfinite(value):
-        raise ModelError(f"figure {name} is {value}")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def note(text):
-    print(f"note: {text}", flush=True)
+# print figures and notes as the post scripts do
+REPORT = Report()
+figure = REPORT.figure
+note = REPORT.note
 
 
 def environment():
