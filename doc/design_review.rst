@@ -5,9 +5,9 @@ The plan was reviewed before design by readers who had only the
 specification and the plan, and a second reading of the plan followed. Each
 finding below gives the failing case, its severity, what the design does
 about it and the test or run that covers it. The figures are from the
-whole ``signoff run signoff/baseband.toml`` of revision 6cf4ec3, with the
-core extracted, at tt unless a corner is named, and the offset on the
-schematic as the row is judged.
+whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
+clone of commit c78c690, with the core extracted, at tt unless a corner is
+named. Figures from other runs name them.
 
 .. list-table::
    :header-rows: 1
@@ -185,8 +185,8 @@ schematic as the row is judged.
      - The model carries stage 2 as a transconductance with its own output
        conductance, both from block runs of bb_ota, and applies Rin, Rf,
        Cf, the output capacitance and the load once, on each side. Its gain
-       at 10 kHz is within 0.0005 dB of the transistors at slow and within
-       0.0002 dB at tt and fast.
+       at 10 kHz is within 0.0005 dB of the extracted transistors at slow
+       and within 0.0002 dB at tt and fast.
      - ``model_gain`` row at every corner; the known-answer test of a stage
        with an output conductance much smaller than 1/Rf in
        ``tests/test_model_fit.py``.
@@ -202,7 +202,7 @@ schematic as the row is judged.
        extracted netlist, and its twelve rows run on the extracted core.
        The break at the strap gives the same margins as the old break inside
        the stage, to the last digit, in every code at tt, slow and fast on
-       the schematic.
+       the schematic (``make breaks``, recorded in the core layout notes).
      - the ``sizing_*`` rows on the extracted core; ``make breaks`` and the
        section "Break points of the CM loops" of the core layout notes.
    * - RV-3

@@ -99,7 +99,9 @@ the sizing model with the netlist (simulated minus predicted).
 ### Kit inverter unit
 
 The sizing bench measures one sg13g2_inv_1 at its trip point at every
-corner before any size is chosen. These two figures, the current and the
+corner before any size is chosen. The table is from the sizing bench of the
+same CI run, on kit cells with each finger split into a device of its own,
+as the extraction of the core gives them. These two figures, the current and the
 noise per unit, decide the budget: the noise sets 64 units per stage-1 gain
 inverter, and the power follows.
 

@@ -161,7 +161,8 @@ production test waits.
 
 ![bb_ota layout](bb_ota_layout.png)
 
-The core bb_ota is 51.84 um wide and 30.24 um high (1885 um2), in eight
+The core bb_ota is 51.84 um wide and 30.24 um high (1885 um2, from the
+`signoff run signoff/core.toml` of the same CI run), in eight
 abutted rows of kit cells, with I1 and I1' of each stage, I6 and I6' and the
 estimator pairs interdigitated instance by instance, and a dummy at each end
 of every matched row. The page "Core layout" describes the floorplan,
