@@ -6,7 +6,7 @@ specification and the plan, and a second reading of the plan followed. Each
 finding below gives the failing case, its severity, what the design does
 about it and the test or run that covers it. The figures are from the
 whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
-clone of commit c78c690, with the core extracted, at tt unless a corner is
+clone of commit 2dfbe17, with the core extracted, at tt unless a corner is
 named. Figures from other runs name them.
 
 .. list-table::
@@ -126,7 +126,7 @@ named. Figures from other runs name them.
        in code 10, the worst code. The sizing procedure models the
        selected gate and holds the peak at -4 dB in every test code. A
        stage 2 of 24 units without the output load took it to +2.4 dB in a
-       prototype run outside signoff.
+       prototype run outside the repository, which is not kept.
      - the project's ``cm_outer_loop`` row (stab testbench) and
        ``sizing_outer_loop`` row;
        the outer-loop tests in ``tests/test_measure_*``.

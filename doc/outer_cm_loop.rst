@@ -10,8 +10,9 @@ returns most of the output CM to the input.
 
 With 16 units per stage-2 gain inverter the outer loop peaked at -0.6 dB at
 tt, and with 24 units at +2.4 dB, with a negative margin, which is an
-oscillation. These two figures come from the prototype runs outside signoff
-that the note "Slow corner: the channel loses its gain" describes. A local CM loop broken at its I6 gates with this outer loop
+oscillation. These two figures come from prototype runs outside the repository,
+which the note "Slow corner: a wrong conclusion about the gain" describes,
+and cannot be reproduced from it. A local CM loop broken at its I6 gates with this outer loop
 still closed leaves a circuit that can itself be unstable, and its margin can
 then read 360 degrees too high. That case was found by analysis of the plan
 and was not simulated here.
@@ -31,6 +32,6 @@ in each test code, and the project's ``cm_outer_loop`` row holds its peak
 at -3 dB or lower. The worst code is code 10, where the selected gate loads
 cm1: -6.4 dB at tt, -11.7 dB at slow and -5.4 dB at fast, with the core
 extracted, from the stab testbench in the whole ``signoff run
-signoff/baseband.toml`` of commit c78c690. The stab testbench measures each local loop
+signoff/baseband.toml`` of commit 2dfbe17. The stab testbench measures each local loop
 with the outer loop opened by an AC-only clamp of the OTA input CM, which
 keeps the network's loading.

@@ -42,7 +42,7 @@ Readings
 The pin reads the node within 5 mV into 100 MOhm and 10 pF after settling,
 in every code and at every corner, which the ``test_bus`` row holds. The
 readings and waiting times below are from the tbus testbench in the whole
-``signoff run signoff/baseband.toml`` of commit c78c690 that the README's
+``signoff run signoff/baseband.toml`` of commit 2dfbe17 that the README's
 results name, with the core extracted. The testbench holds each code for 60 us and reads the pin at its
 end. The settling time is from the code change, whose edge takes 0.1 us,
 until the pin stays within 5 mV of that final reading.

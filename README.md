@@ -36,7 +36,7 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone of commit c78c690, with an empty HOME,
+`.ci/run` made on a clean clone of commit 2dfbe17, with an empty HOME,
 in 10 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
 amplifier core bb_ota is its extracted layout (Magic, capacitance only), and
 bb_vref, bb_testbus and bb_testdec are their schematics, as the View column

@@ -59,7 +59,7 @@ tt, slow (ss, 0.72 V, 0 C, wcs passives) and fast (ff, 0.88 V, 85 C, bcs
 passives) corners and, where a figure is given for each test code, over the
 four codes. Every figure comes from the whole `signoff run
 signoff/baseband.toml` that `.ci/run` made on a clean clone of commit
-c78c690, which the README's results table names. The amplifier core is the extracted
+2dfbe17, which the README's results table names. The amplifier core is the extracted
 layout in every testbench, and the other blocks are their schematics. The
 generated table below is written by `doc/results_table.py` from that run.
 
