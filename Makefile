@@ -69,12 +69,14 @@ crossings: venv netlists layout
 crossings-doc: venv
 	$(BIN)/python -m sweeps.crossings build/crossings doc/crossings.rst
 
-# datasheet curves at tt, slow and fast, committed as PNG with their generator
+# datasheet curves at tt, slow and fast, committed as PNG with their generator, and the datasheet's table of
+# supply power at those corners and at both ends of the supply range
 curves: venv netlists layout
 	for corner in tt slow fast; do $(SIGNOFF_ENV) signoff sim sweeps/curves.toml curves cm_range --corner $$corner -j 1 --out build/curves/$$corner || exit 1; done
 	mkdir -p build/curves/runs
 	for corner in tt slow fast; do rm -rf build/curves/runs/$$corner; mkdir -p build/curves/runs/$$corner; cp build/curves/$$corner/spec/curves/$$corner/*.txt build/curves/$$corner/spec/cm_range/$$corner/*.txt build/curves/runs/$$corner/; done
-	$(BIN)/python -m sweeps.curves build/curves/runs doc
+	$(BIN)/python -m sweeps.curves plot build/curves/runs doc
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.curves power build/curves/power doc/datasheet.md $(if $(JOBS),--cores $(JOBS))
 
 # the stab testbench on the schematic with each stage's CM loop broken at the channel's strap and, in a patched
 # copy under build/breaks, at a strap inside the stage as before the core was drawn
@@ -87,7 +89,8 @@ pending:
 clean:
 	rm -rf build
 
-# a design attempt on a copy, for a row that stays pending: stab at tt and the CM error over mismatch
-ATTEMPT ?= sweeps/attempts/stage2_cm_doubled.patch
+# a design attempt on a copy: its counts and every figure of the sizing trade table, the CM error over mismatch
+# included; ATTEMPT=adopted runs the same benches on a copy of the project as it stands
+ATTEMPT ?= adopted
 attempt: venv netlists
-	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.attempt $(ATTEMPT) $(if $(JOBS),--cores $(JOBS))
+	$(SIGNOFF_ENV) $(BIN)/python -m sweeps.attempt $(if $(filter adopted,$(ATTEMPT)),--adopted,$(ATTEMPT)) $(if $(JOBS),--cores $(JOBS))

@@ -49,10 +49,12 @@ if cm_avg < -1e8 or ref_avg < -1e8 or cm1_avg < -1e8
   echo "ERROR: CM measure failed"
   quit 1
 end
-let err_pct = 100 * abs(cm_avg - ref_avg) / ref_avg
+let err_signed_pct = 100 * (cm_avg - ref_avg) / ref_avg
+let err_pct = abs(err_signed_pct)
 let stage1_err_pct = 100 * abs(cm1_avg - ref_avg) / ref_avg
 let vref_v = ref_avg
 echo "err_pct = $&err_pct"
+echo "err_signed_pct = $&err_signed_pct"
 echo "stage1_err_pct = $&stage1_err_pct"
 echo "ripple_mv = $&ripple_mv"
 echo "vref_v = $&vref_v"

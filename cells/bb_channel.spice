@@ -18,8 +18,8 @@ XCf_p ip outm cap_cmim w=32.5e-6 l=32.5e-6 ; 1.590 pF, with 100 kOhm a 1.00 MHz 
 XCf_m im outp cap_cmim w=32.5e-6 l=32.5e-6 ; matches XCf_p
 
 * output loads
-XCload_p outp vss cap_cmim w=60e-6 l=60e-6 ; 5.4 pF, the smallest that keeps 55 degrees of differential margin
-XCload_m outm vss cap_cmim w=60e-6 l=60e-6 ; matches XCload_p
+XCload_p outp vss cap_cmim w=66e-6 l=66e-6 ; 6.5 pF, the smallest that keeps 55 degrees of differential margin
+XCload_m outm vss cap_cmim w=66e-6 l=66e-6 ; matches XCload_p
 
 * test pin pull-downs, so that open pins read mission mode
 XRpd_t0 t0 vss vss rhigh w=0.5e-6 l=42e-6 b=7 ; 1.0 MOhm
@@ -27,7 +27,7 @@ XRpd_t1 t1 vss vss rhigh w=0.5e-6 l=42e-6 b=7 ; 1.0 MOhm
 
 * CMFB straps from each stage's I4, I5 and I7 to its I6 gates, outside the drawn core
 * Note that the stab testbench breaks each stage's CM loop across these straps.
-Rstrap_1 feed1 g6_1 50 ; estimated wire, to the 128 stage-1 I6 gates
+Rstrap_1 feed1 g6_1 50 ; estimated wire, to the 240 stage-1 I6 gates
 Rstrap_2 feed2 g6_2 20 ; estimated wire
 
 * estimated wire loads from the core to the network and the pins

@@ -410,12 +410,21 @@ def load_kit(names):
 
 # drawing
 
-def strap_ends(a, b):
-    """Ends of a strap that runs an endcap past the vias at a and b and has at least the least area."""
+def strap_ends(a, b, centre=None):
+    """Ends of a strap that runs an endcap past the vias at a and b and has at least the least area.
+
+    A short strap grows toward centre where one is given, the middle of its row, so that it keeps its
+    distance from a rail that the next row's dummies tie to.
+    """
     low, high = min(a, b) - VIA / 2 - END_ENCLOSURE, max(a, b) + VIA / 2 + END_ENCLOSURE
     short = MIN_AREA / WIRE - (high - low)
     if short > 0:
-        low, high = low - short / 2 - GRID, high + short / 2 + GRID
+        if centre is None:
+            low, high = low - short / 2 - GRID, high + short / 2 + GRID
+        elif centre > (low + high) / 2:
+            high = high + short + GRID
+        else:
+            low = low - short - GRID
     return low, high
 
 
@@ -429,8 +438,8 @@ class Drawing:
     def via(self, layer, x, y):
         self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
-    def vertical(self, layer, x, y0, y1):
-        low, high = strap_ends(y0, y1)
+    def vertical(self, layer, x, y0, y1, centre=None):
+        low, high = strap_ends(y0, y1, centre)
         self.box(layer, x - WIRE / 2, low, x + WIRE / 2, high)
         return (snap(x - WIRE / 2), snap(low), snap(x + WIRE / 2), snap(high))
 
@@ -483,19 +492,47 @@ def assign_tracks(row, halves, ports):
     return tracks
 
 
-def share_rails(plans, halves):
+def share_rails(plans, halves, spans=None):
     """Move a pair net that two neighbouring rows hold on their facing outer tracks onto the rail between them.
 
     Every other row is flipped, so the rail above an unflipped row faces track 5
-    of both rows and the rail above a flipped row faces track 0 of both.
+    of both rows and the rail above a flipped row faces track 0 of both. spans
+    gives each row's pin extents in x by net, the dummies' under vdd and vss; a
+    net stays on its tracks where one of its pins comes within a via pitch of a
+    dummy's pin that is tied to that rail, whose strap would meet its own there.
     """
+    pitch = VIA + VIA_SPACE
     for index, (below, above) in enumerate(zip(plans, plans[1:])):
         slot = 5 if index % 2 == 0 else 0
         nets = [next((net for net, height in tracks.items() if height == TRACKS[slot]), None) for tracks in (below, above)]
-        if nets[0] is not None and nets[0] == nets[1] and nets[0] in halves.side:
-            for tracks in (below, above):
-                tracks[nets[0]] = ROW_HEIGHT if slot == 5 else 0.0
+        if nets[0] is None or nets[0] != nets[1] or nets[0] not in halves.side:
+            continue
+        if spans is not None:
+            tied = "vdd" if slot == 5 else "vss"
+            pins = [span for row in spans[index:index + 2] for span in row.get(nets[0], [])]
+            dummies = [span for row in spans[index:index + 2] for span in row.get(tied, [])]
+            if any(max(low - high, other_low - other_high) < pitch
+                   for low, other_high in pins for other_low, high in dummies):
+                continue
+        for tracks in (below, above):
+            tracks[nets[0]] = ROW_HEIGHT if slot == 5 else 0.0
     return plans
+
+
+def pin_spans(rows, kit):
+    """Each row's pin extents in x by net, with the dummies' pins under the rail net that they are tied to."""
+    spans = []
+    for row in rows:
+        found, x = {}, 0.0
+        for instance in row.cells:
+            for pin, net in instance.pins.items():
+                if pin in ("vdd", "vss") or (net in ("vdd", "vss") and instance.position != "dum"):
+                    continue
+                (left, _), (right, _) = kit[instance.cell].pins[pin].bounding_box()
+                found.setdefault(net, []).append((snap(x + left), snap(x + right)))
+            x = snap(x + kit[instance.cell].width)
+        spans.append(found)
+    return spans
 
 
 def landing_groups(xs):
@@ -537,13 +574,14 @@ def draw(rows, kit, top_ports, labelled, halves):
     rail_gap = space(METAL1, BAR_WIDTH, len(rows) * ROW_HEIGHT)
 
     # place the rows, every other one flipped to share its rails
-    plans = share_rails([assign_tracks(row, halves, top_ports) for row in rows], halves)
+    plans = share_rails([assign_tracks(row, halves, top_ports) for row in rows], halves, pin_spans(rows, kit))
     landings, spots = {}, {}
     straps = []
     for index, (row, tracks) in enumerate(zip(rows, plans)):
         flipped = index % 2 == 1
         origin_y = (index + 1) * ROW_HEIGHT if flipped else index * ROW_HEIGHT
         sign = -1 if flipped else 1
+        middle = origin_y + sign * ROW_HEIGHT / 2
         fill = row_width - row.width(widths)
         cells = list(row.cells)
         for filler in FILLERS:
@@ -573,12 +611,12 @@ def draw(rows, kit, top_ports, labelled, halves):
                     target = snap(origin_y + sign * height)
                     drawing.via(VIA1, via_x, via_y)
                     drawing.via(VIA1, via_x, target)
-                    straps.append((net, drawing.vertical(METAL2, via_x, via_y, target)))
+                    straps.append((net, drawing.vertical(METAL2, via_x, via_y, target, middle)))
                     continue
 
                 track_y = snap(origin_y + sign * height)
                 drawing.via(VIA1, via_x, via_y)
-                straps.append((net, drawing.vertical(METAL2, via_x, via_y, track_y)))
+                straps.append((net, drawing.vertical(METAL2, via_x, via_y, track_y, middle)))
                 landings.setdefault((track_y, net), []).append(via_x)
             x = snap(x + widths[instance.cell])
 

@@ -13,11 +13,12 @@ from . import SizingError
 from .characterize import corner_header, iv_job, mismatch_jobs, mismatch_table, unit_job, unit_tables
 from .netlist import (POSITIONS, channel_lines, core_wires, device_form, expand_includes, model_nets, net_capacitance,
                       read_load, read_ota, read_testbus, spice_number)
-from .predict import (bandwidth, common_mode_error, gains, loops, mismatch_terms, noise_density, offset_sigma,
-                      ota_noise, outer_loop, power_by_position)
-from .procedure import (CM_ERROR_PCT, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
+from .predict import (bandwidth, cm_sigma, common_mode_error, gains, loops, mismatch_terms, noise_density,
+                      offset_sigma, ota_noise, outer_loop, power_by_position)
+from .procedure import (CM_ERROR_PCT, CM_SIGMA_SCALE, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
                         MARGIN_DEG, OUTER_PEAK_DB, SKEWED_CM_ERROR_PCT, SKEWED_MARGIN_DEG, choose, dm_margin,
-                        estimator_limit, estimator_units, margin, with_load)
+                        estimator_limit, estimator_power, estimator_units, margin, mismatch_figure,
+                        with_load)
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
 from .stages import (TEST_CODES, Surroundings, cells_of, channel_cm_network, common_mode_dc, corner_from_tables,
@@ -76,6 +77,26 @@ def skewed_corners(corners):
             for process in SKEWED_PROCESSES for vdd in supplies for temp in temps]
 
 
+def crossing_corners(corners):
+    """The ss and ff corners of the specification at the other supply end, and with the other passives."""
+    found = []
+    for corner in corners:
+        if corner["process"] not in ("ss", "ff"):
+            continue
+        other = next((item for item in corners if item["process"] == ("ff" if corner["process"] == "ss" else "ss")),
+                     None)
+        if other is None:
+            raise SizingError(f"corner {corner['name']} has no opposite process corner to cross with")
+        passives = {key: corner[key] for key in ("res", "cap", "hbt") if key in corner}
+        swapped = {key: other[key] for key in ("res", "cap") if key in other} | \
+            ({"hbt": corner["hbt"]} if "hbt" in corner else {})
+        for vdd, extra, tag in ((other["vdd"], passives, passives.get("res", "typ")),
+                                (corner["vdd"], swapped, swapped.get("res", "typ"))):
+            found.append({"name": f"{corner['process']}_{round(vdd * 100):03d}v_{round(corner['temp'])}c_{tag}",
+                          "process": corner["process"], "vdd": vdd, "temp": corner["temp"]} | extra)
+    return found
+
+
 def run_everything(name, work, header, netlist, vref_path, channel, bus, corners, pre_layout=None):
     """Run this corner's unit and mismatch decks, the other corners' unit decks and the bb_ota testbench."""
     named = channel[2]
@@ -91,6 +112,10 @@ def run_everything(name, work, header, netlist, vref_path, channel, bus, corners
             rewritten.append(corner["name"])
             jobs += [unit_job(work / "tables" / corner["name"], path, named, vref_path, bus, pre_layout),
                      iv_job(work / "tables" / corner["name"], path, pre_layout)]
+
+            # the mismatch rule of the procedure takes the spread at the first margin corner in every run
+            if corner["name"] == MARGIN_CORNERS[0]:
+                jobs += mismatch_jobs(work / "tables" / corner["name"], path)
     jobs += [("closed", work / "bench", closed_loop_deck(header, netlist, vref_path, channel, bus)),
              ("open", work / "bench", open_loop_deck(header, netlist, vref_path, channel, bus))]
     progress(f"running {len(jobs)} ngspice decks, two at a time")
@@ -123,12 +148,12 @@ def print_units(here, tables, area, instance):
     figure("gmid_current_ua", np.interp(here.trip, nmos["vgs"], nmos["id"]))
 
 
-def print_choice(name, stage1, stage2, state, here, around, skewed):
+def print_choice(name, stage1, stage2, state, here, around, skewed, spread):
     progress("applying the sizing procedure")
     # Note that tt comes first at every corner, so equation 10 takes A at tt and every run makes one choice.
     margin_corners = [state[corner] for corner in MARGIN_CORNERS]
     skewed_state = [state[corner["name"]] for corner in skewed]
-    choice = choose(stage1, stage2, margin_corners, margin_corners, around, skewed_state)
+    choice = choose(stage1, stage2, margin_corners, margin_corners, around, skewed_state, spread)
     loaded = with_load(around, choice.load_side)
     differs = []
     for label, netlist_stage, chosen in (("s1", stage1, choice.stage1), ("s2", stage2, choice.stage2)):
@@ -191,6 +216,17 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
         figure(f"choice_pm_least_{corner.name}_deg",
                min(margins + [dm_margin(choice.stage1, choice.stage2, corner, loaded)]))
 
+    # show the output CM under mismatch at the first margin corner and the power budget's steps
+    first_corner = margin_corners[0]
+    sigma, shares = cm_sigma(choice.stage1, choice.stage2, first_corner, loaded, *spread)
+    figure("choice_cm_sigma_pct", sigma * CM_SIGMA_SCALE)
+    figure("choice_cm_mismatch_pct", mismatch_figure(choice.stage1, choice.stage2, first_corner, loaded, spread))
+    for position, share in sorted(shares.items(), key=lambda item: -item[1])[:4]:
+        figure(f"choice_cm_sigma_{position}_pct", share * CM_SIGMA_SCALE)
+    figure(f"choice_noise_{first_corner.name}_nv", noise_density(choice.stage1, choice.stage2, first_corner, loaded) * 1e9)
+    for step in choice.steps:
+        figure(f"choice_step_{step.name.replace(' ', '_').replace('-', '_')}_uw", step.power * 1e6)
+
     # show each stage's own CM error at its worst corner
     for label, chosen in (("s1", choice.stage1), ("s2", choice.stage2)):
         errors = [own_errors(chosen, corner, [chosen.units("i7")])[0] for corner in margin_corners + skewed_state]
@@ -207,10 +243,6 @@ def print_choice(name, stage1, stage2, state, here, around, skewed):
     for text in choice.notes:
         note(text)
     return choice
-
-
-def estimator_power(stage, corner):
-    return sum(cells_of(stage, corner, position).current for position in ESTIMATOR_POSITIONS) * corner.vdd
 
 
 def predictions(stage1, stage2, here, around, area, instance):
@@ -333,7 +365,7 @@ def main():
     around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0), wire.get("cwire_ip", 0.0), 0.0,
                           load_width, load_length, wires)
     corners = specification_corners(name, float(told["SIGNOFF_VDD"]), float(told["SIGNOFF_TEMP"]))
-    skewed = skewed_corners(corners)
+    skewed = skewed_corners(corners) + crossing_corners(corners)
     print_wires(wires, capacitance)
     if pre_layout is not None:
         note(f"bb_ota of the simulated netlist gives each finger as a device with pre_layout={pre_layout:g}, so the unit "
@@ -366,7 +398,8 @@ def main():
         figure(f"net_{label}_beta", stage.ratio("i7", "i4"))
 
     # choose, predict, simulate and compare
-    print_choice(name, stage1, stage2, state, here, around, skewed)
+    spread = mismatch_terms(mismatch_table(work / "tables" / MARGIN_CORNERS[0], MARGIN_CORNERS[0]))
+    print_choice(name, stage1, stage2, state, here, around, skewed, spread)
     predicted = predictions(stage1, stage2, here, around, area, instance)
     simulated = print_simulated(work)
     print_differences(predicted, simulated)

@@ -8,8 +8,9 @@ from . import SizingError
 from scipy.optimize import brentq
 
 from .model import frequency_grid, loop_figures, network_peak
-from .stages import (cells_of, channel_cm_network, closed_loop_gain, closed_network, common_mode_dc, dm_network,
-                     effective_open_loop, loaded_stage2_gain, position_sigma, stage_gains, thermal_density)
+from .stages import (DC_NODES, cells_of, channel_cm_network, closed_loop_gain, closed_network, common_mode_dc,
+                     dc_first, dc_second, dm_network, effective_open_loop, loaded_stage2_gain, position_sigma,
+                     stage_gains, thermal_density)
 
 FINE_GRID = frequency_grid(1e3, 1e10, 40)
 BANDWIDTH_GRID = frequency_grid(1e4, 1e9, 20)
@@ -102,6 +103,30 @@ def offset_sigma(stage1, stage2, corner, around, area, instance):
                 ota += (weight * sigma / scale) ** 2
     r_in = corner.r_in + around.source_r / 2
     return math.sqrt(ota) * (1 + r_in / corner.r_f)
+
+
+# the node that each position drives in the DC half circuit of its stage
+DRIVEN_NODE = {"i1": "o", "i1b": "o", "i6": "o", "i6b": "o", "i2": "c", "i2b": "c", "i3": "c", "i4": "f", "i5": "f",
+               "i7": "f"}
+
+
+def cm_sigma(stage1, stage2, corner, around, area, instance):
+    """Sigma of the output CM error under mismatch, in % of vref, and each position's share of it.
+
+    A trip-point shift d of a position of conductance G drives G d into the node that it drives. The
+    output CM follows through the DC half circuit of common_mode_dc, each side of a pair drawing its own
+    shift, and the positions add in power.
+    """
+    first, second = dc_first(stage1, corner, around), dc_second(stage2, corner)
+    row = np.linalg.inv(first[0] + second[0])[DC_NODES.index("2o")]
+    shares = {}
+    for label, stage in (("s1", stage1), ("s2", stage2)):
+        for position, strengths in stage.positions.items():
+            sensitivity = row[DC_NODES.index(label[1] + DRIVEN_NODE[position])]
+            spread = position_sigma(strengths, area, instance)
+            shares[f"{label}_{position}"] = abs(sensitivity * cells_of(stage, corner, position).g * spread) \
+                / corner.vref * 100
+    return float(np.sqrt(sum(value ** 2 for value in shares.values()))), shares
 
 
 def ota_noise(stage1, stage2, corner):

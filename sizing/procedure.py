@@ -1,4 +1,4 @@
-"""Choice of the inverter counts and the output load: noise, gain, load, then the CMFB ratios."""
+"""Choice of the inverter counts and the output load: noise, gain, load, the CMFB ratios, then the power budget."""
 
 import dataclasses
 import math
@@ -11,9 +11,9 @@ import numpy as np
 from . import SizingError
 from .model import frequency_grid, loop_figures, loop_gains, network_peak
 from .netlist import KIT_STRENGTHS
-from .predict import bandwidth, noise_density, power_by_position
+from .predict import bandwidth, cm_sigma, common_mode_error, noise_density, power_by_position
 from .spice import progress
-from .stages import (TEST_CODES, closed_loop_gain, cm_assemble, cm_frame, cm_stage_part, dc_first,
+from .stages import (TEST_CODES, cells_of, closed_loop_gain, cm_assemble, cm_frame, cm_stage_part, dc_first,
                      dc_second, dm_network, effective_open_loop, make_stage, output_levels, own_errors)
 
 MARGIN_DEG = 55.0
@@ -26,6 +26,8 @@ GAIN_FLOOR_DB = 4.0
 MIN_INSTANCES = 16
 RATIO_MAX = 16
 STAGE2_MAX_UNITS = 64
+STAGE1_MAX_CELLS = 64
+
 SCREEN_GRID = frequency_grid(1e4, 1e10, 12)
 
 # the outer loop peaks between about 3 and 400 MHz, so its screen starts at 100 kHz
@@ -34,10 +36,34 @@ OUTER_GRID = frequency_grid(1e5, 1e10, 12)
 # Stage 2 aims 0.4 dB over the gain floor for extraction and mismatch.
 GAIN_MARGIN_DB = 0.4
 
-# 5% under the 100 nV/rtHz noise row, 5% over the 0.6 MHz bandwidth row, and the power aimed at
+# The crossings keep 0.2 dB over the gain floor, because the crossing ss with bcs passives lowers Rin and Rf and
+# so leaves stage 2 least gain into the network.
+CROSSING_GAIN_MARGIN_DB = 0.2
+
+# 5% under the 100 nV/rtHz noise row, and 5% over the 0.6 MHz bandwidth row
 NOISE_LIMIT = 95e-9
 BANDWIDTH_LIMIT = 0.63e6
-POWER_LIMIT = 200e-6
+
+# The procedure spends the 300 uW power row up to POWER_CEILING at tt, counted as the channel draws it. The
+# cells draw 2.5 to 3% over the trip-point count of their positions, because the I6 gates and the estimator
+# nodes sit off the trip point (sim_power_uw against pred_power_uw, this bench at tt on the extracted cores
+# of the 64-unit and the 120-unit stage 1: 188.0 against 182.9 and 293.0 against 285.7 uW).
+POWER_CEILING = 295e-6
+BIAS_POWER = 1.03
+
+# Output CM under mismatch: the signed error's mean and CM_SIGMAS of its sigma stay under the 4% row. The
+# sigma comes from the unit's trip-point spread through the DC half circuit (predict.cm_sigma), times
+# CM_SIGMA_SCALE, the simulated sigma of the signed error over the predicted one (the cm testbench over 300
+# samples at tt on the extracted core of the 64-unit stage 1: 1.27% against 1.22%).
+CM_ROW_PCT = 4.0
+CM_SIGMAS = 4.0
+CM_SIGMA_SCALE = 1.04
+ESTIMATOR_MULTIPLES = (1, 2, 3, 4)
+
+# Stage 1 grows for the 60 nV/rtHz stretch row at tt until the model reads this aim. The noise testbench
+# reads 1.0 to 1.7% over the model (sizing_noise at tt on the extracted core).
+STRETCH_NOISE = 60e-9
+STRETCH_NOISE_AIM = 59e-9
 
 # square cap_cmim loads in whole um, up to the kit's largest MIM device (MIM.g, 5625 um2)
 LOAD_SIDES_UM = tuple(range(10, 76))
@@ -90,6 +116,14 @@ GUARD_DEG = 2.0
 
 
 @dataclass
+class Step:
+    """One step of the power budget: its name, the channel power at tt after it (W, as drawn) and what it took."""
+    name: str
+    power: float
+    text: str
+
+
+@dataclass
 class Choice:
     stage1: object
     stage2: object
@@ -98,6 +132,7 @@ class Choice:
     load_floor_side: float
     load_ceiling_side: float
     notes: list = field(default_factory=list)
+    steps: list = field(default_factory=list)
 
 
 def stage1_strengths(corners, budget=NOISE_BUDGET):
@@ -505,24 +540,38 @@ def channel_power(stage1, stage2, corner):
     return sum(power_by_position(stage1, stage2, corner).values())
 
 
-def stage2_units(stage1, stage2, corners, around):
-    """Fewest stage-2 gain-position units (inv_1) that keep the gain target and the noise limit at every corner.
+def drawn_power(stage1, stage2, corner):
+    """Channel power as the cells draw it (W), from the count by position."""
+    return channel_power(stage1, stage2, corner) * BIAS_POWER
 
-    The netlist's instances are kept where the units match. Returns (units, stage 2), or SizingError when
-    the power limit at the first corner comes first.
+
+def gain_targets(corners, crossings):
+    """(corner, least predicted gain in dB) for the corners and the crossings."""
+    return ([(corner, GAIN_FLOOR_DB + GAIN_MARGIN_DB) for corner in corners]
+            + [(corner, GAIN_FLOOR_DB + CROSSING_GAIN_MARGIN_DB) for corner in crossings])
+
+
+def stage2_units(stage1, stage2, corners, around, crossings=()):
+    """Fewest stage-2 gain-position units that keep the gain targets and the noise limit at every corner.
+
+    The units come in whole cells of the netlist's gain strength, so that each side stays one row of equal
+    cells, and the netlist's instances are kept where the units match. Returns (units, stage 2), or
+    SizingError when the power ceiling at the first corner comes first.
     """
-    target = GAIN_FLOOR_DB + GAIN_MARGIN_DB
-    for units in range(1, STAGE2_MAX_UNITS + 1):
-        trial = with_gain_units(stage2, [1] * units)
+    step = max(stage2.positions["i1"])
+    targets = gain_targets(corners, crossings)
+    for count in range(1, STAGE2_MAX_UNITS // step + 1):
+        units = count * step
+        trial = with_gain_units(stage2, [step] * count)
         if trial.units("i1") == stage2.units("i1"):
             trial = stage2
-        if channel_power(stage1, trial, corners[0]) > POWER_LIMIT:
-            raise SizingError(f"stage 2 reaches {POWER_LIMIT * 1e6:g} uW at {corners[0].name} with {units} units "
-                              f"before it reaches {target:g} dB and {NOISE_LIMIT * 1e9:g} nV/rtHz at every corner")
-        if all(predicted_gain_db(stage1, trial, corner, around) >= target
-               and noise_density(stage1, trial, corner, around) <= NOISE_LIMIT for corner in corners):
+        if drawn_power(stage1, trial, corners[0]) > POWER_CEILING:
+            raise SizingError(f"stage 2 reaches {POWER_CEILING * 1e6:g} uW at {corners[0].name} with {units} units "
+                              f"before it keeps its gain targets and {NOISE_LIMIT * 1e9:g} nV/rtHz at every corner")
+        if all(predicted_gain_db(stage1, trial, corner, around) >= target for corner, target in targets) and \
+                all(noise_density(stage1, trial, corner, around) <= NOISE_LIMIT for corner in corners):
             return units, trial
-    raise SizingError(f"no stage 2 up to {STAGE2_MAX_UNITS} units reaches {target:g} dB and "
+    raise SizingError(f"no stage 2 up to {STAGE2_MAX_UNITS} units keeps its gain targets and "
                       f"{NOISE_LIMIT * 1e9:g} nV/rtHz at every corner")
 
 
@@ -540,24 +589,16 @@ def load_bounds(stage1, stage2, corners, around, skewed=()):
     return floor, ceiling
 
 
-def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
-    """The procedure, starting from the netlist's stages; the loops and levels hold at the skewed corners too."""
-    notes = []
-    judged, floors = list(margin_corners) + list(skewed), margin_floors(margin_corners, skewed)
-
-    # size stage 1 from the noise budget
-    required, strengths = stage1_strengths(noise_corners)
-    first = with_gain_units(stage1, strengths)
-
-    # size stage 2 for the gain at the slow corner with its margin
-    progress("sizing stage 2 for the gain floor")
-    units, second = stage2_units(first, stage2, margin_corners, around)
+def smallest_load_pair(first, second, margin_corners, around, skewed, notes):
+    """The smallest load at which both estimators keep every rule, with its pair: (side, Pairing, loaded
+    surroundings, floor, ceiling, search), or SizingError."""
+    everywhere, floors = list(margin_corners) + list(skewed), margin_floors(margin_corners, skewed)
 
     # bound the load by the differential margin and the bandwidth
     floor, ceiling = load_bounds(first, second, margin_corners, around, skewed)
     if floor is None or ceiling is None or floor > ceiling:
         raise SizingError(f"no output load keeps {MARGIN_DEG:g} degrees of differential margin and "
-                          f"{BANDWIDTH_LIMIT / 1e6:g} MHz at every corner with {units} stage-2 units")
+                          f"{BANDWIDTH_LIMIT / 1e6:g} MHz at every corner with {second.units('i1')} stage-2 units")
 
     # take the smallest load at which both estimators keep every rule
     sides = [side * 1e-6 for side in LOAD_SIDES_UM if floor <= side * 1e-6 <= ceiling]
@@ -571,11 +612,11 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
             try:
                 pairing = search.pair(loaded)
                 if any(dm_margin(pairing.stage1, pairing.stage2, corner, loaded) < floors[corner.name]
-                       for corner in judged):
+                       for corner in everywhere):
                     raise SizingError(f"the chosen estimators lose the {MARGIN_DEG:g}-degree differential margin")
                 found[index] = pairing
             except SizingError as error:
-                notes.append(f"with a {sides[index] * 1e6:g} um load, {error}")
+                notes.append(f"with {first.units('i1')} stage-1 units and a {sides[index] * 1e6:g} um load, {error}")
                 found[index] = None
         return found[index]
 
@@ -589,28 +630,284 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=()):
             high = middle
     if pairing_at(high) is None:
         raise SizingError("no output load up to the bandwidth limit lets both estimators keep every rule")
-    side, pairing, loaded = sides[high], found[high], with_load(around, sides[high])
-    chosen1, chosen2 = pairing.stage1, pairing.stage2
+    return sides[high], found[high], with_load(around, sides[high]), floor, ceiling
 
-    # check the whole choice against the gain, noise and power aims
-    target = GAIN_FLOOR_DB + GAIN_MARGIN_DB
-    for corner in margin_corners:
-        if predicted_gain_db(chosen1, chosen2, corner, loaded) < target:
-            raise SizingError(f"the choice misses {target:g} dB at {corner.name}")
-        if noise_density(chosen1, chosen2, corner, loaded) > NOISE_LIMIT:
-            raise SizingError(f"the choice misses {NOISE_LIMIT * 1e9:g} nV/rtHz at {corner.name}")
-    if channel_power(chosen1, chosen2, margin_corners[0]) > POWER_LIMIT:
-        raise SizingError(f"the choice draws more than {POWER_LIMIT * 1e6:g} uW at {margin_corners[0].name}")
+
+def stage1_counts(first, second, margin_corners, around):
+    """Stage-1 sizes in cells a gain position, largest first: from the smaller of the size that reaches
+    STRETCH_NOISE_AIM and the largest whose design fits under the ceiling with first's estimator and reference
+    beside second, down to first's own size."""
+    here, base = margin_corners[0], len(first.positions["i1"])
+    strength = max(first.positions["i1"])
+    largest = base
+    while largest < STAGE1_MAX_CELLS and \
+            drawn_power(with_gain_units(first, [strength] * (largest + 1)), second, here) <= POWER_CEILING:
+        largest += 1
+    aim = next((count for count in range(base, largest + 1)
+                if noise_density(with_gain_units(first, [strength] * count), second, here, around)
+                <= STRETCH_NOISE_AIM), largest)
+    return list(range(aim, base - 1, -1))
+
+
+def estimator_multiple(stage):
+    """The largest whole number that divides every estimator and reference count of a stage of inv_1 units."""
+    return math.gcd(*(stage.units(position) for position in ESTIMATOR_POSITIONS))
+
+
+def divided(stage, multiple):
+    """The stage with its estimator and reference counts divided by a whole multiple, as inv_1 units."""
+    return with_units(stage, stage.name, **{position: stage.units(position) // multiple
+                                            for position in ESTIMATOR_POSITIONS})
+
+
+def keeps_netlist(stage1, stage2, margin_corners, skewed, around, spread, counts, units, notes):
+    """Whether the netlist's own design is the procedure's: its stage 2 has the units that the gain targets ask
+    for, its stage 1 the first size of counts, its load lies between the floor and the ceiling, and it keeps
+    every rule, the mismatch aim and the power ceiling."""
+    here = margin_corners[0]
+    if stage2.units("i1") != units or len(stage1.positions["i1"]) != counts[0]:
+        notes.append(f"the netlist's sizes ({len(stage1.positions['i1'])} stage-1 cells, {stage2.units('i1')} "
+                     f"stage-2 units) are not the budget's ({counts[0]} cells, {units} units)")
+        return False
+    floor, ceiling = load_bounds(stage1, stage2, margin_corners, around, skewed)
+    if floor is None or ceiling is None or not floor <= around.load_width <= ceiling \
+            or abs(around.load_width - around.load_length) > 1e-9:
+        notes.append("the netlist's load lies outside the floor and ceiling of its sizes")
+        return False
+    frames = PairFrames(margin_corners, around, skewed)
+    reason = design_broken(stage1, stage2, margin_corners, skewed, around, frames, guarded=False)
+    if reason is None and drawn_power(stage1, stage2, here) > POWER_CEILING:
+        reason = "power"
+    if reason is None and mismatch_figure(stage1, stage2, here, around, spread) > CM_ROW_PCT:
+        reason = "mismatch"
+    if reason:
+        notes.append(f"the netlist's own design breaks {RULE_WORDS[reason]}")
+        return False
+    return True
+
+
+def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=(), spread=None):
+    """The procedure, starting from the netlist's stages; the loops and levels hold at the skewed corners too.
+
+    The noise budget and the gain targets give the least sizes of the gain positions. The power ceiling is
+    then spent in order: the output CM under mismatch, by whole multiples of stage 2's estimator and
+    reference, and stage 1 for the stretch noise at the first margin corner, the largest that the ceiling
+    allows beside the netlist's estimators. Where the netlist's own design has those sizes and keeps every
+    rule, the mismatch aim and the ceiling, it is kept. Otherwise the load and both estimators are chosen at
+    each stage-1 size in turn, largest first, until a design keeps every rule and the mismatch aim under the
+    ceiling. What is left goes to stage 2 for distortion. spread holds the unit's area and per-instance
+    trip-point variances at the first margin corner (V^2).
+    """
+    if spread is None:
+        raise SizingError("the procedure needs the unit's trip-point spread for the output CM under mismatch")
+    notes, here = [], margin_corners[0]
+
+    # size stage 1 from the noise budget
+    required, strengths = stage1_strengths(noise_corners)
+    first = with_gain_units(stage1, strengths)
+
+    # size stage 2 for the gain at the margin corners and the crossings
+    progress("sizing stage 2 for the gain floor")
+    floor_units, _ = stage2_units(first, stage2, margin_corners, around)
+    units, second = stage2_units(first, stage2, margin_corners, around, skewed)
+    counts = stage1_counts(first, second, margin_corners, around)
+
+    # keep the netlist's design where it is the procedure's, or else search the sizes in turn
+    netlist = (stage1, stage2)
+    if keeps_netlist(stage1, stage2, margin_corners, skewed, around, spread, counts, units, notes):
+        chosen1, chosen2, loaded = stage1, stage2, around
+        side = around.load_width
+        floor, ceiling = load_bounds(stage1, stage2, margin_corners, around, skewed)
+        frames = PairFrames(margin_corners, around, skewed)
+        pairing = None
+    else:
+        side, pairing, loaded, floor, ceiling, frames, chosen2 = search_sizes(
+            stage1, second, margin_corners, skewed, around, spread, counts, netlist, notes)
+        chosen1 = pairing.stage1
+    multiple = estimator_multiple(chosen2)
+
+    # record what each aim took, from the budget's sizes up
+    strength1, strength2 = max(first.positions["i1"]), max(second.positions["i1"])
+    budget1 = with_gain_units(chosen1, strengths)
+    pair2 = divided(chosen2, multiple)
+    floor2 = with_gain_units(pair2, [strength2] * (floor_units // strength2))
+    gained2 = with_gain_units(pair2, chosen2.positions["i1"])
+    noise = noise_density(chosen1, chosen2, here, loaded)
+    figure = mismatch_figure(chosen1, chosen2, here, loaded, spread)
+    steps = [Step("gain floor", drawn_power(budget1, floor2, here),
+                  f"stage 1 at the noise budget ({budget1.units('i1')} units a gain position), stage 2 at "
+                  f"{floor_units} units for {GAIN_FLOOR_DB + GAIN_MARGIN_DB:g} dB at "
+                  + ", ".join(corner.name for corner in margin_corners)),
+             Step("crossing gain", drawn_power(budget1, gained2, here),
+                  f"stage 2 at {units} units for {GAIN_FLOOR_DB + CROSSING_GAIN_MARGIN_DB:g} dB at every crossing"),
+             Step("CM under mismatch", drawn_power(budget1, chosen2, here),
+                  f"stage 2's estimator and reference {multiple} times the ratios' fewest units, {figure:.2f}% at "
+                  f"{CM_SIGMAS:g} sigma" + ("" if figure <= CM_ROW_PCT else
+                                            f", which gives way over the {CM_ROW_PCT:g}% aim"))]
+    text = (f"stage 1 at {chosen1.units('i1')} units a gain position, {noise * 1e9:.1f} nV/rtHz at {here.name} "
+            f"by the model, with an estimator and reference of {estimator_units(chosen1)} units, "
+            f"{estimator_power(chosen1, here) * BIAS_POWER * 1e6:.1f} uW, for its CM loop and the outer CM loop, "
+            f"and a {side * 1e6:g} um load")
+    if noise > STRETCH_NOISE_AIM:
+        text += f"; the aim of {STRETCH_NOISE_AIM * 1e9:g} nV/rtHz gives way at the power ceiling"
+    steps.append(Step("stretch noise", drawn_power(chosen1, chosen2, here), text))
+    chosen2 = distortion_step(chosen1, chosen2, margin_corners, skewed, loaded, frames, spread, netlist, steps)
 
     # say why the higher-ranked estimators were passed over
-    words = {"margin": f"a {MARGIN_DEG:g}-degree margin", "outer loop": f"the outer loop's {OUTER_PEAK_DB:g} dB",
-             "cm error": f"the output CM within {CM_ERROR_PCT:g}%",
-             "stage-1 cm error": f"stage 1's CM within {CM_ERROR_PCT:g}%",
-             "skewed cm error": f"the output CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners",
-             "skewed stage-1 cm error": f"stage 1's CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners"}
-    for label, rank, count, other in (("stage 1", pairing.rank1, pairing.count1, "with any stage 2"),
-                                      ("stage 2", pairing.rank2, pairing.count2, "beside the chosen stage 1")):
-        held = ", ".join(f"{number} by {words[name]}" for name, number in pairing.passed[label].most_common())
-        notes.append(f"{label} takes candidate {rank + 1} of {count} that keep their own CM and margin"
-                     + (f"; the higher-ranked ones {other} miss {held}" if held else ""))
-    return Choice(chosen1, chosen2, side, required, floor, ceiling, notes)
+    if pairing is None:
+        notes.append("the netlist's own design keeps every rule at the budget's sizes, so it is kept")
+    else:
+        for label, rank, total, other in (("stage 1", pairing.rank1, pairing.count1, "with any stage 2"),
+                                          ("stage 2", pairing.rank2, pairing.count2, "beside the chosen stage 1")):
+            held = ", ".join(f"{number} by {RULE_WORDS[name]}"
+                             for name, number in pairing.passed[label].most_common())
+            notes.append(f"{label} takes candidate {rank + 1} of {total} that keep their own CM and margin"
+                         + (f"; the higher-ranked ones {other} miss {held}" if held else ""))
+    notes += [f"power step {step.name}: {step.power * 1e6:.1f} uW at {here.name}, {step.text}" for step in steps]
+    return Choice(chosen1, chosen2, side, required, floor, ceiling, notes, steps)
+
+
+def estimator_power(stage, corner):
+    return sum(cells_of(stage, corner, position).current for position in ESTIMATOR_POSITIONS) * corner.vdd
+
+
+def search_sizes(stage1, second, margin_corners, skewed, around, spread, counts, netlist, notes):
+    """The load and both estimators at each stage-1 size of counts in turn, until a design keeps every rule and
+    the mismatch aim under the ceiling; where none keeps the aim, the one with the lowest figure.
+
+    Returns (side, Pairing, loaded surroundings, floor, ceiling, frames, stage 2 with its multiple).
+    """
+    here, kept = margin_corners[0], None
+    strength = max(stage1.positions["i1"])
+    reasons = Counter()
+    for count in counts:
+        progress(f"sizing the load and estimators with stage 1 at {count} cells a gain position")
+        sized = with_gain_units(stage1, [strength] * count)
+        try:
+            side, pairing, loaded, floor, ceiling = smallest_load_pair(sized, second, margin_corners, around,
+                                                                       skewed, notes)
+        except SizingError as error:
+            notes.append(f"with stage 1 at {count} cells a gain position, {error}")
+            continue
+        frames = PairFrames(margin_corners, loaded, skewed)
+        _, chosen2, figure = mismatch_multiple(pairing.stage1, pairing.stage2, margin_corners, skewed, loaded,
+                                               frames, spread, netlist, reasons)
+        if drawn_power(pairing.stage1, chosen2, here) > POWER_CEILING:
+            notes.append(f"with stage 1 at {count} cells a gain position, the design passes the power ceiling")
+            continue
+        design = (side, pairing, loaded, floor, ceiling, frames, chosen2, figure)
+        if figure <= CM_ROW_PCT:
+            return design[:-1]
+        if kept is None or figure < kept[-1]:
+            kept = design
+    if kept is None:
+        raise SizingError("no stage-1 size gives a design that keeps every rule under the power ceiling")
+    return kept[:-1]
+
+
+def mismatch_multiple(first, second, margin_corners, skewed, loaded, frames, spread, netlist, reasons):
+    """The fewest whole multiples of stage 2's estimator and reference that keep the mismatch aim and every rule,
+    as (multiple, stage 2, figure); where none does, the multiple with the lowest figure that keeps every rule."""
+    here = margin_corners[0]
+    best = (1, second, mismatch_figure(first, second, here, loaded, spread))
+    for multiple in ESTIMATOR_MULTIPLES:
+        trial = multiplied(second, multiple)
+        if multiple > 1:
+            if drawn_power(first, trial, here) > POWER_CEILING:
+                reasons["power"] += 1
+                break
+            reason = design_broken(first, trial, margin_corners, skewed, loaded, frames,
+                                   guarded_design(first, trial, netlist))
+            if reason:
+                reasons[reason] += 1
+                continue
+        figure = mismatch_figure(first, trial, here, loaded, spread)
+        if figure <= CM_ROW_PCT:
+            return multiple, trial, figure
+        if figure < best[2]:
+            best = (multiple, trial, figure)
+    return best
+
+
+RULE_WORDS = {"margin": f"a {MARGIN_DEG:g}-degree margin", "outer loop": f"the outer loop's {OUTER_PEAK_DB:g} dB",
+              "cm error": f"the output CM within {CM_ERROR_PCT:g}%",
+              "stage-1 cm error": f"stage 1's CM within {CM_ERROR_PCT:g}%",
+              "own cm error": f"a stage's own CM within {CM_ERROR_PCT:g}%",
+              "skewed cm error": f"the output CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners",
+              "skewed stage-1 cm error": f"stage 1's CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners",
+              "skewed own cm error": f"a stage's own CM within {SKEWED_CM_ERROR_PCT:g}% at the skewed corners",
+              "dm margin": "the differential margin", "gain": "a gain target", "noise": "the noise limit",
+              "power": f"the {POWER_CEILING * 1e6:g} uW ceiling", "no pair": "no pair of estimators at any load",
+              "mismatch": f"{CM_SIGMAS:g} sigma of the output CM within {CM_ROW_PCT:g}%"}
+
+
+def design_broken(first, second, margin_corners, skewed, loaded, frames, guarded=True):
+    """The first rule that a whole design breaks at its load, or None.
+
+    Both stages' CM, each stage's own CM, every CM-loop margin and the outer loop in every test code, the
+    differential margin, the gain targets and the noise limit are held as the pair search holds them;
+    guarded asks for GUARD_DB and GUARD_DEG to spare.
+    """
+    floors = margin_floors(margin_corners, skewed)
+    for prefix, group, bound in (("", margin_corners, CM_ERROR_PCT), ("skewed ", skewed, SKEWED_CM_ERROR_PCT)):
+        for corner in group:
+            levels = common_mode_error(first, second, corner, loaded)
+            if abs(levels["cm_err_pct"]) > bound:
+                return prefix + "cm error"
+            if abs(levels["cm1_err_pct"]) > bound:
+                return prefix + "stage-1 cm error"
+            if any(abs(own_errors(stage, corner, [stage.units("i7")])[0]) > bound for stage in (first, second)):
+                return prefix + "own cm error"
+    corners = list(margin_corners) + list(skewed)
+    parts = [{corner.name: cm_stage_part(stage, corner, number, loaded.wires) for corner in corners}
+             for number, stage in ((1, first), (2, second))]
+    reason = frames.broken(*parts, guarded=guarded)
+    if reason:
+        return reason
+    if any(dm_margin(first, second, corner, loaded) < floors[corner.name] for corner in corners):
+        return "dm margin"
+    if any(predicted_gain_db(first, second, corner, loaded) < target
+           for corner, target in gain_targets(margin_corners, skewed)):
+        return "gain"
+    if any(noise_density(first, second, corner, loaded) > NOISE_LIMIT for corner in margin_corners):
+        return "noise"
+    return None
+
+
+def mismatch_figure(first, second, corner, loaded, spread):
+    """Mean and CM_SIGMAS sigma of the signed output CM error under mismatch, in % of vref."""
+    sigma, _ = cm_sigma(first, second, corner, loaded, *spread)
+    return abs(common_mode_error(first, second, corner, loaded)["cm_err_pct"]) + CM_SIGMAS * CM_SIGMA_SCALE * sigma
+
+
+def multiplied(stage, multiple):
+    """The stage with every estimator and reference instance repeated, so that its ratios stay."""
+    return with_units(stage, stage.name, **{position: stage.positions[position] * multiple
+                                            for position in ESTIMATOR_POSITIONS})
+
+
+def guarded_design(first, second, netlist):
+    """Whether a design differs from the netlist's, so that it must keep the guards."""
+    return not (same_units(first, netlist[0]) and same_units(second, netlist[1]))
+
+
+def distortion_step(first, second, margin_corners, skewed, loaded, frames, spread, netlist, steps):
+    """Stage 2 grown cell by cell with what the power ceiling leaves, at the chosen load, while every rule holds."""
+    here, best, stopped = margin_corners[0], second, "power"
+    step = max(second.positions["i1"])
+    for count in range(len(second.positions["i1"]) + 1, STAGE2_MAX_UNITS // step + 1):
+        trial = with_gain_units(second, [step] * count)
+        if drawn_power(first, trial, here) > POWER_CEILING:
+            break
+        reason = design_broken(first, trial, margin_corners, skewed, loaded, frames, guarded_design(first, trial, netlist))
+        if not reason and mismatch_figure(first, trial, here, loaded, spread) > CM_ROW_PCT:
+            reason = "mismatch"
+        if reason:
+            stopped = reason
+            break
+        best = trial
+    left = POWER_CEILING - drawn_power(first, best, here)
+    text = (f"stage 2 at {best.units('i1')} units a gain position, {left * 1e6:.1f} uW left under the ceiling"
+            + ("" if stopped == "power" else f"; the next cell breaks {RULE_WORDS[stopped]}"))
+    steps.append(Step("distortion", drawn_power(first, best, here), text))
+    return best

@@ -1,7 +1,13 @@
-"""Datasheet curves"""
+"""Datasheet curves and supply power"""
 
 import argparse
+import json
+import math
+import re
+import shlex
+import shutil
 import sys
+import time
 from pathlib import Path
 
 import matplotlib
@@ -10,10 +16,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from sweeps.records import RecordError, netlist_words, printed, read_run  # noqa: E402
+from sweeps.run import RecordError as RunError  # noqa: E402
+from sweeps.run import SOURCES, git, simulate  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
 CORNERS = (("tt", "tt, 0.80 V, 27 C", "#1f5fa8"), ("slow", "ss, 0.72 V, 0 C, wcs", "#c0392b"),
            ("fast", "ff, 0.88 V, 85 C, bcs", "#2e8b57"))
 MAX_BYTES = 120_000
 CM_LIMIT_PCT = 4.0
+
+# supply power of the datasheet: the three corners, and tt at both ends of the supply range
+POWER_CONFIG = "signoff/baseband.toml"
+POWER_CORNERS = ("tt", "slow", "fast")
+POWER_SUPPLIES = (0.72, 0.88)
+POWER_FIGURE = "p_uw"
+POWER_START = "<!-- power table: written by sweeps/curves.py -->"
+POWER_END = "<!-- end of power table -->"
+CORES = 2
 
 
 class CurveError(Exception):
@@ -127,14 +147,205 @@ def write(figure, path):
     print(f"curves: wrote {path} ({size} bytes)")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=Path, help="folder with one curves run per corner (tt, slow, fast)")
-    parser.add_argument("folder", type=Path, help="where the PNG files go")
-    parser.add_argument("--label", default="extracted core", help="the view that the runs simulated")
-    arguments = parser.parse_args()
+def shown(path):
+    """A path as the project's commands write it, relative to the root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def power_runs(folder, cores=CORES):
+    """(name, command) of the two signoff runs behind the power table."""
+    out = shown(folder)
+    supplies = ",".join(f"{vdd:g}" for vdd in POWER_SUPPLIES)
+    command = ["signoff", "sim", POWER_CONFIG, "power"]
+    return [("corners", [*command, "--corner", ",".join(POWER_CORNERS), "-j", str(cores), "--out", f"{out}/corners"]),
+            ("supplies", [*command, "--corner", "tt", "--at", f"vdd={supplies}", "-j", str(cores),
+                          "--out", f"{out}/supplies"])]
+
+
+def power_conditions():
+    """(condition, run, run folder, supply or None) of each line of the power table."""
+    # signoff names the run of --corner tt --at vdd=0.72 tt_vdd_0.72, spelling the value as the command does
+    return ([(corner, "corners", corner, None) for corner in POWER_CORNERS]
+            + [(f"tt at {vdd:.2f} V", "supplies", f"tt_vdd_{vdd:g}", vdd) for vdd in POWER_SUPPLIES])
+
+
+def run_power(folder, cores=CORES):
+    """Run the power testbench at every condition of the table and keep the logs and run.json in folder."""
+    folder = Path(folder)
+    if cores < 1:
+        raise CurveError(f"the power runs need at least one core, not {cores}")
+
+    # The extracted core follows the layout script too, which the record sources of sweeps.run leave out.
     try:
-        plot(arguments.runs, arguments.folder, arguments.label)
+        commit = git(ROOT, "rev-parse", "HEAD").strip()
+        status = git(ROOT, "status", "--porcelain", "--untracked-files=all", "--", *SOURCES, "layout")
+    except RunError as error:
+        raise CurveError(str(error)) from None
+    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
+
+    # start from an empty folder
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    record = {"record": "power", "commit": commit, "changed": changed, "runs": []}
+    runs = power_runs(folder, cores)
+    for number, (name, command) in enumerate(runs, 1):
+        command_text = shlex.join(command)
+        print(f"curves: power run {number} of {len(runs)}: {command_text}", flush=True)
+        log = folder / f"{name}.log"
+        start = time.monotonic()
+        try:
+            code = simulate(command, log)
+        except RunError as error:
+            raise CurveError(str(error)) from None
+        seconds = round(time.monotonic() - start, 1)
+        record["runs"].append({"name": name, "command": command_text, "samples": 0, "exit": code,
+                               "seconds": seconds, "log": log.name, "out": name})
+        (folder / "run.json").write_text(json.dumps(record, indent=2) + "\n")
+        print(f"curves: power run {number} of {len(runs)} ended with exit {code} after {seconds:.0f} s", flush=True)
+
+        # signoff exits with 1 when a row misses, and the power row's limit, meant for 0.8 V, is missed at 0.88 V.
+        # A failed simulation shows later as a missing p_uw, and any other exit is a broken setup.
+        if code not in (0, 1):
+            raise CurveError(f"signoff exited with {code}; see {log}")
+
+
+def deck_conditions(deck):
+    """Process, supply, temperature and passives of a run, from the deck that signoff wrote."""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise CurveError(f"cannot read {deck}: {error.strerror}") from None
+    patterns = {"process": r"^\.lib \S*cornerMOSlv\.lib mos_(\w+)\s*$", "res": r"^\.lib \S*cornerRES\.lib res_(\w+)\s*$",
+                "cap": r"^\.lib \S*cornerCAP\.lib cap_(\w+)\s*$", "temperature": r"^\.temp (\S+)\s*$",
+                "supply": r"^\.param vdd=(\S+)\s*$"}
+    found = {}
+    for name, pattern in patterns.items():
+        # signoff repeats .param vdd after the control block, so a setting may recur with the same value
+        matches = sorted(set(re.findall(pattern, text, re.M)))
+        if not matches:
+            raise CurveError(f"{deck} gives no {name}")
+        if len(matches) > 1:
+            raise CurveError(f"{deck} gives the {name} as {' and '.join(matches)}")
+        found[name] = matches[0]
+    for name in ("temperature", "supply"):
+        try:
+            found[name] = float(found[name])
+        except ValueError:
+            raise CurveError(f"{deck}: the {name} {found[name]!r} is not a number") from None
+    res, cap = (("typical" if value == "typ" else value) for value in (found.pop("res"), found.pop("cap")))
+    found["passives"] = res if res == cap else f"res {res}, cap {cap}"
+    return found
+
+
+def power_view(words, log):
+    """The view of bb_ota from signoff's line on the netlists."""
+    if not words.startswith("Schematic of "):
+        raise CurveError(f"{log}: cannot tell the view of bb_ota from {words!r}")
+    cells = [cell.strip() for cell in words.removeprefix("Schematic of ").split(",")]
+    return "schematic" if "bb_ota" in cells else "extracted core"
+
+
+def read_power(folder):
+    """The lines of the power table, with the record and the view of its runs."""
+    folder = Path(folder)
+    try:
+        record = read_run(folder)
+    except RecordError as error:
+        raise CurveError(f"{error}; run make curves first") from None
+    if record["record"] != "power":
+        raise CurveError(f"{folder} holds a {record['record']} record, not the power runs")
+    runs = {run["name"]: run for run in record["runs"]}
+
+    # the view of each run, which must agree
+    views = set()
+    for name, _ in power_runs(folder):
+        if name not in runs:
+            raise CurveError(f"{folder}/run.json has no {name} run")
+        log = folder / runs[name]["log"]
+        try:
+            words = netlist_words(log)
+        except RecordError as error:
+            raise CurveError(str(error)) from None
+        views.add(power_view(words, log))
+    if len(views) != 1:
+        raise CurveError(f"the power runs in {folder} simulated bb_ota as {' and '.join(sorted(views))}")
+
+    lines = []
+    for condition, name, run_folder, supply in power_conditions():
+        path = folder / runs[name]["out"] / "spec" / "power" / run_folder
+        if not path.is_dir():
+            raise CurveError(f"no power run at {condition}: {path} is missing")
+        try:
+            found = printed(path / "run.log", POWER_FIGURE)
+        except RecordError as error:
+            raise CurveError(str(error)) from None
+        if len(found) != 1:
+            raise CurveError(f"{path / 'run.log'} prints {POWER_FIGURE} {len(found)} times, not once")
+        conditions = deck_conditions(path / "run.sp")
+        if supply is not None and not math.isclose(conditions["supply"], supply):
+            raise CurveError(f"{path / 'run.sp'} runs at {conditions['supply']:g} V, not at {supply:g} V")
+        lines.append({"condition": condition, **conditions, "power": found[0]})
+        print(f"curves: power at {condition} {found[0]:.4g} uW", flush=True)
+    return record, views.pop(), lines
+
+
+def power_table(record, view, lines):
+    """The markdown table of the power lines, with the runs and view it comes from."""
+    rows = ["| Condition | Process | Supply (V) | Temperature (C) | Passives | Power (uW) |",
+            "|---|---|---|---|---|---|"]
+    for line in lines:
+        rows.append(f"| {line['condition']} | {line['process']} | {line['supply']:.2f} | {line['temperature']:g} | "
+                    f"{line['passives']} | {line['power']:.4g} |")
+    commands = " and ".join(f"`{run['command']}`" for run in record["runs"])
+    changed = f", with uncommitted changes in {', '.join(record['changed'])}" if record["changed"] else ""
+    source = f"Simulated on the {view} by {commands} at commit {record['commit'][:7]}{changed}."
+    return "\n".join(rows) + "\n\n" + source + "\n"
+
+
+def replace_between(text, start, end, body, path):
+    """text with body between the markers start and end, which are kept."""
+    for marker in (start, end):
+        if text.count(marker) != 1:
+            raise CurveError(f"{path} holds the marker {marker} {text.count(marker)} times, not once")
+    if text.index(start) > text.index(end):
+        raise CurveError(f"{path} has the marker {end} before {start}")
+    pattern = re.compile(re.escape(start) + ".*?" + re.escape(end), re.S)
+    return pattern.sub(lambda _: start + "\n" + body + end, text)
+
+
+def write_power(folder, datasheet):
+    datasheet = Path(datasheet)
+    record, view, lines = read_power(folder)
+    try:
+        text = datasheet.read_text()
+    except OSError as error:
+        raise CurveError(f"cannot read {datasheet}: {error.strerror}") from None
+    datasheet.write_text(replace_between(text, POWER_START, POWER_END, power_table(record, view, lines), datasheet))
+    print(f"curves: wrote the power table of {len(lines)} conditions to {datasheet}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    plots = commands.add_parser("plot", help="plot the datasheet curves")
+    plots.add_argument("runs", type=Path, help="folder with one curves run per corner (tt, slow, fast)")
+    plots.add_argument("folder", type=Path, help="where the PNG files go")
+    plots.add_argument("--label", default="extracted core", help="the view that the runs simulated")
+    power = commands.add_parser("power", help="run the power testbench and write the datasheet's power table")
+    power.add_argument("--cores", type=int, default=CORES, help=f"ngspice runs at once (default {CORES})")
+    table = commands.add_parser("power-table", help="write the power table from the runs already made")
+    for command in (power, table):
+        command.add_argument("folder", type=Path, help="folder of the power runs, build/curves/power")
+        command.add_argument("datasheet", type=Path, help="the page with the power table, doc/datasheet.md")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "plot":
+            plot(arguments.runs, arguments.folder, arguments.label)
+        else:
+            if arguments.command == "power":
+                run_power(arguments.folder, arguments.cores)
+            write_power(arguments.folder, arguments.datasheet)
     except CurveError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 """Mismatch record page"""
 
 import argparse
+import math
 import re
 import statistics
 import sys
@@ -15,6 +16,10 @@ CONFIG = "signoff/baseband.toml"
 
 # bench, the figure that each sample prints, and the row that holds it
 FIGURES = (("offset", "vos_mv", "offset"), ("cm", "err_pct", "cm_error"))
+
+# the CM error with its sign, which each cm sample prints beside the magnitude
+SIGNED = ("cm", "err_signed_pct", "cm_error")
+SIGMAS = 4
 SAMPLE_FOLDER = re.compile(r"^\w+?_sample_(?P<seed>\d+)$")
 
 
@@ -48,12 +53,17 @@ class Spread:
         return max(sorted(self.values.items()), key=lambda item: abs(item[1]))
 
     @property
+    def reach(self):
+        """|mean| + 4 sigma, the figure that the sizing procedure holds to the row."""
+        return abs(self.mean) + SIGMAS * self.sigma
+
+    @property
     def beyond(self):
         return sorted(seed for seed, value in self.values.items() if abs(value) > self.most)
 
 
-def sample_values(spec_folder, bench, figure, expected):
-    """Each sample's printed figure by seed, and the seeds whose run printed none."""
+def sample_logs(spec_folder, bench, expected):
+    """The run.log of each sample by seed, which must run from 1 to expected."""
     folder = Path(spec_folder) / bench
     seeds = {}
     for path in sorted(folder.glob("*_sample_*")):
@@ -63,8 +73,14 @@ def sample_values(spec_folder, bench, figure, expected):
         seeds[int(found["seed"])] = path / "run.log"
     if sorted(seeds) != list(range(1, expected + 1)):
         raise RecordError(f"{folder} holds {len(seeds)} sample runs, not seeds 1 to {expected}")
+    return seeds
+
+
+def sample_values(spec_folder, bench, figure, expected):
+    """Each sample's printed figure by seed, and the seeds whose run printed none."""
+    folder = Path(spec_folder) / bench
     values, failed = {}, []
-    for seed, log in sorted(seeds.items()):
+    for seed, log in sorted(sample_logs(spec_folder, bench, expected).items()):
         found = printed(log, figure) if log.is_file() else []
         if len(found) > 1:
             raise RecordError(f"{log} prints {figure} {len(found)} times")
@@ -87,11 +103,40 @@ def read_spread(folder, run, figure, row):
     return Spread(run["name"], figure, row, values, failed, rows[row["name"]], netlist_words(log))
 
 
+def signed_values(spec_folder, bench, figure, expected, magnitude):
+    """The signed figure of each sample that printed the magnitude, checked against that magnitude."""
+    values = {}
+    for seed, log in sorted(sample_logs(spec_folder, bench, expected).items()):
+        found = printed(log, figure) if log.is_file() else []
+        if seed in magnitude.failed:
+            if found:
+                raise RecordError(f"{log} prints {figure} but no {magnitude.figure}")
+            continue
+        if not found:
+            raise RecordError(f"{log} prints {magnitude.figure} but no {figure}; rerun make mismatch with the "
+                              f"present benches/{bench}.sp")
+        if len(found) > 1:
+            raise RecordError(f"{log} prints {figure} {len(found)} times")
+
+        # The deck echoes both figures from one value, so they differ by rounding at most.
+        if not math.isclose(abs(found[0]), magnitude.values[seed], rel_tol=1e-4, abs_tol=1e-9):
+            raise RecordError(f"{log}: {figure} = {found[0]:g} is not the signed {magnitude.figure} = "
+                              f"{magnitude.values[seed]:g}")
+        values[seed] = found[0]
+    return values
+
+
+def read_signed(folder, run, figure, magnitude):
+    values = signed_values(Path(folder) / run["out"] / "spec", run["name"], figure, run["samples"], magnitude)
+    return Spread(magnitude.bench, figure, magnitude.row, values, magnitude.failed, magnitude.verdict,
+                  magnitude.netlist)
+
+
 def number_text(value):
     return f"{value:.3g}"
 
 
-def render(record, spreads):
+def render(record, spreads, signed):
     runs = {run["name"]: run for run in record["runs"]}
     samples = max(run["samples"] for run in record["runs"])
     minutes = sum(run["seconds"] for run in record["runs"]) / 60
@@ -102,7 +147,7 @@ def render(record, spreads):
 
     # statistics of each figure
     statistics_rows = []
-    for spread in spreads:
+    for spread in [*spreads, signed]:
         seed, value = spread.worst
         if spread.row["name"] == "offset":
             sigma = f"{number_text(spread.verdict.value)} (a)" if spread.verdict.measured else "not measured (a)"
@@ -154,6 +199,16 @@ def render(record, spreads):
         (a) signoff's own figure for the offset row. The other statistics are computed by sweeps/mismatch.py from
         the figure that each sample printed, with the sample standard deviation as sigma. The worst sample is the
         one of largest magnitude.""")
+    unit = signed.row.get("unit", "")
+    side = "at or under" if signed.reach <= signed.most else "over"
+    magnitude = next(spread for spread in spreads if spread.bench == signed.bench and spread.row is signed.row)
+    signed_text = paragraph(f"""
+        The cm testbench prints the error both as a magnitude ({magnitude.figure}) and with its sign
+        ({signed.figure}). The signed error has a mean of {number_text(signed.mean)} {unit} and a sigma of
+        {number_text(signed.sigma)} {unit}, so ``|mean| + {SIGMAS} sigma`` is {number_text(signed.reach)} {unit},
+        {side} the {signed.most:g} {unit} of the {signed.row['name']} row. The count of samples beyond
+        {signed.most:g} {unit} is judged on the magnitude, while the sigma that a design is sized by is that of
+        the signed error, because the magnitude folds both signs onto one side and its sigma reads low.""")
     rows_text = paragraph(f"""
         The offset row bounds the sigma of the samples, so a sample beyond {offset.most:g} {offset_unit} is no miss
         by itself, and the count is given for reference. The CM error row holds at every corner, so every sample
@@ -187,6 +242,7 @@ Results
 
 {statistics_table}
 {sources}
+{signed_text}
 {row_table}
 {rows_text}
 Rerunning
@@ -219,7 +275,15 @@ def main(argv=None):
             seed, value = spread.worst
             print(f"mismatch: {bench}.{figure} worst {value:.4g} at seed {seed}, {len(spread.beyond)} beyond "
                   f"{spread.most:g}, {len(spread.failed)} without a value", flush=True)
-        text = render(record, spreads)
+
+        # the signed CM error beside its magnitude
+        bench, figure, row = SIGNED
+        magnitude = next(spread for spread in spreads if spread.bench == bench and spread.row["name"] == row)
+        print(f"mismatch: reading {runs[bench]['samples']} samples of {bench}.{figure}", flush=True)
+        signed = read_signed(arguments.folder, runs[bench], figure, magnitude)
+        print(f"mismatch: {bench}.{figure} mean {signed.mean:.4g}, sigma {signed.sigma:.4g}, "
+              f"|mean| + {SIGMAS} sigma {signed.reach:.4g}", flush=True)
+        text = render(record, spreads, signed)
     except RecordError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ MISMATCH_RUNS = (("offset", ["--schematic"]), ("cm", []))
 CORES = 2
 
 # what a run's figures depend on, for the record of uncommitted changes
-SOURCES = ("cells", "benches", "measure", "rtl", "signoff", "sizing", "sweeps", "Makefile")
+SOURCES = ("cells", "benches", "layout", "measure", "rtl", "signoff", "sizing", "sweeps", "Makefile")
 
 
 class RecordError(Exception):

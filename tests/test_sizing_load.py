@@ -110,11 +110,11 @@ def test_bandwidth_of_a_strong_ota_is_the_feedback_pole():
     assert 0.6 < slowed < 0.8
 
 
-def hand_gain_db(corner, units):
+def hand_gain_db(corner, units, scale=0.025):
     """The closed-loop gain with the source's current forward through Rf: G0 / (1 + (1 + G0) / A0')."""
     first = STAGE1["i1"] * G / (2 * STAGE1["i1"] * GO)
     r_in = corner.r_in + AROUND.source_r / 2
-    effective = (first * units * G * 0.025 - 1 / corner.r_f) / (2 * units * GO * 0.025 + 1 / corner.r_f)
+    effective = (first * units * G * scale - 1 / corner.r_f) / (2 * units * GO * scale + 1 / corner.r_f)
     if effective <= 0:
         return -math.inf
     ideal = corner.r_f / r_in
@@ -124,7 +124,7 @@ def hand_gain_db(corner, units):
 def test_stage2_takes_the_fewest_units_that_keep_the_gain_target(monkeypatch):
     corner = weak_corner()
     monkeypatch.setattr(procedure, "NOISE_LIMIT", 1.0)
-    monkeypatch.setattr(procedure, "POWER_LIMIT", 1.0)
+    monkeypatch.setattr(procedure, "POWER_CEILING", 1.0)
 
     # a stage 2 of 0.5 uS units reaches 4.4 dB only at some tens of units
     gains = {units: hand_gain_db(corner, units) for units in range(1, 65)}
@@ -134,20 +134,33 @@ def test_stage2_takes_the_fewest_units_that_keep_the_gain_target(monkeypatch):
     units, chosen = procedure.stage2_units(stage(STAGE1), stage(STAGE2), [corner], AROUND)
     assert units == expected and chosen.units("i1") == expected and chosen.units("i6b") == expected
 
-    # the netlist's own instances are kept when the count is the netlist's
-    mixed = Stage("mixed", {position: ([4] * (expected // 4) + [1] * (expected % 4) if position in
-                                       ("i1", "i1b", "i6", "i6b") else [1] * count)
+    # a stage 2 of inv_4 cells takes whole cells, and keeps its own instances at its own count
+    cells = -(-expected // 4)
+    fours = Stage("fours", {position: ([4] * cells if position in ("i1", "i1b", "i6", "i6b") else [1] * count)
                             for position, count in STAGE2.items()})
-    assert procedure.stage2_units(stage(STAGE1), mixed, [corner], AROUND)[1] is mixed
+    assert procedure.stage2_units(stage(STAGE1), fours, [corner], AROUND)[1] is fours
+    fewer = Stage("fewer", dict(fours.positions, i1=[4] * (cells + 3), i1b=[4] * (cells + 3), i6=[4] * (cells + 3),
+                                i6b=[4] * (cells + 3)))
+    units, chosen = procedure.stage2_units(stage(STAGE1), fewer, [corner], AROUND)
+    assert units == 4 * cells and chosen.positions["i1"] == [4] * cells
+
+    # a crossing holds 4.2 dB, so a corner with less gain per unit asks for more units there
+    weaker = weak_corner(0.015)
+    crossing = {units: hand_gain_db(weaker, units, 0.015) for units in range(1, 65)}
+    needed = min(units for units, gain in crossing.items() if gain >= 4.2)
+    print(f"hand at the crossing: {needed} units give {crossing[needed]:.3f} dB")
+    assert needed > expected
+    assert procedure.stage2_units(stage(STAGE1), stage(STAGE2), [corner], AROUND, [weaker])[0] == needed
 
     # the gain margin moves the count
     monkeypatch.setattr(procedure, "GAIN_MARGIN_DB", 0.0)
     assert procedure.stage2_units(stage(STAGE1), stage(STAGE2), [corner], AROUND)[0] == \
         min(units for units, gain in gains.items() if gain >= 4.0)
 
-    # 10 nW a unit over 91 fixed units and 4 N gain units, with bb_vref's 4 uW, pass 6 uW at 28 units
-    monkeypatch.setattr(procedure, "POWER_LIMIT", 6e-6)
-    with pytest.raises(SizingError, match="reaches 6 uW at synthetic with 28 units"):
+    # 10 nW a unit over 91 fixed units and 4 N gain units, with bb_vref's 4 uW, draw 3% over the count and pass
+    # a ceiling of 6.18 uW at 28 units
+    monkeypatch.setattr(procedure, "POWER_CEILING", 6e-6 * 1.03)
+    with pytest.raises(SizingError, match="reaches 6.18 uW at synthetic with 28 units"):
         procedure.stage2_units(stage(STAGE1), stage(STAGE2), [corner], AROUND)
 
 

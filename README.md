@@ -169,7 +169,7 @@ that a record may use.
 | `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` |
 | `make curves` | gain, phase, noise density and output CM against the source CM at tt, slow and fast, plotted into `doc/` |
 | `make breaks` | the stab testbench on the schematic at tt, slow and fast with each CM loop broken at the channel-level strap and, in a patched copy, inside the stage as before the core was drawn; the table goes to `build/breaks/table.rst` |
-| `make attempt` | applies a design patch (`ATTEMPT=`, default `sweeps/attempts/stage2_cm_doubled.patch`) to a copy in `build/attempt`, draws its core, and runs the stab testbench at tt and the CM error over 300 mismatch samples, for a row that stays pending |
+| `make attempt` | applies a design patch (`ATTEMPT=`, one of `sweeps/attempts/*.patch`) to a copy in `build/attempt`, draws its core, and writes its counts and the figures of the sizing trade table to `summary.txt`: power, noise, gain, bandwidth, the model's and the transistors' HD3 at 400 mVppd, the thinnest phase margin at tt, slow and fast, and the CM error over 300 mismatch samples. `ATTEMPT=adopted`, the default, runs the same benches on a copy of the project as it stands |
 | `make mismatch-doc`, `make crossings-doc` | rewrite a page from the outputs already under `build/` |
 
 ## Ports

@@ -94,6 +94,23 @@ extracted core), plotted by `sweeps/curves.py`. The density falls under 100 nV/r
 there. Flicker noise of the gain inverters sets the density below about
 100 kHz.
 
+## Supply power
+
+The table below is written by `make curves` from the power testbench, at the
+three corners and at tt with the supply at either end of its range.
+
+<!-- power table: written by sweeps/curves.py -->
+| Condition | Process | Supply (V) | Temperature (C) | Passives | Power (uW) |
+|---|---|---|---|---|---|
+| tt | tt | 0.80 | 27 | typical | 293 |
+| slow | ss | 0.72 | 0 | wcs | 7.401 |
+| fast | ff | 0.88 | 85 | bcs | 4066 |
+| tt at 0.72 V | tt | 0.72 | 27 | typical | 97.27 |
+| tt at 0.88 V | tt | 0.88 | 27 | typical | 790.2 |
+
+Simulated on the extracted core by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit cc6ca79, with uncommitted changes in Makefile, benches/cm.sp, cells/bb_channel.spice, cells/bb_stage1.spice, cells/bb_stage2.spice, sizing/bench.py, sizing/predict.py, sizing/procedure.py, sweeps/curves.py, sweeps/mismatch.py.
+<!-- end of power table -->
+
 ## Mismatch and crossing corners
 
 Over 300 fixed-seed mismatch samples at tt (`make mismatch` on commit
