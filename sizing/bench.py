@@ -21,7 +21,7 @@ from .procedure import (CM_ERROR_PCT, CM_SIGMA_SCALE, ESTIMATOR_POSITIONS, ESTIM
                         with_load)
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
-from .stages import (TEST_CODES, Surroundings, cells_of, channel_cm_network, common_mode_dc, corner_from_tables,
+from .stages import (TEST_CODES, Surroundings, channel_cm_network, common_mode_dc, corner_from_tables,
                      output_load, own_errors, stage_equations)
 
 LIMITS = Path("signoff/baseband.limits.toml")
