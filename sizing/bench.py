@@ -171,6 +171,7 @@ def print_choice(name, stage1, stage2, state, here, around, skewed, spread):
     figure("choice_load_um", choice.load_side * 1e6)
     figure("choice_load_floor_um", choice.load_floor_side * 1e6)
     figure("choice_load_ceiling_um", choice.load_ceiling_side * 1e6)
+    figure("choice_load_least_um", choice.load_least_side * 1e6)
     figure("net_load_w_um", around.load_width * 1e6)
     figure("net_load_l_um", around.load_length * 1e6)
     figure("choice_load_pf", output_load(here, loaded) * 1e12 - (around.load_c + around.output_wire_c) * 1e12)

@@ -133,6 +133,7 @@ class Choice:
     load_ceiling_side: float
     notes: list = field(default_factory=list)
     steps: list = field(default_factory=list)
+    load_least_side: float = math.nan
 
 
 def stage1_strengths(corners, budget=NOISE_BUDGET):
@@ -720,10 +721,12 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=(), spr
         floor, ceiling = load_bounds(stage1, stage2, margin_corners, around, skewed)
         frames = PairFrames(margin_corners, around, skewed)
         pairing = None
+        least = least_load(stage1, stage2, margin_corners, skewed, around, floor)
     else:
         side, pairing, loaded, floor, ceiling, frames, chosen2 = search_sizes(
             stage1, second, margin_corners, skewed, around, spread, counts, netlist, notes)
         chosen1 = pairing.stage1
+        least = side
     multiple = estimator_multiple(chosen2)
 
     # record what each aim took, from the budget's sizes up
@@ -755,7 +758,9 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=(), spr
 
     # say why the higher-ranked estimators were passed over
     if pairing is None:
-        notes.append("the netlist's own design keeps every rule at the budget's sizes, so it is kept")
+        notes.append(f"the netlist's own design keeps every rule at the budget's sizes, so it is kept with its "
+                     f"{side * 1e6:g} um load; the smallest load at which it keeps every rule is "
+                     f"{least * 1e6:g} um")
     else:
         for label, rank, total, other in (("stage 1", pairing.rank1, pairing.count1, "with any stage 2"),
                                           ("stage 2", pairing.rank2, pairing.count2, "beside the chosen stage 1")):
@@ -764,7 +769,18 @@ def choose(stage1, stage2, margin_corners, noise_corners, around, skewed=(), spr
             notes.append(f"{label} takes candidate {rank + 1} of {total} that keep their own CM and margin"
                          + (f"; the higher-ranked ones {other} miss {held}" if held else ""))
     notes += [f"power step {step.name}: {step.power * 1e6:.1f} uW at {here.name}, {step.text}" for step in steps]
-    return Choice(chosen1, chosen2, side, required, floor, ceiling, notes, steps)
+    return Choice(chosen1, chosen2, side, required, floor, ceiling, notes, steps, least)
+
+
+def least_load(stage1, stage2, margin_corners, skewed, around, floor):
+    """The smallest square load side from floor up to the netlist's at which the netlist's design keeps every
+    rule."""
+    for side in [side * 1e-6 for side in LOAD_SIDES_UM if floor <= side * 1e-6 < around.load_width]:
+        loaded = with_load(around, side)
+        if design_broken(stage1, stage2, margin_corners, skewed, loaded, PairFrames(margin_corners, loaded, skewed),
+                         guarded=False) is None:
+            return side
+    return around.load_width
 
 
 def estimator_power(stage, corner):
