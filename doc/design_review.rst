@@ -108,11 +108,14 @@ named. Figures from other runs name them.
        phase, two crossings and none, settling waveforms); ``pm_*`` and
        ``startup`` rows.
    * - DR-10
-     - The 60 nV stretch row needs four to sixteen times the stage-1 units,
-       over the power row.
+     - The 60 nV stretch row was said to need four to sixteen times the
+       stage-1 units, over the power row. That arithmetic was wrong (TR-4).
      - minor
-     - Printed only, never traded against power. 66.4 nV/rtHz at tt.
-     - ``noise_stretch`` row (stretch).
+     - Stage 1 takes the rest of the power row after the binding rows'
+       margins (RV-5): 120 units a gain position instead of 64, for
+       59.5 nV/rtHz at tt on the extracted core at 293 uW.
+     - ``noise_stretch`` row (stretch); the page "Sizing trade at the power
+       row".
    * - R2-1
      - A local CM loop broken at its I6 gates leaves the outer CM loop
        (stage 1, stage 2, Rf and Cf, positive at DC) closed, and the circuit
@@ -227,3 +230,68 @@ named. Figures from other runs name them.
        at tt, -5.4 dB at fast.
      - ``cm_outer_loop`` row in all four codes at every corner;
        ``sizing_outer_loop``.
+   * - TR-4
+     - DR-10's arithmetic was wrong: the OTA's share of the noise falls with
+       the square root of the stage-1 units over a resistor floor of about
+       50 nV/rtHz at 27 C, so the 60 nV row needs about 120 units a
+       position, not four to sixteen times 64.
+     - serious
+     - The sizing procedure grows stage 1 for the stretch row with the power
+       that the binding rows leave. At 120 units the noise is 59.5 nV/rtHz at
+       tt and 77.0 at slow, against 66.4 and 93.3 before.
+     - ``noise`` and ``noise_stretch`` rows; ``sizing_noise``; the page
+       "Sizing trade at the power row".
+   * - RV-5
+     - The margin aims do not all fit under the power row unless the order
+       in which they are bought is fixed.
+     - serious
+     - The procedure spends up to 295 uW at tt in a stated order (crossing
+       gain, output CM under mismatch, stretch noise, HD3) and prints the
+       power after each step (``choice_step_*_uw``). The design reaches
+       every aim: 190.4 uW after the crossing gain, 201.6 after the mismatch
+       lever, 294.3 after stage 1 (model, count times 1.03), 293.0 uW
+       simulated.
+     - ``power`` row; ``sizing_power``; the page "Sizing trade at the power
+       row".
+   * - RV-6
+     - A larger I6 with the stage-1 estimator unchanged slows stage 1's local
+       CMFB, and the outer CM loop rises toward the -3 dB row, most at fast
+       in code 10.
+     - serious
+     - The outer loop at -4 dB in every code at every corner and crossing is
+       a hard rule of the procedure, and the 120-unit stage 1 has its own
+       estimator (I2 5, I3 3, I4 2, I5 1, I7 7) rather than the 64-unit one
+       scaled. The model reads -5.5 dB at tt and -5.4 dB at fast in code 10,
+       -6.8 dB at the worst crossing; each candidate of the trade page
+       records its peak.
+     - ``cm_outer_loop`` row in every code at every corner;
+       ``sizing_outer_loop``; the crossing record.
+   * - RV-7
+     - The cm testbench printed the magnitude of the CM error, so a sigma
+       taken from it (0.78%) is not the sigma of the error (1.27%), and a
+       rule calibrated on it would pass a design that fails.
+     - serious
+     - The cm testbench prints the signed error as well, the mismatch record
+       gives its mean and sigma, and the procedure's mismatch rule, scaled to
+       the signed sigma of a 300-sample run, holds the mean plus 4 sigma
+       under 4%. Stage 2's estimator and reference are doubled for it.
+       Over 300 samples at tt on the extracted core no sample passes 4%,
+       the worst is 2.78%, and the signed error has a sigma of 0.91%, so
+       4% lies 4.3 sigma from its mean (``make mismatch`` on commit
+       401f1d0).
+     - ``make mismatch`` (page "Offset and common-mode error over 300
+       mismatch samples"); the mismatch tests in
+       ``tests/test_sizing_mismatch.py``.
+   * - TR-5
+     - HD3 at slow was -39.5 dBc from the model, over the -40 dBc stretch
+       row, because each stage-2 gain inverter has little bias there for
+       its peak output current.
+     - minor
+     - Stage 2 at 36 units, which the crossing gain needs, gives -40.4 dBc
+       from the model and -41.2 dBc on transistors at 400 mVppd. A stage 2 of
+       48 units with an 8.2 pF load gives -43.3 and -44.5 dBc at the same
+       power by taking three cells from stage 1, which then misses the
+       60 nV row (the candidate "distortion first" of the trade page).
+     - ``hd3`` row (stretch, model); ``make attempt`` with
+       ``sweeps/attempts/distortion_first.patch``.
+

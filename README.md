@@ -18,8 +18,8 @@ The supply is 0.72 to 0.88 V (0.8 V nominal) and the temperature 0 to 85 C.
           Rin 50k            Rf 100k || Cf 1.59p (to outm)
  inp ──┬──/\/\──┬─────────────────────────────┐
       1k        │ ┌────────────── bb_ota ─────┴───────────┐
-   (source)     └─┤ip   bb_stage1 ── bb_stage2        op ├──┬── outp (5.4 pF on chip, 1 pF outside)
-                ┌─┤im   (cm1)        (cm2)            om ├──┼── outm (5.4 pF on chip, 1 pF outside)
+   (source)     └─┤ip   bb_stage1 ── bb_stage2        op ├──┬── outp (6.5 pF on chip, 1 pF outside)
+                ┌─┤im   (cm1)        (cm2)            om ├──┼── outm (6.5 pF on chip, 1 pF outside)
  inm ─────/\/\──┘ └──┬──────────────┬───────┬────────────┘  │
           Rin 50k    │ vref         │ cm1   │ cm2    Rf || Cf (to outp)
  bb_vref ────────────┤              │       │
@@ -102,8 +102,10 @@ The sizing bench measures one sg13g2_inv_1 at its trip point at every
 corner before any size is chosen. The table is from the sizing bench of the
 same CI run, on kit cells with each finger split into a device of its own,
 as the extraction of the core gives them. These two figures, the current and the
-noise per unit, decide the budget: the noise sets 64 units per stage-1 gain
-inverter, and the power follows.
+noise per unit, decide the budget: the 100 nV/rtHz row needs at least 64
+units per stage-1 gain inverter, and the 60 nV/rtHz stretch row about 120,
+which the rest of the power row pays for (page "Sizing trade at the power
+row").
 
 <!-- unit table: written by doc/results_table.py -->
 | Figure | Unit | tt | slow | fast |
@@ -167,7 +169,7 @@ that a record may use.
 |---|---|
 | `make mismatch` | the offset and the output CM error over 300 fixed-seed mismatch samples at tt, written to `doc/mismatch.rst` |
 | `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` |
-| `make curves` | gain, phase, noise density and output CM against the source CM at tt, slow and fast, plotted into `doc/` |
+| `make curves` | gain, phase, noise density and output CM against the source CM at tt, slow and fast, plotted into `doc/`, and the supply power at tt, slow, fast and at tt with 0.72 and 0.88 V, written into the datasheet |
 | `make breaks` | the stab testbench on the schematic at tt, slow and fast with each CM loop broken at the channel-level strap and, in a patched copy, inside the stage as before the core was drawn; the table goes to `build/breaks/table.rst` |
 | `make attempt` | applies a design patch (`ATTEMPT=`, one of `sweeps/attempts/*.patch`) to a copy in `build/attempt`, draws its core, and writes its counts and the figures of the sizing trade table to `summary.txt`: power, noise, gain, bandwidth, the model's and the transistors' HD3 at 400 mVppd, the thinnest phase margin at tt, slow and fast, and the CM error over 300 mismatch samples. `ATTEMPT=adopted`, the default, runs the same benches on a copy of the project as it stands |
 | `make mismatch-doc`, `make crossings-doc` | rewrite a page from the outputs already under `build/` |
@@ -206,4 +208,4 @@ that a record may use.
 | `signoff/` | the sign-off configurations (the channel and the drawn core), the locked limits and the pending list |
 | `sweeps/` | the crossing-corner and curve configurations and the scripts that run the long records and write their pages |
 | `tests/` | pytest cases, the planted faults and their self-made inputs |
-| `doc/` | the datasheet, the production test, the design review, the core layout notes, the model, the notes on design failures and the pages of the long records |
+| `doc/` | the datasheet, the production test, the design review, the core layout notes, the model, the sizing trade at the power row, the notes on design failures and the pages of the long records |

@@ -15,7 +15,7 @@ test pins.
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inm | input | differential input, through the on-chip 50 kOhm resistors |
-| outp, outm | output | differential output, CM at vref, 5.4 pF on chip to vss on each side |
+| outp, outm | output | differential output, CM at vref, 6.5 pF on chip to vss on each side |
 | t0, t1 | input | static test code, 1 MOhm pull-down on chip |
 | atest | output | analog test pin, off in mission mode |
 | vdd, vss | supply | 0.72 to 0.88 V |
@@ -96,8 +96,14 @@ there. Flicker noise of the gain inverters sets the density below about
 
 ## Supply power
 
-The table below is written by `make curves` from the power testbench, at the
-three corners and at tt with the supply at either end of its range.
+Every inverter of the core is biased at its own trip point, near threshold,
+so the supply current follows the process, the supply and the temperature
+much more than in a biased analog amplifier. One sg13g2_inv_1 at its trip
+point draws 0.50 uA at tt, 8.5 nA at slow and 6.5 uA at fast (the unit table
+of the README), and the core holds 701 such units, so the channel's power
+spans almost three decades over the corners. The table below is written by
+`make curves` from the power testbench, at the three corners and at tt with
+the supply at either end of its range.
 
 <!-- power table: written by sweeps/curves.py -->
 | Condition | Process | Supply (V) | Temperature (C) | Passives | Power (uW) |

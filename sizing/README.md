@@ -9,16 +9,20 @@ command = "python3 -m sizing.bench"
 cell = ["bb_ota", "bb_testbus"]
 ```
 
-The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm node of each stage. While you work, you can run it at one corner with `signoff sim signoff/baseband.toml sizing --corner tt`. One run takes 29 to 34 s of CPU at tt, slow and fast, with at most two single-threaded ngspice processes at a time (this bench on the schematic of this revision).
+The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm node of each stage. While you work, you can run it at one corner with `signoff sim signoff/baseband.toml sizing --corner tt`. One run takes 78 to 83 s of CPU at tt, slow and fast, with at most two single-threaded ngspice processes at a time (this bench on the extracted core of commit 70e5468).
 
 ## What a run does
 
-The instance counts come from the cell files `cells/bb_stage1.spice`, `cells/bb_stage2.spice` and `cells/bb_ota.spice`, and the output load and the channel's wires from `cells/bb_channel.spice`. The netlist in `$SIGNOFF_NETLIST` is simulated as it is given, the schematic or the flat extracted core, and the model takes its wire capacitance from that netlist (see below). Every run simulates the kit inverters `sg13g2_inv_1` to `_16` at the running corner from `$SIGNOFF_HEADER`, together with a seeded mismatch run of 200 `inv_1` and 200 `inv_4` instances. It also simulates the inverters at the other corners of `signoff/baseband.limits.toml` and at the eight skewed corners below, because the procedure must hold its rules at every one of them. Those headers are the corner header with the process, passive corners, temperature and supply rewritten.
+The instance counts come from the cell files `cells/bb_stage1.spice`, `cells/bb_stage2.spice` and `cells/bb_ota.spice`, and the output load and the channel's wires from `cells/bb_channel.spice`. The netlist in `$SIGNOFF_NETLIST` is simulated as it is given, the schematic or the flat extracted core, and the model takes its wire capacitance from that netlist (see below). Every run simulates the kit inverters `sg13g2_inv_1` to `_16` at the running corner from `$SIGNOFF_HEADER`, together with a seeded mismatch run of 200 `inv_1` and 200 `inv_4` instances. It also simulates the inverters at the other corners of `signoff/baseband.limits.toml` and at the twelve crossing corners below, because the procedure must hold its rules at every one of them, and the mismatch run again at tt where the running corner is another, because the mismatch rule is judged at tt. Those headers are the corner header with the process, passive corners, temperature and supply rewritten.
 
-| Skewed corner | MOS | Supply | Temperature | Passives, diodes |
+| Crossing corner | MOS | Supply | Temperature | Passives, diodes |
 |---|---|---|---|---|
 | `sf_072v_0c` to `sf_088v_85c` | sf | 0.72 V and 0.88 V | 0 C and 85 C | typical |
 | `fs_072v_0c` to `fs_088v_85c` | fs | 0.72 V and 0.88 V | 0 C and 85 C | typical |
+| `ss_088v_0c_wcs`, `ff_072v_85c_bcs` | ss, ff | the other end of the supply | 0 C, 85 C | the corner's own |
+| `ss_072v_0c_bcs`, `ff_088v_85c_wcs` | ss, ff | the corner's own | 0 C, 85 C | the other corner's |
+
+In the code and the printed figures these twelve are the skewed corners. They are the crossings of `sweeps/crossings.toml`.
 
 The kit has no skewed diode corner, so the diodes stay typical there, as in signoff's own header.
 
@@ -76,58 +80,81 @@ A capacitor from a model net to a supply, the substrate or a net that the model 
 
 ## Procedure
 
-Every rule holds at every corner of the specification (tt, slow and fast), and the output CM at the skewed corners too.
+Every rule holds at every corner of the specification (tt, slow and fast), and the output CM and the loops at the twelve crossings too. The procedure starts from the sizes that the binding rows need and then spends the power row in a fixed order.
 
-1. Stage 1's gain positions (I1, I1', and I6, I6' with alpha = 1) take the smallest kit strength whose 16 instances give 2 v_unit/sqrt(N1) of at most 50 nV/rtHz at every corner.
-2. Stage 2 takes the fewest units per gain and CMFB position that give 4.45 dB of closed-loop gain and at most 95 nV/rtHz at every corner. A count that passes 200 uW at tt first stops the procedure. Where the count equals the netlist's, the netlist's instances are kept.
+1. Stage 1's gain positions (I1, I1', and I6, I6' with alpha = 1) take at least the smallest kit strength whose 16 instances give 2 v_unit/sqrt(N1) of at most 50 nV/rtHz at every corner.
+2. Stage 2 takes the fewest whole cells of its own strength (`inv_4`) per gain and CMFB position that give 4.4 dB of closed-loop gain and at most 95 nV/rtHz at tt, slow and fast, and 4.2 dB at every crossing. The crossing ss with bcs passives sets the count, because its lower Rin and Rf load stage 2 most.
 3. The load is a square `cap_cmim` in whole micrometres, at most 75 um (the kit's largest MIM device, MIM.g, 5625 um2). Its floor is the smallest side that keeps 55 degrees of differential margin at every corner, and its ceiling the largest that keeps 0.63 MHz of bandwidth.
-4. Between those bounds the load is the smallest at which both estimators can keep every rule (below). The sides are halved rather than tried one by one, on the ground that a larger load never loses a pair.
-5. For each stage, I3 and I5 take 1 to 4 units. Rho rises from 1, and at each rho lambda rises until three steps in a row break the stage's own 55-degree margin, beside the other stage's smallest estimator and at the largest load. I7 follows equation 10 (beta = 2 lambda eps2) at tt, rounded to whole units. Lambda and beta rho stay at or below 16, and a stage's estimator and reference (I2, I2', I3, I4, I5 and I7) take at most half as many units as its gain and CMFB inverters.
-6. The candidates of each stage are ranked: the larger lambda first, then rho, then beta, and among equal ratios the fewer units. Stage 1 keeps its priority, so the pair whose stage 1 ranks highest wins, and beside that stage 1 the highest-ranked stage 2.
+4. For each stage, I3 and I5 take 1 to 4 units. Rho rises from 1, and at each rho lambda rises until three steps in a row break the stage's own 55-degree margin, beside the other stage's smallest estimator and at the largest load. I7 follows equation 10 (beta = 2 lambda eps2) at tt, rounded to whole units. Lambda and beta rho stay at or below 16, and a stage's estimator and reference (I2, I2', I3, I4, I5 and I7) take at most half as many units as its gain and CMFB inverters. The candidates are ranked by the larger lambda, then rho, then beta, and among equal ratios the fewer units. Stage 1 keeps its priority, and the load is the smallest at which a pair keeps every rule (the sides are halved, on the ground that a larger load never loses a pair).
+5. The output CM under mismatch takes the fewest whole multiples of stage 2's estimator and reference (all six positions, so lambda, rho and beta stay) for which the mean of the signed error plus 4 sigma stays under the 4% row.
+6. Stage 1 takes the rest of the power ceiling, 295 uW at tt as the channel draws it, for the 60 nV/rtHz stretch row at tt: the largest size whose design fits under the ceiling, or the smallest that the model reads at 59 nV/rtHz, whichever is smaller.
+7. Whatever the ceiling still leaves goes to stage 2, cell by cell, for HD3 at slow, while every rule holds.
 
-A pair must keep these rules:
+Where the netlist's own design has the sizes of steps 2 and 6 and keeps every rule, the mismatch aim and the ceiling at its own load, which lies between the floor and the ceiling of step 3, it is kept, and steps 3 to 6 are not searched again. Otherwise the load and both estimators are searched at each stage-1 size in turn, from that of step 6 downward, until a design keeps every rule and the mismatch aim under the ceiling. The kept design draws the core that the wires were extracted from, so it is judged without the guards below.
+
+A design must keep these rules:
 
 | Rule | Bound | Where |
 |---|---|---|
-| output CM error | 2% of vref | tt, slow, fast and the eight skewed corners |
-| stage 1's CM error | 2% of vref | tt, slow, fast |
-| each stage's CM-loop margin, beside the other stage | 55 degrees | tt, slow, fast, every test code |
-| peak of the outer CM loop | -4 dB | tt, slow, fast, every test code |
+| output CM error | 2% of vref | tt, slow, fast |
+| output CM error | 3% of vref | the twelve crossings |
+| stage 1's CM error and each stage's own CM error | 2% of vref, 3% at the crossings | every corner |
+| each stage's CM-loop margin, beside the other stage | 55 degrees, 50 at the crossings | every corner, every test code |
+| differential margin | 55 degrees, 50 at the crossings | every corner |
+| peak of the outer CM loop | -4 dB | every corner, every test code |
+| closed-loop gain | 4.4 dB, 4.2 dB at the crossings | every corner |
+| noise at 100 kHz | 95 nV/rtHz | tt, slow, fast |
+| output CM error under mismatch, mean and 4 sigma of the signed error | 4% | tt |
+| supply power, the count by position times 1.03 | 295 uW | tt |
 
-The CM bounds take half of the 4% row, because the cm testbench draws no mismatch. Stage 1's CM is held too, because the startup testbench holds both stages' CM within 4% of vref. The outer loop keeps 1 dB under the stab testbench's -3 dB row for extraction and mismatch, and the model reads it 0.2 to 0.8 dB higher than the simulation as well (below).
+The CM bounds without mismatch take half of the 4% row. Stage 1's CM is held too, because the startup testbench holds both stages' CM within 4% of vref. The outer loop keeps 1 dB under the stab testbench's -3 dB row for extraction and mismatch, and the model reads it 0.2 to 0.5 dB higher than the simulation as well. A design other than the netlist's must keep the outer loop and the CM margins with 1 dB and 2 degrees to spare, because its wires are shared out from another layout.
 
-The CM rules do not depend on the load, so the pairs that keep them are found once, with the output CM of every stage 2 beside each stage 1 solved together. At each load the search then checks these pairs in order. The outer loop of a pair is estimated first as the product of its stage 1 beside a middle stage 2 and its stage 2 beside a middle stage 1, over the middle pair. That estimate lay within 0.8 dB of the whole half circuit for 300 random pairs at 58 um (model, on the tables of a tt run of this bench, with a script outside the repository), so a pair whose estimate lies more than 1 dB over the bound is not checked. The search gives up after 400 checked pairs at one load.
+### Output CM under mismatch
 
-I3 and I5 may be single units, because they carry only the common mode and matching does not need two. The mismatch of one `inv_1` there moves the output CM by 1 to 4 mV (sigma at tt, lambda from 3 down to 1), against the 16 mV that 4% of vref allows.
+A trip-point shift of a position drives its G times the shift into the node that it drives (the stage output, cm or feed), and the output CM follows through the DC half circuit of both stages and the network. Each position's shift has the sigma of its instances from the unit's area term and the per-instance term of the mismatch table, each side of a pair draws its own, and the positions add in power (`predict.cm_sigma`). The model reads the spread of the signed error 4% under the simulation, so the procedure scales it by 1.04: the cm testbench over 300 samples at tt on the extracted core of the 64-unit stage 1 gave a sigma of 1.27% against 1.22% predicted (the calibration run of `signoff sim signoff/baseband.toml cm --samples 300` on commit 70e5468 with the cells of cc6ca79). Note that the cm testbench prints the magnitude of the error as `err_pct`, which the row judges, and the signed error as `err_signed_pct`. The sigma of the magnitude, 0.78% there, is not the sigma of the error.
 
-A `note:` line says, for each stage, which rules held back the candidates ranked above the chosen one, and another says at which loads no pair was found. The choice is printed as `choice_*`, and `choice_differs` counts the positions and the load where the cells differ from it. The choice counts units. Where it changes a position, the model takes that many `inv_1` instances, and where it keeps a position's units, the cells' instances, of any kit strength. Equation 10 is evaluated with A at tt in every run, so every corner makes the same choice.
+In the present design, stage 2's I7 and stage 1's I7 give most of the spread, because a shift of I7 acts as vref moved on its gates and reaches the output at the reference gain, near 1. I4 and I5 of stage 2 follow. Doubling a stage's estimator and reference divides that stage's shares by the root of two, and stage 2's doubled estimator takes the 4-sigma figure from 5.1% to 3.9%.
+
+### Power
+
+The power is counted by position from the unit current at its trip point, each position once, with bb_vref. The cells draw 2.5 to 3% more than that count, because the I6 gates and the estimator nodes sit off the trip point, so the ceiling is held on the count times 1.03. The procedure prints the channel power after each step as `choice_step_*_uw`:
+
+| Step | Power at tt (uW, count times 1.03) | What it took |
+|---|---|---|
+| gain floor | 183.8 | stage 1 at 64 units a gain position, stage 2 at 32 units |
+| crossing gain | 190.4 | stage 2 at 36 units for 4.2 dB at the crossings |
+| CM under mismatch | 201.6 | stage 2's estimator and reference twice the ratios' fewest units |
+| stretch noise | 294.3 | stage 1 at 120 units a gain position with its own estimator and reference of 23 units (9.5 uW) |
+| distortion | 294.3 | nothing, 0.7 uW is left, less than one stage-2 cell |
+
+These figures come from this bench at tt on the extracted core of commit 70e5468. The simulated power of that run is 293.0 uW.
 
 ## The present choice
 
-The cells follow the choice (`choice_differs = 0` at tt, slow and fast, this bench on the schematic).
+The cells follow the choice (`choice_differs = 0` at tt, slow and fast, this bench on the extracted core of commit 70e5468).
 
 | Figure | Choice |
 |---|---|
-| stage 1 | 16 x `inv_4` per gain and CMFB position; I2 5, I3 4, I4 2, I5 2, I7 4 units (lambda 1.25, rho 1, beta 2) |
-| stage 2 | 32 units per gain and CMFB position; I2 2, I3 3, I4 9, I5 3, I7 11 units (lambda 0.67, rho 3, beta 1.22) |
-| load | 61 x 61 um on each output; floor 56 um, ceiling 70 um; no pair at 58 and 60 um |
-| power at tt | 179 uW predicted, 182 uW simulated |
+| stage 1 | 30 x `inv_4` per gain and CMFB position; I2 5, I3 3, I4 2, I5 1, I7 7 units (lambda 1.67, rho 2, beta 3.5) |
+| stage 2 | 9 x `inv_4` per gain and CMFB position; I2 10, I3 4, I4 4, I5 4, I7 22 units (lambda 2.5, rho 1, beta 5.5), twice the ratios' fewest units |
+| load | 66 x 66 um on each output; floor 42 um, ceiling 75 um; the smallest side at which this design keeps every rule is 62 um, where the outer CM loop reaches its -4 dB bound |
+| output CM under mismatch | sigma 0.94%, mean and 4 sigma 3.91% (model, scaled) |
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
-| closed-loop gain, predicted | dB | 5.58 | 4.46 | 5.46 |
-| closed-loop gain, simulated | dB | 5.57 | 4.42 | 5.46 |
-| noise, simulated | nV/rtHz | 66.3 | 93.3 | 71.3 |
-| bandwidth, predicted | MHz | 1.01 | 0.69 | 1.25 |
-| differential margin, predicted and simulated | deg | 57.9, 58.4 | 87.1, 88.1 | 61.9, 62.0 |
-| stage-1 CM margin, predicted and simulated | deg | 60.4, 60.6 | 58.2, 59.0 | 64.0, 63.8 |
-| stage-2 CM margin, predicted and simulated | deg | 64.5, 64.6 | 77.0, 77.6 | 78.0, 77.2 |
-| outer CM loop in code 10 (the worst), predicted and simulated | dB | -4.54, -4.95 | -8.98, -9.75 | -4.31, -4.61 |
-| output CM error, simulated | % | 0.36 | 0.28 | 0.46 |
+| closed-loop gain, predicted and simulated | dB | 5.58, 5.58 | 4.57, 4.57 | 5.45, 5.45 |
+| noise, predicted and simulated | nV/rtHz | 59.0, 59.5 | 75.9, 77.0 | 63.2, 63.4 |
+| bandwidth, predicted | MHz | 1.01 | 0.70 | 1.24 |
+| differential margin, predicted and simulated | deg | 67.4, 67.4 | 85.8, 85.8 | 71.2, 71.2 |
+| stage-1 CM margin, predicted and simulated | deg | 64.5, 64.3 | 67.2, 67.1 | 66.0, 65.8 |
+| stage-2 CM margin, predicted and simulated | deg | 70.8, 70.6 | 75.5, 75.5 | 87.7, 86.7 |
+| outer CM loop in code 10 (the worst), predicted and simulated | dB | -5.50, -5.97 | -11.04, -11.26 | -5.44, -5.61 |
+| output CM error, simulated | % | -0.10 | -0.04 | -0.20 |
+| power, predicted and simulated | uW | 285.7, 293.0 | 7.27, 7.40 | 4021, 4066 |
 
-These figures come from this bench at each corner on the schematic. The predicted output CM error at the skewed corners is at most 1.97% (sf at 0.72 V and 85 C). The cm testbench gave at most 1.72% there, with stage 1's own CM 3.2 to 8.3% away from vref (the cm testbench at the eight skewed corners, schematic, in a configuration outside the repository that defines them).
+These figures come from this bench at each corner on the extracted core of commit 70e5468. The highest outer CM loop that the model reads over the crossings is -6.8 dB (ss at 0.88 V and 0 C with wcs passives, code 10), and the largest output CM error at a crossing is 0.55% (sf at 0.72 V and 0 C).
 
-Which rules shaped the choice: the higher-ranked stage-1 estimators found no stage 2 that keeps the output CM within 2% at the skewed corners (10) or stage 1's CM within 2% (3), and beside the chosen stage 1 the higher-ranked stage-2 estimators broke stage 1's CM (365), the skewed output CM (179), the outer loop (6) or the output CM at tt, slow or fast (1).
+A fresh search at 120 units, with the same tables and wires, gives a 58 um load with a stage-2 estimator of lambda 0.25 (I2 1, I3 4, I4 7, I5 4, I7 9) whose output CM reaches 14.8% at 4 sigma, and no multiple under the ceiling keeps the mismatch aim (model, `smallest_load_pair` called on the tables of a tt run of this bench by a script outside the repository, so not a record). The pair ranking knows nothing of mismatch, which is why the kept design is not what a fresh search gives, and why the search comes second.
 
 ## Printed figures
 
@@ -136,7 +163,7 @@ Which rules shaped the choice: the higher-ranked stage-1 estimators found no sta
 | unit | `unit_current_ua`, `unit_noise_nv`, `unit_gain`, `unit_trip_v` and the rest of the `inv_1` row, `unit_sigma_area_mv`, `unit_sigma_instance_mv`, the gm/ID cross-check `gmid_g_us`, and the bus's off capacitance `bus_cm1_ff` and `bus_cm2_ff` |
 | wires | `wire_s1_op_ff` to `wire_s2_g6_ff`, `wire_s1_cross_ff`, `wire_s2_cross_ff`, `wire_ip_ff`, `wire_im_ff`, `wire_input_cross_ff`, `wire_vref_ff`, taken from the simulated netlist |
 | netlist | `count_s1_i1` to `count_s2_i7` in units, `net_s1_lambda`, `net_s1_rho`, `net_s1_beta`, `net_s1_estimator_units`, `net_s1_estimator_power_uw` and the same for stage 2, `net_load_w_um`, `net_load_l_um` |
-| choice | `choice_*` of every position and ratio, `choice_load_um` with `choice_load_floor_um`, `choice_load_ceiling_um` and `choice_load_pf` at this corner, `choice_power_uw`, each stage's estimator units against its limit, the chosen `choice_gain_db`, `choice_noise_nv`, `choice_bw_mhz`, `choice_cm_err_pct`, `choice_cm1_err_pct` and the three margins at this corner, `choice_cm_outer_peak_CORNER_db` with the worst code `choice_cm_outer_code_CORNER` (as a binary number: 2 is code 10) at each margin corner, `choice_cm_err_SKEWED_pct` and `choice_cm1_err_SKEWED_pct` at each skewed corner, `choice_differs` |
+| choice | `choice_*` of every position and ratio, `choice_load_um` with `choice_load_floor_um`, `choice_load_ceiling_um`, `choice_load_least_um` and `choice_load_pf` at this corner, `choice_cm_sigma_pct` and `choice_cm_mismatch_pct` with the four largest shares `choice_cm_sigma_POSITION_pct`, `choice_noise_tt_nv`, the power after each step `choice_step_*_uw`, `choice_power_uw`, each stage's estimator units against its limit, the chosen `choice_gain_db`, `choice_noise_nv`, `choice_bw_mhz`, `choice_cm_err_pct`, `choice_cm1_err_pct` and the three margins at this corner, `choice_cm_outer_peak_CORNER_db` with the worst code `choice_cm_outer_code_CORNER` (as a binary number: 2 is code 10) at each margin corner, `choice_cm_err_SKEWED_pct` and `choice_cm1_err_SKEWED_pct` at each skewed corner, `choice_differs` |
 | prediction | `pred_ad1`, `pred_ad2`, `pred_a0_db`, `pred_gain_db`, `pred_cm_err_pct`, `pred_pm_cm1_deg`, `pred_pm_cm2_deg`, `pred_pm_dm_deg`, `pred_cm_outer_dc_db`, `pred_cm_outer_peak_db` and `pred_cm_outer_peak_mhz` in code 00, `pred_cm_outer_peak_01_db`, `_10_db` and `_11_db`, `pred_load_pf`, `pred_bw_mhz`, `pred_offset_mv`, `pred_noise_nv`, `pred_power_uw` and the power of each position, the section-2 figures `eq_*` of each stage |
 | simulation | `sim_*` for the same figures except the offset, the load and the bandwidth |
 | difference | `diff_*`, simulation minus prediction, in dB, degrees, percentage points, nV/rtHz or uW, and `diff_noise_pct`, `diff_power_pct` |
@@ -145,7 +172,7 @@ The simulated outer loop comes from the same double injection across the output 
 
 ## Limits of the model
 
-- The model reads the outer loop's peak 0.2 to 0.4 dB higher than the simulation at tt and fast, and 0.5 to 0.8 dB higher at slow, in every code (this bench at each corner). The bound is therefore slightly conservative.
+- The model reads the outer loop's peak 0.2 to 0.5 dB higher than the simulation at tt, slow and fast in code 10, the worst (this bench at each corner on the extracted core of commit 70e5468). The bound is therefore slightly conservative.
 - The model reads the output CM error at the skewed corners 0.02 to 0.53 points further from vref than the cm testbench, most at sf, 0.72 V and 0 C (the cm testbench at the eight skewed corners against this bench's prediction, schematic).
 - The pair search is not exhaustive. A stage's candidates keep their own margin beside the other stage's smallest estimator, the outer-loop estimate passes over pairs more than 1 dB over the bound, and the search stops after 400 checked pairs at a load, so a smaller load or a higher-ranked pair can be given up although it would keep every rule.
 - No estimator pair holds stage 1's own CM within 4% at the skewed corners together with 55 degrees on every loop in every code, up to the 70 um ceiling (the procedure with that rule added, model, on the tables of a tt run, with a change outside the repository). The cm testbench puts stage 1's CM 7.4% and 8.3% from vref at sf and 0.72 V (0 C and 85 C), which the startup testbench's 4% band would not pass there.
