@@ -24,22 +24,24 @@ are filled to the common width with sg13g2_fill_2 and sg13g2_fill_1.
 ======  =========  ===============================================  ===============
 Rows    Stage      Contents                                         Instances
 ======  =========  ===============================================  ===============
-1, 2    stage 1    I1 and I1', interdigitated instance by instance  18 in each row
-3, 4    stage 1    I6 and I6', interdigitated instance by instance  18 in each row
-5       stage 2    I1 and I1', interdigitated instance by instance  18
-6       stage 1    11 pairs of I2 and I2' interdigitated, then      32
-                   I3 (two inv_2), I4, I5 and six I7
-7       stage 2    5 pairs of I2 and I2' interdigitated, then two   27
-                   each of I3, I4 and I5 and eleven I7
-8       stage 2    I6 and I6', interdigitated instance by instance  18
+1 to 4  stage 1    I1 and I1', interdigitated instance by instance  18, 18, 16, 16
+5 to 8  stage 1    I6 and I6', interdigitated instance by instance  18, 18, 16, 16
+9, 10   stage 2    I1 and I1', interdigitated instance by instance  12, 10
+11      stage 1    5 pairs of I2 and I2' interdigitated, then       23
+                   three I3, two I4, one I5 and seven I7
+12, 13, stage 2    10 pairs of I2 and I2' interdigitated, then      23, 23, 8
+14                 four each of I3, I4 and I5 and 22 I7
+15, 16  stage 2    I6 and I6', interdigitated instance by instance  12, 10
 ======  =========  ===============================================  ===============
 
-Every matched row is full, with eight pairs and two dummies. ``make layout``
-places 167 kit-cell instances in rows 51.84 um wide, 30.24 um high in all,
-and ``signoff run signoff/core.toml`` reports an area of 1885.3 um\ :sup:`2`
-for the drawn core.
+The 30 pairs of each stage-1 position fill four rows of eight, eight, seven
+and seven pairs, and the nine pairs of each stage-2 position two rows of five
+and four, each with a dummy at either end. ``make layout`` places 257
+kit-cell instances in rows 51.84 um wide, 60.48 um high in all, and
+``signoff run signoff/core.toml`` reports an area of 3919 um\ :sup:`2` for
+the drawn core (commit 70e5468).
 
-Rows 1 to 6 hold every pin of the stage-1 outputs o1p and o1m, so those two
+Rows 1 to 11 hold every pin of the stage-1 outputs o1p and o1m, so those two
 nets stay within one block of neighbouring rows.
 
 A matched row holds at most eight pairs. A pair of positions that needs more
@@ -75,7 +77,12 @@ apart, never neighbours:
 Because every other row is flipped, two neighbouring rows face each other
 with the same outer track. Where both rows hold one net there, the net runs
 on a single Metal3 track over the rail between them, and both rows strap to
-it. The six rows that carry o1p and o1m therefore need three tracks for o1p
+it, unless a pin of that net comes within a via pitch of a dummy's pin that
+is tied to the same rail, whose strap would then meet the net's own. That
+case first arose with the 16 rows of this revision, between the second
+stage-2 gain row and the stage-1 estimator row, and the net keeps its own
+tracks there. A strap shorter than the Metal2 least area grows toward the
+middle of its row, never toward a rail, for the same reason. The six rows that carry o1p and o1m therefore need three tracks for o1p
 and four for o1m, where a track for each row and net would be twelve. Straps
 of one net that land closer than a via pitch on a shared track get one Via2
 and a Metal2 bar along the track.
@@ -105,33 +112,34 @@ layout.wiring``.
 =======  ==========  ==========================================
 Net      Total (fF)  Largest parts (fF)
 =======  ==========  ==========================================
-o1p      87.8        vdd 32.9, vss 19.5, im 11.5, g6_1 10.4
-o1m      91.9        vss 27.4, vdd 24.3, ip 12.5, g6_1 12.1
-op       43.9        vss 12.9, vdd 11.1, o1m 7.1, g6_2 6.6
-om       41.5        vdd 14.0, vss 9.0, o1p 6.7, g6_2 5.2
-ip       30.4        o1m 12.5, im 6.3, vss 5.9, vdd 4.9
-im       30.0        o1p 11.5, ip 6.3, vdd 6.3, vss 5.1
-g6_1     43.4        o1m 12.1, vss 10.5, o1p 10.4, vdd 10.1
+o1p      152.5       vdd 55.3, vss 33.4, im 22.2, g6_1 19.3
+o1m      150.6       vss 44.1, vdd 42.0, ip 23.6, g6_1 23.4
+op       55.3        vss 15.1, vdd 13.2, g6_2 8.2, o1m 7.6
+om       59.7        vdd 17.4, o1p 14.1, vss 13.7, g6_2 6.0
+ip       57.4        o1m 23.6, im 12.1, vss 10.9, vdd 9.4
+im       57.6        o1p 22.2, ip 12.1, vdd 11.9, vss 9.6
+g6_1     81.9        o1m 23.4, vss 19.6, o1p 19.3, vdd 19.2
 =======  ==========  ==========================================
 
-Partners couple little: 2.2 fF between o1p and o1m, 3.7 fF between op and
-om and 6.3 fF between ip and im. The whole core carries 366.5 fF of wiring.
-An earlier revision of the cells was also drawn by an earlier layout script,
-which put partner tracks side by side and every spine on the left. On those
-cells it gave 53.1 fF between o1p and o1m and 438.8 fF in the whole core,
-and the routing described here gained 3.9 to 5.5 degrees of DM margin.
+Partners couple little: 3.6 fF between o1p and o1m, 3.8 fF between op and
+om and 12.1 fF between ip and im. The whole core carries 648.3 fF of wiring
+(commit 70e5468). The 64-unit stage 1 of the landed cells gave 87.8 and
+91.9 fF on o1p and o1m and 366.5 fF in the whole core. An earlier revision of
+the cells was also drawn by an earlier layout script, which put partner
+tracks side by side and every spine on the left. On those cells it gave
+53.1 fF between o1p and o1m and 438.8 fF in the whole core, and the routing
+described here gained 3.9 to 5.5 degrees of DM margin.
 
 Most of what is left on o1p and o1m is inside the kit cells. Extracted
 alone (``signoff extract signoff/core.toml sg13g2_inv_4``, and the same for
 sg13g2_inv_1), the output of an inv_4 carries 1.58 fF (0.62 to vdd, 0.50 to
 vss and 0.47 to its own input), the input of an inv_4 1.10 fF and the input
-of an inv_1 0.36 fF. Each stage-1 output drives 32 inv_4 outputs, 8 inv_4
-inputs of stage 2 and 11 inv_1 inputs of the stage-1 estimator, which comes
-to 63.4 fF before any strap is drawn. The straps, tracks and spines add
-about 24 fF to o1p and 28 fF to o1m, so a total under 70 fF cannot be
-reached with these cells and counts. Note that the schematic carries none of
-the cells' own wiring, so that part of the gap between schematic and
-extraction remains whatever the routing.
+of an inv_1 0.36 fF. Each stage-1 output drives 60 inv_4 outputs, 9 inv_4
+inputs of stage 2 and 5 inv_1 inputs of the stage-1 estimator, which comes
+to 106.5 fF before any strap is drawn. The straps, tracks and spines add
+about 46 fF to o1p and 44 fF to o1m over four rows of each position. Note
+that the schematic carries none of the cells' own wiring, so that part of
+the gap between schematic and extraction remains whatever the routing.
 
 Ports
 -----
@@ -203,6 +211,11 @@ of one stage-1 I1 finger, and the same run reports it caught by LVS.
 
 Extracted against schematic
 ---------------------------
+
+This comparison was made on the landed cells, with the 64-unit stage 1 and
+the 60 um load, and has not been repeated on the cells of this revision. The
+sizing bench's rows compare the extracted core of this revision with the
+model at every corner, and the README's results give its figures.
 
 ``signoff/baseband.toml`` gives bb_ota its layout, so every testbench of the
 channel simulates the extracted core. The table compares the extracted core
@@ -277,36 +290,37 @@ testbench broke the loop there. Both breaks sit between the same two nodes,
 the outputs of I4, I5 and I7 and the gates of I6, so they must give the same
 loop gain.
 
-``make breaks`` checks this on the cells of this revision. It copies the
+``make breaks`` checks this, and the table below is from its run on commit
+2ae8ff4, the cells of this revision. It copies the
 project to ``build/breaks``, applies ``sweeps/breaks_inside.patch`` to the
 copy, which moves each strap back inside its stage with the same value and
 restores the old injection, and runs ``signoff sim signoff/baseband.toml stab
 --corner C -j 2 --schematic`` at tt, slow and fast in the project and in the
 copy. The table gives the worst test code of each row.
 
-======  ===============  ==========  ==============  ================  ==========
-Corner  Row              Worst code  Channel strap   Inside the stage  Difference
-======  ===============  ==========  ==============  ================  ==========
-tt      pm_cm_stage1     00          59.47           59.47             +0.000
-tt      pm_cm_stage2     01          60.73           60.73             +0.000
-tt      pm_differential  01          58.63           58.63             +0.000
-tt      cm_outer_loop    10          -6.82           -6.82             +0.000
-slow    pm_cm_stage1     00          59.38           59.38             +0.000
-slow    pm_cm_stage2     00          73.31           73.31             +0.000
-slow    pm_differential  10          87.98           87.98             +0.000
-slow    cm_outer_loop    10          -12.14          -12.14            +0.000
-fast    pm_cm_stage1     10          60.80           60.80             +0.000
-fast    pm_cm_stage2     -           no value in 00  no value in 00    -
-fast    pm_differential  10          62.30           62.30             +0.000
-fast    cm_outer_loop    10          -5.05           -5.05             +0.000
-======  ===============  ==========  ==============  ================  ==========
+======  ===============  ==========  =============  ================  ==========
+Corner  Row              Worst code  Channel strap  Inside the stage  Difference
+======  ===============  ==========  =============  ================  ==========
+tt      pm_cm_stage1     00          64.69          64.69             +0.000
+tt      pm_cm_stage2     01          66.69          66.69             +0.000
+tt      pm_differential  01          70.54          70.54             +0.000
+tt      cm_outer_loop    10          -6.24          -6.24             +0.000
+slow    pm_cm_stage1     00          67.28          67.28             +0.000
+slow    pm_cm_stage2     00          78.33          78.33             +0.000
+slow    pm_differential  10          90.24          90.24             +0.000
+slow    cm_outer_loop    10          -11.47         -11.47            +0.000
+fast    pm_cm_stage1     10          62.07          62.07             +0.000
+fast    pm_cm_stage2     01          76.89          76.89             +0.000
+fast    pm_differential  10          73.73          73.73             +0.000
+fast    cm_outer_loop    10          -5.52          -5.52             +0.000
+======  ===============  ==========  =============  ================  ==========
 
 The margins are in degrees and the outer CM loop in dB. The two breaks give
 the same figure in every code at every corner, and the AC results that the
-testbench writes are identical byte for byte in all 12 files. At fast, both
-runs reach the false operating point of section "Extracted against
-schematic" in code 00, so neither gives signoff a figure there, and
-``make breaks`` ends with an error although it writes its table.
+testbench writes are identical byte for byte in all 12 files. On the landed
+cells both runs reached a false operating point of the schematic in code 00
+at fast (section "Extracted against schematic") and gave no stage-2 CM
+figure there. On this revision every code gives a figure at every corner.
 
 Changing the counts
 -------------------

@@ -60,6 +60,115 @@ core, except the model's HD3. The transistor HD3 is the func testbench at
 slow with its level set for 400 mVppd, and the margin and the outer CM loop
 are the worst of tt, slow and fast in every test code.
 
-CANDIDATE_TABLE
+.. list-table::
+   :header-rows: 1
 
-RUN_NOTES
+   * - Figure
+     - Landed
+     - Adopted
+     - Noise first
+     - Distortion first
+   * - stage-1 units a gain position
+     - 64
+     - 120
+     - 124
+     - 108
+   * - stage-1 I2, I3, I4, I5, I7 (units)
+     - 11, 4, 1, 1, 6
+     - 5, 3, 2, 1, 7
+     - 5, 3, 2, 1, 7
+     - 5, 3, 2, 1, 7
+   * - stage-2 units a gain position
+     - 32
+     - 36
+     - 36
+     - 48
+   * - stage-2 I2, I3, I4, I5, I7 (units)
+     - 5, 2, 2, 2, 11
+     - 10, 4, 4, 4, 22
+     - 5, 2, 2, 2, 11
+     - 10, 4, 4, 4, 22
+   * - load side (um)
+     - 60
+     - 66
+     - 66
+     - 74
+   * - power at tt (uW)
+     - 188.0
+     - 293.0
+     - 288.0
+     - 293.0
+   * - noise at tt, slow (nV/rtHz)
+     - 66.4, 93.3
+     - 59.5, 77.0
+     - 59.3, 76.3
+     - 60.3, 78.0
+   * - gain at slow (dB)
+     - 4.43
+     - 4.56
+     - 4.57
+     - 4.84
+   * - HD3 at slow, model (dBc)
+     - -39.5
+     - -40.4
+     - -40.4
+     - -43.3
+   * - HD3 at slow, transistors at 400 mVppd (dBc)
+     - -40.3
+     - -41.2
+     - -41.2
+     - -44.5
+   * - thinnest phase margin (deg)
+     - 55.3, DM at tt
+     - 62.2, stage-1 CM at fast
+     - 58.0, stage-2 CM at tt
+     - 58.5, stage-1 CM at fast
+   * - outer CM loop peak (dB)
+     - -5.39 at fast
+     - -5.64 at fast
+     - -4.37 at fast
+     - -5.01 at fast
+   * - output CM error beyond 4% in 300 samples
+     - 1 (worst 4.81%, signed sigma 1.27%)
+     - 0 (worst 2.78%, signed sigma 0.91%)
+     - not run (a)
+     - not run (b)
+
+(a) The cm testbench at fast did not finish within signoff's 30 minutes for
+this candidate, so its run stopped before the mismatch samples. Its stage-2
+CMFB is the landed design's, whose 300 samples passed 4% once.
+
+(b) Only the two samples that show the testbench works were run. Its CMFB is
+the adopted design's.
+
+The outer CM loop peaks in code 10 in every candidate. Every candidate meets
+every binding row at tt, slow and fast in these runs, and the margins and
+the outer CM loop hold their rows with room.
+
+The figures of the landed and adopted designs and of the two other
+candidates come from ``python -m sweeps.attempt PATCH --samples 2 --cores 2``
+(``--adopted`` for the adopted design), which ``make attempt ATTEMPT=PATCH``
+runs with 300 samples, on commit 7c278a5 (no change to the cells or the
+benches beside it), with the patches of ``sweeps/attempts/``: ``landed``,
+``noise_first`` and ``distortion_first``. The output CM counts come from
+``make mismatch`` on commit 401f1d0 for the adopted design, and from the
+cm testbench over 300 samples on commit 70e5468 with the cells of cc6ca79
+for the landed one, which ``make attempt ATTEMPT=sweeps/attempts/landed.patch``
+repeats. The 300-sample runs were not made for the other two candidates,
+because each takes about 6 core-hours on the 120-unit extracted core, and
+the cm testbench of the noise-first candidate stalled at fast as note (a)
+says.
+
+Reading the table
+-----------------
+
+The adopted design is the only candidate that keeps every aim of the
+procedure. The noise-first candidate spends the 11 uW of the stage-2
+mismatch lever on four more stage-1 units and gains 0.3 nV/rtHz at tt, but
+it keeps the landed stage-2 CMFB, whose spread passed 4% once in 300
+samples, its outer CM loop comes within 1.4 dB of the -3 dB row at fast, and
+its cm testbench stalls at fast. The distortion-first candidate moves 12 units a gain position from
+stage 1 to stage 2 at the same power: HD3 at slow falls by 3 dB and the slow gain rises
+by 0.3 dB, but the noise misses the 60 nV/rtHz row at tt. The stretch rows
+are both met by the adopted design, by 0.5 nV/rtHz and 0.4 dB (model), so
+either more HD3 margin or more noise margin costs the other.

@@ -114,19 +114,20 @@ the supply at either end of its range.
 | tt at 0.72 V | tt | 0.72 | 27 | typical | 97.27 |
 | tt at 0.88 V | tt | 0.88 | 27 | typical | 790.2 |
 
-Simulated on the extracted core by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit cc6ca79, with uncommitted changes in Makefile, benches/cm.sp, cells/bb_channel.spice, cells/bb_stage1.spice, cells/bb_stage2.spice, sizing/bench.py, sizing/predict.py, sizing/procedure.py, sweeps/curves.py, sweeps/mismatch.py.
+Simulated on the extracted core by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit 2ae8ff4, with uncommitted changes in signoff/pending.
 <!-- end of power table -->
 
 ## Mismatch and crossing corners
 
 Over 300 fixed-seed mismatch samples at tt (`make mismatch` on commit
-fba7ecd, page "Offset and common-mode error over 300 mismatch samples"), the
-input-referred offset has a sigma of 3.10 mV on the schematic, where the
-specification judges it, and a worst sample of -10.3 mV. The output CM error
-on the extracted core has a mean magnitude of 1.0% and a sigma of 0.78%, and
-one sample of the 300 exceeds the 4% limit, at 4.81%. That miss stays open in
-`signoff/pending`. The page "Output CM error under mismatch" gives its cause
-and a design that meets it on a patched copy, not yet adopted.
+401f1d0, page "Offset and common-mode error over 300 mismatch samples"), the
+input-referred offset has a sigma of 2.03 mV on the schematic, where the
+specification judges it, and a worst sample of 5.9 mV. The output CM error
+on the extracted core stays under the 4% limit in every sample, with a worst
+sample of 2.78%. Its signed value has a mean of -0.07% and a sigma of
+0.91%, so the limit lies 4.3 sigma from the mean. The page "Output CM error
+under mismatch" gives the cause of the tail that earlier designs showed and
+the sizing rule that holds it.
 
 The crossing record (`make crossings` on commit bdcad28, page "Crossing
 corners", core extracted) runs the ac, cm, stab, startup and tbus
@@ -184,10 +185,10 @@ production test waits.
 
 ![bb_ota layout](bb_ota_layout.png)
 
-The core bb_ota is 51.84 um wide and 30.24 um high (1885 um2, from the
-`signoff run signoff/core.toml` of the same CI run), in eight
-abutted rows of kit cells, with I1 and I1' of each stage, I6 and I6' and the
-estimator pairs interdigitated instance by instance, and a dummy at each end
-of every matched row. The page "Core layout" describes the floorplan,
-routing and sign-off. The input and feedback resistors, Cf, the output
+The core bb_ota is 51.84 um wide and 60.48 um high in its rows (3919 um2
+with its supply bars and spines, from `signoff run signoff/core.toml` on
+commit 70e5468), in sixteen abutted rows of kit cells, with I1 and I1' of
+each stage, I6 and I6' and the estimator pairs interdigitated instance by
+instance, and a dummy at each end of every matched row. The page "Core
+layout" describes the floorplan, routing and sign-off. The input and feedback resistors, Cf, the output
 loads, the divider, the test bus and the decoder are not drawn.
