@@ -177,8 +177,8 @@ typed once beside the code that uses them.
   on Metal4, Metal5 or TopMetal2.
 
 The kit's KLayout deck judges both rules in every ``signoff run
-signoff/core.toml``. The run of revision fba7ecd reported no violation, and its
-logs show both tables executed, in ``front.log``::
+signoff/core.toml``. The run of commit 2ae8ff4 named below reported no
+violation, and its logs show both tables executed, in ``front.log``::
 
     Starting 7.2 Latch-up table
     Executing rule LU.b
@@ -190,8 +190,8 @@ Sign-off
 --------
 
 ``signoff/core.toml`` judges the drawn core: zero DRC errors in the kit's
-KLayout deck, an LVS match (334 devices and 13 ports), and a
-capacitance-only extraction (366.5 fF of wiring) that the testbenches then
+KLayout deck, an LVS match (514 devices and 13 ports), and a
+capacitance-only extraction (648.3 fF of wiring) that the testbenches then
 simulate. Its own row is the open-loop gain of bb_ota alone into the
 channel's network (``benches/open_loop.sp``, with the two straps added in
 the testbench). The floor is 21.6 dB, the open-loop gain at which the
@@ -200,12 +200,12 @@ closed-loop gain falls to the 4.0 dB of the gain row.
 =====================  ========  =======  =======  =======
 Row                    Limit     tt       slow     fast
 =====================  ========  =======  =======  =======
-open_loop_gain (dB)    21.6 min  37.22    27.25    34.54
+open_loop_gain (dB)    21.6 min  37.29    28.02    34.56
 =====================  ========  =======  =======  =======
 
 The figures are from ``signoff run -j 2 signoff/core.toml`` on the
-extracted layout of revision fba7ecd, which passed DRC, LVS, extraction, the
-row and the fault. The planted fault
+extracted layout of commit d3cda0a (the cells of this revision), which
+passed DRC, LVS, extraction, the row and the fault. The planted fault
 ``tests/faults/layout_missing_via.patch`` leaves out the Via1 on the output
 of one stage-1 I1 finger, and the same run reports it caught by LVS.
 

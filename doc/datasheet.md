@@ -35,7 +35,7 @@ test pins.
 | temperature | 0 | 27 | 85 | C |
 | source resistance, differential | | 1 | | kOhm |
 | external load on each output | | 1 | | pF |
-| source CM minus vdd/2 (output CM within 4%) | -70 | 0 | +70 | mV |
+| source CM minus vdd/2 (output CM within 4%) | -80 | 0 | +80 | mV |
 | load on atest | 100 | | | MOhm |
 | capacitance on atest | | | 10 | pF |
 
@@ -43,12 +43,12 @@ The characteristics hold with the source CM at half supply, as the
 testbenches drive it. A mixer's output CM is rarely exactly there, and the
 input resistors carry the difference into the first stage's CMFB. The plot
 gives the output CM error against the source CM at the three corners. The
-4% limit holds for a source CM from -129 to +141 mV around half supply at
-tt, -71 to +75 mV at slow and over the whole +-150 mV swept at fast, so the
+4% limit holds for a source CM from -149 to +150 mV around half supply at
+tt, -80 to +83 mV at slow and over the whole +-150 mV swept at fast, so the
 range in the table is the slow one. These figures and the plot are from the
-cm_range testbench of `make curves` on commit fba7ecd, with the core
-extracted. The gain moves by less than 0.08 dB at
-tt and 0.07 dB at fast over that range, and stays between 4.38 and 4.70 dB at slow.
+cm_range testbench of `make curves` on commit 2ae8ff4, with the core
+extracted. The gain moves by less than 0.08 dB at tt and at fast over that
+range, and stays between 4.52 and 4.75 dB at slow.
 
 ![Output CM error against the source CM](cm_range.png)
 
@@ -87,12 +87,12 @@ generated table below is written by `doc/results_table.py` from that run.
 
 ![Input-referred noise density at the three corners](noise_density.png)
 
-The curves are from `make curves` on commit fba7ecd (the `curves` and
+The curves are from `make curves` on commit 2ae8ff4 (the `curves` and
 `cm_range` testbenches of `sweeps/curves.toml` at tt, slow and fast, on the
-extracted core), plotted by `sweeps/curves.py`. The density falls under 100 nV/rtHz from 25 kHz at tt,
-40 kHz at fast and 63 kHz at slow, and its floor is 53, 54 and 84 nV/rtHz
-there. Flicker noise of the gain inverters sets the density below about
-100 kHz.
+extracted core), plotted by `sweeps/curves.py`. The density falls under
+100 nV/rtHz from 13 kHz at tt, 17 kHz at fast and 21 kHz at slow, and its
+floor is 52, 53 and 71 nV/rtHz there. Flicker noise of the gain inverters
+sets the density below about 100 kHz.
 
 ## Supply power
 
