@@ -15,8 +15,9 @@ Clp outp 0 1p
 Clm outm 0 1p
 
 * test pins through 1 kOhm: 00 until 10 us, then 01, 10 and 11 for 60 us each
-Vt0 t0_drv 0 pwl(0 0 10u 0 10.1u {vdd} 70u {vdd} 70.1u 0 130u 0 130.1u {vdd})
-Vt1 t1_drv 0 pwl(0 0 70u 0 70.1u {vdd})
+* Note that the pins take 1 us edges, because 100 ns edges stopped the solver at fs, 0.88 V, 85 C.
+Vt0 t0_drv 0 pwl(0 0 10u 0 11u {vdd} 70u {vdd} 71u 0 130u 0 131u {vdd})
+Vt1 t1_drv 0 pwl(0 0 70u 0 71u {vdd})
 Rt0 t0_drv t0 1k
 Rt1 t1_drv t1 1k
 

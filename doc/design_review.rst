@@ -295,3 +295,14 @@ named. Figures from other runs name them.
      - ``hd3`` row (stretch, model); ``make attempt`` with
        ``sweeps/attempts/distortion_first.patch``.
 
+   * - AT-1
+     - Spending the stage-2 mismatch lever's 11 uW on stage 1 instead (124
+       stage-1 units, stage 2's CMFB at the ratios' fewest units) gains only
+       0.3 nV/rtHz at tt.
+     - minor
+     - Not adopted. Its outer CM loop reaches -4.37 dB at fast, 1.4 dB from
+       the -3 dB row, its stage-2 CMFB is the one whose spread passed 4% in
+       1 of 300 samples, and its cm testbench did not finish at fast within
+       30 minutes. The procedure buys the mismatch lever before stage 1.
+     - ``make attempt`` with ``sweeps/attempts/noise_first.patch``; the page
+       "Sizing trade at the power row".

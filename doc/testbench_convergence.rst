@@ -1,8 +1,8 @@
 Testbench convergence failures
 ==============================
 
-Two testbenches failed for numerical reasons while the circuit was sound.
-Both are mended in the testbench, without a change to any cell or limit.
+Three testbench failures had numerical causes while the circuit was sound.
+Each is mended in the testbench, without a change to any cell or limit.
 
 Test-bus transient at sf, 0.88 V, 0 C
 -------------------------------------
@@ -21,6 +21,26 @@ which a tester's static pins do not beat. With them, ``signoff sim
 sweeps/crossings.toml tbus --corner sf_high_cold`` on a copy of commit 185a6ec
 with the edges changed met the test_bus row with 0.26 mV of error, and the
 same at fast_wcs_passives with 0.24 mV.
+
+Test-bus transient at fs, 0.88 V, 85 C
+--------------------------------------
+
+In the crossing runs of commit d3cda0a, with the 120-unit stage 1, the tbus
+testbench stopped at fs_high_hot (fs, 0.88 V, 85 C) with "Timestep too small"
+on the stage-1 output o1m, 0.04 us after t0 began to rise for code 01. The
+stab testbench met every margin there (differential 69.7, stage-1 CM 63.1,
+stage-2 CM 72.4 degrees, outer CM loop -5.5 dB), and the other eleven
+crossings gave the row. The 100 ns edges switched the decoder and the
+vref gate, with the 10 pF pin behind it, faster than the solver followed on
+the larger core.
+
+The test pins now rise and fall in 1 us, still far faster than a tester
+changes a static pin, and the settling figures count from the start of the
+edge. With them, ``signoff sim sweeps/crossings.toml tbus --corner
+fs_high_hot,sf_high_cold,fast_wcs_passives`` met the test_bus row with at
+most 0.26 mV of error, and ``signoff sim signoff/baseband.toml tbus
+--corner tt,slow,fast`` with at most 1.75 mV, on commit d3cda0a with the
+edges changed. The crossing record was then made again with the new edges.
 
 False operating point of the stab testbench
 -------------------------------------------
