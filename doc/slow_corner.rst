@@ -86,3 +86,9 @@ outer CM loop           -11.7 dB    -3 max
 The margins are the worst test code. The smallest margin at any corner is
 55.4 degrees, on the differential loop at tt, and the channel draws 188 uW
 at tt.
+
+Later, the sizing procedure spent the rest of the power row on margin (page
+"Sizing trade at the power row"). Stage 2 grew to 36 units for the crossing
+ss with bcs passives, which had left 4.14 dB, and stage 1 to 120 units for
+the stretch noise. The README's results give the slow figures of those
+cells, 4.56 dB of gain and 77.0 nV/rtHz among them.

@@ -123,3 +123,20 @@ def test_stage1_sizes_run_from_the_ceiling_or_the_noise_aim_downward(monkeypatch
     assert noises[6] < noises[5]
     monkeypatch.setattr(procedure, "STRETCH_NOISE_AIM", (noises[5] + noises[6]) / 2)
     assert procedure.stage1_counts(first, second, [corner], AROUND) == [6, 5, 4]
+
+
+def test_a_netlist_off_the_budget_sizes_is_not_kept():
+    corner = synthetic_corner()
+    first, second = stage(STAGE1), stage(STAGE2)
+    notes = []
+    assert not procedure.keeps_netlist(first, second, [corner], [], AROUND, (AREA, INSTANCE), [17, 16],
+                                       second.units("i1"), notes)
+    assert "not the budget's (17 cells" in notes[-1]
+    assert not procedure.keeps_netlist(first, second, [corner], [], AROUND, (AREA, INSTANCE), [16],
+                                       second.units("i1") + 4, notes)
+    assert "stage-2 units) are not the budget's" in notes[-1]
+
+    # a netlist at the budget's sizes whose load lies outside the floor and ceiling is not kept either
+    assert not procedure.keeps_netlist(first, second, [corner], [], AROUND, (AREA, INSTANCE), [16],
+                                       second.units("i1"), notes)
+    assert "load lies outside" in notes[-1]
