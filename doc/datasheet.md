@@ -129,16 +129,16 @@ sample of 2.78%. Its signed value has a mean of -0.07% and a sigma of
 under mismatch" gives the cause of the tail that earlier designs showed and
 the sizing rule that holds it.
 
-The crossing record (`make crossings` on commit bdcad28, page "Crossing
+The crossing record (`make crossings` on commit 01b45b7, page "Crossing
 corners", core extracted) runs the ac, cm, stab, startup and tbus
 testbenches at twelve more combinations of process, supply, temperature and
 passives: ss cold at 0.88 V, ff hot at 0.72 V, sf and fs at both supplies and
 both temperature ends, ss with bcs passives and ff with wcs passives. All 120
 row results are met. The thinnest are the gain of ss with bcs passives,
-4.14 dB against the 4.0 dB floor, where the lower Rin and Rf leave stage 2
-less gain into the network, and the differential margin of ss cold at
-0.88 V, 51.8 degrees. The output CM error stays under 0.43% at every skewed
-corner, and the outer CM loop under -4.7 dB.
+4.30 dB against the 4.0 dB floor, where the lower Rin and Rf leave stage 2
+less gain into the network, the differential margin of ss cold at 0.88 V,
+63.9 degrees, and the outer CM loop of fs hot at 0.72 V, -5.2 dB. The output
+CM error stays under 0.35% at every crossing.
 
 ## Behavioural model
 

@@ -173,7 +173,7 @@ The simulated outer loop comes from the same double injection across the output 
 ## Limits of the model
 
 - The model reads the outer loop's peak 0.2 to 0.5 dB higher than the simulation at tt, slow and fast in code 10, the worst (this bench at each corner on the extracted core of commit 70e5468). The bound is therefore slightly conservative.
-- The model reads the output CM error at the skewed corners up to about half a point further from vref than the cm testbench, most at sf, 0.72 V and 0 C (this bench's prediction against the crossing record).
+- The model reads the output CM error at the sf and fs crossings 0.05 to 0.7 points further from vref than the cm testbench, most at sf, 0.72 V and 85 C (this bench at tt on the extracted core of commit 70e5468 against the crossing record of commit 01b45b7). The bound is conservative there.
 - The pair search is not exhaustive. A stage's candidates keep their own margin beside the other stage's smallest estimator, the outer-loop estimate passes over pairs more than 1 dB over the bound, and the search stops after 400 checked pairs at a load, so a smaller load or a higher-ranked pair can be given up although it would keep every rule.
 - The pair search ranks pairs by their ratios and knows nothing of mismatch or power, so a fresh search can return a pair that the mismatch aim then rejects (section "The present choice"). The search path is therefore second to the netlist's own design, and it is slow: several minutes a stage-1 size where few pairs keep every rule.
 - A capacitor between two model nets other than a stage's two outputs loads both nets to ground, which leaves out its Miller effect.
