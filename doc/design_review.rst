@@ -6,7 +6,7 @@ specification and the plan, and a second reading of the plan followed. Each
 finding below gives the failing case, its severity, what the design does
 about it and the test or run that covers it. The figures are from the
 whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
-clone of commit 2dfbe17, with the core extracted, at tt unless a corner is
+clone of commit 90fe93b, with the core extracted, at tt unless a corner is
 named. Figures from other runs name them.
 
 .. list-table::
@@ -22,14 +22,15 @@ named. Figures from other runs name them.
      - CM loop ratios at the largest kit ratio give a stage-1 CM loop gain of
        50 to 80 through three inverter-only nodes, which oscillates.
      - serious
-     - The CMFB gain stays small (stage 1: lambda 2.75, rho 1, beta 6;
-       stage 2: lambda 2.5, rho 1, beta 5.5). The 128 I6 gates on the
-       stage-1 feed node against one-unit I4 and I5 make feed the dominant
+     - The CMFB gain stays small (stage 1: lambda 1.67, rho 2, beta 3.5;
+       stage 2: lambda 2.5, rho 1, beta 5.5). The 240 I6 gates on the
+       stage-1 feed node against a two-unit I4 and one-unit I5 make feed the dominant
        CM pole, so no extra capacitance is needed. The sizing script models the three nodes, the
        test bus's off capacitance on cm and the outer CM loop, and picks the
-       largest ratios that keep 55 degrees and the outer loop 5 dB under
-       unity at tt, slow and fast; the cells follow its choice. Stage-1 CM
-       margin 58.9 degrees and stage-2 59.3 degrees at tt, worst test code.
+       ratios that keep 55 degrees and the outer loop 4 dB under
+       unity in every test code at tt, slow and fast; the cells follow its choice. Stage-1 CM
+       margin 64.4 degrees and stage-2 65.3 degrees at tt, worst test code;
+       62.2 degrees at fast for stage 1.
      - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows (stab testbench) at every
        corner; the sizing bench's predicted and simulated margins; the loop
        model's known-answer test in ``tests/test_sizing_*``; the func and
@@ -39,16 +40,19 @@ named. Figures from other runs name them.
        made the noise size cost several times the power row.
      - serious
      - The unit figures are measured at every corner by the sizing bench
-       before the budget: 0.50 uA and 111 nV/rtHz at tt. Stage 1 uses 64
-       units per gain and CMFB inverter for noise, and the channel draws
-       188 uW at tt. Power is counted by position, once.
+       before the budget: 0.50 uA and 111 nV/rtHz at tt. Stage 1 uses 120
+       units per gain and CMFB inverter, 64 for the noise row and the rest
+       for the stretch row, and the channel draws 293 uW at tt. Power is
+       counted by position, once.
      - ``noise`` and ``power`` rows; the sizing bench's unit figures.
    * - DR-3
      - One large kit cell per position draws one length and width mismatch
        that does not shrink with area, 9.2 mV of offset sigma against 8 mV.
      - serious
-     - I1, I1', I6 and I6' of stage 1 are each 16 separate sg13g2_inv_4
-       instances. 2.52 mV input-referred sigma over 50 samples at tt.
+     - I1, I1', I6 and I6' of stage 1 are each 30 separate sg13g2_inv_4
+       instances. 1.73 mV input-referred sigma over 50 samples at tt on the
+       extracted core; 2.03 mV over 300 samples on the schematic
+       (``make mismatch`` on commit 401f1d0).
      - ``offset`` row (50 fixed-seed samples); the sizing bench's offset
        prediction with its per-instance term.
    * - DR-4
@@ -72,7 +76,7 @@ named. Figures from other runs name them.
        leaves about 19 fF of off capacitance on cm1 and cm2, which the
        sizing model carries; stage 1's I3 has four units for it. The pin load made the stage-1
        CM loop oscillate in code 10 at fast, so a 10 kOhm series resistor
-       isolates the pin. The error is 1.84 mV at slow.
+       isolates the pin. The error is 1.75 mV at slow.
      - ``test_bus`` row; the stab testbench, which measures every loop in
        every test code.
    * - DR-7
@@ -82,7 +86,7 @@ named. Figures from other runs name them.
      - The SDC sets a virtual clock with input and output delays on every
        port, and the timing script stops when an endpoint is unconstrained
        or no output is timed. Worst setup slack 11.4 ns and hold slack
-       8.2 ns over the slow and fast corners.
+       8.2 ns over the slow and fast corners (the decoder is unchanged).
      - ``flow_setup``, ``flow_hold`` and ``flow_routing`` rows (flow bench);
        the report readers' tests in ``tests/test_logic.py``.
    * - DR-8
@@ -125,7 +129,7 @@ named. Figures from other runs name them.
      - The stab testbench opens the outer loop for the local loops with an
        AC-only clamp of the OTA input CM, which keeps the network's
        loading, and measures the outer loop with both local loops closed,
-       in every test code. Its peak is -6.4 dB at tt and -5.4 dB at fast
+       in every test code. Its peak is -6.0 dB at tt and -5.6 dB at fast
        in code 10, the worst code. The sizing procedure models the
        selected gate and holds the peak at -4 dB in every test code. A
        stage 2 of 24 units without the output load took it to +2.4 dB in a
@@ -149,12 +153,15 @@ named. Figures from other runs name them.
        differential crossover over the stage-1 pole at tt.
      - serious
      - A cap_cmim from each output to vss makes the output the dominant
-       pole. The sizing procedure chooses the stage-2 count (32 units, the
-       fewest for 4.4 dB at slow) and then the load (60 x 60 um, the
-       smallest for 55 degrees of differential margin). Slow gain 4.43 dB,
-       bandwidth 0.720 MHz, noise 93.3 nV/rtHz, DM margin 84.5 degrees. The
-       note "Slow corner: a wrong conclusion about the gain" gives the
-       history.
+       pole. The sizing procedure chooses the stage-2 count (36 units, the
+       fewest whole inv_4 for 4.4 dB at slow and 4.2 dB at every crossing)
+       and then the load (66 x 66 um; 42 um is the smallest side for 55
+       degrees of differential margin, 62 um the smallest at which this
+       design keeps the outer CM loop at -4 dB, and 75 um the largest MIM
+       that keeps the bandwidth). Slow
+       gain 4.57 dB, bandwidth 0.704 MHz, noise 77.0 nV/rtHz, DM margin
+       85.7 degrees. The note "Slow corner: a wrong conclusion about the
+       gain" gives the history.
      - ``gain``, ``bandwidth``, ``noise``, ``function`` and ``pm_*`` rows at
        slow; the sizing bench's ``sizing_choice``, ``sizing_gain`` and
        ``sizing_dm_margin`` rows at slow.
@@ -164,8 +171,8 @@ named. Figures from other runs name them.
        run.
      - serious
      - The load capacitors go from each output to vss, so they slow the
-       common mode as much. Outer CM loop -6.4 dB at tt, -11.7 dB at slow
-       and -5.4 dB at fast, worst code.
+       common mode as much. Outer CM loop -6.0 dB at tt, -11.3 dB at slow
+       and -5.6 dB at fast, worst code.
      - the project's ``cm_outer_loop`` row in every test code at every
        corner; ``sizing_outer_loop``.
    * - TR-3
@@ -175,8 +182,9 @@ named. Figures from other runs name them.
      - serious
      - The sizing procedure holds each stage's own CM and the output CM at
        the eight sf and fs crossings as well as at tt, slow and fast, and
-       chooses I7 for it (beta 6 in stage 1 and 5.5 in stage 2). The output
-       CM error is at most 0.43% at every sf and fs crossing.
+       chooses I7 for it (beta 3.5 in stage 1 and 5.5 in stage 2). The output
+       CM error is at most 0.34% at every crossing (``make crossings`` on
+       commit 01b45b7).
      - the crossing record (page "Crossing corners"), which runs the cm,
        tbus and startup testbenches at every sf and fs crossing.
    * - RV-1
@@ -188,7 +196,7 @@ named. Figures from other runs name them.
      - The model carries stage 2 as a transconductance with its own output
        conductance, both from block runs of bb_ota, and applies Rin, Rf,
        Cf, the output capacitance and the load once, on each side. Its gain
-       at 10 kHz is within 0.0005 dB of the extracted transistors at slow
+       at 10 kHz is within 0.0006 dB of the extracted transistors at slow
        and within 0.0002 dB at tt and fast.
      - ``model_gain`` row at every corner; the known-answer test of a stage
        with an output conductance much smaller than 1/Rf in
@@ -226,8 +234,8 @@ named. Figures from other runs name them.
      - The sizing model carries the selected gate, its 10 kOhm series
        resistor and the pin load in each test code, and the procedure holds
        the outer loop at -4 dB in every code at tt, slow and fast. The
-       isolation resistor stays at 10 kOhm. Worst code is code 10: -6.4 dB
-       at tt, -5.4 dB at fast.
+       isolation resistor stays at 10 kOhm. Worst code is code 10: -6.0 dB
+       at tt, -5.6 dB at fast.
      - ``cm_outer_loop`` row in all four codes at every corner;
        ``sizing_outer_loop``.
    * - TR-4

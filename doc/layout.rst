@@ -212,66 +212,56 @@ of one stage-1 I1 finger, and the same run reports it caught by LVS.
 Extracted against schematic
 ---------------------------
 
-This comparison was made on the landed cells, with the 64-unit stage 1 and
-the 60 um load, and has not been repeated on the cells of this revision. The
-sizing bench's rows compare the extracted core of this revision with the
-model at every corner, and the README's results give its figures.
-
 ``signoff/baseband.toml`` gives bb_ota its layout, so every testbench of the
 channel simulates the extracted core. The table compares the extracted core
 with the schematic (which carries no estimated wire loads inside the core)
 at each corner. The extracted figures are from the whole ``signoff run
-signoff/baseband.toml`` of revision fba7ecd, which passed every binding row,
-and the power at slow and fast from ``signoff sim signoff/baseband.toml power
---corner tt,slow,fast -j 2`` on the same cells. The schematic figures are
-from ``signoff sim signoff/baseband.toml ac noise cm stab startup tbus func
-power --corner C -j 2 --schematic`` at each corner. Where a testbench prints
-a figure for each test code, the worst one is given.
+signoff/baseband.toml`` that ``.ci/run`` made on a clean clone of commit
+90fe93b (the README's results), and the power at slow and fast from
+``make curves`` on commit 2ae8ff4, which has the same cells. The schematic
+figures are from ``signoff sim signoff/baseband.toml ac noise cm stab startup
+tbus func power --corner tt,slow,fast -j 6 --schematic`` on commit 90fe93b.
+Where a testbench prints a figure for each test code, the worst one is
+given.
 
 ======================  =====================  =====================  =====================
 Figure                  tt (extr. / sch.)      slow (extr. / sch.)    fast (extr. / sch.)
 ======================  =====================  =====================  =====================
-gain (dB)               5.571 / 5.571          4.429 / 4.429          5.450 / 5.450
-bandwidth (MHz)         1.010 / 1.011          0.720 / 0.686          1.252 / 1.253
-noise (nV/rtHz)         66.38 / 66.38          93.34 / 93.35          71.36 / 71.36
-CM error (%)            0.022 / 0.022          0.005 / 0.005          0.053 / 0.053
-test bus (mV)           0.233 / 0.233          1.836 / 1.836          0.193 / 0.193
-power (uW)              188.0 / 188.0          5.788 / 5.788          2587 / 2587
-function gain (dB)      5.529 / 5.529          4.653 / 4.645          5.420 / 5.420
-DM margin (deg)         55.36 / 58.63          84.46 / 87.98          59.68 / 62.30 (a)
-stage-1 CM margin       58.90 / 59.47          59.20 / 59.38          60.39 / 60.80 (a)
+gain (dB)               5.576 / 5.576          4.565 / 4.565          5.452 / 5.452
+bandwidth (MHz)         1.007 / 1.008          0.704 / 0.671          1.244 / 1.246
+noise (nV/rtHz)         59.55 / 59.55          76.95 / 76.95          63.45 / 63.45
+CM error (%)            0.103 / 0.103          0.039 / 0.039          0.197 / 0.196
+test bus (mV)           0.233 / 0.233          1.749 / 1.749          0.193 / 0.193
+power (uW)              293.0 / 293.0          7.401 / 7.401          4066 / 4066
+function gain (dB)      5.533 / 5.533          4.741 / 4.733          5.421 / 5.421
+DM margin (deg)         67.42 / 70.54          85.70 / 90.24          71.22 / 73.73
+stage-1 CM margin       64.36 / 64.69          67.12 / 67.28          62.18 / 62.07
 (deg)
-stage-2 CM margin       59.35 / 60.73          71.42 / 73.31          66.78 / no value
+stage-2 CM margin       65.33 / 66.69          75.52 / 78.33          75.43 / 76.89
 (deg)
-outer CM loop (dB)      -6.39 / -6.82          -11.75 / -12.14        -5.40 / -5.05 (a)
-start-up (us)           0 / 0                  0.026 / 0.055          0 / 0
+outer CM loop (dB)      -5.97 / -6.24          -11.26 / -11.47        -5.64 / -5.52
+start-up (us)           0 / 0                  0.094 / 0.096          0 / 0
 ======================  =====================  =====================  =====================
 
-(a) printed by the stab testbench but not judged by signoff, because the run
-gave no value for the stage-2 CM loop in code 00.
-
 Every row is met on the extracted core at all three corners (the power row
-is judged at tt only), apart from the 60 nV/rtHz stretch goal on noise,
-which the schematic misses as well. The extraction costs the differential
-loop 3.3 degrees of margin at tt, 3.5 at slow and 2.6 at fast. By the split
-in section "Wiring of the stage-1 outputs", most of that is the kit cells'
-own wiring. The CM margins move by less than 2 degrees and the outer CM loop
-by less than 0.5 dB.
+is judged at tt only), and so are both stretch rows (noise at tt, HD3 at
+slow on the model). The extraction costs the differential loop 3.1 degrees
+of margin at tt, 4.5 at slow and 2.5 at fast. By the split in section
+"Wiring of the stage-1 outputs", most of that is the kit cells' own wiring.
+The CM margins move by less than 3 degrees and the outer CM loop by less
+than 0.3 dB. The extracted core's wiring raises the slow bandwidth from
+0.671 to 0.704 MHz; both are inside the 0.6 to 1.6 MHz row.
 
-In code 00 at fast, the schematic's stage-2 CM loop reads -11.9 dB at 1 kHz,
-against about 25 dB in the other codes, so it never crosses 0 dB. That
-sweep starts from a false operating point. With the testbench's input CM
-clamp enabled, an operating point of the same netlist settles with the OTA
-inputs at 11 mV, where the clamp's hold node stands 11 uV from the input CM
-across its 1 GOhm resistor, a current under the solver's tolerance. The DM
-and outer-loop sweeps run with the clamp off and are not affected.
-The stage-1 CM figure of code 00 (90.85 degrees) comes from the same false
-point, but it is not the worst code. The extracted core reached the right
-operating point in every sweep of ``signoff sim signoff/baseband.toml stab
---corner tt,slow,fast -j 2``, which repeats the extracted stab figures above,
-and its code 00 agrees with the other codes.
+Every stab sweep of the schematic run gave a value in every code at every
+corner. An earlier revision's schematic (the cells of commit fba7ecd) gave
+no stage-2 CM value in code 00 at fast, because that sweep started from a
+false operating point: with the testbench's input CM clamp enabled, an
+operating point of the same netlist settled with the OTA inputs at 11 mV,
+where the clamp's hold node stood 11 uV from the input CM across its
+1 GOhm resistor, a current under the solver's tolerance. The DM and
+outer-loop sweeps run with the clamp off and are not affected.
 
-The offset row gave a sigma of 2.52 mV over 50 mismatch samples in the same
+The offset row gave a sigma of 1.73 mV over 50 mismatch samples in the same
 ``signoff run signoff/baseband.toml``, on the extracted core, as signoff
 simulates every row once bb_ota has its layout. Note that the extraction
 lists each finger of a kit cell as a transistor of its own, so the mismatch

@@ -92,20 +92,20 @@ rescaled until the output is within 0.5% of 400 mVppd.
 Results
 -------
 
-Each row comes from ``signoff sim signoff/baseband.toml model --corner X``
-on commit bfc0328, with bb_ota extracted by Magic (capacitance only) and
-bb_vref, bb_testbus and bb_testdec as schematics. The transistor HD3 column is
-the func testbench's transient of the whole channel, from the whole ``signoff
-run signoff/baseband.toml`` of commit 6cf4ec3, which has the same cells, at
-its own level.
+Each row comes from the model testbench, and the transistor HD3 column from
+the func testbench's transient of the whole channel at its own level, in the
+whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
+clone of commit 90fe93b (the README's results), with bb_ota extracted by
+Magic (capacitance only) and bb_vref, bb_testbus and bb_testdec as
+schematics.
 
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 Corner  Transistors  Model gain  gain_err_db  Transistor  Model      Model HD3    Transistor HD3 (func)
         gain (dB)    (dB)                     BW (MHz)    BW (MHz)   (dBc)
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
-tt      5.5712       5.5713      0.00008      1.0101      1.0088     -91.49       -87.52 at 402 mVppd
-slow    4.4287       4.4292      0.00051      0.7202      0.7360     -39.54       -40.80 at 364 mVppd
-fast    5.4504       5.4506      0.00014      1.2521      1.2503     -78.30       -78.21 at 397 mVppd
+tt      5.5757       5.5758      0.0001       1.0073      1.0061     -91.02       -88.00 at 402 mVppd
+slow    4.5650       4.5655      0.00056      0.7039      0.7315     -40.43       -41.73 at 367 mVppd
+fast    5.4519       5.4521      0.00022      1.2444      1.2426     -78.35       -78.22 at 397 mVppd
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 
 The model_gain row (at most 0.3 dB) is met at every corner with a wide margin.
@@ -113,19 +113,22 @@ The gain at 10 kHz depends on the DC parameters only, and the block runs give
 these within 0.2% (``check_a0``, the model's open-loop gain, against
 ``check_a0_dc`` from the DC sweep).
 
-The hd3 stretch row (at most -40 dBc) is missed at slow. The func transient
-on transistors gives -40.8 dBc there at 364 mVppd, and an HD3 that grows with
-the square of the level would be about -39 dBc at 400 mVppd, so the
-transistors agree with the model within about 1 dB. At slow one inverter unit draws 8.5 nA, so
-each stage-2 gain inverter has about 0.27 uA of bias and must deliver about
-1 uA peak into Rf, Cf and the load at 400 mVppd. Its transconductance then
+The hd3 stretch row (at most -40 dBc) is met at slow by 0.43 dB on the model.
+With the func testbench's level set again for 400 mVppd the transistors give
+-41.2 dBc at slow (``make attempt`` on the adopted cells, page "Sizing trade
+at the power row"), so the transistors are about 0.8 dB better than the
+model there. At slow one inverter unit draws 8.5 nA, so
+each 36-unit stage-2 gain inverter has about 0.31 uA of bias and must deliver
+about 1.4 uA peak into Rf, Cf and the load at 400 mVppd. Its transconductance then
 rises with the swing as in weak inversion (``k3_gm`` of 48 /V2 at slow against
-12 at tt and 1.3 at fast), and a loop gain of about 5 cannot
-correct it. A model that carried the cubic on the output conductance alone
-gave -90.6 dBc at slow, 50 dB better than the transistors, which is why the
-transconductance cubic is carried separately.
+12 at tt and 1.3 at fast), and the loop gain at 100 kHz corrects it only in
+part. Before the power row was spent, with 32 units and the 64-unit stage 1,
+the model gave -39.5 dBc and the transistors -40.8 dBc at 364 mVppd (the
+sign-off run of commit 6cf4ec3). A model that carried the cubic on the output
+conductance alone gave -90.6 dBc at slow, 50 dB better than the transistors,
+which is why the transconductance cubic is carried separately.
 
-At tt the model's HD3 is about 4 dB better than the transistors'. The model
+At tt the model's HD3 is about 3 dB better than the transistors'. The model
 splits the nonlinearity of stage 2 into a function of v1 and a function of the
 output voltage, while the inverters also have cross terms between the two.
 This matters only far under the row.

@@ -11,8 +11,9 @@ stays in mission mode with the gates off.
 The estimator nodes are not the stage outputs. Each is the output of the
 stage's estimator inverters I2, I2' and I3, which sits where the stage's CMFB
 balances it against the reference inverter I7. It lies
-where the estimator inverters trip, from 0.37 to 0.74 of the supply over
-the corners, and the two stages' nodes stay within 14 mV of each other. A stage whose CMFB works
+where the estimator inverters trip, from 0.38 to 0.73 of the supply over
+the corners, and the two stages' nodes stay within 37 mV of each other
+(within 17 mV at tt, slow and fast). A stage whose CMFB works
 holds its node near the level in the table, and a stage whose outputs have
 latched to a rail drives its node far from it.
 
@@ -42,31 +43,31 @@ Readings
 The pin reads the node within 5 mV into 100 MOhm and 10 pF after settling,
 in every code and at every corner, which the ``test_bus`` row holds. The
 readings and waiting times below are from the tbus testbench in the whole
-``signoff run signoff/baseband.toml`` of commit 2dfbe17 that the README's
+``signoff run signoff/baseband.toml`` of commit 90fe93b that the README's
 results name, with the core extracted. The testbench holds each code for 60 us and reads the pin at its
-end. The settling time is from the code change, whose edge takes 0.1 us,
-until the pin stays within 5 mV of that final reading.
+end. The settling time is from the start of the code change, whose edge
+takes 1 us, until the pin stays within 5 mV of that final reading.
 
 ==================  ========  ========  ========
 Figure              tt        slow      fast
 ==================  ========  ========  ========
 supply (V)          0.80      0.72      0.88
-vref node (mV)      400.0     360.0     440.0
-cm1 node (mV)       448.0     394.8     509.6
-cm2 node (mV)       443.6     391.9     502.2
+vref node (mV)      399.8     359.8     439.8
+cm1 node (mV)       433.6     385.2     487.9
+cm2 node (mV)       444.7     392.5     504.3
 pin error, vref     0.23      1.34      0.19
-pin error, cm1      0.12      1.76      0.10
-pin error, cm2      0.11      1.84      0.08
-settling 00 to 01   2.25 us   7.73 us   1.80 us
-settling 01 to 10   0.54 us   6.67 us   0.29 us
-settling 10 to 11   0         0         0.10 us
-pin in code 00      45.5 mV   1.9 mV    156.7 mV
+pin error, cm1      0.10      1.31      0.08
+pin error, cm2      0.11      1.75      0.09
+settling 00 to 01   2.66 us   8.23 us   2.26 us
+settling 01 to 10   0.85 us   5.14 us   0.74 us
+settling 10 to 11   0.70 us   2.36 us   0.62 us
+pin in code 00      45.3 mV   1.9 mV    156.3 mV
 ==================  ========  ========  ========
 
 The pin errors are in mV. In mission mode every gate is off and the pin is
 held only by the 100 MOhm load against the gates' leakage, so its level in
 code 00 means nothing. The largest step in the testbench is from that level
-to vref, which takes 7.7 us at slow. Wait at least 20 us after every code
+to vref, which takes 8.2 us at slow. Wait at least 20 us after every code
 change, which leaves more than twice that.
 
 Windows
@@ -77,23 +78,27 @@ every test supply.
 
 The windows hold every reading of the tbus testbench at tt, slow and fast
 (the whole sign-off run named above) and at the twelve crossing corners
-(``make crossings`` on commit bdcad28, page "Crossing corners"), widened by
-the 5 mV that the pin may differ from its node.
+(``make crossings`` on commit 01b45b7, which has the cells of the sign-off
+run, page "Crossing corners"), widened by the 5 mV that the pin may differ
+from its node, at 0.72 V, and by 10 mV for the difference of two readings.
 
 =================  =====================  ===========================
 Reading            Window                 Spread of the nodes
 =================  =====================  ===========================
 vref / vdd         0.493 to 0.507         0.4998 at every corner
-cm1 / vdd          0.363 to 0.747         0.370 (fs) to 0.739 (sf)
-cm2 / vdd          0.369 to 0.734         0.377 (fs) to 0.727 (sf)
-cm1 - cm2          -18 to +24 mV          -7.7 to +13.6 mV
+cm1 / vdd          0.388 to 0.698         0.395 (fs) to 0.691 (sf)
+cm2 / vdd          0.368 to 0.737         0.376 (fs) to 0.730 (sf)
+cm1 - cm2          -47 to +36 mV          -36.4 (sf) to +25.2 mV (fs)
 =================  =====================  ===========================
 
 The estimator nodes sit at the trip point of their inverters, which moves
-far with the skew between NMOS and PMOS, so their own windows are wide. The
-two stages skew together, and the difference between cm1 and cm2 stays
-within a few millivolts at every corner, so it is the sharper test of the
-two CMFB loops.
+far with the skew between NMOS and PMOS, so their own windows are wide,
+about 0.3 of the supply. The two stages skew together, and the difference
+between cm1 and cm2 stays within 37 mV at every corner, under a tenth of the
+nodes' own spread, so it is the sharper test of the two CMFB loops. It is
+widest at sf and fs; the two estimators have different ratios (lambda 1.67
+in stage 1, 2.5 in stage 2), and their trip points part most with the skew
+between NMOS and PMOS.
 
 What a reading outside its window means
 ---------------------------------------

@@ -13,7 +13,7 @@ from pathlib import Path
 from sizing import SizingError
 from sizing.netlist import POSITIONS, channel_lines, read_load, read_ota
 from sweeps.breaks import ROWS, apply_patch, copy_tree, per_code
-from sweeps.records import RecordError, number, parse_rows
+from sweeps.records import RecordError, number, parse_rows, read_log
 from sweeps.run import git, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,11 +42,7 @@ ROW = re.compile(r"^row (pm_\w+|cm_outer_loop), .*$", re.M)
 
 def figure(log, name):
     """The one value that a log prints as 'name = number'."""
-    log = Path(log)
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as error:
-        raise RecordError(f"cannot read {log}: {error.strerror}") from None
+    text = read_log(log)
     lines = [line.strip() for line in text.splitlines() if re.match(rf"\s*{re.escape(name)}\s*=", line)]
     if not lines:
         raise RecordError(f"{log} prints no {name}")
@@ -70,8 +66,7 @@ def only_run(out, bench):
 def check_run(name, code, log):
     """The rows that a signoff sim run printed. A row that was not measured means a failed simulation, and exit 1
     must come from a missed row."""
-    text = Path(log).read_text(errors="replace")
-    rows = parse_rows(text, log)
+    rows = parse_rows(read_log(log), log)
     failed = [row for row in rows.values() if not row.measured]
     if failed:
         faults = "; ".join(f"{row.name}: {row.fault}" for row in failed)

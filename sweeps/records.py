@@ -112,22 +112,23 @@ def plain_fault(text):
     return re.sub(r"; see \S+$", "", text).strip()
 
 
-def read_rows(path):
+def read_log(path):
+    """The text of a run's log or record, or a RecordError that names the file."""
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text(errors="replace")
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
-    return parse_rows(text, path)
+
+
+def read_rows(path):
+    return parse_rows(read_log(path), Path(path))
 
 
 def printed(path, name):
     """The values that a run printed as 'name = number' (echo lines), in order."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    text = read_log(path)
     found = []
     for line in text.splitlines():
         match = re.fullmatch(rf"\s*{re.escape(name)}\s*=\s*(\S+)\s*", line)

@@ -36,8 +36,8 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone of commit 2dfbe17, with an empty HOME,
-in 10 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
+`.ci/run` made on a clean clone of commit 90fe93b, with an empty HOME,
+in 16 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
 amplifier core bb_ota is its extracted layout (Magic, capacitance only), and
 bb_vref, bb_testbus and bb_testdec are their schematics, as the View column
 says. signoff words each verdict "on the schematic" because those three
@@ -49,22 +49,22 @@ extracted transistors at the same corner. Rows that miss stand in
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain | 4 min, 6.5 max | dB | 5.571 | 4.429 | 5.45 | extracted core | met on the schematic |
-| bandwidth | 0.6 min, 1.6 max | MHz | 1.01 | 0.7202 | 1.252 | extracted core | met on the schematic |
-| noise | 100 max | nV/rtHz | 66.38 | 93.34 | 71.36 | extracted core | met on the schematic |
-| cm_error | 4 max | % | 0.02208 | 0.004917 | 0.053 | extracted core | met on the schematic |
-| offset | 8 max | mV | 2.524 |  |  | extracted core | met on the schematic |
-| test_bus | 5 max | mV | 0.1094 to 0.2331 | 1.338 to 1.836 | 0.083 to 0.1932 | extracted core | met on the schematic |
-| power | 300 max | uW | 188 |  |  | extracted core | met on the schematic |
-| noise_stretch (stretch) | 60 max | nV/rtHz | 66.38 |  |  | extracted core | missed on the schematic (stretch) |
-| hd3 (stretch) | -40 max | dBc | -91.49 | -39.54 | -78.3 | model | missed on the schematic (stretch) |
-| model_gain | 0.3 max | dB | 8e-05 | 0.00051 | 0.00014 | model and extracted core | met on the schematic |
-| function_tt | 4 min, 6.5 max | dB | 5.529 |  |  | extracted core | met on the schematic |
-| function | 4 min, 6.5 max | dB | 5.529 | 4.653 | 5.42 | extracted core | met on the schematic |
-| pm_differential | 45 min | deg | 55.36 to 55.37 | 84.46 to 84.54 | 59.68 | extracted core | met on the schematic |
-| pm_cm_stage1 | 45 min | deg | 58.9 to 65.11 | 59.2 to 73.56 | 60.39 to 63.01 | extracted core | met on the schematic |
-| pm_cm_stage2 | 45 min | deg | 59.35 to 70.74 | 71.42 to 102.1 | 66.78 to 81.03 | extracted core | met on the schematic |
-| startup | 50 max | us | 0 | 0.02587 | 0 | extracted core | met on the schematic |
+| gain | 4 min, 6.5 max | dB | 5.576 | 4.565 | 5.452 | extracted core | met on the schematic |
+| bandwidth | 0.6 min, 1.6 max | MHz | 1.007 | 0.7039 | 1.244 | extracted core | met on the schematic |
+| noise | 100 max | nV/rtHz | 59.55 | 76.95 | 63.45 | extracted core | met on the schematic |
+| cm_error | 4 max | % | 0.1026 | 0.03942 | 0.1965 | extracted core | met on the schematic |
+| offset | 8 max | mV | 1.726 |  |  | extracted core | met on the schematic |
+| test_bus | 5 max | mV | 0.097 to 0.233 | 1.309 to 1.749 | 0.0801 to 0.193 | extracted core | met on the schematic |
+| power | 300 max | uW | 293 |  |  | extracted core | met on the schematic |
+| noise_stretch (stretch) | 60 max | nV/rtHz | 59.55 |  |  | extracted core | met on the schematic (stretch) |
+| hd3 (stretch) | -40 max | dBc | -91.02 | -40.43 | -78.35 | model | met on the schematic (stretch) |
+| model_gain | 0.3 max | dB | 0.0001 | 0.00056 | 0.00022 | model and extracted core | met on the schematic |
+| function_tt | 4 min, 6.5 max | dB | 5.533 |  |  | extracted core | met on the schematic |
+| function | 4 min, 6.5 max | dB | 5.533 | 4.741 | 5.421 | extracted core | met on the schematic |
+| pm_differential | 45 min | deg | 67.42 | 85.7 to 85.78 | 71.22 | extracted core | met on the schematic |
+| pm_cm_stage1 | 45 min | deg | 64.36 to 70.4 | 67.12 to 83.95 | 62.18 to 67.23 | extracted core | met on the schematic |
+| pm_cm_stage2 | 45 min | deg | 65.33 to 73.57 | 75.52 to 91.32 | 75.43 to 88.54 | extracted core | met on the schematic |
+| startup | 50 max | us | 0 | 0.09391 | 0 | extracted core | met on the schematic |
 | logic_bench | 0 max |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | 0 max |  | 0 |  |  | RTL in Icarus | met |
 | flow_routing | 0 max |  | 0 |  |  | routed decoder | met |
@@ -79,21 +79,21 @@ the sizing model with the netlist (simulated minus predicted).
 <!-- own rows table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|---|
-| cm_outer_loop | -3 max | dB | -9.221 to -6.395 | -14.03 to -11.75 | -6.839 to -5.398 | extracted core | met on the schematic |
-| cm_ripple | 1 max | mV | 0 | 0 | 0 | extracted core | met on the schematic |
+| cm_outer_loop | -3 max | dB | -7.954 to -5.968 | -13.04 to -11.26 | -7.011 to -5.643 | extracted core | met on the schematic |
+| cm_ripple | 1 max | mV | 0.0001 | 0 | 0 | extracted core | met on the schematic |
 | rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | extracted core | met on the schematic |
 | sizing_choice | 0 max |  | 0 | 0 | 0 | extracted core | met on the schematic |
-| sizing_outer_loop | -1 min, 1 max | dB | -0.1505 | -0.1077 | -0.09627 | extracted core | met on the schematic |
-| sizing_gain | -0.3 min, 0.3 max | dB | -0.0002977 | 0.001499 | -0.0007069 | extracted core | met on the schematic |
-| sizing_open_loop | -0.5 min, 0.5 max | dB | -0.007978 | 0.008256 | -0.01304 | extracted core | met on the schematic |
-| sizing_stage1_gain | -0.5 min, 0.5 max | dB | -0.004068 | -0.00207 | -0.002742 | extracted core | met on the schematic |
-| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.00391 | 0.01033 | -0.0103 | extracted core | met on the schematic |
-| sizing_cm_error | -0.1 min, 0.1 max | % | 0.01382 | 0.02072 | 0.008899 | extracted core | met on the schematic |
-| sizing_cm1_margin | -3 min, 3 max | deg | 0.1265 | 0.1804 | -0.0167 | extracted core | met on the schematic |
-| sizing_cm2_margin | -3 min, 3 max | deg | -0.1155 | 0.03381 | -0.8321 | extracted core | met on the schematic |
-| sizing_dm_margin | -3 min, 3 max | deg | 0.08029 | -0.1214 | 0.0727 | extracted core | met on the schematic |
-| sizing_noise | -5 min, 5 max | % | 1.374 | 1.73 | 0.5632 | extracted core | met on the schematic |
-| sizing_power | -5 min, 5 max | % | 2.836 | 1.661 | 1.258 | extracted core | met on the schematic |
+| sizing_outer_loop | -1 min, 1 max | dB | -0.09965 | -0.03873 | -0.06768 | extracted core | met on the schematic |
+| sizing_gain | -0.3 min, 0.3 max | dB | 6.493e-06 | -0.0008946 | -6.747e-05 | extracted core | met on the schematic |
+| sizing_open_loop | -0.5 min, 0.5 max | dB | 0.0004195 | -0.00442 | -0.0006351 | extracted core | met on the schematic |
+| sizing_stage1_gain | -0.5 min, 0.5 max | dB | 0.00103 | 0.002264 | -0.001403 | extracted core | met on the schematic |
+| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.0006105 | -0.006684 | 0.0007681 | extracted core | met on the schematic |
+| sizing_cm_error | -0.1 min, 0.1 max | % | 0.02457 | 0.03401 | 0.01729 | extracted core | met on the schematic |
+| sizing_cm1_margin | -3 min, 3 max | deg | -0.1157 | -0.119 | -0.2303 | extracted core | met on the schematic |
+| sizing_cm2_margin | -3 min, 3 max | deg | -0.1198 | 0.04147 | -0.9297 | extracted core | met on the schematic |
+| sizing_dm_margin | -3 min, 3 max | deg | 0.06652 | -0.07086 | 0.01805 | extracted core | met on the schematic |
+| sizing_noise | -5 min, 5 max | % | 0.9223 | 1.36 | 0.3943 | extracted core | met on the schematic |
+| sizing_power | -5 min, 5 max | % | 2.534 | 1.83 | 1.114 | extracted core | met on the schematic |
 <!-- end of own rows table -->
 
 ### Kit inverter unit

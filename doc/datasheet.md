@@ -59,28 +59,28 @@ tt, slow (ss, 0.72 V, 0 C, wcs passives) and fast (ff, 0.88 V, 85 C, bcs
 passives) corners and, where a figure is given for each test code, over the
 four codes. Every figure comes from the whole `signoff run
 signoff/baseband.toml` that `.ci/run` made on a clean clone of commit
-2dfbe17, which the README's results table names. The amplifier core is the extracted
+90fe93b, which the README's results table names. The amplifier core is the extracted
 layout in every testbench, and the other blocks are their schematics. The
 generated table below is written by `doc/results_table.py` from that run.
 
 <!-- characteristics table: written by doc/results_table.py -->
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| closed-loop gain at 10 kHz | 4.429 | 5.571 | 5.571 | dB | 4 min, 6.5 max | extracted core |
-| -3 dB bandwidth | 0.7202 | 1.01 | 1.252 | MHz | 0.6 min, 1.6 max | extracted core |
-| input noise density at 100 kHz | 66.38 | 66.38 | 93.34 | nV/rtHz | 100 max | extracted core |
-| output CM error from Vref | 0.004917 | 0.02208 | 0.053 | % | 4 max | extracted core |
-| input offset sigma, 50 samples at tt |  | 2.524 |  | mV | 8 max | extracted core |
-| test pin error, each code | 0.083 | 0.2331 | 1.836 | mV | 5 max | extracted core |
-| supply power at 0.8 V, 27 C |  | 188 |  | uW | 300 max | extracted core |
-| gain of a 100 kHz tone at 400 mVppd | 4.653 | 5.529 | 5.529 | dB | 4 min, 6.5 max | extracted core |
-| differential phase margin, each code | 55.36 | 55.36 | 84.54 | deg | 45 min | extracted core |
-| stage-1 CM phase margin, each code | 58.9 | 58.9 | 73.56 | deg | 45 min | extracted core |
-| stage-2 CM phase margin, each code | 59.35 | 59.35 | 102.1 | deg | 45 min | extracted core |
-| outer CM loop peak, each code | -14.03 | -6.395 | -5.398 | dB | -3 max | extracted core |
-| settling after the supply ramp | 0 | 0 | 0.02587 | us | 50 max | extracted core |
-| model gain minus transistor gain | 8e-05 | 8e-05 | 0.00051 | dB | 0.3 max | model and extracted core |
-| HD3 at 400 mVppd and 100 kHz | -91.49 | -91.49 | -39.54 | dBc | -40 max | model |
+| closed-loop gain at 10 kHz | 4.565 | 5.576 | 5.576 | dB | 4 min, 6.5 max | extracted core |
+| -3 dB bandwidth | 0.7039 | 1.007 | 1.244 | MHz | 0.6 min, 1.6 max | extracted core |
+| input noise density at 100 kHz | 59.55 | 59.55 | 76.95 | nV/rtHz | 100 max | extracted core |
+| output CM error from Vref | 0.03942 | 0.1026 | 0.1965 | % | 4 max | extracted core |
+| input offset sigma, 50 samples at tt |  | 1.726 |  | mV | 8 max | extracted core |
+| test pin error, each code | 0.0801 | 0.233 | 1.749 | mV | 5 max | extracted core |
+| supply power at 0.8 V, 27 C |  | 293 |  | uW | 300 max | extracted core |
+| gain of a 100 kHz tone at 400 mVppd | 4.741 | 5.533 | 5.533 | dB | 4 min, 6.5 max | extracted core |
+| differential phase margin, each code | 67.42 | 67.42 | 85.78 | deg | 45 min | extracted core |
+| stage-1 CM phase margin, each code | 62.18 | 64.36 | 83.95 | deg | 45 min | extracted core |
+| stage-2 CM phase margin, each code | 65.33 | 65.33 | 91.32 | deg | 45 min | extracted core |
+| outer CM loop peak, each code | -13.04 | -5.968 | -5.643 | dB | -3 max | extracted core |
+| settling after the supply ramp | 0 | 0 | 0.09391 | us | 50 max | extracted core |
+| model gain minus transistor gain | 0.0001 | 0.0001 | 0.00056 | dB | 0.3 max | model and extracted core |
+| HD3 at 400 mVppd and 100 kHz | -91.02 | -91.02 | -40.43 | dBc | -40 max | model |
 <!-- end of characteristics table -->
 
 ![Gain and phase at the three corners](gain_phase.png)
@@ -154,18 +154,25 @@ model" gives its equations and fits.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| model gain minus transistor gain at 10 kHz (dB) | 0.0001 | 0.0005 | 0.0001 | 0.3 max |
-| model bandwidth (MHz) | 1.009 | 0.736 | 1.250 | |
-| transistor bandwidth (MHz) | 1.010 | 0.720 | 1.252 | |
-| model HD3 at 400 mVppd, 100 kHz (dBc) | -91.5 | -39.5 | -78.3 | -40 max (stretch) |
-| transistor HD3 at the func level (dBc) | -87.5 at 402 mVppd | -40.8 at 364 mVppd | -78.2 at 397 mVppd | |
+| model gain minus transistor gain at 10 kHz (dB) | 0.0001 | 0.0006 | 0.0002 | 0.3 max |
+| model bandwidth (MHz) | 1.006 | 0.732 | 1.243 | |
+| transistor bandwidth (MHz) | 1.007 | 0.704 | 1.244 | |
+| model HD3 at 400 mVppd, 100 kHz (dBc) | -91.0 | -40.4 | -78.3 | -40 max (stretch) |
+| transistor HD3 at the func level (dBc) | -88.0 at 402 mVppd | -41.7 at 367 mVppd | -78.2 at 397 mVppd | |
 
-The model figures are from `signoff sim signoff/baseband.toml model --corner
-C` on commit bfc0328, and the transistor HD3 from the func testbench of the
-whole sign-off run of commit 6cf4ec3, which has the same cells. The HD3
-stretch row is missed at slow, by the circuit as well as the model: at slow
-each stage-2 gain inverter has about 0.27 uA of bias for about 1 uA of peak
-output current at 400 mVppd, so its transconductance rises with the swing.
+The model figures and the transistor HD3 are from the model and func
+testbenches of the same CI run (commit 90fe93b, extracted core). The func
+testbench sets the tone for 400 mVppd with the model's gain, so at slow the
+transistors give 367 mVppd; with the level set again for 400 mVppd they give
+-41.2 dBc (`make attempt` on the adopted cells, page "Sizing trade at the
+power row"). The HD3 stretch row is met at slow by 0.43 dB on the model and
+by 1.2 dB on the transistors at 400 mVppd. Its cause at slow is the stage-2
+bias: each gain inverter unit draws about 8.5 nA there (about 0.31 uA for a
+36-unit gain position, against 0.27 uA for the 32 units before) for about
+1.4 uA of peak output current at 400 mVppd, so its transconductance rises
+with the swing. The cells of this revision (a 36-unit stage 2 and a
+120-unit stage 1) took it from -39.5 dBc, with 32 and 64 units, to
+-40.4 dBc on the model.
 
 ## Test mode
 
@@ -186,8 +193,8 @@ production test waits.
 ![bb_ota layout](bb_ota_layout.png)
 
 The core bb_ota is 51.84 um wide and 60.48 um high in its rows (3919 um2
-with its supply bars and spines, from `signoff run signoff/core.toml` on
-commit 70e5468), in sixteen abutted rows of kit cells, with I1 and I1' of
+with its supply bars and spines, from `signoff run signoff/core.toml` of the
+CI run on commit 90fe93b), in sixteen abutted rows of kit cells, with I1 and I1' of
 each stage, I6 and I6' and the estimator pairs interdigitated instance by
 instance, and a dummy at each end of every matched row. The page "Core
 layout" describes the floorplan, routing and sign-off. The input and feedback resistors, Cf, the output
