@@ -117,6 +117,17 @@ the supply at either end of its range.
 Simulated on the extracted core by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit 2ae8ff4, with uncommitted changes in signoff/pending.
 <!-- end of power table -->
 
+The power row allows 300 uW at tt, and the channel draws 293 uW there. The
+specification's power budget of about 150 uW at typical cannot hold
+together with the 60 nV/rtHz stretch row: at 0.50 uA a unit, the binding
+rows alone take about 184 uW (stage 1 at the 64 units a gain position that
+the 100 nV/rtHz row needs, 106 uW; stage 2 at the 32 units that the slow
+gain needs, 53 uW; the estimators and references 21 uW; the divider 4 uW),
+and the 120 units a position that the stretch noise needs cost about 93 uW
+more. These are the sizing procedure's counts times 1.03 at tt (model);
+the page "Sizing trade at the power row" gives what each step bought and
+the candidates that spent the same power otherwise.
+
 ## Mismatch and crossing corners
 
 Over 300 fixed-seed mismatch samples at tt (`make mismatch` on commit
