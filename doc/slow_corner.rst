@@ -32,7 +32,7 @@ the kit changes it: with a ``cap_cmim`` from each output to vss, the output
 becomes the dominant pole of both modes. The differential crossover is then
 about Ad1 G2 / (2 pi C_out), which stays under the stage-1 pole at every
 corner while G2 is large enough to drive Rf + Rin at slow. Trial runs on a
-scratch copy, recorded as TR-1 and TR-2 in the design review (second
+scratch copy, listed as TR-1 and TR-2 in the design review (second
 section), showed it. Those trial runs, like the 16- and 24-unit runs above,
 were made outside the repository and cannot be reproduced from it. The
 figures of the fix below come from the sign-off run that it names.

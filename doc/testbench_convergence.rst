@@ -42,6 +42,20 @@ most 0.26 mV of error, and ``signoff sim signoff/baseband.toml tbus
 --corner tt,slow,fast`` with at most 1.75 mV, on commit d3cda0a with the
 edges changed. The crossing record was then made again with the new edges.
 
+Whether the stop came from the solver or from the circuit was checked
+afterwards on copies of commit d781d7c with the 100 ns edges put back.
+``signoff sim sweeps/crossings.toml tbus --corner fs_high_hot`` stopped again
+with "Timestep too small" on o1m, 0.04 us into the edge. The same run with
+``.option method=trap`` added to the testbench met the test_bus row with
+0.22 mV of error, and its cm1 and cm2 levels (362.54 and 337.30 mV) agree
+with the crossing record's to 0.01 mV. The transient is therefore sound with
+the faster edges, and the stop lies in the Gear integration's step control.
+The testbench keeps its 1 us edges, which the crossing record and the
+settling figures of the page "Production test" were made with. The
+configuration's spice options (``method=gear reltol=1e-4`` in
+``signoff/baseband.toml``) serve every testbench, and trapezoidal
+integration was not tried on the others.
+
 False operating point of the stab testbench
 -------------------------------------------
 

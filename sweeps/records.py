@@ -112,17 +112,21 @@ def plain_fault(text):
     return re.sub(r"; see \S+$", "", text).strip()
 
 
-def read_log(path):
-    """The text of a run's log or record, or a RecordError that names the file."""
+def read_log(path, errors="replace"):
+    """The text of a run's log or record, or a RecordError that names the file. A simulator's log may hold
+    stray bytes, so they are replaced unless errors is "strict"."""
     path = Path(path)
     try:
-        return path.read_text(errors="replace")
+        return path.read_text(errors=errors)
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error.strerror}") from None
+    except UnicodeDecodeError as error:
+        raise RecordError(f"cannot read {path}: {error.reason} at byte {error.start}") from None
 
 
 def read_rows(path):
-    return parse_rows(read_log(path), Path(path))
+    """The rows of a signoff sim record, which is read strictly."""
+    return parse_rows(read_log(path, errors="strict"), Path(path))
 
 
 def printed(path, name):

@@ -28,6 +28,18 @@ def test_parse_rows_reads_met_missed_and_unmeasured_rows():
     assert "see build" not in fault.fault
 
 
+def test_a_record_with_stray_bytes_fails_and_a_log_with_them_is_read(tmp_path):
+    record = tmp_path / "crossing.log"
+    record.write_bytes(b"row gain, met on the schematic: 5.4 dB (at least 4) at tt\n\xff\n")
+    with pytest.raises(RecordError, match="cannot read .*crossing.log"):
+        records.read_rows(record)
+    log = tmp_path / "run.log"
+    log.write_bytes(b"\xff stray\ngain_db = 5.4\n")
+    assert records.printed(log, "gain_db") == [pytest.approx(5.4)]
+    with pytest.raises(RecordError, match="cannot read"):
+        records.read_log(tmp_path / "absent.log")
+
+
 def test_parse_rows_keeps_a_negative_value_and_a_compound_unit():
     text = ("row cm_outer_loop, met on the schematic: -6.85742 dB (at most -3) at tt; 4 values from -8.6682 to -6.8574\n"
             "row noise, met on the schematic: 67.5 nV/rtHz (at most 100) at tt\n")
