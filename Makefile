@@ -5,7 +5,8 @@ VENV := .venv
 BIN := $(CURDIR)/$(VENV)/bin
 SIGNOFF_ENV := PATH=$(BIN):$$PATH
 CONFIG := signoff/baseband.toml
-CONFIGS := signoff/baseband.toml signoff/core.toml
+CONFIGS := signoff/baseband.toml signoff/core.toml signoff/network.toml signoff/vref.toml signoff/testbus.toml \
+	signoff/testdec.toml signoff/channel.toml
 JOBS ?=
 
 .PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves breaks attempt
@@ -23,17 +24,46 @@ include rtl/rules.mk
 
 netlists: build/cells/bb_testdec.spice
 
-# the drawn core, from the instance lists of the stage cells
-# Note that it is drawn again only when the script or a cell changes, so that records started side by side
+# the drawn leaves and the top, with the top's LEF abstract
+# Note that each is drawn again only when its script or a cell changes, so that records started side by side
 # never rewrite the GDS under each other's simulations.
 GDS := build/gds/bb_ota.gds
-layout: $(GDS)
+LEAF_GDS := $(GDS) build/gds/bb_network.gds build/gds/bb_vref.gds build/gds/bb_testbus.gds build/gds/bb_testdec.gds
+TOP_GDS := build/gds/bb_channel.gds
+layout: $(LEAF_GDS) $(TOP_GDS)
 $(GDS): $(VENV)/installed layout/bb_ota.py cells/bb_stage1.spice cells/bb_stage2.spice cells/bb_ota.spice
 	$(BIN)/python layout/bb_ota.py $@
+
+$(TOP_GDS): $(VENV)/installed layout/bb_channel.py $(LEAF_GDS)
+	$(BIN)/python layout/bb_channel.py $@ --lef build/lef/bb_channel.lef
+
+# the leaf blocks drawn from the kit's PCells, which need the klayout module of $(PYTHON_EXE)
+KLAYOUT_PYTHON = $(PYTHON_EXE)
+define need_klayout_python
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "ERROR: PYTHON_EXE is not set; it must name a Python with the klayout module" >&2; exit 1; }
+	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "ERROR: $(KLAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
+endef
+
+build/gds/bb_network.gds: layout/bb_network.py cells/bb_network.spice
+	$(need_klayout_python)
+	$(KLAYOUT_PYTHON) layout/bb_network.py $@
+
+build/gds/bb_vref.gds: layout/bb_vref.py cells/bb_vref.spice
+	$(need_klayout_python)
+	$(KLAYOUT_PYTHON) layout/bb_vref.py $@
+
+build/gds/bb_testbus.gds: layout/bb_testbus.py cells/bb_testbus.spice
+	$(need_klayout_python)
+	$(KLAYOUT_PYTHON) layout/bb_testbus.py $@
+
+# the decoder's six kit cells, placed from the netlist that the benches simulate
+build/gds/bb_testdec.gds: $(VENV)/installed layout/bb_testdec.py layout/bb_ota.py build/cells/bb_testdec.spice
+	$(BIN)/python layout/bb_testdec.py $@
 
 # the layout picture in doc/, committed with its generator
 picture: layout
 	$(BIN)/python layout/picture.py $(GDS) doc/bb_ota_layout.png
+	$(BIN)/python layout/picture.py $(TOP_GDS) doc/bb_channel_layout.png --cell bb_channel --upper
 
 # the main job: the whole channel amplifying a 100 kHz tone at typical
 func: venv netlists layout

@@ -1,5 +1,5 @@
 * ac: closed-loop gain and bandwidth of the channel
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}

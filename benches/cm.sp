@@ -1,5 +1,5 @@
 * cm: output common-mode error from vref
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * cm_range: output CM error and passband gain against the source common mode
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}

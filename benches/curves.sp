@@ -1,5 +1,5 @@
 * curves: gain, phase and input noise density of the channel against frequency
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * func: the whole channel amplifying a 100 kHz tone to 400 mVppd
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 .param tone = 100e3
 .param vin_peak = 0.1064
 

@@ -1,5 +1,5 @@
 * offset: input-referred offset of one mismatch sample
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}

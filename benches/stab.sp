@@ -1,5 +1,5 @@
 * stab: loop gains of the closed channel by double injection, in mission mode and each test code
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}

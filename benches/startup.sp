@@ -1,5 +1,5 @@
 * startup: the channel from a supply ramp at 0 V
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 .param ramp = 10u
 
 * supply ramp and channel

@@ -1,5 +1,5 @@
 * tbus: analog test bus error in each test code, and mission mode with the test pins released
-.include cells/bb_channel.spice
+.include benches/bb_channel_wires.spice
 
 * supply and channel
 Vdd vdd 0 {vdd}
@@ -86,7 +86,7 @@ end
 * drive the test codes through 1 kOhm
 alter Rt0 1k
 alter Rt1 1k
-tran 0.2u 190u
+tran 0.2u 190u 0 0.05u
 
 * check each code's decode, then measure atest after 60 us of settling
 * Note that err_mv takes the node's unloaded level from mission mode, so the node's own source resistance counts.

@@ -22,10 +22,17 @@ LAYERS = (
     ((19, 0), "#202020", 0.9, "Via1"),
     ((29, 0), "#7a4a00", 0.9, "Via2"),
 )
+
+# the top's own wires and the MIM plates over its leaves
+UPPER_LAYERS = (
+    ((126, 0), "#9fb7c8", 0.35, "TopMetal1"),
+    ((50, 0), "#1f8f8f", 0.6, "Metal4"),
+    ((67, 0), "#c0392b", 0.5, "Metal5"),
+)
 MAX_BYTES = 300_000
 
 
-def draw(gds, png, top="bb_ota", dpi=110):
+def draw(gds, png, top="bb_ota", dpi=110, upper=False):
     library = gdstk.read_gds(str(gds))
     cells = {cell.name: cell for cell in library.cells}
     if top not in cells:
@@ -35,7 +42,8 @@ def draw(gds, png, top="bb_ota", dpi=110):
     figure, axes = plt.subplots(figsize=(10, 10 * (y1 - y0) / (x1 - x0) + 0.6))
 
     # flatten and paint each layer
-    for (layer, datatype), colour, alpha, name in LAYERS:
+    layers = LAYERS + (UPPER_LAYERS if upper else ())
+    for (layer, datatype), colour, alpha, name in layers:
         polygons = cell.get_polygons(layer=layer, datatype=datatype)
         print(f"layout picture: {name} {len(polygons)} polygons")
         axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolors=colour,
@@ -52,7 +60,7 @@ def draw(gds, png, top="bb_ota", dpi=110):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{top}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=len(LAYERS), fontsize=7, frameon=False)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=len(layers), fontsize=7, frameon=False)
     figure.tight_layout()
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
@@ -70,11 +78,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Paint a GDS cell to a PNG.")
     parser.add_argument("gds", nargs="?", default="build/gds/bb_ota.gds")
     parser.add_argument("png", nargs="?", default="doc/bb_ota_layout.png")
+    parser.add_argument("--cell", default="bb_ota")
+    parser.add_argument("--upper", action="store_true", help="paint Metal4, Metal5 and TopMetal1 too")
     arguments = parser.parse_args(argv)
     if not Path(arguments.gds).is_file():
         print(f"layout picture: ERROR: no {arguments.gds}; run make layout first", file=sys.stderr)
         return 1
-    draw(arguments.gds, arguments.png)
+    draw(arguments.gds, arguments.png, arguments.cell, upper=arguments.upper)
     return 0
 
 

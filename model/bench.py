@@ -14,14 +14,14 @@ from measure import wrdata
 from measure.report import MeasureError, Report
 from measure.tone import fit_harmonics
 from sizing import SizingError
-from sizing.netlist import element, spice_number, subcircuits
+from sizing.netlist import NETWORK, WRAPPER, channel_view, element, spice_number, subcircuits
 from sizing.spice import complex_column, run_decks
 
 from . import ModelError
 from . import decks
 from .fit import admittance, closed_loop_gain, crossing, cubic, noise_corner, poles
 
-CHANNEL = Path("cells/bb_channel.spice")
+CHANNEL = WRAPPER
 AC_BENCH = Path("benches/ac.sp")
 MODEL_SOURCE = Path("model/bb_channel.va")
 SOURCE_R = 1e3
@@ -285,10 +285,10 @@ def main():
 
     # read the channel and the ac testbench
     progress(f"reading {CHANNEL} and {AC_BENCH} at corner {corner}")
-    for path in (CHANNEL, AC_BENCH):
+    for path in (CHANNEL, NETWORK, AC_BENCH):
         if not (root / path).is_file():
             raise ModelError(f"{path} is missing")
-    channel_ports, named = channel_elements((root / CHANNEL).read_text())
+    channel_ports, named = channel_elements(channel_view(root))
     straps, wires = channel_network(named)
     bench_text = (root / AC_BENCH).read_text()
 

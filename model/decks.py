@@ -150,7 +150,7 @@ def _bench_body(text):
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise ModelError("the ac testbench has no title line")
-    return [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*bb_channel\.spice", line, re.I)]
+    return [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*bb_channel\w*\.spice", line, re.I)]
 
 
 def channel_deck(header_path, netlist_path, channel_path, bench_text):

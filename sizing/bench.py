@@ -11,7 +11,7 @@ import numpy as np
 
 from . import SizingError
 from .characterize import corner_header, iv_job, mismatch_jobs, mismatch_table, unit_job, unit_tables
-from .netlist import (POSITIONS, channel_lines, core_wires, device_form, expand_includes, model_nets, net_capacitance,
+from .netlist import (POSITIONS, channel_lines, channel_view, core_wires, device_form, expand_includes, model_nets, net_capacitance,
                       read_load, read_ota, read_testbus, spice_number)
 from .predict import (bandwidth, cm_sigma, common_mode_error, gains, loops, mismatch_terms, noise_density,
                       offset_sigma, ota_noise, outer_loop, power_by_position)
@@ -25,7 +25,6 @@ from .stages import (TEST_CODES, Surroundings, channel_cm_network, common_mode_d
                      output_load, own_errors, stage_equations)
 
 LIMITS = Path("signoff/baseband.limits.toml")
-CHANNEL = Path("cells/bb_channel.spice")
 VREF = Path("cells/bb_vref.spice")
 CELL_FILES = (Path("cells/bb_stage1.spice"), Path("cells/bb_stage2.spice"), Path("cells/bb_ota.spice"))
 MARGIN_CORNERS = ("tt", "slow", "fast")
@@ -359,7 +358,7 @@ def main():
     bus = read_testbus(netlist_text)
 
     # read the channel's wires and output load
-    channel = channel_lines((started / CHANNEL).read_text())
+    channel = channel_lines(channel_view(started))
     named = channel[2]
     wire = {key: spice_number(named[key][2].split()[3]) for key in ("cwire_op", "cwire_ip") if key in named}
     load_width, load_length = read_load(named)

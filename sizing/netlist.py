@@ -382,6 +382,54 @@ def core_wires(nets, capacitance, stage1=None, stage2=None):
     return Wires(ground, between, pins)
 
 
+WRAPPER = Path("benches/bb_channel_wires.spice")
+NETWORK = Path("cells/bb_network.spice")
+
+
+def channel_view(root):
+    """bb_channel as the testbenches simulate it, with the network's elements in place of its instance.
+
+    The wrapper's bb_channel holds the leaves and the top's wires; the passives that the sizing flow and the
+    model read are inside bb_network, so their lines are put back under their own names, on the channel's nets.
+    """
+    root = Path(root)
+    texts = {}
+    for path in (WRAPPER, NETWORK):
+        if not (root / path).is_file():
+            raise SizingError(f"{path} is missing")
+        texts[path] = (root / path).read_text()
+    wrapper, network = subcircuits(texts[WRAPPER]), subcircuits(texts[NETWORK])
+    if "bb_channel" not in wrapper:
+        raise SizingError(f"{WRAPPER} holds no subcircuit bb_channel")
+    if "bb_network" not in network:
+        raise SizingError(f"{NETWORK} holds no subcircuit bb_network")
+    ports, body = wrapper["bb_channel"]
+    network_ports, network_body = network["bb_network"]
+
+    # find the one network instance
+    found = [line for line in body if line.split()[0].lower().startswith("x") and element(line)[2] == "bb_network"]
+    if len(found) != 1:
+        raise SizingError(f"{WRAPPER}: bb_channel holds {len(found)} bb_network instances, not one")
+    nodes = element(found[0])[1]
+    if len(nodes) != len(network_ports):
+        raise SizingError(f"{WRAPPER}: the network instance connects {len(nodes)} nets, bb_network has {len(network_ports)}")
+    mapping = dict(zip(network_ports, nodes))
+
+    # keep the network's inner nets by name, unless the channel uses the name too
+    channel_nets = set(ports) | {node for line in body if line != found[0] for node in element(line)[1]}
+    lines = []
+    for line in network_body:
+        words = line.split()
+        name, local, model, _ = element(line)
+        clash = [node for node in local if node not in mapping and node in channel_nets]
+        if clash:
+            raise SizingError(f"{NETWORK}: the inner net {clash[0]} of bb_network is also a net of bb_channel")
+        renamed = [mapping.get(node, node) for node in local]
+        lines.append(" ".join([words[0], *renamed, *words[1 + len(local):]]))
+    body = [line for line in body if line != found[0]] + lines
+    return "\n".join([f".subckt bb_channel {' '.join(ports)}", *body, ".ends bb_channel"]) + "\n"
+
+
 def channel_lines(text):
     """The body of bb_channel without its test logic, and all its elements by name."""
     subckts = subcircuits(text)

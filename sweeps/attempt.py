@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import shlex
 import shutil
@@ -11,7 +12,7 @@ import sys
 from pathlib import Path
 
 from sizing import SizingError
-from sizing.netlist import POSITIONS, channel_lines, read_load, read_ota
+from sizing.netlist import POSITIONS, channel_lines, channel_view, read_load, read_ota
 from sweeps.breaks import ROWS, apply_patch, copy_tree, per_code
 from sweeps.records import RecordError, number, parse_rows, read_log
 from sweeps.run import git, simulate
@@ -23,8 +24,9 @@ ADOPTED = "adopted"
 SAMPLES = 300
 CORES = 2
 STAGE_CELLS = ("cells/bb_stage1.spice", "cells/bb_stage2.spice", "cells/bb_ota.spice")
-CHANNEL = "cells/bb_channel.spice"
 STAB_CORNERS = ("tt", "slow", "fast")
+LEAVES = ("bb_ota", "bb_network", "bb_vref", "bb_testbus", "bb_testdec")
+KIT_PCELL_LEAVES = ("bb_network", "bb_vref", "bb_testbus")
 MARGINS = ("pm_dm_deg", "pm_cm1_deg", "pm_cm2_deg")
 PEAK = "cm_outer_peak_db"
 
@@ -86,7 +88,7 @@ def counts(tree):
     tree = Path(tree)
     try:
         stage1, stage2, _ = read_ota("".join((tree / name).read_text() + "\n" for name in STAGE_CELLS))
-        width, length = read_load(channel_lines((tree / CHANNEL).read_text())[2])
+        width, length = read_load(channel_lines(channel_view(tree))[2])
     except (OSError, SizingError) as error:
         raise RecordError(f"cannot read the counts of {tree}: {error}") from None
     if not math.isclose(width, length, rel_tol=1e-9):
@@ -94,6 +96,22 @@ def counts(tree):
     lines = [f"count_{label}_{position} = {stage.units(position)}"
              for label, stage in (("s1", stage1), ("s2", stage2)) for position in POSITIONS]
     return lines + [f"load_side_um = {width * 1e6:.6g}"]
+
+
+def draw_leaves(tree, log):
+    """Every leaf of the copy drawn from its own cells, since a patch can change the core or the network."""
+    kit_python = os.environ.get("PYTHON_EXE", "")
+    if not kit_python:
+        raise RecordError("PYTHON_EXE is not set; the network, divider and test bus are drawn with its klayout module")
+    text = ""
+    for leaf in LEAVES:
+        python = kit_python if leaf in KIT_PCELL_LEAVES else sys.executable
+        drawn = subprocess.run([python, f"layout/{leaf}.py", f"build/gds/{leaf}.gds"], cwd=tree,
+                               capture_output=True, text=True)
+        text += drawn.stdout + drawn.stderr
+        Path(log).write_text(text)
+        if drawn.returncode != 0:
+            raise RecordError(f"{leaf} cannot be drawn:\n{drawn.stdout}{drawn.stderr}")
 
 
 def first_level(gain_db):
@@ -212,7 +230,7 @@ class Benches:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Apply a design patch to a copy, draw its core, read its counts, "
+    parser = argparse.ArgumentParser(description="Apply a design patch to a copy, draw its leaves, read its counts, "
                                                  "and run the benches of the sizing trade table on it.")
     choice = parser.add_mutually_exclusive_group(required=True)
     choice.add_argument("patch", nargs="?", type=Path, help="the design patch, for patch -p1")
@@ -237,19 +255,15 @@ def main(argv=None):
                 raise RecordError(f"a patch named {ADOPTED} would share the adopted design's folder")
         commit, changed = snapshot()
 
-        # copy the project, patch it and draw its core
+        # copy the project, patch it and draw its leaves
         shutil.rmtree(out, ignore_errors=True)
         print(f"attempt: copying the project to {tree}", flush=True)
         copy_tree(ROOT, tree)
         if patch:
             for line in apply_patch(tree, patch):
                 print(f"attempt: {line}", flush=True)
-        print("attempt: drawing the core", flush=True)
-        drawn = subprocess.run([sys.executable, "layout/bb_ota.py", "build/gds/bb_ota.gds"], cwd=tree,
-                               capture_output=True, text=True)
-        (out / "layout.log").write_text(drawn.stdout + drawn.stderr)
-        if drawn.returncode != 0:
-            raise RecordError(f"the core cannot be drawn:\n{drawn.stdout}{drawn.stderr}")
+        print("attempt: drawing the leaves", flush=True)
+        draw_leaves(tree, out / "layout.log")
 
         # read the counts
         lines = counts(tree)

@@ -31,7 +31,7 @@ ROWS = (("pm_cm_stage1", "pm_cm1_deg", False),
 
 READ_LINE = re.compile(r"^note: read \S*stab_(\d\d)\.txt: ")
 
-BREAKS = {"strap": "Rstrap_1 and Rstrap_2 in bb_channel", "inside": "Rwire_feed inside each stage"}
+BREAKS = {"strap": "Rstrap_1 and Rstrap_2 in the testbenches' bb_channel", "inside": "Rwire_feed inside each stage"}
 
 
 def command(out, corner, cores):

@@ -239,7 +239,9 @@ def deck_conditions(deck):
 
 
 def power_view(words, log):
-    """The view of bb_ota from signoff's line on the netlists."""
+    """The view of the channel from signoff's line on the netlists, which names the cells simulated as schematics."""
+    if words == "Configured netlists":
+        return "extracted blocks"
     if not words.startswith("Schematic of "):
         raise CurveError(f"{log}: cannot tell the view of bb_ota from {words!r}")
     cells = [cell.strip() for cell in words.removeprefix("Schematic of ").split(",")]
@@ -331,7 +333,7 @@ def main(argv=None):
     plots = commands.add_parser("plot", help="plot the datasheet curves")
     plots.add_argument("runs", type=Path, help="folder with one curves run per corner (tt, slow, fast)")
     plots.add_argument("folder", type=Path, help="where the PNG files go")
-    plots.add_argument("--label", default="extracted core", help="the view that the runs simulated")
+    plots.add_argument("--label", default="extracted blocks", help="the view that the runs simulated")
     power = commands.add_parser("power", help="run the power testbench and write the datasheet's power table")
     power.add_argument("--cores", type=int, default=CORES, help=f"ngspice runs at once (default {CORES})")
     table = commands.add_parser("power-table", help="write the power table from the runs already made")

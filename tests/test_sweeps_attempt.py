@@ -50,9 +50,13 @@ def write_cells(tree, load=("66e-6", "66e-6")):
     (cells / "bb_ota.spice").write_text(".subckt bb_ota ip im op om vref vdd vss\n"
                                         "Xstage1 ip im o1p o1m cm1 feed1 g61 vref vdd vss bb_stage1\n"
                                         "Xstage2 o1p o1m op om cm2 feed2 g62 vref vdd vss bb_stage2\n.ends\n")
-    (cells / "bb_channel.spice").write_text(
+    (tree / "benches").mkdir()
+    (tree / "benches" / "bb_channel_wires.spice").write_text(
         ".subckt bb_channel inp inm outp outm vdd vss\n"
         "Xcore ip im outp outm vref vdd vss bb_ota\nXvref vref vdd vss bb_vref\n"
+        "Xnetwork inp ip outp outm vss bb_network\n.ends\n")
+    (cells / "bb_network.spice").write_text(
+        ".subckt bb_network inp ip outp outm vss\n"
         "XRin_p inp ip rppd w=1e-6 l=10e-6\nXRf_p1 ip mid rppd w=1e-6 l=10e-6\nXRf_p2 mid outm rppd w=1e-6 l=10e-6\n"
         "XCf_p ip outm cap_cmim w=32.5e-6 l=32.5e-6\n"
         f"XCload_p outp vss cap_cmim w={load[0]} l={load[1]}\nXCload_m outm vss cap_cmim w={load[0]} l={load[1]}\n"

@@ -28,10 +28,10 @@ def test_the_patch_moves_each_strap_into_its_stage_with_the_same_value(tmp_path)
     tree = tmp_path / "tree"
     breaks.copy_tree(ROOT, tree)
     breaks.apply_patch(tree, ROOT / breaks.PATCH)
-    channel = (ROOT / "cells" / "bb_channel.spice").read_text()
+    channel = (ROOT / "benches" / "bb_channel_wires.spice").read_text()
     assert strap_ohms((tree / "cells" / "bb_stage1.spice").read_text(), "Rwire_feed") == strap_ohms(channel, "Rstrap_1")
     assert strap_ohms((tree / "cells" / "bb_stage2.spice").read_text(), "Rwire_feed") == strap_ohms(channel, "Rstrap_2")
-    assert "Rstrap_" not in (tree / "cells" / "bb_channel.spice").read_text()
+    assert "Rstrap_" not in (tree / "benches" / "bb_channel_wires.spice").read_text()
     assert ".subckt bb_ota ip im op om cm1 cm2 vref vdd vss" in (tree / "cells" / "bb_ota.spice").read_text()
     bench = (tree / "benches" / "stab.sp").read_text()
     assert "Vinj_f1 xdut.xcore.xstage1.g6 xdut.xcore.xstage1.feed" in bench

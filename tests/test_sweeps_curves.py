@@ -296,3 +296,10 @@ def test_power_runs_keep_their_logs_and_record(tmp_path, monkeypatch, code, resu
         assert sheet.read_text().count("| 100 |") == 5
     else:
         assert sheet.read_text() == SHEET
+
+
+def test_power_view_of_every_block_drawn(tmp_path):
+    assert curves.power_view("Configured netlists", tmp_path / "log") == "extracted blocks"
+    assert curves.power_view("Schematic of bb_vref, bb_testdec", tmp_path / "log") == "extracted core"
+    with pytest.raises(curves.CurveError):
+        curves.power_view("Something else", tmp_path / "log")
