@@ -86,6 +86,7 @@ end
 * drive the test codes through 1 kOhm
 alter Rt0 1k
 alter Rt1 1k
+* Note that the step is held under 50 ns, because Gear otherwise steps across the start of an edge and stops at slow.
 tran 0.2u 190u 0 0.05u
 
 * check each code's decode, then measure atest after 60 us of settling

@@ -1,7 +1,7 @@
 Testbench convergence failures
 ==============================
 
-Three testbench failures had numerical causes while the circuit was sound.
+Four testbench failures had numerical causes while the circuit was sound.
 Each is mended in the testbench, without a change to any cell or limit.
 
 Test-bus transient at sf, 0.88 V, 0 C
@@ -55,6 +55,25 @@ settling figures of the page "Production test" were made with. The
 configuration's spice options (``method=gear reltol=1e-4`` in
 ``signoff/baseband.toml``) serve every testbench, and trapezoidal
 integration was not tried on the others.
+
+Test-bus transient at slow with every block extracted
+-----------------------------------------------------
+
+Once every leaf was drawn, ``signoff run -j 6 signoff/baseband.toml`` on the
+working tree of commit f2f3394 stopped the tbus testbench at slow with
+"Timestep too small" on the stage-1 output o1m at 130.40 us, 0.4 us into
+the rise of t0 that selects code 11, and ``signoff sim
+signoff/baseband.toml tbus --corner slow`` stopped at the same instant. The
+stab testbench of the same run met every margin at slow in code 11
+(differential 85.8, stage-1 CM 66.8, stage-2 CM 91.3 degrees, outer CM loop
+-13.0 dB), so no loop was near oscillation.
+
+The testbench now holds the transient's step under 50 ns (``tran 0.2u 190u
+0 0.05u``), so Gear integration no longer steps across the start of an
+edge. With it, the same ``signoff sim`` at slow met the test_bus row with
+1.749 mV of error, the figure of the run before the blocks were drawn, and
+at most 0.233 mV at tt and 0.193 mV at fast, as before. The bound costs the
+testbench about two minutes at slow.
 
 False operating point of the stab testbench
 -------------------------------------------
