@@ -44,15 +44,15 @@ define need_klayout_python
 	@$(KLAYOUT_PYTHON) -c "import klayout.db" || { echo "ERROR: $(KLAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
 endef
 
-build/gds/bb_network.gds: layout/bb_network.py cells/bb_network.spice
+build/gds/bb_network.gds: layout/bb_network.py layout/pcells.py cells/bb_network.spice
 	$(need_klayout_python)
 	$(KLAYOUT_PYTHON) layout/bb_network.py $@
 
-build/gds/bb_vref.gds: layout/bb_vref.py cells/bb_vref.spice
+build/gds/bb_vref.gds: layout/bb_vref.py layout/pcells.py cells/bb_vref.spice
 	$(need_klayout_python)
 	$(KLAYOUT_PYTHON) layout/bb_vref.py $@
 
-build/gds/bb_testbus.gds: layout/bb_testbus.py cells/bb_testbus.spice
+build/gds/bb_testbus.gds: layout/bb_testbus.py layout/pcells.py cells/bb_testbus.spice
 	$(need_klayout_python)
 	$(KLAYOUT_PYTHON) layout/bb_testbus.py $@
 

@@ -1,10 +1,13 @@
 """bb_network passives layout"""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout.pcells import LayoutError, load_kit, snap  # noqa: E402
 
 CELL = "bb_network"
 SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "bb_network.spice"
@@ -18,7 +21,6 @@ STACK = (METAL1, METAL2, METAL3, METAL4, METAL5)
 CUTS = (VIA1, VIA2, VIA3, VIA4)
 
 # cuts and pads
-GRID = 0.005
 VIA = 0.19
 PAD = 0.4
 END = 0.15
@@ -85,9 +87,6 @@ MIRROR_NET = {"outm": "outp", "outp": "outm", "ip": "im", "im": "ip", "rf_p": "r
               "inp": "inm", "inm": "inp", "t0": "t1", "t1": "t0"}
 
 
-class LayoutError(Exception):
-    pass
-
 
 @dataclass
 class Plan:
@@ -147,24 +146,6 @@ def read_plan(path):
     return Plan(sides["xcload_p"], sides["xcf_p"])
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def load_kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    python = Path(root) / "ihp-sg13g2/libs.tech/klayout/python"
-    if not (python / "sg13g2_pycell_lib").is_dir():
-        raise LayoutError(f"the kit's KLayout PCells are not at {python}")
-    sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
-    try:
-        import pya
-        import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
-    except ImportError as error:
-        raise LayoutError(f"cannot load the kit's PCells ({error}); run this script with $PYTHON_EXE") from error
-    return pya
 
 
 class Sheet:

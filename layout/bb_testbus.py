@@ -1,8 +1,11 @@
 """bb_testbus layout"""
 
-import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout.pcells import LayoutError, load_kit, snap  # noqa: E402
 
 TOP = "bb_testbus"
 
@@ -36,7 +39,6 @@ HEAD_INSET = 0.13
 HEAD_DEPTH = 0.30
 
 # rules
-GRID = 0.005
 CONTACT = 0.16
 VIA = 0.19
 STRAP = 0.3
@@ -65,30 +67,7 @@ TOP_PIN_Y = 26.2
 COLUMNS = ("vref", "cm1", "cm2")
 
 
-class LayoutError(Exception):
-    pass
 
-
-def load_kit():
-    """Import KLayout and register the kit's PCell library SG13_dev."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set, so the kit's PCells cannot be found")
-    python = Path(root) / "ihp-sg13g2/libs.tech/klayout/python"
-    api = python / "pycell4klayout-api/source/python"
-    if not (python / "sg13g2_pycell_lib").is_dir() or not api.is_dir():
-        raise LayoutError(f"the kit's KLayout PCells are not under {python}")
-    sys.path[:0] = [str(python), str(api)]
-    try:
-        import pya
-        import sg13g2_pycell_lib  # noqa: F401
-    except ImportError as error:
-        raise LayoutError(f"{error}; run this script with $PYTHON_EXE, which has the klayout module") from None
-    return pya
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 class Drawing:

@@ -1,8 +1,11 @@
 """bb_vref divider layout"""
 
-import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from layout.pcells import LayoutError, load_kit, snap  # noqa: E402
 
 TOP = "bb_vref"
 
@@ -25,7 +28,6 @@ SALBLOCK_LEFT = -0.2
 SALBLOCK_RIGHT = 0.7
 
 # rules
-GRID = 0.005
 VIA = 0.19
 STRAP = 0.3
 PIN = 1.0
@@ -41,30 +43,7 @@ TIE_HEIGHT = 1.0
 ORDER = ("dummy", "top_a", "bottom_a", "bottom_b", "top_b", "dummy")
 
 
-class LayoutError(Exception):
-    pass
 
-
-def load_kit():
-    """Import KLayout and register the kit's PCell library SG13_dev."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set, so the kit's PCells cannot be found")
-    python = Path(root) / "ihp-sg13g2/libs.tech/klayout/python"
-    api = python / "pycell4klayout-api/source/python"
-    if not (python / "sg13g2_pycell_lib").is_dir() or not api.is_dir():
-        raise LayoutError(f"the kit's KLayout PCells are not under {python}")
-    sys.path[:0] = [str(python), str(api)]
-    try:
-        import pya
-        import sg13g2_pycell_lib  # noqa: F401
-    except ImportError as error:
-        raise LayoutError(f"{error}; run this script with $PYTHON_EXE, which has the klayout module") from None
-    return pya
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 class Drawing:
