@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from layout.pcells import LayoutError, load_kit, snap  # noqa: E402
+from layout.pcells import LayoutError, load_kit, snap, write_cell  # noqa: E402
 
 TOP = "bb_vref"
 
@@ -141,18 +141,7 @@ def build(output):
     drawing.via(vss_x, tie_metal)
     drawing.pin("vss", vss_x)
 
-    # move the origin to the lower-left corner
-    box = top.dbbox()
-    top.transform(pya.DTrans(-box.left, -box.bottom))
-    box = top.dbbox()
-
-    output = Path(output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    print(f"{TOP} layout: wrote {output}, {box.width():.3f} x {box.height():.3f} um")
-    for shape in top.shapes(layout.layer(*METAL2_TEXT)).each():
-        text = shape.dtext
-        print(f"{TOP} layout: pin {text.string} on Metal2 at ({text.x:.3f}, {text.y:.3f})")
+    write_cell(pya, layout, top, output, METAL2_TEXT)
 
 
 def main():

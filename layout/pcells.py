@@ -31,3 +31,17 @@ def load_kit():
     except ImportError as error:
         raise LayoutError(f"{error}; run this script with $PYTHON_EXE, which has the klayout module") from None
     return pya
+
+
+def write_cell(pya, layout, top, output, text_layer):
+    """Move the cell's origin to its lower-left corner, write it, and report its size and labelled pins."""
+    box = top.dbbox()
+    top.transform(pya.DTrans(-box.left, -box.bottom))
+    box = top.dbbox()
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    print(f"{top.name} layout: wrote {output}, {box.width():.3f} x {box.height():.3f} um")
+    for shape in top.shapes(layout.layer(*text_layer)).each():
+        text = shape.dtext
+        print(f"{top.name} layout: pin {text.string} at ({text.x:.3f}, {text.y:.3f})")
