@@ -5,9 +5,10 @@ VENV := .venv
 BIN := $(CURDIR)/$(VENV)/bin
 SIGNOFF_ENV := PATH=$(BIN):$$PATH
 CONFIG := signoff/baseband.toml
-CONFIGS := signoff/baseband.toml signoff/core.toml signoff/network.toml signoff/vref.toml signoff/testbus.toml \
-	signoff/testdec.toml signoff/channel.toml
+BLOCK_CONFIGS := signoff/core.toml signoff/network.toml signoff/vref.toml signoff/testbus.toml signoff/testdec.toml \
+	signoff/channel.toml
 JOBS ?=
+BLOCK_JOBS ?= 2
 
 .PHONY: all venv netlists layout picture func logic flow test signoff check pending clean mismatch mismatch-doc crossings crossings-doc curves breaks attempt
 
@@ -79,8 +80,18 @@ flow: venv
 test: venv netlists layout
 	$(BIN)/python -m pytest -q tests
 
+# The blocks' and the top's configurations run beside signoff/baseband.toml on BLOCK_JOBS more cores, so that the
+# cores left idle by its longest testbenches are used, and print their verdicts when all are done.
 signoff: venv netlists layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF_ENV) signoff run $(if $(JOBS),-j $(JOBS)) $$config || status=1; done; exit $$status
+	@mkdir -p build
+	status=0; \
+	( for config in $(BLOCK_CONFIGS); do $(SIGNOFF_ENV) signoff run -j $(BLOCK_JOBS) $$config || echo "make: $$config failed"; done ) \
+		> build/signoff-blocks.log 2>&1 & blocks=$$!; \
+	$(SIGNOFF_ENV) signoff run $(if $(JOBS),-j $(JOBS)) $(CONFIG) || status=1; \
+	wait $$blocks || status=1; \
+	cat build/signoff-blocks.log; \
+	grep -q "^make: .* failed$$" build/signoff-blocks.log && status=1; \
+	exit $$status
 
 check: test signoff
 
