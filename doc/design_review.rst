@@ -6,8 +6,8 @@ specification and the plan, and a second reading of the plan followed. Each
 finding below gives the failing case, its severity, what the design does
 about it and the test or run that covers it. The figures are from the
 whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
-clone of commit 90fe93b, with the core extracted, at tt unless a corner is
-named. Figures from other runs name them.
+clone of commit 46170a9, with every block extracted, at tt unless a corner
+is named. Figures from other runs name them.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,8 @@ named. Figures from other runs name them.
        test bus's off capacitance on cm and the outer CM loop, and picks the
        ratios that keep 55 degrees and the outer loop 4 dB under
        unity in every test code at tt, slow and fast; the cells follow its choice. Stage-1 CM
-       margin 64.4 degrees and stage-2 65.3 degrees at tt, worst test code;
-       62.2 degrees at fast for stage 1.
+       margin 64.0 degrees and stage-2 65.6 degrees at tt, worst test code;
+       61.9 degrees at fast for stage 1.
      - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows (stab testbench) at every
        corner; the sizing bench's predicted and simulated margins; the loop
        model's known-answer test in ``tests/test_sizing_*``; the func and
@@ -50,9 +50,9 @@ named. Figures from other runs name them.
        that does not shrink with area, 9.2 mV of offset sigma against 8 mV.
      - serious
      - I1, I1', I6 and I6' of stage 1 are each 30 separate sg13g2_inv_4
-       instances. 1.73 mV input-referred sigma over 50 samples at tt on the
-       extracted core; 2.03 mV over 300 samples on the schematic
-       (``make mismatch`` on commit 401f1d0).
+       instances. 1.72 mV input-referred sigma over 50 samples at tt on the
+       extracted blocks; 2.03 mV over 300 samples on the schematic
+       (``make mismatch`` on commit f504b0c).
      - ``offset`` row (50 fixed-seed samples); the sizing bench's offset
        prediction with its per-instance term.
    * - DR-4
@@ -117,7 +117,7 @@ named. Figures from other runs name them.
      - minor
      - Stage 1 takes the rest of the power row after the binding rows'
        margins (RV-5): 120 units a gain position instead of 64, for
-       59.5 nV/rtHz at tt on the extracted core at 293 uW.
+       59.5 nV/rtHz at tt on the extracted blocks at 293 uW.
      - ``noise_stretch`` row (stretch); the page "Sizing trade at the power
        row".
    * - R2-1
@@ -129,7 +129,7 @@ named. Figures from other runs name them.
      - The stab testbench opens the outer loop for the local loops with an
        AC-only clamp of the OTA input CM, which keeps the network's
        loading, and measures the outer loop with both local loops closed,
-       in every test code. Its peak is -6.0 dB at tt and -5.6 dB at fast
+       in every test code. Its peak is -5.8 dB at tt and -5.3 dB at fast
        in code 10, the worst code. The sizing procedure models the
        selected gate and holds the peak at -4 dB in every test code. A
        stage 2 of 24 units without the output load took it to +2.4 dB in a
@@ -171,8 +171,8 @@ named. Figures from other runs name them.
        run.
      - serious
      - The load capacitors go from each output to vss, so they slow the
-       common mode as much. Outer CM loop -6.0 dB at tt, -11.3 dB at slow
-       and -5.6 dB at fast, worst code.
+       common mode as much. Outer CM loop -5.8 dB at tt, -11.2 dB at slow
+       and -5.3 dB at fast, worst code.
      - the project's ``cm_outer_loop`` row in every test code at every
        corner; ``sizing_outer_loop``.
    * - TR-3
@@ -196,8 +196,8 @@ named. Figures from other runs name them.
      - The model carries stage 2 as a transconductance with its own output
        conductance, both from block runs of bb_ota, and applies Rin, Rf,
        Cf, the output capacitance and the load once, on each side. Its gain
-       at 10 kHz is within 0.0006 dB of the extracted transistors at slow
-       and within 0.0002 dB at tt and fast.
+       at 10 kHz is within 0.0007 dB of the extracted transistors at slow
+       and within 0.0005 dB at tt and fast.
      - ``model_gain`` row at every corner; the known-answer test of a stage
        with an output conductance much smaller than 1/Rf in
        ``tests/test_model_fit.py``.
@@ -234,8 +234,8 @@ named. Figures from other runs name them.
      - The sizing model carries the selected gate, its 10 kOhm series
        resistor and the pin load in each test code, and the procedure holds
        the outer loop at -4 dB in every code at tt, slow and fast. The
-       isolation resistor stays at 10 kOhm. Worst code is code 10: -6.0 dB
-       at tt, -5.6 dB at fast.
+       isolation resistor stays at 10 kOhm. Worst code is code 10: -5.8 dB
+       at tt, -5.3 dB at fast.
      - ``cm_outer_loop`` row in all four codes at every corner;
        ``sizing_outer_loop``.
    * - TR-4
@@ -302,6 +302,68 @@ named. Figures from other runs name them.
        60 nV row (the candidate "distortion first" of the trade page).
      - ``hd3`` row (stretch, model); ``make attempt`` with
        ``sweeps/attempts/distortion_first.patch``.
+
+   * - RV-8
+     - The top could not pass LVS while ``bb_channel`` held ideal wire
+       resistors and capacitors; removing them would merge the nets where
+       the stab testbench breaks its loops; and a top configuration with one
+       tt row would leave the drawn wires unchecked at slow and fast.
+     - serious
+     - ``cells/bb_channel.spice`` is the top's netlist with no ideal
+       element. The wires move to ``benches/bb_channel_wires.spice``, which
+       the testbenches of ``signoff/baseband.toml`` include, with values
+       from the drawn top (straps 64.9 and 37.7 Ohm, outputs 67.1 Ohm each,
+       3.2 to 7.6 fF). ``signoff/channel.toml`` lists bb_channel alone and
+       judges gain, bandwidth, noise, CM error and function at tt, slow and
+       fast on the whole extracted channel; stability stays on the leaves
+       with the wrapper's break points.
+     - DRC, LVS, lef and the five rows of ``signoff/channel.toml``; the
+       wrapper-against-top test in ``tests/test_channel_top.py``.
+   * - RV-9
+     - The decoder's routed flow GDS is 120 by 120 um, larger than the rest
+       of the channel together, and its synthesis is not the netlist that
+       the testbenches simulate, so it could not be the layout.
+     - serious
+     - ``layout/bb_testdec.py`` places and wires the six kit cells of
+       ``build/cells/bb_testdec.spice`` in one row, 16.32 by 5.39 um, and LVS
+       compares them with that netlist. The flow keeps its routing and
+       slack rows.
+     - DRC, LVS and the decode row of ``signoff/testdec.toml``; its planted
+       Via2 fault, caught by LVS.
+   * - LY-1
+     - The gain ratio Rf/Rin and the two sides must match by construction,
+       not by luck of placement.
+     - layout
+     - The six rppd units stand side by side with one orientation in the
+       order dummy, Rf_p1, Rf_m2, Rin_p, Rin_m, Rf_p2, Rf_m1, dummy: each
+       side's Rin lies midway between its two Rf units, so a linear gradient
+       leaves Rf/Rin unchanged, and the two sides' centroids lie one 2 um
+       pitch apart. The end dummies are in the schematic, shorted to vss.
+     - ``network_ratio`` row (1.99 to 2.01) of ``signoff/network.toml``; the
+       planted contact fault, caught by LVS.
+   * - LY-2
+     - The MIM plates set the pole and the output load, and a plate
+       drawn differently on one side would unbalance the two outputs.
+     - layout
+     - The four cap_cmim stand as two mirrored pairs either side of the
+       resistor row (Cload_m under Cf_p, which share outm, and Cload_p under
+       Cf_m), and the script draws the right half as the mirror image of the
+       left. The top keeps its own wires off the plates: they run in the
+       channel above the network and over the core, and reach the network
+       only at its pins between the plates.
+     - ``network_pole`` row; the gain and bandwidth rows of
+       ``signoff/channel.toml`` at tt, slow and fast.
+   * - LY-3
+     - Wires that cross the amplifier's inputs couple onto the summing
+       nodes, where any charge is amplified.
+     - layout
+     - The inputs ip and im run from the core's input spines to the
+       network's pins, 2 um apart in the middle of the resistor row, on
+       tracks of their own in the channel between the network and the core.
+       They cross each other once there, Metal4 over Metal5, and no other
+       net crosses them. The top adds 4.2 and 3.2 fF to them.
+     - The noise and gain rows on the extracted top; the top's own spacing
+       check, which stops the script where two nets come within 0.4 um.
 
    * - AT-1
      - Spending the stage-2 mismatch lever's 11 uW on stage 1 instead (124

@@ -95,9 +95,11 @@ the side nearer its pins. Spines stand 0.96 um apart. The outer tracks stay
 a dummy's strap to the rail on either side. The vss rails are joined by a
 Metal1 bar on the left and the vdd rails by one on the right.
 
-The CMFB straps (feed1 to g6_1 and feed2 to g6_2) are not drawn. They stay
-in ``cells/bb_channel.spice``, so the stab testbench can break each CM loop
-at nets that the schematic and the extraction both keep.
+The CMFB straps (feed1 to g6_1 and feed2 to g6_2) are not drawn in the
+core. The top draws them (page "Channel layout"), and the testbenches'
+``benches/bb_channel_wires.spice`` holds them as resistors, so the stab
+testbench can break each CM loop at nets that the schematic and the
+extraction both keep.
 
 Wiring of the stage-1 outputs
 -----------------------------
@@ -215,7 +217,13 @@ Extracted against schematic
 ``signoff/baseband.toml`` gives bb_ota its layout, so every testbench of the
 channel simulates the extracted core. The table compares the extracted core
 with the schematic (which carries no estimated wire loads inside the core)
-at each corner. The extracted figures are from the whole ``signoff run
+at each corner, on the revision before the other blocks were drawn, when
+they were simulated as schematics. The page "Channel layout" gives the rows
+with every block drawn. Against the extracted column they move the
+bandwidth by at most 0.002 MHz, every phase margin by at most 1.1 degrees
+(the stage-2 CM loop at fast, 75.4 to 74.4 degrees) and the outer CM peak
+up by at most 0.31 dB (fast, -5.64 to -5.33 dB), in the CI run of commit
+46170a9. The extracted figures are from the whole ``signoff run
 signoff/baseband.toml`` that ``.ci/run`` made on a clean clone of commit
 90fe93b (the README's results), and the power at slow and fast from
 ``make curves`` on commit 2ae8ff4, which has the same cells. The schematic
@@ -274,7 +282,8 @@ Break points of the CM loops
 
 The stab testbench opens each stage's CM loop across the channel's CMFB
 strap, Rstrap_1 (feed1 to g6_1) or Rstrap_2 (feed2 to g6_2) in
-``cells/bb_channel.spice``. Before the core was drawn, an earlier revision of
+``benches/bb_channel_wires.spice`` (``cells/bb_channel.spice`` until the
+top was drawn). Before the core was drawn, an earlier revision of
 the cells held that strap inside each stage cell as Rwire_feed, and the
 testbench broke the loop there. Both breaks sit between the same two nodes,
 the outputs of I4, I5 and I7 and the gates of I6, so they must give the same

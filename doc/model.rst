@@ -95,17 +95,17 @@ Results
 Each row comes from the model testbench, and the transistor HD3 column from
 the func testbench's transient of the whole channel at its own level, in the
 whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
-clone of commit 90fe93b (the README's results), with bb_ota extracted by
-Magic (capacitance only) and bb_vref, bb_testbus and bb_testdec as
-schematics.
+clone of commit 46170a9 (the README's results), with every block extracted
+by Magic (capacitance only) and joined by the top's wires as lumped
+elements.
 
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 Corner  Transistors  Model gain  gain_err_db  Transistor  Model      Model HD3    Transistor HD3 (func)
         gain (dB)    (dB)                     BW (MHz)    BW (MHz)   (dBc)
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
-tt      5.5757       5.5758      0.0001       1.0073      1.0061     -91.02       -88.00 at 402 mVppd
-slow    4.5650       4.5655      0.00056      0.7039      0.7315     -40.43       -41.73 at 367 mVppd
-fast    5.4519       5.4521      0.00022      1.2444      1.2426     -78.35       -78.22 at 397 mVppd
+tt      5.5755       5.5758      0.00026      1.0057      1.0061     -91.02       -87.98 at 402 mVppd
+slow    4.5649       4.5655      0.00066      0.7027      0.7316     -40.43       -41.72 at 367 mVppd
+fast    5.4517       5.4521      0.00046      1.2421      1.2426     -78.35       -78.21 at 397 mVppd
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 
 The model_gain row (at most 0.3 dB) is met at every corner with a wide margin.

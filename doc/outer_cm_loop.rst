@@ -30,8 +30,8 @@ at -4 dB or lower in every code at tt, slow and fast. The stab testbench
 measures the outer loop with both local loops closed, in mission mode and
 in each test code, and the project's ``cm_outer_loop`` row holds its peak
 at -3 dB or lower. The worst code is code 10, where the selected gate loads
-cm1: -6.0 dB at tt, -11.3 dB at slow and -5.6 dB at fast, with the core
+cm1: -5.8 dB at tt, -11.2 dB at slow and -5.3 dB at fast, with every block
 extracted, from the stab testbench in the whole ``signoff run
-signoff/baseband.toml`` of commit 90fe93b. The stab testbench measures each local loop
+signoff/baseband.toml`` of commit 46170a9. The stab testbench measures each local loop
 with the outer loop opened by an AC-only clamp of the OTA input CM, which
 keeps the network's loading.

@@ -43,8 +43,8 @@ Readings
 The pin reads the node within 5 mV into 100 MOhm and 10 pF after settling,
 in every code and at every corner, which the ``test_bus`` row holds. The
 readings and waiting times below are from the tbus testbench in the whole
-``signoff run signoff/baseband.toml`` of commit 90fe93b that the README's
-results name, with the core extracted. The testbench holds each code for 60 us and reads the pin at its
+``signoff run signoff/baseband.toml`` of commit 46170a9 that the README's
+results name, with every block extracted. The testbench holds each code for 60 us and reads the pin at its
 end. The settling time is from the start of the code change, whose edge
 takes 1 us, until the pin stays within 5 mV of that final reading.
 
@@ -58,16 +58,16 @@ cm2 node (mV)       444.7     392.5     504.3
 pin error, vref     0.23      1.34      0.19
 pin error, cm1      0.10      1.31      0.08
 pin error, cm2      0.11      1.75      0.09
-settling 00 to 01   2.66 us   8.23 us   2.26 us
-settling 01 to 10   0.85 us   5.14 us   0.74 us
-settling 10 to 11   0.70 us   2.36 us   0.62 us
-pin in code 00      45.3 mV   1.9 mV    156.3 mV
+settling 00 to 01   2.81 us   8.29 us   2.37 us
+settling 01 to 10   0.91 us   5.09 us   0.74 us
+settling 10 to 11   0.67 us   2.34 us   0.64 us
+pin in code 00      45.3 mV   1.8 mV    156.3 mV
 ==================  ========  ========  ========
 
 The pin errors are in mV. In mission mode every gate is off and the pin is
 held only by the 100 MOhm load against the gates' leakage, so its level in
 code 00 means nothing. The largest step in the testbench is from that level
-to vref, which takes 8.2 us at slow. Wait at least 20 us after every code
+to vref, which takes 8.3 us at slow. Wait at least 20 us after every code
 change, which leaves more than twice that.
 
 Windows
@@ -78,8 +78,9 @@ every test supply.
 
 The windows hold every reading of the tbus testbench at tt, slow and fast
 (the whole sign-off run named above) and at the twelve crossing corners
-(``make crossings`` on commit 01b45b7, which has the cells of the sign-off
-run, page "Crossing corners"), widened by the 5 mV that the pin may differ
+(``make crossings`` on commit 01b45b7, which has the core cells of the
+sign-off run with the other blocks then simulated as schematics, page
+"Crossing corners"), widened by the 5 mV that the pin may differ
 from its node, at 0.72 V, and by 10 mV for the difference of two readings.
 
 =================  =====================  ===========================

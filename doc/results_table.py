@@ -105,15 +105,15 @@ def printed_values(spec_folder, figure, corner, logs=("run.log", "post.log", "co
     return numbers
 
 
-# the view that each bench simulates; signoff words its verdicts "on the schematic" while any cell has no layout
+# the view that each bench simulates: every leaf extracted, joined by the testbenches' wires, unless named here
 VIEWS = {"logic": "RTL in Icarus", "flow": "routed decoder"}
-ROW_VIEWS = {"hd3": "model", "model_gain": "model and extracted core"}
+ROW_VIEWS = {"hd3": "model", "model_gain": "model and extracted blocks"}
 
 
 def view(row):
     if row["name"] in ROW_VIEWS:
         return ROW_VIEWS[row["name"]]
-    return VIEWS.get(row["figure"].partition(".")[0], "extracted core")
+    return VIEWS.get(row["figure"].partition(".")[0], "extracted blocks")
 
 
 def table(rows, values, status, spec_folder):
@@ -139,20 +139,20 @@ def table(rows, values, status, spec_folder):
 
 # rows of the datasheet, with the conditions and the view that each was simulated on
 SHEET_ROWS = (
-    ("gain", "closed-loop gain at 10 kHz", "extracted core"),
-    ("bandwidth", "-3 dB bandwidth", "extracted core"),
-    ("noise", "input noise density at 100 kHz", "extracted core"),
-    ("cm_error", "output CM error from Vref", "extracted core"),
-    ("offset", "input offset sigma, 50 samples at tt", "extracted core"),
-    ("test_bus", "test pin error, each code", "extracted core"),
-    ("power", "supply power at 0.8 V, 27 C", "extracted core"),
-    ("function", "gain of a 100 kHz tone at 400 mVppd", "extracted core"),
-    ("pm_differential", "differential phase margin, each code", "extracted core"),
-    ("pm_cm_stage1", "stage-1 CM phase margin, each code", "extracted core"),
-    ("pm_cm_stage2", "stage-2 CM phase margin, each code", "extracted core"),
-    ("cm_outer_loop", "outer CM loop peak, each code", "extracted core"),
-    ("startup", "settling after the supply ramp", "extracted core"),
-    ("model_gain", "model gain minus transistor gain", "model and extracted core"),
+    ("gain", "closed-loop gain at 10 kHz", "extracted blocks"),
+    ("bandwidth", "-3 dB bandwidth", "extracted blocks"),
+    ("noise", "input noise density at 100 kHz", "extracted blocks"),
+    ("cm_error", "output CM error from Vref", "extracted blocks"),
+    ("offset", "input offset sigma, 50 samples at tt", "extracted blocks"),
+    ("test_bus", "test pin error, each code", "extracted blocks"),
+    ("power", "supply power at 0.8 V, 27 C", "extracted blocks"),
+    ("function", "gain of a 100 kHz tone at 400 mVppd", "extracted blocks"),
+    ("pm_differential", "differential phase margin, each code", "extracted blocks"),
+    ("pm_cm_stage1", "stage-1 CM phase margin, each code", "extracted blocks"),
+    ("pm_cm_stage2", "stage-2 CM phase margin, each code", "extracted blocks"),
+    ("cm_outer_loop", "outer CM loop peak, each code", "extracted blocks"),
+    ("startup", "settling after the supply ramp", "extracted blocks"),
+    ("model_gain", "model gain minus transistor gain", "model and extracted blocks"),
     ("hd3", "HD3 at 400 mVppd and 100 kHz", "model"),
 )
 

@@ -24,5 +24,5 @@ atest. At the loop's crossover the cm node then sees the resistor rather than
 the pin capacitance, and the ringing dies within about 1 us. The resistor adds
 about 0.04 mV to the test-bus error, by V R / 100 MOhm. The stab testbench now measures every
 loop in every test code, and the test-bus error at slow is 1.75 mV against
-the 5 mV row, with the core extracted, in the whole ``signoff run`` that
-``.ci/run`` made on a clean clone of commit 90fe93b.
+the 5 mV row, with every block extracted, in the whole ``signoff run`` that
+``.ci/run`` made on a clean clone of commit 46170a9.

@@ -36,41 +36,52 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone of commit 90fe93b, with an empty HOME,
-in 16 minutes on 8 cores. Both configurations ended in SIGNOFF PASS. In every testbench the
-amplifier core bb_ota is its extracted layout (Magic, capacitance only), and
-bb_vref, bb_testbus and bb_testdec are their schematics, as the View column
-says. signoff words each verdict "on the schematic" because those three
-blocks have no layout. The offset row is 50 fixed-seed mismatch samples on
-the extracted core. The model rows compare the Verilog-A model with the
-extracted transistors at the same corner. Rows that miss stand in
-`signoff/pending` with their reason.
+`.ci/run` made on a clean clone of commit 46170a9, with an empty HOME. All
+seven configurations ended in SIGNOFF PASS. CI_TIMING
+In every testbench each of the five blocks is its extracted layout (Magic,
+capacitance only), and the testbenches join them through the top's wires as
+lumped elements (page "Channel layout"), as the View column says. The offset
+row is 50 fixed-seed mismatch samples on the extracted blocks. The model
+rows compare the Verilog-A model with the extracted transistors at the same
+corner. Rows that miss stand in `signoff/pending` with their reason.
 
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain | 4 min, 6.5 max | dB | 5.576 | 4.565 | 5.452 | extracted core | met on the schematic |
-| bandwidth | 0.6 min, 1.6 max | MHz | 1.007 | 0.7039 | 1.244 | extracted core | met on the schematic |
-| noise | 100 max | nV/rtHz | 59.55 | 76.95 | 63.45 | extracted core | met on the schematic |
-| cm_error | 4 max | % | 0.1026 | 0.03942 | 0.1965 | extracted core | met on the schematic |
-| offset | 8 max | mV | 1.726 |  |  | extracted core | met on the schematic |
-| test_bus | 5 max | mV | 0.097 to 0.233 | 1.309 to 1.749 | 0.0801 to 0.193 | extracted core | met on the schematic |
-| power | 300 max | uW | 293 |  |  | extracted core | met on the schematic |
-| noise_stretch (stretch) | 60 max | nV/rtHz | 59.55 |  |  | extracted core | met on the schematic (stretch) |
-| hd3 (stretch) | -40 max | dBc | -91.02 | -40.43 | -78.35 | model | met on the schematic (stretch) |
-| model_gain | 0.3 max | dB | 0.0001 | 0.00056 | 0.00022 | model and extracted core | met on the schematic |
-| function_tt | 4 min, 6.5 max | dB | 5.533 |  |  | extracted core | met on the schematic |
-| function | 4 min, 6.5 max | dB | 5.533 | 4.741 | 5.421 | extracted core | met on the schematic |
-| pm_differential | 45 min | deg | 67.42 | 85.7 to 85.78 | 71.22 | extracted core | met on the schematic |
-| pm_cm_stage1 | 45 min | deg | 64.36 to 70.4 | 67.12 to 83.95 | 62.18 to 67.23 | extracted core | met on the schematic |
-| pm_cm_stage2 | 45 min | deg | 65.33 to 73.57 | 75.52 to 91.32 | 75.43 to 88.54 | extracted core | met on the schematic |
-| startup | 50 max | us | 0 | 0.09391 | 0 | extracted core | met on the schematic |
+| gain | 4 min, 6.5 max | dB | 5.576 | 4.565 | 5.452 | extracted blocks | met |
+| bandwidth | 0.6 min, 1.6 max | MHz | 1.006 | 0.7027 | 1.242 | extracted blocks | met |
+| noise | 100 max | nV/rtHz | 59.55 | 76.95 | 63.45 | extracted blocks | met |
+| cm_error | 4 max | % | 0.1026 | 0.03942 | 0.1964 | extracted blocks | met |
+| offset | 8 max | mV | 1.724 |  |  | extracted blocks | met |
+| test_bus | 5 max | mV | 0.0969 to 0.233 | 1.309 to 1.749 | 0.0801 to 0.1929 | extracted blocks | met |
+| power | 300 max | uW | 293 |  |  | extracted blocks | met |
+| noise_stretch (stretch) | 60 max | nV/rtHz | 59.55 |  |  | extracted blocks | met (stretch) |
+| hd3 (stretch) | -40 max | dBc | -91.02 | -40.43 | -78.35 | model | met (stretch) |
+| model_gain | 0.3 max | dB | 0.00026 | 0.00066 | 0.00046 | model and extracted blocks | met |
+| function_tt | 4 min, 6.5 max | dB | 5.533 |  |  | extracted blocks | met |
+| function | 4 min, 6.5 max | dB | 5.533 | 4.741 | 5.421 | extracted blocks | met |
+| pm_differential | 45 min | deg | 67.46 to 67.47 | 85.71 to 85.79 | 71.28 | extracted blocks | met |
+| pm_cm_stage1 | 45 min | deg | 63.96 to 70.46 | 66.72 to 83.87 | 61.86 to 67.44 | extracted blocks | met |
+| pm_cm_stage2 | 45 min | deg | 65.62 to 73.46 | 75.44 to 91.29 | 74.41 to 87.54 | extracted blocks | met |
+| startup | 50 max | us | 0 | 0.09429 | 0 | extracted blocks | met |
 | logic_bench | 0 max |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | 0 max |  | 0 |  |  | RTL in Icarus | met |
 | flow_routing | 0 max |  | 0 |  |  | routed decoder | met |
 | flow_setup | 0 min | ns | 11.39 to 11.75 |  |  | routed decoder | met |
 | flow_hold | 0 min | ns | 8.167 to 8.407 |  |  | routed decoder | met |
 <!-- end of results table -->
+
+The whole extracted top, wires and all, meets the specification's gain,
+bandwidth, noise, CM error and function rows at tt, slow and fast in
+`signoff/channel.toml` of the same CI run:
+
+| Row | Limit | Unit | tt | slow | fast |
+|---|---|---|---|---|---|
+| gain | 4 min, 6.5 max | dB | 5.576 | 4.565 | 5.452 |
+| bandwidth | 0.6 min, 1.6 max | MHz | 1.007 | 0.7033 | 1.243 |
+| noise | 100 max | nV/rtHz | 59.55 | 76.95 | 63.45 |
+| cm_error | 4 max | % | 0.1026 | 0.03944 | 0.1965 |
+| function | 4 min, 6.5 max | dB | 5.533 | 4.741 | 5.421 |
 
 The project adds rows of its own: the outer CM loop's peak, the output CM
 ripple of a settled transient, the rppd noise check, and the agreement of
@@ -79,21 +90,21 @@ the sizing model with the netlist (simulated minus predicted).
 <!-- own rows table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|---|
-| cm_outer_loop | -3 max | dB | -7.954 to -5.968 | -13.04 to -11.26 | -7.011 to -5.643 | extracted core | met on the schematic |
-| cm_ripple | 1 max | mV | 0.0001 | 0 | 0 | extracted core | met on the schematic |
-| rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | extracted core | met on the schematic |
-| sizing_choice | 0 max |  | 0 | 0 | 0 | extracted core | met on the schematic |
-| sizing_outer_loop | -1 min, 1 max | dB | -0.09965 | -0.03873 | -0.06768 | extracted core | met on the schematic |
-| sizing_gain | -0.3 min, 0.3 max | dB | 6.493e-06 | -0.0008946 | -6.747e-05 | extracted core | met on the schematic |
-| sizing_open_loop | -0.5 min, 0.5 max | dB | 0.0004195 | -0.00442 | -0.0006351 | extracted core | met on the schematic |
-| sizing_stage1_gain | -0.5 min, 0.5 max | dB | 0.00103 | 0.002264 | -0.001403 | extracted core | met on the schematic |
-| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.0006105 | -0.006684 | 0.0007681 | extracted core | met on the schematic |
-| sizing_cm_error | -0.1 min, 0.1 max | % | 0.02457 | 0.03401 | 0.01729 | extracted core | met on the schematic |
-| sizing_cm1_margin | -3 min, 3 max | deg | -0.1157 | -0.119 | -0.2303 | extracted core | met on the schematic |
-| sizing_cm2_margin | -3 min, 3 max | deg | -0.1198 | 0.04147 | -0.9297 | extracted core | met on the schematic |
-| sizing_dm_margin | -3 min, 3 max | deg | 0.06652 | -0.07086 | 0.01805 | extracted core | met on the schematic |
-| sizing_noise | -5 min, 5 max | % | 0.9223 | 1.36 | 0.3943 | extracted core | met on the schematic |
-| sizing_power | -5 min, 5 max | % | 2.534 | 1.83 | 1.114 | extracted core | met on the schematic |
+| cm_outer_loop | -3 max | dB | -7.914 to -5.802 | -12.98 to -11.23 | -6.934 to -5.328 | extracted blocks | met |
+| cm_ripple | 1 max | mV | 0 | 0 | 0 | extracted blocks | met |
+| rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | extracted blocks | met |
+| sizing_choice | 0 max |  | 0 | 0 | 0 | extracted blocks | met |
+| sizing_outer_loop | -1 min, 1 max | dB | -0.08723 | -0.03231 | -0.03575 | extracted blocks | met |
+| sizing_gain | -0.3 min, 0.3 max | dB | 6.493e-06 | -0.0008947 | -6.747e-05 | extracted blocks | met |
+| sizing_open_loop | -0.5 min, 0.5 max | dB | 0.0005954 | -0.002531 | -0.0006055 | extracted blocks | met |
+| sizing_stage1_gain | -0.5 min, 0.5 max | dB | 0.00103 | 0.002264 | -0.001402 | extracted blocks | met |
+| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.0004349 | -0.004796 | 0.0007969 | extracted blocks | met |
+| sizing_cm_error | -0.1 min, 0.1 max | % | 0.02457 | 0.03401 | 0.01729 | extracted blocks | met |
+| sizing_cm1_margin | -3 min, 3 max | deg | -0.06929 | -0.1194 | -0.1339 | extracted blocks | met |
+| sizing_cm2_margin | -3 min, 3 max | deg | -0.02523 | 0.03882 | -1.115 | extracted blocks | met |
+| sizing_dm_margin | -3 min, 3 max | deg | 0.06165 | -0.06665 | 0.01469 | extracted blocks | met |
+| sizing_noise | -5 min, 5 max | % | 0.9223 | 1.36 | 0.3943 | extracted blocks | met |
+| sizing_power | -5 min, 5 max | % | 2.534 | 1.83 | 1.114 | extracted blocks | met |
 <!-- end of own rows table -->
 
 ### Kit inverter unit
@@ -128,12 +139,16 @@ line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints; the design is not
 signed off while that list has rows.
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to
+Six planted faults, each a patch in `tests/faults/` that signoff applies to
 a copy of the project, must be caught: the stage-1 CMFB strap tied to the
-wrong node (the `cm_error` row), one Rf unit left out on one side of the
-channel (the `gain` row), a via left out on one stage-1 finger in the layout
-script (LVS of `signoff/core.toml`), and the decoder's codes 10 and 11
-swapped (the `logic_bench` row).
+wrong node in the testbenches' wires (the `cm_error` row), one Rf unit
+strapped out on one side of the network in its schematic and its layout
+script (the `gain` row), a via left out on one stage-1 finger in the core's
+layout script (LVS of `signoff/core.toml`), one Rf unit's contact left out
+in the network's layout script (LVS of `signoff/network.toml`), a Via2 left
+out on one decoder input in its layout script (LVS of
+`signoff/testdec.toml`), and the decoder's codes 10 and 11 swapped (the
+`logic_bench` row).
 
 ## Getting started
 
@@ -143,16 +158,18 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 kit under
 
 | Command | What it does |
 |---|---|
-| `make func` | builds the decoder netlist, the Python environment and the core layout, then runs the main job: the whole channel amplifying a 100 kHz tone to 400 mVppd at tt, with its figures printed |
-| `make layout` | draws the amplifier core from kit cells into `build/gds/bb_ota.gds` |
-| `make picture` | paints `doc/bb_ota_layout.png` from that GDS |
+| `make func` | builds the decoder netlist, the Python environment and the layout, then runs the main job: the whole channel amplifying a 100 kHz tone to 400 mVppd at tt, with its figures printed |
+| `make layout` | draws the five leaf blocks into `build/gds/` and the top `bb_channel` from them, with its LEF abstract in `build/lef/bb_channel.lef` |
+| `make picture` | paints `doc/bb_ota_layout.png` and `doc/bb_channel_layout.png` from those GDS files |
 | `make logic` | runs the decoder's self-checking testbench and reset test in Icarus |
 | `make flow` | takes the decoder through the stock OpenROAD flow into `build/flow` and times it at the slow and fast corners |
-| `make check` | the test command: pytest, then `signoff run` on `signoff/baseband.toml` and `signoff/core.toml` |
+| `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`: the channel's rows (`baseband.toml`, with `JOBS` cores) and, beside it on two more cores, each drawn block (`core.toml`, `network.toml`, `vref.toml`, `testbus.toml`, `testdec.toml`) and the drawn top (`channel.toml`), whose verdicts are printed last |
 
 `.ci/run` checks the tools, installs what the run needs and calls `make
-check`. The Python packages are listed in `requirements.txt` and go into
-`.venv`.
+check JOBS=6`. The Python packages are listed in `requirements.txt` and go
+into `.venv`. The network, the divider and the test bus are drawn from the
+kit's KLayout PCells, so `$PYTHON_EXE` must name a Python with the klayout
+module.
 
 While working, run one testbench at one corner with
 `PATH=$PWD/.venv/bin:$PATH signoff sim signoff/baseband.toml BENCH --corner tt`.
@@ -170,8 +187,8 @@ that a record may use.
 | `make mismatch` | the offset and the output CM error over 300 fixed-seed mismatch samples at tt, written to `doc/mismatch.rst` |
 | `make crossings` | the cm, tbus, startup, ac and stab testbenches at each crossing corner of `sweeps/crossings.toml`, written to `doc/crossings.rst` |
 | `make curves` | gain, phase, noise density and output CM against the source CM at tt, slow and fast, plotted into `doc/`, and the supply power at tt, slow, fast and at tt with 0.72 and 0.88 V, written into the datasheet |
-| `make breaks` | the stab testbench on the schematic at tt, slow and fast with each CM loop broken at the channel-level strap and, in a patched copy, inside the stage as before the core was drawn; the table goes to `build/breaks/table.rst` |
-| `make attempt` | applies a design patch (`ATTEMPT=`, one of `sweeps/attempts/*.patch`) to a copy in `build/attempt`, draws its core, and writes its counts and the figures of the sizing trade table to `summary.txt`: power, noise, gain, bandwidth, the model's and the transistors' HD3 at 400 mVppd, the thinnest phase margin at tt, slow and fast, and the CM error over 300 mismatch samples. `ATTEMPT=adopted`, the default, runs the same benches on a copy of the project as it stands |
+| `make breaks` | the stab testbench on the schematic at tt, slow and fast with each CM loop broken at the strap of the testbenches' wires and, in a patched copy, inside the stage as before the core was drawn; the table goes to `build/breaks/table.rst` |
+| `make attempt` | applies a design patch (`ATTEMPT=`, one of `sweeps/attempts/*.patch`) to a copy in `build/attempt`, draws its leaves, and writes its counts and the figures of the sizing trade table to `summary.txt`: power, noise, gain, bandwidth, the model's and the transistors' HD3 at 400 mVppd, the thinnest phase margin at tt, slow and fast, and the CM error over 300 mismatch samples. `ATTEMPT=adopted`, the default, runs the same benches on a copy of the project as it stands |
 | `make mismatch-doc`, `make crossings-doc` | rewrite a page from the outputs already under `build/` |
 
 ## Ports
@@ -201,11 +218,11 @@ that a record may use.
 | `rtl/` | the test-code decoder in SystemVerilog, its testbenches, its Yosys script and the converter that writes its SPICE netlist to `build/cells/` |
 | `logic/`, `flow/` | the decoder's Icarus and OpenROAD command benches, the flow's configuration, SDC and timing script |
 | `model/` | the Verilog-A model of the channel and its command bench |
-| `benches/` | ngspice testbenches, one for each figure of the specification |
+| `benches/` | ngspice testbenches, one for each figure of the specification and one for each drawn block, and `bb_channel_wires.spice`, the channel with the top's wires that the testbenches include |
 | `measure/` | the testbenches' post scripts (loop gain, settling, tone fit) |
 | `sizing/` | the sizing script and its sign-off bench |
-| `layout/` | the core's layout script, the script that paints its picture and the one that sums its extracted wiring per net |
-| `signoff/` | the sign-off configurations (the channel and the drawn core), the locked limits and the pending list |
+| `layout/` | one layout script for each block and one for the top, the script that paints a layout picture and the one that sums extracted wiring per net |
+| `signoff/` | the sign-off configurations (the channel's rows, each drawn block and the drawn top), the locked limits and the pending list |
 | `sweeps/` | the crossing-corner and curve configurations and the scripts that run the long records and write their pages |
 | `tests/` | pytest cases, the planted faults and their self-made inputs |
-| `doc/` | the datasheet, the production test, the design review, the core layout notes, the model, the sizing trade at the power row, the notes on design failures and the pages of the long records |
+| `doc/` | the datasheet, the production test, the design review, the core and channel layout notes, the model, the sizing trade at the power row, the notes on design failures and the pages of the long records |

@@ -46,7 +46,7 @@ gives the output CM error against the source CM at the three corners. The
 4% limit holds for a source CM from -149 to +150 mV around half supply at
 tt, -80 to +83 mV at slow and over the whole +-150 mV swept at fast, so the
 range in the table is the slow one. These figures and the plot are from the
-cm_range testbench of `make curves` on commit 2ae8ff4, with the core
+cm_range testbench of `make curves` on commit f504b0c, with every block
 extracted. The gain moves by less than 0.08 dB at tt and at fast over that
 range, and stays between 4.52 and 4.75 dB at slow.
 
@@ -59,27 +59,30 @@ tt, slow (ss, 0.72 V, 0 C, wcs passives) and fast (ff, 0.88 V, 85 C, bcs
 passives) corners and, where a figure is given for each test code, over the
 four codes. Every figure comes from the whole `signoff run
 signoff/baseband.toml` that `.ci/run` made on a clean clone of commit
-90fe93b, which the README's results table names. The amplifier core is the extracted
-layout in every testbench, and the other blocks are their schematics. The
-generated table below is written by `doc/results_table.py` from that run.
+46170a9, which the README's results table names. Every block is its extracted
+layout in every testbench, joined by the top's wires as lumped elements
+(page "Channel layout"). The whole extracted top meets the gain, bandwidth,
+noise, CM error and function rows at the three corners in the same CI run
+(`signoff/channel.toml`). The generated table below is written by
+`doc/results_table.py` from that run.
 
 <!-- characteristics table: written by doc/results_table.py -->
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| closed-loop gain at 10 kHz | 4.565 | 5.576 | 5.576 | dB | 4 min, 6.5 max | extracted core |
-| -3 dB bandwidth | 0.7039 | 1.007 | 1.244 | MHz | 0.6 min, 1.6 max | extracted core |
-| input noise density at 100 kHz | 59.55 | 59.55 | 76.95 | nV/rtHz | 100 max | extracted core |
-| output CM error from Vref | 0.03942 | 0.1026 | 0.1965 | % | 4 max | extracted core |
-| input offset sigma, 50 samples at tt |  | 1.726 |  | mV | 8 max | extracted core |
-| test pin error, each code | 0.0801 | 0.233 | 1.749 | mV | 5 max | extracted core |
-| supply power at 0.8 V, 27 C |  | 293 |  | uW | 300 max | extracted core |
-| gain of a 100 kHz tone at 400 mVppd | 4.741 | 5.533 | 5.533 | dB | 4 min, 6.5 max | extracted core |
-| differential phase margin, each code | 67.42 | 67.42 | 85.78 | deg | 45 min | extracted core |
-| stage-1 CM phase margin, each code | 62.18 | 64.36 | 83.95 | deg | 45 min | extracted core |
-| stage-2 CM phase margin, each code | 65.33 | 65.33 | 91.32 | deg | 45 min | extracted core |
-| outer CM loop peak, each code | -13.04 | -5.968 | -5.643 | dB | -3 max | extracted core |
-| settling after the supply ramp | 0 | 0 | 0.09391 | us | 50 max | extracted core |
-| model gain minus transistor gain | 0.0001 | 0.0001 | 0.00056 | dB | 0.3 max | model and extracted core |
+| closed-loop gain at 10 kHz | 4.565 | 5.576 | 5.576 | dB | 4 min, 6.5 max | extracted blocks |
+| -3 dB bandwidth | 0.7027 | 1.006 | 1.242 | MHz | 0.6 min, 1.6 max | extracted blocks |
+| input noise density at 100 kHz | 59.55 | 59.55 | 76.95 | nV/rtHz | 100 max | extracted blocks |
+| output CM error from Vref | 0.03942 | 0.1026 | 0.1964 | % | 4 max | extracted blocks |
+| input offset sigma, 50 samples at tt |  | 1.724 |  | mV | 8 max | extracted blocks |
+| test pin error, each code | 0.0801 | 0.233 | 1.749 | mV | 5 max | extracted blocks |
+| supply power at 0.8 V, 27 C |  | 293 |  | uW | 300 max | extracted blocks |
+| gain of a 100 kHz tone at 400 mVppd | 4.741 | 5.533 | 5.533 | dB | 4 min, 6.5 max | extracted blocks |
+| differential phase margin, each code | 67.46 | 67.46 | 85.79 | deg | 45 min | extracted blocks |
+| stage-1 CM phase margin, each code | 61.86 | 63.96 | 83.87 | deg | 45 min | extracted blocks |
+| stage-2 CM phase margin, each code | 65.62 | 65.62 | 91.29 | deg | 45 min | extracted blocks |
+| outer CM loop peak, each code | -12.98 | -5.802 | -5.328 | dB | -3 max | extracted blocks |
+| settling after the supply ramp | 0 | 0 | 0.09429 | us | 50 max | extracted blocks |
+| model gain minus transistor gain | 0.00026 | 0.00026 | 0.00066 | dB | 0.3 max | model and extracted blocks |
 | HD3 at 400 mVppd and 100 kHz | -91.02 | -91.02 | -40.43 | dBc | -40 max | model |
 <!-- end of characteristics table -->
 
@@ -87,10 +90,10 @@ generated table below is written by `doc/results_table.py` from that run.
 
 ![Input-referred noise density at the three corners](noise_density.png)
 
-The curves are from `make curves` on commit 2ae8ff4 (the `curves` and
+The curves are from `make curves` on commit f504b0c (the `curves` and
 `cm_range` testbenches of `sweeps/curves.toml` at tt, slow and fast, on the
-extracted core), plotted by `sweeps/curves.py`. The density falls under
-100 nV/rtHz from 13 kHz at tt, 17 kHz at fast and 21 kHz at slow, and its
+extracted blocks), plotted by `sweeps/curves.py`. The density falls under
+100 nV/rtHz from 13 kHz at tt, 18 kHz at fast and 21 kHz at slow, and its
 floor is 52, 53 and 71 nV/rtHz there. Flicker noise of the gain inverters
 sets the density below about 100 kHz.
 
@@ -114,7 +117,7 @@ the supply at either end of its range.
 | tt at 0.72 V | tt | 0.72 | 27 | typical | 97.27 |
 | tt at 0.88 V | tt | 0.88 | 27 | typical | 790.2 |
 
-Simulated on the extracted core by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit 2ae8ff4, with uncommitted changes in signoff/pending.
+Simulated on the extracted blocks by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit 46170a9.
 <!-- end of power table -->
 
 The power row allows 300 uW at tt, and the channel draws 293 uW there. The
@@ -165,14 +168,14 @@ model" gives its equations and fits.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| model gain minus transistor gain at 10 kHz (dB) | 0.0001 | 0.0006 | 0.0002 | 0.3 max |
+| model gain minus transistor gain at 10 kHz (dB) | 0.0003 | 0.0007 | 0.0005 | 0.3 max |
 | model bandwidth (MHz) | 1.006 | 0.732 | 1.243 | |
-| transistor bandwidth (MHz) | 1.007 | 0.704 | 1.244 | |
+| transistor bandwidth (MHz) | 1.006 | 0.703 | 1.242 | |
 | model HD3 at 400 mVppd, 100 kHz (dBc) | -91.0 | -40.4 | -78.3 | -40 max (stretch) |
 | transistor HD3 at the func level (dBc) | -88.0 at 402 mVppd | -41.7 at 367 mVppd | -78.2 at 397 mVppd | |
 
 The model figures and the transistor HD3 are from the model and func
-testbenches of the same CI run (commit 90fe93b, extracted core). The func
+testbenches of the same CI run (commit 46170a9, every block extracted). The func
 testbench sets the tone for 400 mVppd with the model's gain, so at slow the
 transistors give 367 mVppd; with the level set again for 400 mVppd they give
 -41.2 dBc (`make attempt` on the adopted cells, page "Sizing trade at the
@@ -201,12 +204,44 @@ production test waits.
 
 ## Layout
 
-![bb_ota layout](bb_ota_layout.png)
+![bb_channel layout](bb_channel_layout.png)
 
-The core bb_ota is 51.84 um wide and 60.48 um high in its rows (3919 um2
-with its supply bars and spines, from `signoff run signoff/core.toml` of the
-CI run on commit 90fe93b), in sixteen abutted rows of kit cells, with I1 and I1' of
-each stage, I6 and I6' and the estimator pairs interdigitated instance by
-instance, and a dummy at each end of every matched row. The page "Core
-layout" describes the floorplan, routing and sign-off. The input and feedback resistors, Cf, the output
-loads, the divider, the test bus and the decoder are not drawn.
+The channel is one hard block, bb_channel, 168.60 um wide and 211.50 um
+high (35,659 um2). Every block is drawn, and the whole channel passes DRC
+and LVS and is signed off extracted at tt, slow and fast. The areas are
+those that the LVS of each configuration reports in the CI run of commit
+46170a9.
+
+| Block | Contents | Size (um) | Area (um2) |
+|---|---|---|---|
+| bb_ota | the amplifier core, 257 kit cells in sixteen rows | 64.33 by 60.92 | 3,919 |
+| bb_network | Rin, Rf, Cf, the output loads and the test-pin pull-downs | 158.50 by 107.20 | 16,991 |
+| bb_vref | the half-supply divider | 7.98 by 81.65 | 652 |
+| bb_testbus | the three transmission gates and the pin resistor | 10.54 by 27.20 | 287 |
+| bb_testdec | the test-code decoder, six kit cells | 16.32 by 5.39 | 88 |
+| bb_channel | the top, with the wires between the blocks | 168.60 by 211.50 | 35,659 |
+
+The pins lie on the cell's edges, each labelled on its metal, with the
+origin at the lower left corner. `build/lef/bb_channel.lef`, written by
+`make layout`, is the abstract for placement: the size, each pin on its
+metal, and an obstruction over the cell on Metal1 to TopMetal1 outside the
+pins.
+
+| Pin | Layer | Centre x, y (um) | Edge |
+|---|---|---|---|
+| inp | Metal4 | 78.25, 1.00 | bottom |
+| inm | Metal4 | 80.25, 1.00 | bottom |
+| t0 | Metal4 | 60.25, 1.00 | bottom |
+| t1 | Metal4 | 98.25, 1.00 | bottom |
+| vss | Metal5, 2 um wide | 164.00, 1.00 | bottom |
+| vdd | Metal5, 2 um wide | 166.60, 1.00 | bottom |
+| atest | Metal4 | 167.60, 148.20 | right |
+| outm | Metal5 | 49.63, 210.50 | top |
+| outp | Metal5 | 109.83, 210.50 | top |
+
+The network's six resistor units stand in a common-centroid row with a
+dummy at each end, and its four MIM capacitors as two mirrored pairs. The
+core is mirrored over the network so that both outputs run down to it on
+paths of equal length, and the inputs cross once between the network's
+input pins. The pages "Channel layout" and "Core layout" describe the
+floorplans, routing and sign-off.
