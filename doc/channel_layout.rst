@@ -10,8 +10,9 @@ configuration, which holds DRC, LVS and one row on the block alone.
 .. image:: bb_channel_layout.png
 
 The picture is generated from the top's GDS by ``layout/picture.py``
-(``make picture``) and is committed with its generator. Metal4 (green) and
-Metal5 (red) are the top's own wires, over the network's MIM plates.
+(``make picture``) and is committed with its generator. The top's own wires
+are Metal4 (teal) and Metal5 (red); the large Metal5 squares are the plates
+of the network's MIM capacitors.
 
 Blocks
 ------
@@ -28,8 +29,8 @@ bb_channel     ``bb_channel.py``      168.60 by 211.50     35659           ``sig
 =============  =====================  ===================  ==============  =====================
 
 The areas are those that each configuration's LVS reports in the CI run of
-commit 46170a9. The
-core's page "Core layout" describes its floorplan and routing.
+commit 46170a9. The page "Core layout" describes the core's floorplan and
+routing.
 
 The network
 ~~~~~~~~~~~
@@ -57,7 +58,14 @@ of the left, so the two outputs and the two summing nodes see the same
 wiring. A ptap1 ring ties the substrate all round. The rhigh pull-downs lie
 under the grounded Cload plates. The script reads the sizes of Cload and Cf
 from ``cells/bb_network.spice``, so a design patch that changes the load is
-drawn again without an edit of the script.
+drawn again without an edit of the script. A first version placed Cf a fixed
+distance above Cload. With the 60 um load of ``sweeps/attempts/landed.patch``
+the cell kept the array's height, Cf ended 6 um lower, and the via stack that
+takes Cf's bottom plate to the output track fell outside the plate, which
+the kit's DRC reported as M5.c1. Cf now keeps to the cell's top edge, under
+the tracks that its plates reach; the 60, 66 and 74 um loads of the design
+patches all pass DRC and LVS in ``signoff run signoff/network.toml --only
+drc,lvs,spec`` on copies of the project with each patch applied.
 
 The divider, the test bus and the decoder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -104,7 +112,8 @@ against the leaves' own Metal4 and Metal5, and stops where two come within
   the right edge.
 
 Every port is labelled on its pin's metal in the top cell. The pins, with
-the centres of their shapes (from the top script's layout of this revision):
+the centres of their shapes, as the top's GDS of the CI run of commit
+46170a9 labels them:
 
 ======  ==========  ================  =========================
 Pin     Layer       Centre (um)       Edge
@@ -116,8 +125,8 @@ t1      Metal4      98.25, 1.00       bottom
 vss     Metal5      164.00, 1.00      bottom, 2 um wide
 vdd     Metal5      166.60, 1.00      bottom, 2 um wide
 atest   Metal4      167.60, 148.20    right
-outm    Metal5      49.63, 210.50          top
-outp    Metal5      109.83, 210.50          top
+outm    Metal5      49.63, 210.50     top
+outp    Metal5      109.83, 210.50    top
 ======  ==========  ================  =========================
 
 ``build/lef/bb_channel.lef``, written by the same script, is the abstract for
@@ -136,22 +145,23 @@ wires as lumped elements, so the stab testbench can still break each loop
 across a wire. ``tests/test_channel_top.py`` checks that the two netlists
 are the same circuit once the wire resistors are shorted.
 
-=========================  ==========  ===========================================
-Element                    Value       From
-=========================  ==========  ===========================================
-Rstrap_1 (feed1 to g6_1)   64.9 Ohm    the drawn strap and its six cuts
-Rstrap_2 (feed2 to g6_2)   37.7 Ohm    the drawn strap and its four cuts
-Rwire_op, Rwire_om         67.1 Ohm    each output from its spine to the network
-Cwire_op, Cwire_om         7.6, 6.7 fF top extraction less the leaves' own
-Cwire_ip, Cwire_im         4.2, 3.2 fF top extraction less the leaves' own
-=========================  ==========  ===========================================
+=========================  ============  ===========================================
+Element                    Value         From
+=========================  ============  ===========================================
+Rstrap_1 (feed1 to g6_1)   64.9 Ohm      the drawn strap and its six cuts
+Rstrap_2 (feed2 to g6_2)   37.7 Ohm      the drawn strap and its four cuts
+Rwire_op, Rwire_om         67.1 Ohm      each output from its spine to the network
+Cwire_op, Cwire_om         7.6, 6.7 fF   top extraction less the leaves' own
+Cwire_ip, Cwire_im         4.2, 3.2 fF   top extraction less the leaves' own
+=========================  ============  ===========================================
 
 The resistances are those that the top script prints, at the kit's typical
 88 mOhm per square on Metal4 and Metal5 and 9 Ohm a cut. Single cuts
 dominate them. The capacitances are each net's total in ``signoff extract
 signoff/channel.toml bb_channel`` less the totals of the same net in the
 core's and the network's own extractions (``python -m layout.wiring``),
-on the layout of this revision.
+on the top's layout as of commit f2f3394, which the later commits leave
+unchanged.
 
 Sign-off of the top
 -------------------

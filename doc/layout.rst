@@ -21,18 +21,18 @@ that neighbouring rows share a supply rail. The kit cells carry their
 substrate and well ties in their rails, so no tap cell is placed. Short rows
 are filled to the common width with sg13g2_fill_2 and sg13g2_fill_1.
 
-======  =========  ===============================================  ===============
-Rows    Stage      Contents                                         Instances
-======  =========  ===============================================  ===============
-1 to 4  stage 1    I1 and I1', interdigitated instance by instance  18, 18, 16, 16
-5 to 8  stage 1    I6 and I6', interdigitated instance by instance  18, 18, 16, 16
-9, 10   stage 2    I1 and I1', interdigitated instance by instance  12, 10
-11      stage 1    5 pairs of I2 and I2' interdigitated, then       23
-                   three I3, two I4, one I5 and seven I7
-12, 13, stage 2    10 pairs of I2 and I2' interdigitated, then      23, 23, 8
-14                 four each of I3, I4 and I5 and 22 I7
-15, 16  stage 2    I6 and I6', interdigitated instance by instance  12, 10
-======  =========  ===============================================  ===============
+========  =========  ===============================================  ===============
+Rows      Stage      Contents                                         Instances
+========  =========  ===============================================  ===============
+1 to 4    stage 1    I1 and I1', interdigitated instance by instance  18, 18, 16, 16
+5 to 8    stage 1    I6 and I6', interdigitated instance by instance  18, 18, 16, 16
+9, 10     stage 2    I1 and I1', interdigitated instance by instance  12, 10
+11        stage 1    5 pairs of I2 and I2' interdigitated, then       23
+                     three I3, two I4, one I5 and seven I7
+12, 13,   stage 2    10 pairs of I2 and I2' interdigitated, then      23, 23, 8
+14                   four each of I3, I4 and I5 and 22 I7
+15, 16    stage 2    I6 and I6', interdigitated instance by instance  12, 10
+========  =========  ===============================================  ===============
 
 The 30 pairs of each stage-1 position fill four rows of eight, eight, seven
 and seven pairs, and the nine pairs of each stage-2 position two rows of five
