@@ -52,7 +52,7 @@ is named. Figures from other runs name them.
      - I1, I1', I6 and I6' of stage 1 are each 30 separate sg13g2_inv_4
        instances. 1.72 mV input-referred sigma over 50 samples at tt on the
        extracted blocks; 2.03 mV over 300 samples on the schematic
-       (``make mismatch`` on commit f504b0c).
+       (``make mismatch`` on commit 91ec730).
      - ``offset`` row (50 fixed-seed samples); the sizing bench's offset
        prediction with its per-instance term.
    * - DR-4
@@ -283,10 +283,10 @@ is named. Figures from other runs name them.
        gives its mean and sigma, and the procedure's mismatch rule, scaled to
        the signed sigma of a 300-sample run, holds the mean plus 4 sigma
        under 4%. Stage 2's estimator and reference are doubled for it.
-       Over 300 samples at tt on the extracted core no sample passes 4%,
-       the worst is 2.78%, and the signed error has a sigma of 0.91%, so
-       4% lies 4.3 sigma from its mean (``make mismatch`` on commit
-       401f1d0).
+       Over 300 samples at tt with every block extracted no sample passes
+       4%, the worst is 2.79%, and the signed error has a sigma of 0.91%,
+       so 4% lies 4.3 sigma from its mean (``make mismatch`` on commit
+       91ec730).
      - ``make mismatch`` (page "Offset and common-mode error over 300
        mismatch samples"); the mismatch tests in
        ``tests/test_sizing_mismatch.py``.

@@ -187,7 +187,7 @@ def render(record, spreads, signed):
         offset sigma over 50 samples. This record takes {samples} samples of both figures at tt (0.8 V, 27 C) with
         the kit's mismatch models on every transistor, resistor and capacitor. Sample n uses seed n, so the first
         50 samples are those of CI's offset row. The offset runs on the schematic, where the specification judges
-        it, and the CM error on the extracted core.""")
+        it, and the CM error on the extracted blocks.""")
     run = paragraph(f"""
         The figures come from commit {record['commit'][:12]}{changed}, simulated on what signoff reports as
         "{netlists}". The commands ran one after the other and took {minutes:.0f} minutes in all, with at most

@@ -134,11 +134,11 @@ the candidates that spent the same power otherwise.
 ## Mismatch and crossing corners
 
 Over 300 fixed-seed mismatch samples at tt (`make mismatch` on commit
-401f1d0, page "Offset and common-mode error over 300 mismatch samples"), the
+91ec730, page "Offset and common-mode error over 300 mismatch samples"), the
 input-referred offset has a sigma of 2.03 mV on the schematic, where the
 specification judges it, and a worst sample of 5.9 mV. The output CM error
-on the extracted core stays under the 4% limit in every sample, with a worst
-sample of 2.78%. Its signed value has a mean of -0.07% and a sigma of
+with every block extracted stays under the 4% limit in every sample, with a
+worst sample of 2.79%. Its signed value has a mean of -0.08% and a sigma of
 0.91%, so the limit lies 4.3 sigma from the mean. The page "Output CM error
 under mismatch" gives the cause of the tail that earlier designs showed and
 the sizing rule that holds it.
