@@ -14,6 +14,7 @@ PORTS = ("inp", "inm", "outp", "outm", "t0", "t1", "atest", "vdd", "vss")
 
 # layers
 METAL1, METAL2, METAL3, METAL4, METAL5 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)
+TOPMETAL1 = (126, 0)
 VIA1, VIA2, VIA3, VIA4 = (19, 0), (29, 0), (49, 0), (66, 0)
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 PIN = {METAL4: (50, 2), METAL5: (67, 2)}
@@ -24,7 +25,6 @@ VIAS = {(METAL1, METAL2): VIA1, (METAL2, METAL3): VIA2, (METAL3, METAL4): VIA3, 
 # rules for the top's own wires, with room to spare
 GRID = 0.005
 VIA = 0.19
-VIA_SPACE = 0.22
 END_ENCLOSURE = 0.05
 PAD = VIA + 2 * END_ENCLOSURE
 MIN_AREA = 0.144
@@ -120,7 +120,7 @@ def shapes_of(cell, layer):
 
 
 def leaf_ports(leaf):
-    """{port: (layer, label point, polygon's box)} from the leaf's labels, in the leaf's coordinates."""
+    """{port: [(layer, label point, polygon's box)]} from the leaf's labels, in the leaf's coordinates."""
     found = {}
     for label in leaf.cell.labels:
         layer = next((metal for metal, text in TEXT.items() if (label.layer, label.texttype) == text), None)
@@ -130,8 +130,14 @@ def leaf_ports(leaf):
         under = [shape for polygon, shape in shapes_of(leaf.cell, layer) if polygon.contain(point)]
         if not under:
             raise LayoutError(f"{leaf.name}: the label {label.text} lies on no {layer} shape")
-        found.setdefault(label.text.lower(), []).append((layer, point, max(under, key=lambda s: (min(s[2] - s[0], s[3] - s[1]), (s[2] - s[0]) * (s[3] - s[1])))))
+        found.setdefault(label.text.lower(), []).append((layer, point, max(under, key=pad_first)))
     return found
+
+
+def pad_first(shape):
+    """Rank the shapes under a label: the squarest first, so that a pin pad wins over the track it ends."""
+    width, height = shape[2] - shape[0], shape[3] - shape[1]
+    return min(width, height), width * height
 
 
 # the top's own shapes, checked against each other and against the leaves' upper metals
@@ -213,7 +219,6 @@ class Canvas:
 
 # abstract
 
-TOPMETAL1 = (126, 0)
 LEF_LAYERS = {METAL1: "Metal1", METAL2: "Metal2", METAL3: "Metal3", METAL4: "Metal4", METAL5: "Metal5",
               TOPMETAL1: "TopMetal1"}
 
@@ -472,7 +477,8 @@ def wires(canvas, leaves, network_top):
     decoder_vss = land(canvas, decoder, "vss", "vss")
     canvas.route([decoder_vss, (VSS_TRUNK, decoder_vss[1])], "vss")
     canvas.via(METAL4, METAL5, (VSS_TRUNK, decoder_vss[1]), "vss")
-    network_vss = land(canvas, network, "vss", "vss", index=[point[0] for _, point, _ in network.ports["vss"]].index(max(point[0] for _, point, _ in network.ports["vss"])))
+    pins_x = [point[0] for _, point, _ in network.ports["vss"]]
+    network_vss = land(canvas, network, "vss", "vss", index=pins_x.index(max(pins_x)))
     canvas.route([network_vss, (VSS_TRUNK, network_vss[1])], "vss")
     canvas.via(METAL4, METAL5, (VSS_TRUNK, network_vss[1]), "vss")
     divider_vss = land(canvas, vref, "vss", "vss")

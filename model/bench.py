@@ -21,7 +21,6 @@ from . import ModelError
 from . import decks
 from .fit import admittance, closed_loop_gain, crossing, cubic, noise_corner, poles
 
-CHANNEL = WRAPPER
 AC_BENCH = Path("benches/ac.sp")
 MODEL_SOURCE = Path("model/bb_channel.va")
 SOURCE_R = 1e3
@@ -150,7 +149,7 @@ def channel_elements(text):
     """The ports of bb_channel and its elements by name, as (nodes, model, line)."""
     found = subcircuits(text)
     if "bb_channel" not in found:
-        raise ModelError(f"{CHANNEL} holds no subcircuit bb_channel")
+        raise ModelError(f"{WRAPPER} holds no subcircuit bb_channel")
     ports, body = found["bb_channel"]
     named = {}
     for line in body:
@@ -284,8 +283,8 @@ def main():
     core_view = ota_source(netlist)
 
     # read the channel and the ac testbench
-    progress(f"reading {CHANNEL} and {AC_BENCH} at corner {corner}")
-    for path in (CHANNEL, NETWORK, AC_BENCH):
+    progress(f"reading {WRAPPER} and {AC_BENCH} at corner {corner}")
+    for path in (WRAPPER, NETWORK, AC_BENCH):
         if not (root / path).is_file():
             raise ModelError(f"{path} is missing")
     channel_ports, named = channel_elements(channel_view(root))
@@ -297,7 +296,7 @@ def main():
     jobs = [("block", work / "block", decks.block_deck(header, netlist, straps)),
             ("held", work / "block", decks.held_deck(header, netlist, straps)),
             ("passives", work / "passives", decks.passives_deck(header, decks.passive_groups(named))),
-            ("channel", work / "channel", decks.channel_deck(header, netlist, (root / CHANNEL).resolve(), bench_text))]
+            ("channel", work / "channel", decks.channel_deck(header, netlist, (root / WRAPPER).resolve(), bench_text))]
     progress(f"running {len(jobs)} ngspice decks, two at a time")
     logs = run_decks(jobs)
     transistors = printed(logs["channel"], ("gain_db", "bw_mhz"), "transistor channel")

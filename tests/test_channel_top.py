@@ -159,3 +159,13 @@ def test_the_network_plan_refuses_unequal_loads(tmp_path):
         bb_network.read_plan(path)
     with pytest.raises(bb_network.LayoutError, match="is missing"):
         bb_network.read_plan(tmp_path / "none.spice")
+
+
+def test_the_wrappers_resistors_are_those_of_the_drawn_top(tmp_path):
+    # The leaves' GDS come from make layout, which make test runs first.
+    _, canvas = bb_channel.build(tmp_path / "bb_channel.gds", tmp_path / "bb_channel.lef")
+    _, body = subcircuits((ROOT / "benches" / "bb_channel_wires.spice").read_text())["bb_channel"]
+    resistors = {element(line)[0].lower(): float(element(line)[3]["value"]) for line in body if line[0] in "Rr"}
+    drawn = {"rstrap_1": "strap_1", "rstrap_2": "strap_2", "rwire_op": "outp", "rwire_om": "outm"}
+    for resistor, path in drawn.items():
+        assert resistors[resistor] == pytest.approx(canvas.paths[path][1], abs=0.05), resistor
