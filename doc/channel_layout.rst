@@ -73,8 +73,11 @@ The divider, the test bus and the decoder
 ``bb_vref`` splits each 80 kOhm unit into two series segments of 78.51 um,
 drawn in the order dummy, top, bottom, bottom, top, dummy, so both units
 share the centre of the row. The segment length keeps the unit's value with
-the extra contact heads (80.017 kOhm against 80.019 kOhm for the single
-157.3 um unit at tt, from ngspice against the kit model).
+the extra contact heads: 80.017 kOhm against 80.019 kOhm for the single
+157.3 um unit at tt (schematic, a one-off ngspice run of the kit's rppd
+model made while the divider was drawn, not kept as a record). The divider's
+own row, ``vref_error`` in ``signoff/vref.toml``, checks the ratio on the
+extracted layout at every corner.
 
 ``bb_testbus`` places its six transistors and the isolation resistor from
 the kit's PCells, one column of nmos under pmos for each of vref, cm1 and
@@ -100,7 +103,8 @@ against the leaves' own Metal4 and Metal5, and stops where two come within
 - The network spans the bottom. The core stands over its middle, mirrored
   left to right, so that each output spine lies above the network's output
   pin of the same side. Both outputs run down to the network on paths of
-  59.7 and 59.6 um (67.1 Ohm each), and up to their pins on the top edge.
+  59.7 and 59.6 um (67.1 Ohm each, as ``make layout`` prints them), and up
+  to their pins on the top edge.
 - The core's inputs reach the network's ip and im pins, which stand 2 um
   apart in the middle of the resistor row. The two input wires cross once
   there, one on Metal4 over the other's Metal5, on tracks 1 um apart in the
