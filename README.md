@@ -38,10 +38,10 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 The figures come from the whole `signoff run signoff/baseband.toml` that
 `.ci/run` made on a clean clone of commit 46170a9, with an empty HOME. All
 seven configurations ended in SIGNOFF PASS. The last whole `.ci/run`, on a
-clean clone of commit f7f07e8, which differs in how `make signoff`
-schedules the configurations, in a comment of the testbenches' wires, in the
-context lines of the break patch and in the text of the pages of `doc/`, gave
-the same tables and took 24 minutes on 8 cores.
+clean clone of commit 629b5ca, which differs in how `make signoff`
+schedules the configurations, in comments, in the context lines of the break
+patch, in one more test and in the text of the pages of `doc/`, gave the
+same tables and took 25 minutes on 8 cores.
 
 In every testbench each of the five blocks is its extracted layout (Magic,
 capacitance only), and the testbenches join them through the top's wires as
