@@ -32,16 +32,6 @@ Iinj_f1 0 xdut.feed1 dc 0 ac 0
 Vinj_f2 xdut.g6_2 xdut.feed2 dc 0 ac 0
 Iinj_f2 0 xdut.feed2 dc 0 ac 0
 
-* AC-only clamp of the OTA input CM, which opens the outer CM loop and keeps its loading
-* Note that it holds the CM at its own operating point, so it moves no bias when enabled.
-Bsense in_cm 0 v = (v(xdut.ip) + v(xdut.im)) / 2
-* The inductor is a short at DC, so hold sits exactly on the CM, where 1 GOhm let the solver settle beside it.
-Lhold in_cm hold 1e9
-Chold hold 0 1
-Vclamp clamp_on 0 dc 0
-Bclamp_p 0 xdut.ip i = v(clamp_on) * (v(hold) - v(in_cm))
-Bclamp_m 0 xdut.im i = v(clamp_on) * (v(hold) - v(in_cm))
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -49,8 +39,24 @@ set wr_vecnames
 let supply_level = @vdd[dc]
 set supply = "$&supply_level"
 
-* every loop in every test code, because a selected gate loads cm1 or cm2
-foreach code 00 01 10 11
+* Note that the sweeps start at 10 Hz, because at slow a stage's CM loop, with the outer CM loop closed, has a pole
+* near 1 kHz, and its phase at DC is needed to read its margin.
+
+* every loop in every test code, because a selected gate loads cm1 or cm2, and again with 1 pF on the pin in
+* the codes that select cm1 and cm2, because a lighter pin costs the stage's CM loop more margin
+foreach case 00 01 10 11 10_1p 11_1p
+  set code = $case
+  alter cat 10p
+  strcmp differs $case 10_1p
+  if $differs = 0
+    set code = 10
+    alter cat 1p
+  end
+  strcmp differs $case 11_1p
+  if $differs = 0
+    set code = 11
+    alter cat 1p
+  end
   alter vt0 dc = 0
   alter vt1 dc = 0
   foreach high 01 11
@@ -65,19 +71,18 @@ foreach code 00 01 10 11
       alter vt1 dc = $supply
     end
   end
-  alter vclamp dc = 0
 
   * differential loop, voltage then current injection
   alter vinj_op ac = 0.5
   alter vinj_om ac = -0.5
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let tv_dm = -(v(xdut.core_op) - v(xdut.core_om)) / (v(outp) - v(outm))
   set plot_tv_dm = $curplot
   alter vinj_op ac = 0
   alter vinj_om ac = 0
   alter iinj_op ac = 0.5
   alter iinj_om ac = -0.5
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let ti_dm = 1 / (-(i(vinj_op) - i(vinj_om))) - 1
   set plot_ti_dm = $curplot
   alter iinj_op ac = 0
@@ -86,38 +91,37 @@ foreach code 00 01 10 11
   * outer CM loop through the network, both local loops closed
   alter vinj_op ac = 0.5
   alter vinj_om ac = 0.5
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let tv_cmo = -(v(xdut.core_op) + v(xdut.core_om)) / (v(outp) + v(outm))
   set plot_tv_cmo = $curplot
   alter vinj_op ac = 0
   alter vinj_om ac = 0
   alter iinj_op ac = 0.5
   alter iinj_om ac = 0.5
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let ti_cmo = 1 / (-(i(vinj_op) + i(vinj_om))) - 1
   set plot_ti_cmo = $curplot
   alter iinj_op ac = 0
   alter iinj_om ac = 0
 
-  * stage CM loops with the outer CM loop opened
-  alter vclamp dc = 1
+  * stage CM loops, with the outer CM loop closed as in use
   alter vinj_f1 ac = 1
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let tv_cm1 = -v(xdut.feed1) / v(xdut.g6_1)
   set plot_tv_cm1 = $curplot
   alter vinj_f1 ac = 0
   alter iinj_f1 ac = 1
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let ti_cm1 = 1 / (-i(vinj_f1)) - 1
   set plot_ti_cm1 = $curplot
   alter iinj_f1 ac = 0
   alter vinj_f2 ac = 1
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let tv_cm2 = -v(xdut.feed2) / v(xdut.g6_2)
   set plot_tv_cm2 = $curplot
   alter vinj_f2 ac = 0
   alter iinj_f2 ac = 1
-  ac dec 20 1e3 10e9
+  ac dec 20 10 10e9
   let ti_cm2 = 1 / (-i(vinj_f2)) - 1
   alter iinj_f2 ac = 0
 
@@ -129,7 +133,7 @@ foreach code 00 01 10 11
   let tv_cm1 = {$plot_tv_cm1}.tv_cm1
   let ti_cm1 = {$plot_ti_cm1}.ti_cm1
   let tv_cm2 = {$plot_tv_cm2}.tv_cm2
-  wrdata stab_{$code}.txt tv_dm ti_dm tv_cmo ti_cmo tv_cm1 ti_cm1 tv_cm2 ti_cm2
+  wrdata stab_{$case}.txt tv_dm ti_dm tv_cmo ti_cmo tv_cm1 ti_cm1 tv_cm2 ti_cm2
 end
 .endc
 .end

@@ -30,6 +30,7 @@ class Margins:
     gm_db: float = None
     gm_hz: float = None
     gm_at_last_point: bool = False
+    rhp_pole: bool = False
     failures: list = field(default_factory=list)
 
 
@@ -60,11 +61,22 @@ def negative_feedback_margins(frequency, gain):
     phase_deg = np.degrees(np.unwrap(np.angle(gain)))
     margins = Margins(dc_db=float(magnitude_db[0]))
 
-    # Require negative feedback at the lowest frequency
-    if abs(phase_deg[0]) > DC_PHASE_LIMIT_DEG:
+    # Take a return ratio under -1 at DC as a loop whose open loop has one right-half-plane pole
+    # 1 + T(0) < 0 means that the opened circuit has an odd count of right-half-plane poles if the closed one
+    # is stable. With one, the Nyquist plot must circle -1 once counter-clockwise, which it does when the
+    # phase, taken from -180 deg at DC, crosses 0 dB above -180 deg, so the margin is read from there.
+    if abs(phase_deg[0]) >= 180 - DC_PHASE_LIMIT_DEG:
+        if magnitude_db[0] <= 0:
+            margins.failures.append(
+                f"low-frequency phase is {phase_deg[0]:.1f} deg and |T| is {magnitude_db[0]:.1f} dB "
+                "(positive feedback under unity at DC)")
+            return margins
+        phase_deg -= 360 * np.round((phase_deg[0] + 180) / 360)
+        margins.rhp_pole = True
+    elif abs(phase_deg[0]) > DC_PHASE_LIMIT_DEG:
         margins.failures.append(
             f"low-frequency phase is {phase_deg[0]:.1f} deg, not within {DC_PHASE_LIMIT_DEG:.0f} deg of 0 "
-            "(not negative feedback at DC)")
+            "or of 180 deg")
         return margins
 
     # Require exactly one 0 dB crossing, and that one downward
@@ -90,21 +102,36 @@ def negative_feedback_margins(frequency, gain):
     fraction, log_fc = interpolate(log_frequency, magnitude_db, index, 0.0)
     crossing_phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
     margins.fc_hz = float(10 ** log_fc)
+
+    # Refuse a margin beyond 180 deg, which only more right-half-plane poles than the sign of T at DC shows give
+    # The phase of such a loop climbs through +180 deg while |T| is over unity, as that of a local CM loop does
+    # where opening it leaves the outer CM loop oscillating. Whether the channel is then stable depends on that
+    # count of poles, which T alone does not give.
+    if not -180 < 180 + crossing_phase <= 180:
+        margins.failures.append(
+            f"the phase at the 0 dB crossing, near {margins.fc_hz:.4g} Hz, reads a margin of "
+            f"{180 + crossing_phase:.1f} deg, so the opened circuit has right-half-plane poles that T alone "
+            "cannot count, and its margin cannot be judged")
+        return margins
     margins.pm_deg = float(180 + crossing_phase)
 
     # Find the -180 deg point above the crossing
     # When the phase is already past -180 deg at the crossing, the nearest point below it is taken, so an
-    # unstable loop reads a negative gain margin.
+    # unstable loop reads a negative gain margin. A loop with a right-half-plane pole that never rises above
+    # -180 deg reads it at the lowest frequency.
     if crossing_phase > -180:
         later = np.flatnonzero(phase_deg[index + 1:] <= -180)
         segment = index + int(later[0]) if len(later) else None
     else:
         earlier = np.flatnonzero(phase_deg[:index + 1] > -180)
-        segment = int(earlier[-1])
+        segment = int(earlier[-1]) if len(earlier) else -1
     if segment is None:
         margins.gm_db = float(-magnitude_db[-1])
         margins.gm_hz = float(frequency[-1])
         margins.gm_at_last_point = True
+    elif segment < 0:
+        margins.gm_db = float(-magnitude_db[0])
+        margins.gm_hz = float(frequency[0])
     else:
         fraction, log_f180 = interpolate(log_frequency, phase_deg, segment, -180.0)
         magnitude_180 = magnitude_db[segment] + fraction * (magnitude_db[segment + 1] - magnitude_db[segment])

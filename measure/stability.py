@@ -31,6 +31,10 @@ def measure(path, report):
             report.figure(f"fc_{name}_mhz", margins.fc_hz / 1e6)
             report.figure(f"gm_{name}_db", margins.gm_db)
         report.figure(f"dc_{name}_db", margins.dc_db)
+        if margins.rhp_pole:
+            report.note(
+                f"loop {name}: T is negative at DC, so its open loop has a right-half-plane pole "
+                "and the phase is taken from -180 deg")
         if margins.gm_at_last_point:
             report.note(
                 f"loop {name}: the phase stays above -180 deg up to {margins.gm_hz:.6g} Hz, "

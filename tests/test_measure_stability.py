@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from measure import loop, wrdata
 
@@ -231,23 +232,123 @@ def test_no_crossing_fails(run_script, tmp_path, T0):
     assert any("loop cm2: |T| never crosses 0 dB" in line for line in outcome.errors)
 
 
-def test_positive_feedback_at_dc_fails(run_script, tmp_path):
+def test_positive_feedback_with_left_half_plane_poles_fails(run_script, tmp_path):
     gain = -two_pole(1000, 1e4, 10e6)
     first_phase = math.degrees(np.angle(gain[0]))
     outcome = run_loops(run_script, tmp_path, dm=(gain, OPEN))
-    assert outcome.code != 0
-    assert "pm_dm_deg" not in outcome.figures
-    assert any(f"loop dm: low-frequency phase is {first_phase:.1f} deg" in line for line in outcome.errors)
     assert first_phase == pytest.approx(174.3, abs=0.05)
+    assert outcome.code != 0
+    assert outcome.figures["pm_dm_deg"] < -80
+    assert outcome.figures["gm_dm_db"] == pytest.approx(-outcome.figures["dc_dm_db"], abs=1e-4)
+    assert outcome.figures["dc_dm_db"] == pytest.approx(60, abs=0.05)
+    assert any("loop dm: T is negative at DC" in line for line in outcome.notes)
+    assert any("loop dm: gain margin is -59.96 dB at 1000 Hz" in line for line in outcome.errors)
+    roots = np.roots(np.polymul([1 / (2 * math.pi * 1e4), 1], [1 / (2 * math.pi * 10e6), 1]) - [0, 0, 1000])
+    assert np.max(roots.real) > 0
+
+
+# A loop whose open loop has a right-half-plane pole, as a stage's CM loop with the outer CM loop closed
+
+def rhp_loop(T0, rhp_pole, poles, frequency=FREQUENCY):
+    """-T0 / ((1 - s/a) (1 + s/b) ...), negative at DC."""
+    s = s_of(frequency)
+    gain = -T0 / (1 - s / (2 * math.pi * rhp_pole))
+    for pole in poles:
+        gain = gain / (1 + s / (2 * math.pi * pole))
+    return gain
+
+
+def rhp_answer(T0, rhp_pole, poles):
+    """Crossover, phase margin from -180 deg at DC, and the closed loop's largest real part of a root."""
+    def magnitude(frequency):
+        value = T0 / math.sqrt(1 + (frequency / rhp_pole) ** 2)
+        for pole in poles:
+            value /= math.sqrt(1 + (frequency / pole) ** 2)
+        return value
+    fc = brentq(lambda log_f: math.log(magnitude(10 ** log_f)), 0, 12)
+    fc = 10 ** fc
+    pm = math.degrees(math.atan(fc / rhp_pole) - sum(math.atan(fc / pole) for pole in poles))
+    denominator = np.array([-1 / (2 * math.pi * rhp_pole), 1])
+    for pole in poles:
+        denominator = np.polymul(denominator, [1 / (2 * math.pi * pole), 1])
+    characteristic = np.polyadd(denominator, [-T0])
+    return fc, pm, float(np.max(np.roots(characteristic).real))
+
+
+def test_rhp_pole_loop_margin_in_closed_form(run_script, tmp_path):
+    fc, pm, largest_real = rhp_answer(476, 0.2e6, (100e6, 1e9))
+    print(f"rhp-pole loop: T0 -476, fc {fc / 1e6:.3f} MHz, pm {pm:.3f} deg, closed-loop roots up to {largest_real:.3g}")
+    assert largest_real < 0
+    outcome = run_loops(run_script, tmp_path, cm1=(rhp_loop(476, 0.2e6, (100e6, 1e9)), OPEN))
+    assert outcome.code == 0
+    assert outcome.figures["pm_cm1_deg"] == pytest.approx(pm, abs=0.05)
+    assert outcome.figures["fc_cm1_mhz"] == pytest.approx(fc / 1e6, rel=1e-3)
+    assert outcome.figures["dc_cm1_db"] == pytest.approx(20 * math.log10(476), abs=0.01)
+    assert outcome.figures["gm_cm1_db"] > 0
+    assert any("loop cm1: T is negative at DC" in line for line in outcome.notes)
+    assert not any("loop cm2: T is negative" in line for line in outcome.notes)
+
+
+def test_rhp_pole_loop_under_45_degrees_reads_its_margin(run_script, tmp_path):
+    fc, pm, largest_real = rhp_answer(476, 0.2e6, (40e6, 1e9))
+    print(f"rhp-pole loop: fc {fc / 1e6:.3f} MHz, pm {pm:.3f} deg")
+    assert 20 < pm < 45 and largest_real < 0
+    outcome = run_loops(run_script, tmp_path, cm2=(rhp_loop(476, 0.2e6, (40e6, 1e9)), OPEN))
+    assert outcome.figures["pm_cm2_deg"] == pytest.approx(pm, abs=0.05)
+    assert outcome.figures["pm_cm2_deg"] < 45
+
+
+def test_rhp_pole_above_crossover_is_unstable(run_script, tmp_path):
+    fc, pm, largest_real = rhp_answer(10, 100e6, (1e6,))
+    print(f"rhp-pole loop: fc {fc / 1e6:.3f} MHz, pm {pm:.3f} deg, closed-loop roots up to {largest_real:.3g}")
+    assert pm < 0 and largest_real > 0
+    outcome = run_loops(run_script, tmp_path, cm1=(rhp_loop(10, 100e6, (1e6,)), OPEN))
+    assert outcome.code != 0
+    assert outcome.figures["pm_cm1_deg"] == pytest.approx(pm, abs=0.05)
+    assert any("loop cm1: gain margin" in line and "not positive" in line for line in outcome.errors)
+
+
+def rhp_pair_loop(T0, zeta, zero, pole, frequency=FREQUENCY):
+    """T0 (1 + s/z) / ((s^2/w0^2 - 2 zeta s/w0 + 1) (1 + s/p)) with w0 at 1 MHz: a right-half-plane pair."""
+    s = s_of(frequency)
+    w0 = 2 * math.pi * 1e6
+    return T0 * (1 + s / (2 * math.pi * zero)) / ((s / w0) ** 2 - 2 * zeta * s / w0 + 1) / (1 + s / (2 * math.pi * pole))
+
+
+@pytest.mark.parametrize("T0, zeta, zero, pole, stable", [(10, 0.5, 2e6, 20e6, True), (30, 0.3, 1e12, 100e6, False)])
+def test_rhp_pair_is_not_judged(run_script, tmp_path, T0, zeta, zero, pole, stable):
+    w0 = 2 * math.pi * 1e6
+    denominator = np.polymul([1 / w0 ** 2, -2 * zeta / w0, 1], [1 / (2 * math.pi * pole), 1])
+    roots = np.roots(np.polyadd(denominator, T0 * np.array([1 / (2 * math.pi * zero), 1])))
+    print(f"loop with a right-half-plane pair: closed-loop roots up to {np.max(roots.real):.3g}")
+    assert (np.max(roots.real) < 0) == stable
+    outcome = run_loops(run_script, tmp_path, cm2=(rhp_pair_loop(T0, zeta, zero, pole), OPEN))
+    assert outcome.code != 0
+    assert "pm_cm2_deg" not in outcome.figures and "fc_cm2_mhz" not in outcome.figures
+    assert "dc_cm2_db" in outcome.figures and "pm_cm1_deg" in outcome.figures
+    assert any("loop cm2: the phase at the 0 dB crossing" in line and "cannot be judged" in line
+               for line in outcome.errors)
+
+
+def test_negative_loop_under_unity_at_dc_fails(run_script, tmp_path):
+    outcome = run_loops(run_script, tmp_path, cm1=(rhp_loop(0.5, 1e6, (10e6,)), OPEN))
+    assert outcome.code != 0
+    assert "pm_cm1_deg" not in outcome.figures
+    assert any("loop cm1: low-frequency phase" in line and "positive feedback under unity" in line
+               for line in outcome.errors)
 
 
 def test_dc_phase_limit_edges():
     gain = two_pole(1000, 1e4, 10e6)
     gain = gain * np.exp(-1j * np.angle(gain[0]))
     margins = loop.negative_feedback_margins(FREQUENCY, gain * np.exp(1j * np.radians(29.0)))
-    assert margins.pm_deg is not None and not margins.failures
+    assert margins.pm_deg is not None and not margins.failures and not margins.rhp_pole
     margins = loop.negative_feedback_margins(FREQUENCY, gain * np.exp(-1j * np.radians(31.0)))
     assert margins.pm_deg is None and "low-frequency phase is -31.0 deg" in margins.failures[0]
+    margins = loop.negative_feedback_margins(FREQUENCY, gain * np.exp(1j * np.radians(149.0)))
+    assert margins.pm_deg is None and "low-frequency phase is 149.0 deg" in margins.failures[0]
+    margins = loop.negative_feedback_margins(FREQUENCY, gain * np.exp(-1j * np.radians(151.0)))
+    assert margins.pm_deg is not None and margins.rhp_pole
 
 
 # Outer CM loop
