@@ -13,6 +13,10 @@ XRf_m2 rf_m im vss rppd w=0.5e-6 l=98.2e-6 ; Rin unit
 XCf_p ip outm cap_cmim w=32.5e-6 l=32.5e-6 ; 1.590 pF, with 100 kOhm a 1.00 MHz pole; bottom plate on the output side
 XCf_m im outp cap_cmim w=32.5e-6 l=32.5e-6 ; matches XCf_p
 
+* input capacitors
+XCin_p ip vss cap_cmim w=45e-6 l=45e-6 ; 3.04 pF: shunts the output CM that Cf returns to the stage-1 inputs, so each stage's CM loop keeps 50 degrees in every test code; bottom plate on vss
+XCin_m im vss cap_cmim w=45e-6 l=45e-6 ; matches XCin_p
+
 * array end dummies, shorted to vss so that LVS drops them
 XRdum_left vss vss vss rppd w=0.5e-6 l=98.2e-6 ; gives XRf_p1 the same neighbour as the inner units
 XRdum_right vss vss vss rppd w=0.5e-6 l=98.2e-6 ; gives XRf_m1 the same neighbour as the inner units
