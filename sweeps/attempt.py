@@ -13,7 +13,7 @@ from pathlib import Path
 
 from sizing import SizingError
 from sizing.netlist import POSITIONS, channel_lines, channel_view, read_load, read_ota
-from sweeps.breaks import ROWS, apply_patch, copy_tree, per_code
+from sweeps.breaks import ROWS, apply_patch, copy_tree, per_case
 from sweeps.records import RecordError, number, parse_rows, read_log
 from sweeps.run import git, simulate
 
@@ -133,36 +133,36 @@ def check_level(vout_vppd, source):
 
 
 def stab_figures(out, corners):
-    """{corner: {figure: {code: value}}} from the stab post script's log at each corner."""
+    """{corner: {figure: {case: value}}} from the stab post script's log at each corner."""
     values, lacking = {}, []
     for corner in corners:
-        codes = per_code(out, corner)
-        values[corner] = {name: codes[row] for row, name, _ in ROWS}
-        lacking += [f"{name} in code {code} at {corner}" for name, found in values[corner].items()
-                    for code, value in found.items() if value is None]
+        cases = per_case(out, corner)
+        values[corner] = {name: cases[row] for row, name, _ in ROWS}
+        lacking += [f"{name} in case {case} at {corner}" for name, found in values[corner].items()
+                    for case, value in found.items() if value is None]
     if lacking:
         raise RecordError(f"the stab post script gave no {', '.join(lacking)}")
     return values
 
 
 def extreme(values, names, largest=False):
-    """(value, figure, corner, code) of the smallest of the named figures, or the largest."""
-    found = [(value, name, corner, code) for corner, figures in values.items() for name in names
-             for code, value in figures[name].items()]
+    """(value, figure, corner, case) of the smallest of the named figures, or the largest."""
+    found = [(value, name, corner, case) for corner, figures in values.items() for name in names
+             for case, value in figures[name].items()]
     return (max if largest else min)(found, key=lambda item: item[0])
 
 
 def stab_lines(values):
     """The thinnest phase margin and the highest outer CM peak, with where they occur."""
-    margin, loop, margin_corner, margin_code = extreme(values, MARGINS)
-    peak, _, peak_corner, peak_code = extreme(values, (PEAK,), largest=True)
+    margin, loop, margin_corner, margin_case = extreme(values, MARGINS)
+    peak, _, peak_corner, peak_case = extreme(values, (PEAK,), largest=True)
     return [f"pm_min_deg = {margin:.6g}", f"pm_min_loop = {loop}", f"pm_min_corner = {margin_corner}",
-            f"pm_min_code = {margin_code}", f"cm_outer_peak_db = {peak:.6g}", f"cm_outer_peak_corner = {peak_corner}",
-            f"cm_outer_peak_code = {peak_code}"]
+            f"pm_min_case = {margin_case}", f"cm_outer_peak_db = {peak:.6g}", f"cm_outer_peak_corner = {peak_corner}",
+            f"cm_outer_peak_case = {peak_case}"]
 
 
 def check_stab_rows(rows, values, source):
-    """Signoff's own value of each stab row must be the worst code and corner of the post logs."""
+    """Signoff's own value of each stab row must be the worst case and corner of the post logs."""
     for row, name, largest in ROWS:
         if row not in rows:
             raise RecordError(f"{source} has no line for row {row}")
@@ -299,7 +299,7 @@ def main(argv=None):
         lines += [f"func_vin_peak = {peak:.6g}", f"func_vout_vppd = {vout_vppd:.6g}",
                   f"func_hd3_dbc = {figure(log, 'hd3_dbc'):.6g}"]
 
-        # find the thinnest margin over every test code and corner
+        # find the thinnest margin over every case and corner
         rows, folder = benches.run("stab", "stab", "--corner", ",".join(STAB_CORNERS))
         values = stab_figures(folder, STAB_CORNERS)
         check_stab_rows(rows, values, out / "stab.log")

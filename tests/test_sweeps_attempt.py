@@ -19,20 +19,20 @@ def write_samples(folder, values):
     (folder / "spec" / "cm" / "tt").mkdir(parents=True)
 
 
-def write_stab(folder, corner, codes):
-    """A stab post log at one corner, with {code: {figure: value}}."""
+def write_stab(folder, corner, cases):
+    """A stab post log at one corner, with {case: {figure: value}}."""
     run = folder / "spec" / "stab" / corner
     run.mkdir(parents=True)
     lines = []
-    for code, figures in codes.items():
-        lines.append(f"note: read {run}/stab_{code}.txt: 141 points, frequency 1000 Hz to 1e+10 Hz")
+    for case, figures in cases.items():
+        lines.append(f"note: read {run}/stab_{case}.txt: 181 points, frequency 10 Hz to 1e+10 Hz")
         lines += [f"{name} = {value}" for name, value in figures.items()]
     (run / "post.log").write_text("\n".join(lines) + "\n")
 
 
-def stab_codes(dm=60.0, cm1=61.0, cm2=62.0, peak=-7.0):
-    return {code: {"pm_dm_deg": dm, "pm_cm1_deg": cm1, "pm_cm2_deg": cm2, "cm_outer_peak_db": peak}
-            for code in ("00", "01", "10", "11")}
+def stab_cases(dm=60.0, cm1=61.0, cm2=62.0, peak=-7.0):
+    return {case: {"pm_dm_deg": dm, "pm_cm1_deg": cm1, "pm_cm2_deg": cm2, "cm_outer_peak_db": peak}
+            for case in ("00", "01", "10", "11", "10_1p", "11_1p")}
 
 
 def write_cells(tree, load=("66e-6", "66e-6")):
@@ -175,25 +175,36 @@ def test_a_second_run_off_the_level_fails():
 
 @pytest.mark.parametrize("low, high", [("slow", "fast"), ("fast", "slow")])
 def test_the_thinnest_margin_and_highest_peak_are_found(tmp_path, low, high):
-    write_stab(tmp_path, "tt", stab_codes())
-    codes = stab_codes()
-    codes["10"]["pm_cm2_deg"] = 48.5
-    codes["01"]["cm_outer_peak_db"] = -4.25
-    write_stab(tmp_path, low, codes)
-    codes = stab_codes()
-    codes["11"]["pm_dm_deg"] = 50.5
-    codes["00"]["cm_outer_peak_db"] = -5.5
-    write_stab(tmp_path, high, codes)
+    write_stab(tmp_path, "tt", stab_cases())
+    cases = stab_cases()
+    cases["10"]["pm_cm2_deg"] = 48.5
+    cases["01"]["cm_outer_peak_db"] = -4.25
+    write_stab(tmp_path, low, cases)
+    cases = stab_cases()
+    cases["11"]["pm_dm_deg"] = 50.5
+    cases["00"]["cm_outer_peak_db"] = -5.5
+    write_stab(tmp_path, high, cases)
     values = attempt.stab_figures(tmp_path, ("tt", low, high))
     lines = attempt.stab_lines(values)
-    assert lines == ["pm_min_deg = 48.5", "pm_min_loop = pm_cm2_deg", f"pm_min_corner = {low}", "pm_min_code = 10",
-                     "cm_outer_peak_db = -4.25", f"cm_outer_peak_corner = {low}", "cm_outer_peak_code = 01"]
+    assert lines == ["pm_min_deg = 48.5", "pm_min_loop = pm_cm2_deg", f"pm_min_corner = {low}", "pm_min_case = 10",
+                     "cm_outer_peak_db = -4.25", f"cm_outer_peak_corner = {low}", "cm_outer_peak_case = 01"]
+
+
+def test_a_light_pin_case_can_give_the_thinnest_margin(tmp_path):
+    cases = stab_cases()
+    cases["10"]["pm_cm1_deg"] = 50.0
+    cases["10_1p"]["pm_cm1_deg"] = 47.5
+    cases["11_1p"]["cm_outer_peak_db"] = -6.0
+    write_stab(tmp_path, "slow", cases)
+    lines = attempt.stab_lines(attempt.stab_figures(tmp_path, ("slow",)))
+    assert lines == ["pm_min_deg = 47.5", "pm_min_loop = pm_cm1_deg", "pm_min_corner = slow", "pm_min_case = 10_1p",
+                     "cm_outer_peak_db = -6", "cm_outer_peak_corner = slow", "cm_outer_peak_case = 11_1p"]
 
 
 def test_signoff_rows_must_agree_with_the_post_logs(tmp_path):
-    codes = stab_codes()
-    codes["01"]["pm_cm1_deg"] = 52.0
-    write_stab(tmp_path, "tt", codes)
+    cases = stab_cases()
+    cases["01"]["pm_cm1_deg"] = 52.0
+    write_stab(tmp_path, "tt", cases)
     values = attempt.stab_figures(tmp_path, ("tt",))
     rows = {"pm_differential": 60.0, "pm_cm_stage1": 52.0, "pm_cm_stage2": 62.0, "cm_outer_loop": -7.0}
     text = "".join(f"row {row}, met on the schematic: {value} deg (at least 45) at tt\n" for row, value in rows.items())
@@ -208,20 +219,21 @@ def test_signoff_rows_must_agree_with_the_post_logs(tmp_path):
         attempt.check_stab_rows(attempt.check_run("stab", 0, log), values, log)
 
 
-def test_a_code_without_a_margin_fails(tmp_path):
-    codes = stab_codes()
-    del codes["11"]["pm_cm1_deg"]
-    write_stab(tmp_path, "slow", codes)
-    with pytest.raises(RecordError, match="no pm_cm1_deg in code 11 at slow"):
+@pytest.mark.parametrize("case", ["11", "10_1p", "11_1p"])
+def test_a_case_without_a_margin_fails(tmp_path, case):
+    cases = stab_cases()
+    del cases[case]["pm_cm1_deg"]
+    write_stab(tmp_path, "slow", cases)
+    with pytest.raises(RecordError, match=f"no pm_cm1_deg in case {case} at slow"):
         attempt.stab_figures(tmp_path, ("slow",))
 
 
 def test_a_doubled_or_garbled_margin_fails(tmp_path):
-    write_stab(tmp_path, "tt", stab_codes())
+    write_stab(tmp_path, "tt", stab_cases())
     post = tmp_path / "spec" / "stab" / "tt" / "post.log"
     text = post.read_text()
     post.write_text(text + "pm_dm_deg = 59\n")
-    with pytest.raises(RecordError, match="pm_dm_deg is printed 2 times for code 11"):
+    with pytest.raises(RecordError, match="pm_dm_deg is printed 2 times for case 11_1p"):
         attempt.stab_figures(tmp_path, ("tt",))
     post.write_text(text.replace("pm_dm_deg = 60.0", "pm_dm_deg = 6o"))
     with pytest.raises(RecordError, match="is not a number"):
@@ -229,7 +241,7 @@ def test_a_doubled_or_garbled_margin_fails(tmp_path):
 
 
 def test_a_missing_corner_fails(tmp_path):
-    write_stab(tmp_path, "tt", stab_codes())
+    write_stab(tmp_path, "tt", stab_cases())
     with pytest.raises(RecordError, match="cannot read"):
         attempt.stab_figures(tmp_path, ("tt", "fast"))
 

@@ -36,7 +36,13 @@ def test_the_patch_moves_each_strap_into_its_stage_with_the_same_value(tmp_path)
     bench = (tree / "benches" / "stab.sp").read_text()
     assert "Vinj_f1 xdut.xcore.xstage1.g6 xdut.xcore.xstage1.feed" in bench
     assert "Vinj_f2 xdut.xcore.xstage2.g6 xdut.xcore.xstage2.feed" in bench
-    assert "xdut.feed1" not in bench and "xdut.g6_2" not in bench
+    assert not any(f"xdut.{node}" in bench for node in ("feed1", "g6_1", "feed2", "g6_2"))
+
+    # only the stage break differs from the project's testbench
+    project = (ROOT / "benches" / "stab.sp").read_text().splitlines()
+    changed = [line for line, old in zip(bench.splitlines(), project, strict=True) if line != old]
+    assert len(changed) == 7
+    assert all("xdut.xcore.xstage" in line or line.startswith("* injection") for line in changed)
 
     # the project itself is left as it was
     assert "Rstrap_1 feed1 g6_1" in channel
@@ -49,63 +55,88 @@ def test_a_patch_that_does_not_apply_fails(tmp_path):
         breaks.apply_patch(tmp_path, ROOT / breaks.PATCH)
 
 
-def test_every_code_is_read_and_the_worst_is_the_least_margin_or_the_highest_peak(tmp_path):
-    codes = breaks.per_code(post_run(tmp_path, "breaks_post_tt.log", "tt"), "tt")
-    assert codes["pm_cm_stage1"] == {"00": 59.4666, "01": 59.6962, "10": 65.6847, "11": 60.0487}
-    assert breaks.worst(codes["pm_cm_stage2"], False) == ("01", 60.7306)
-    assert breaks.worst(codes["cm_outer_loop"], True) == ("10", -6.82185)
-    statuses = breaks.check_verdict(CASES / "breaks_signoff_tt.log", codes)
+def test_every_case_is_read_and_the_worst_is_the_least_margin_or_the_highest_peak(tmp_path):
+    cases = breaks.per_case(post_run(tmp_path, "breaks_post_tt.log", "tt"), "tt")
+    assert cases["pm_cm_stage1"] == {"00": 57.8662, "01": 57.8662, "10": 59.0268, "11": 59.5677, "10_1p": 56.881,
+                                     "11_1p": 59.5741}
+    assert breaks.worst(cases["pm_cm_stage2"], False) == ("11_1p", 64.4341)
+    assert breaks.worst(cases["pm_differential"], False) == ("10", 79.6548)
+    assert breaks.worst(cases["cm_outer_loop"], True) == ("10_1p", -14.9267)
+    statuses = breaks.check_verdict(CASES / "breaks_signoff_tt.log", cases)
     assert set(statuses.values()) == {"met on the schematic"}
 
 
-def test_a_loop_without_a_crossing_leaves_its_code_without_a_value(tmp_path):
-    codes = breaks.per_code(post_run(tmp_path, "breaks_post_fast.log", "fast"), "fast")
-    assert codes["pm_cm_stage2"]["00"] is None
-    assert codes["pm_cm_stage2"]["01"] == 67.5467
-    assert breaks.worst(codes["pm_cm_stage2"], False) == ("00", None)
-    assert breaks.worst(codes["pm_cm_stage1"], False) == ("10", 60.8012)
-    statuses = breaks.check_verdict(CASES / "breaks_signoff_fast.log", codes)
+def test_a_loop_without_a_reading_leaves_its_case_without_a_value(tmp_path):
+    cases = breaks.per_case(post_run(tmp_path, "breaks_post_fast.log", "fast"), "fast")
+    assert cases["pm_cm_stage2"]["00"] is None and cases["pm_cm_stage2"]["11_1p"] is None
+    assert cases["pm_cm_stage2"]["01"] == 67.5467
+    assert breaks.worst(cases["pm_cm_stage2"], False) == ("00, 11_1p", None)
+    assert breaks.worst(cases["pm_cm_stage1"], False) == ("10_1p", 58.912)
+    statuses = breaks.check_verdict(CASES / "breaks_signoff_fast.log", cases)
     assert set(statuses.values()) == {"not measured"}
 
 
 def test_a_verdict_that_disagrees_with_the_post_log_fails(tmp_path):
-    codes = breaks.per_code(post_run(tmp_path, "breaks_post_tt.log", "tt"), "tt")
-    codes["pm_differential"]["01"] = 57.0
+    cases = breaks.per_case(post_run(tmp_path, "breaks_post_tt.log", "tt"), "tt")
+    cases["pm_differential"]["01"] = 57.0
     with pytest.raises(RecordError):
-        breaks.check_verdict(CASES / "breaks_signoff_tt.log", codes)
-    complete = breaks.per_code(post_run(tmp_path / "again", "breaks_post_tt.log", "tt"), "tt")
+        breaks.check_verdict(CASES / "breaks_signoff_tt.log", cases)
+    complete = breaks.per_case(post_run(tmp_path / "again", "breaks_post_tt.log", "tt"), "tt")
     with pytest.raises(RecordError):
         breaks.check_verdict(CASES / "breaks_signoff_fast.log", complete)
 
 
-def test_a_post_log_without_every_code_fails(tmp_path):
+@pytest.mark.parametrize("case", breaks.CASES)
+def test_a_post_log_without_every_case_fails(tmp_path, case):
     folder = post_run(tmp_path, "breaks_post_tt.log", "tt")
     log = folder / "spec" / "stab" / "tt" / "post.log"
-    log.write_text(log.read_text().split("note: read /run/stab_11.txt")[0])
-    with pytest.raises(RecordError):
-        breaks.per_code(folder, "tt")
+    blocks = re.split(r"(?m)^(?=note: read )", log.read_text())
+    log.write_text("".join(block for block in blocks if not block.startswith(f"note: read /run/stab_{case}.txt:")))
+    with pytest.raises(RecordError, match="reads 5 files, not one for each of the cases"):
+        breaks.per_case(folder, "tt")
 
 
-def test_the_table_gives_each_difference_and_names_the_missing_codes(tmp_path):
-    tt = breaks.per_code(post_run(tmp_path, "breaks_post_tt.log", "tt"), "tt")
-    fast = breaks.per_code(post_run(tmp_path, "breaks_post_fast.log", "fast"), "fast")
-    moved = {row: {code: value + 0.25 for code, value in values.items()} for row, values in tt.items()}
+@pytest.mark.parametrize("name", ["stab_12.txt", "stab_10_2p.txt", "stab_1p.txt", "stab.txt", "stab_11_1p.csv",
+                                  "loop_11_1p.txt"])
+def test_a_post_log_with_an_unexpected_case_fails(tmp_path, name):
+    folder = post_run(tmp_path, "breaks_post_tt.log", "tt")
+    log = folder / "spec" / "stab" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("/run/stab_11_1p.txt:", f"/run/{name}:"))
+    with pytest.raises(RecordError, match=f"reads {name}, which is no case of the stab testbench"):
+        breaks.per_case(folder, "tt")
+
+
+def test_a_post_log_that_reads_a_case_twice_fails(tmp_path):
+    folder = post_run(tmp_path, "breaks_post_tt.log", "tt")
+    log = folder / "spec" / "stab" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("/run/stab_11_1p.txt:", "/run/stab_10_1p.txt:"))
+    with pytest.raises(RecordError, match="reads the file of case 10_1p twice"):
+        breaks.per_case(folder, "tt")
+
+
+def test_the_table_gives_each_difference_and_names_the_missing_cases(tmp_path):
+    tt = breaks.per_case(post_run(tmp_path, "breaks_post_tt.log", "tt"), "tt")
+    fast = breaks.per_case(post_run(tmp_path, "breaks_post_fast.log", "fast"), "fast")
+    moved = {row: {case: value + 0.25 for case, value in values.items()} for row, values in tt.items()}
     text, gap, missing = breaks.table({"strap": {"tt": tt, "fast": fast}, "inside": {"tt": moved, "fast": fast}})
     assert gap == pytest.approx(0.25)
     assert missing == ["pm_cm_stage2 at fast"]
     lines = text.splitlines()
-    assert ["tt", "pm_cm_stage1", "00", "59.47", "59.72", "+0.250"] in [line.split() for line in lines]
-    assert any(line.startswith("fast") and "pm_cm_stage2" in line and "no value in 00" in line for line in lines)
+    assert ["tt", "pm_cm_stage1", "10_1p", "56.88", "57.13", "+0.250"] in [line.split() for line in lines]
+    assert any(line.startswith("fast") and "pm_cm_stage2" in line and "no value in 00, 11_1p" in line for line in lines)
 
 
 def test_the_written_results_are_compared_byte_for_byte(tmp_path):
     for name in breaks.BREAKS:
         folder = tmp_path / name / "tt" / "spec" / "stab" / "tt"
         folder.mkdir(parents=True)
-        for code in breaks.CODES:
-            (folder / f"stab_{code}.txt").write_text(f"1e3 {code}\n")
-    assert breaks.same_files(tmp_path, ["tt"]) == (4, 4)
-    (tmp_path / "inside" / "tt" / "spec" / "stab" / "tt" / "stab_10.txt").write_text("1e3 10.0\n")
-    assert breaks.same_files(tmp_path, ["tt"]) == (3, 4)
+        for case in breaks.CASES:
+            (folder / f"stab_{case}.txt").write_text(f"10 {case}\n")
+    assert breaks.same_files(tmp_path, ["tt"]) == (6, 6)
+    (tmp_path / "inside" / "tt" / "spec" / "stab" / "tt" / "stab_10_1p.txt").write_text("10 10_1p.0\n")
+    assert breaks.same_files(tmp_path, ["tt"]) == (5, 6)
+    (tmp_path / "strap" / "tt" / "spec" / "stab" / "tt" / "stab_11_1p.txt").unlink()
+    with pytest.raises(RecordError):
+        breaks.same_files(tmp_path, ["tt"])
     with pytest.raises(RecordError):
         breaks.same_files(tmp_path, ["tt", "slow"])
