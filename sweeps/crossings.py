@@ -122,8 +122,8 @@ def render(record, config_path, corners, outcomes, history):
         The stage-1 CM error (cm.stage1_err_pct) has no row of its own. The startup row holds the CM of both
         stages within 4% of vref, so a large stage-1 error shows there.""")
     results = paragraph(f"""
-        {summary} A row that was not measured counts as failed. A row with one value for each test code gives
-        its worst.""")
+        {summary} A row that was not measured counts as failed. A row with a value for each test code, or for
+        each case of the stab testbench, gives its worst.""")
     rerun = paragraph("""
         You can rerun every crossing with ``make crossings``. To rewrite this page from the outputs already under
         build/crossings, use ``make crossings-doc``.""")
