@@ -51,10 +51,20 @@ LOW_TRACKS = {"rf_p": 3.1, "rf_m": 2.4}
 HIGH_TRACKS = {"outm": 3.7, "outp": 3.7, "im": 3.0, "ip": 2.3}
 PIN_VIA_Y = 1.6
 
-# capacitors, by the lower left corner of the MIM, Cf above Cload with their outer edges aligned, at least CF_GAP apart
-CLOAD_AT = (0.7, 0.7)
+# capacitors, by the lower left corner of the MIM, from the lower left corner CORNER of the left half: Cload low by the
+# array, Cf above it with their inner edges aligned, at least CF_GAP apart, and Cin above Cload at the cell's outer
+# edge, at least CIN_CF_GAP from Cf
+CORNER = (0.7, 0.7)
 CF_GAP = 7.2
 TOP_MARGIN = 0.8
+
+# Cin stands CIN_GAP above Cload, so that their Metal5 bottom plates, 0.6 um beyond each MIM, meet; the MIMs are 0.6 um
+# apart at least (MIM.b) and the Cin and Cf top plates, joined by a TopMetal1 bridge, leave a notch of at least 1.64 um
+# (TM1.b) between them
+CIN_GAP = 1.2
+CIN_CF_GAP = 2.4
+CIN_VSS_PITCH = 10.0
+CIN_VSS_FIRST = 3.0
 
 # the kit's cmim draws its TopMetal1 this far inside the MIM
 CLOAD_INSET = 0.24
@@ -93,10 +103,16 @@ class Plan:
     """The cell's outline and the places that follow the capacitor sizes of the schematic."""
     load_side: float
     feedback_side: float
+    input_side: float
+
+    @property
+    def inner_edge(self):
+        # Cload and Cf end here, ARRAY_GAP from the array; Cin and Cf side by side above Cload may reach further
+        return CORNER[0] + max(self.load_side, self.input_side + CIN_CF_GAP + self.feedback_side)
 
     @property
     def array_x(self):
-        return CLOAD_AT[0] + self.load_side + ARRAY_GAP
+        return self.inner_edge + ARRAY_GAP
 
     @property
     def width(self):
@@ -104,12 +120,22 @@ class Plan:
 
     @property
     def height(self):
-        return max(ARRAY_HEIGHT, CLOAD_AT[1] + self.load_side + CF_GAP + self.feedback_side + TOP_MARGIN)
+        above_load = max(CF_GAP + self.feedback_side, CIN_GAP + self.input_side)
+        return max(ARRAY_HEIGHT, CORNER[1] + self.load_side + above_load + TOP_MARGIN)
+
+    @property
+    def load_at(self):
+        return self.inner_edge - self.load_side, CORNER[1]
 
     @property
     def feedback_at(self):
         # Cf keeps to the top edge, under the output and summing tracks that its plates reach
-        return CLOAD_AT[0] + self.load_side - self.feedback_side, self.height - TOP_MARGIN - self.feedback_side
+        return self.inner_edge - self.feedback_side, self.height - TOP_MARGIN - self.feedback_side
+
+    @property
+    def input_at(self):
+        # Cin sits on Cload at the outer edge, its bottom plate on Cload's grounded one
+        return CORNER[0], CORNER[1] + self.load_side + CIN_GAP
 
     def track_y(self, net):
         if net in LOW_TRACKS:
@@ -122,14 +148,18 @@ class Plan:
         return self.array_x + position * PITCH + UNIT_WIDTH / 2
 
 
+PAIRS = ("XCload", "XCf", "XCin")
+
+
 def read_plan(path):
-    """Load and feedback capacitor sides (um) from the schematic, each pair square and equal."""
+    """Load, feedback and input capacitor sides (um) from the schematic, each pair square and equal."""
     if not path.is_file():
         raise LayoutError(f"{path} is missing")
+    names = [f"{pair}_{side}" for pair in PAIRS for side in "pm"]
     sides = {}
     for line in path.read_text().splitlines():
         words = line.split(";")[0].split()
-        if not words or words[0].lower() not in ("xcload_p", "xcload_m", "xcf_p", "xcf_m"):
+        if not words or words[0].lower() not in [name.lower() for name in names]:
             continue
         values = dict(word.lower().split("=", 1) for word in words if "=" in word)
         try:
@@ -138,12 +168,16 @@ def read_plan(path):
             raise LayoutError(f"{path}: {words[0]} gives no w and l in metres") from None
         if abs(w - l) > 1e-6:
             raise LayoutError(f"{path}: {words[0]} is {w:g} by {l:g} um, not square")
+        if words[0].lower() in sides:
+            raise LayoutError(f"{path} gives {words[0]} twice")
         sides[words[0].lower()] = round(w, 3)
-    if len(sides) != 4:
-        raise LayoutError(f"{path} lacks one of XCload_p, XCload_m, XCf_p, XCf_m")
-    if sides["xcload_p"] != sides["xcload_m"] or sides["xcf_p"] != sides["xcf_m"]:
-        raise LayoutError(f"{path}: the p and m capacitors differ in size")
-    return Plan(sides["xcload_p"], sides["xcf_p"])
+    missing = [name for name in names if name.lower() not in sides]
+    if missing:
+        raise LayoutError(f"{path} lacks {', '.join(missing)}")
+    for pair in PAIRS:
+        if sides[f"{pair.lower()}_p"] != sides[f"{pair.lower()}_m"]:
+            raise LayoutError(f"{path}: the p and m capacitors {pair}_p and {pair}_m differ in size")
+    return Plan(sides["xcload_p"], sides["xcf_p"], sides["xcin_p"])
 
 
 
@@ -198,14 +232,26 @@ class Sheet:
         self.box(TOPMETAL1, tab_from, y - TAB / 2, x + TOPVIA / 2 + TAB_OVERLAP, y + TAB / 2)
         self.stack(METAL3, METAL5, x, y)
 
-    def place(self, device, parameters, x, y, width, reflect=False):
-        """A kit PCell by its lower left corner, on the right either reflected or moved to the mirrored spot."""
+    def variant(self, device, parameters):
+        """The kit PCell's cell for these parameters, made once."""
         key = (device, tuple(sorted(parameters.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(device, "SG13_dev", parameters)
             if self.variants[key] is None:
                 raise LayoutError(f"the kit's library SG13_dev has no PCell {device}")
-        cell = self.variants[key]
+        return self.variants[key]
+
+    def plate_inset(self, side):
+        """How far inside the MIM the kit's cmim of this side draws its TopMetal1 top plate."""
+        cell = self.variant("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
+        plate = cell.dbbox_per_layer(self.layer(TOPMETAL1))
+        if plate.empty():
+            raise LayoutError(f"the kit's cmim of {side:g} um draws no TopMetal1")
+        return round(plate.left, 3)
+
+    def place(self, device, parameters, x, y, width, reflect=False):
+        """A kit PCell by its lower left corner, on the right either reflected or moved to the mirrored spot."""
+        cell = self.variant(device, parameters)
         if self.mirrored and reflect:
             trans = self.pya.DCplxTrans(1, 180, True, self.x(x), snap(y))
         elif self.mirrored:
@@ -263,7 +309,7 @@ def draw_unit(sheet, position, high_net, low_net):
 def draw_half(sheet):
     plan = sheet.plan
     height, load, feedback = plan.height, plan.load_side, plan.feedback_side
-    feedback_at = plan.feedback_at
+    load_at, feedback_at = plan.load_at, plan.feedback_at
     output_line_x = plan.array_x - OUTPUT_LINE_GAP
     island_x = plan.array_x - CF_ISLAND_GAP
 
@@ -272,14 +318,16 @@ def draw_half(sheet):
         draw_unit(sheet, position, high_net, low_net)
 
     # Cload_m below Cf_p, because both hold outm; Cload_p and Cf_m likewise on the right
-    sheet.place("cmim", {"w": f"{load:g}u", "l": f"{load:g}u"}, *CLOAD_AT, load, reflect=True)
+    sheet.place("cmim", {"w": f"{load:g}u", "l": f"{load:g}u"}, *load_at, load, reflect=True)
     sheet.place("cmim", {"w": f"{feedback:g}u", "l": f"{feedback:g}u"}, *feedback_at, feedback, reflect=True)
 
     # drop the Cload bottom plate to the ring
-    x = CLOAD_VSS_FIRST
-    while x < CLOAD_AT[0] + load - 2 * CLOAD_VSS_FIRST:
+    x = load_at[0] + CLOAD_VSS_FIRST - CORNER[0]
+    while x < load_at[0] + load - 2 * CLOAD_VSS_FIRST:
         sheet.stack(METAL1, METAL5, x, sum(RING_METAL) / 2)
         x += CLOAD_VSS_PITCH
+
+    draw_input_capacitor(sheet)
 
     # take the Cf bottom plate to the output track
     stack_x, track_y = plan.array_x - PLATE_STACK_GAP, plan.track_y("outm")
@@ -288,8 +336,8 @@ def draw_half(sheet):
     sheet.stack(METAL2, METAL3, output_line_x, track_y)
 
     # run the output line from the Cload top plate up to the pin
-    cload_tab = CLOAD_AT[0] + load - CLOAD_INSET - TAB_OVERLAP
-    island_y = CLOAD_AT[1] + load - CLOAD_ISLAND_DROP
+    cload_tab = load_at[0] + load - CLOAD_INSET - TAB_OVERLAP
+    island_y = load_at[1] + load - CLOAD_ISLAND_DROP
     sheet.top_plate(output_line_x, island_y, cload_tab)
     sheet.vertical(METAL3, output_line_x, island_y - PAD / 2, height - 0.05)
     sheet.pin(METAL3, "outm", output_line_x, height - 0.05 - PIN, height - 0.05)
@@ -309,7 +357,7 @@ def draw_half(sheet):
     sheet.pin(METAL3, "ip", x, height - 0.05 - PIN, height - 0.05)
 
     # pull-down under the grounded Cload plate, one pad to the pin and the other to the ring
-    x, y = CLOAD_AT[0] + load - PULL_DOWN_BACK, PULL_DOWN_Y
+    x, y = load_at[0] + load - PULL_DOWN_BACK, PULL_DOWN_Y
     sheet.place("rhigh", PULL_DOWN, x, y, PULL_DOWN_WIDTH, reflect=True)
     (pin_dx, pin_dy), (ring_dx, ring_dy) = PULL_DOWN_PADS
     sheet.vertical(METAL1, x + pin_dx, y + pin_dy, PIN_VIA_Y - END, PAD_METAL)
@@ -321,6 +369,37 @@ def draw_half(sheet):
     # vss pin on the ring
     sheet.stack(METAL1, METAL2, VSS_PIN_X, sum(RING_METAL) / 2)
     sheet.pin(METAL2, "vss", VSS_PIN_X, 0.05, 0.05 + PIN)
+
+
+def draw_input_capacitor(sheet):
+    """Cin on Cload at the outer edge: its bottom plate joins Cload's and drops to the ring, its top plate joins Cf's."""
+    plan = sheet.plan
+    side, (x, y) = plan.input_side, plan.input_at
+    load_x, load_y = plan.load_at
+    sheet.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y, side, reflect=True)
+
+    # Metal5 across the gap between the two MIMs, where the plates face each other
+    left, right = max(x, load_x), min(x + side, load_x + plan.load_side)
+    if right - left < 2 * ISLAND:
+        raise LayoutError(f"Cin and Cload overlap by only {right - left:g} um, too little to join their bottom plates")
+    sheet.box(METAL5, left, load_y + plan.load_side, right, y)
+
+    # drop the bottom plate to the ring at the outer edge as well
+    ring_x, level = sum(RING_METAL) / 2, y + CIN_VSS_FIRST
+    while level < y + side - CIN_VSS_FIRST:
+        sheet.stack(METAL1, METAL5, ring_x, level)
+        level += CIN_VSS_PITCH
+
+    # join the top plate to Cf's, the summing node, with a TopMetal1 bridge across the gap where both plates stand
+    feedback_x, feedback_y = plan.feedback_at
+    input_inset, feedback_inset = sheet.plate_inset(side), sheet.plate_inset(plan.feedback_side)
+    low = max(y + input_inset, feedback_y + feedback_inset)
+    high = min(y + side - input_inset, feedback_y + plan.feedback_side - feedback_inset)
+    if high - low < TAB:
+        raise LayoutError(f"the Cin and Cf top plates share only {high - low:g} um of height, too little for the bridge")
+    middle = (low + high) / 2
+    sheet.box(TOPMETAL1, x + side - input_inset - TAB_OVERLAP, middle - TAB / 2,
+              feedback_x + feedback_inset + TAB_OVERLAP, middle + TAB / 2)
 
 
 def draw_tracks(sheet):
@@ -342,7 +421,8 @@ def build(output, schematic=SCHEMATIC):
     plan = read_plan(Path(schematic))
     pya = load_kit()
     sheet = Sheet(pya, plan)
-    print(f"{CELL} layout: Cload {plan.load_side:g} um and Cf {plan.feedback_side:g} um square, from {schematic}")
+    print(f"{CELL} layout: Cload {plan.load_side:g} um, Cf {plan.feedback_side:g} um and Cin {plan.input_side:g} um "
+          f"square, from {schematic}")
     print(f"{CELL} layout: {plan.width:g} um by {plan.height:g} um")
 
     draw_ring(sheet)

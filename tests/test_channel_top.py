@@ -135,30 +135,66 @@ def test_a_bent_route_has_its_vias_and_resistance():
 NETWORK = """.subckt bb_network inp inm ip im outp outm t0 t1 vss
 XCf_p ip outm cap_cmim w=32.5e-6 l=32.5e-6
 XCf_m im outp cap_cmim w=32.5e-6 l=32.5e-6
+XCin_p ip vss cap_cmim w={cin}e-6 l={cin}e-6
+XCin_m im vss cap_cmim w={cin_other}e-6 l={cin_other}e-6
 XCload_p outp vss cap_cmim w={load}e-6 l={load}e-6
 XCload_m outm vss cap_cmim w={other}e-6 l={other}e-6
 .ends bb_network
 """
 
 
+def network(load=66, other=None, cin=45, cin_other=None):
+    return NETWORK.format(load=load, other=load if other is None else other, cin=cin,
+                          cin_other=cin if cin_other is None else cin_other)
+
+
 def test_the_network_plan_follows_the_load(tmp_path):
     path = tmp_path / "network.spice"
-    path.write_text(NETWORK.format(load=66, other=66))
+    path.write_text(network(load=66))
     plan = bb_network.read_plan(path)
-    assert (plan.width, plan.height) == (pytest.approx(158.5), pytest.approx(107.2))
-    path.write_text(NETWORK.format(load=74, other=74))
+    assert (plan.width, plan.height) == (pytest.approx(186.3), pytest.approx(113.7))
+    path.write_text(network(load=74))
     plan = bb_network.read_plan(path)
-    assert plan.height == pytest.approx(115.2)
+    assert plan.height == pytest.approx(121.7)
     assert plan.feedback_at[1] + plan.feedback_side == pytest.approx(plan.height - bb_network.TOP_MARGIN)
+
+
+def test_the_network_plan_puts_cin_on_cload_beside_cf(tmp_path):
+    path = tmp_path / "network.spice"
+    path.write_text(network(load=66, cin=45))
+    plan = bb_network.read_plan(path)
+    assert plan.input_at[1] == pytest.approx(plan.load_at[1] + plan.load_side + bb_network.CIN_GAP)
+    assert plan.input_at[0] + plan.input_side + bb_network.CIN_CF_GAP <= plan.feedback_at[0] + 1e-9
+    assert plan.input_at[1] + plan.input_side <= plan.height - bb_network.TOP_MARGIN + 1e-9
+    assert plan.load_at[0] + plan.load_side == pytest.approx(plan.feedback_at[0] + plan.feedback_side)
 
 
 def test_the_network_plan_refuses_unequal_loads(tmp_path):
     path = tmp_path / "network.spice"
-    path.write_text(NETWORK.format(load=66, other=60))
+    path.write_text(network(load=66, other=60))
     with pytest.raises(bb_network.LayoutError, match="differ in size"):
         bb_network.read_plan(path)
     with pytest.raises(bb_network.LayoutError, match="is missing"):
         bb_network.read_plan(tmp_path / "none.spice")
+
+
+def test_the_network_plan_refuses_a_bad_cin_pair(tmp_path):
+    path = tmp_path / "network.spice"
+    path.write_text(network(cin=45, cin_other=40))
+    with pytest.raises(bb_network.LayoutError, match="XCin_p and XCin_m differ in size"):
+        bb_network.read_plan(path)
+    path.write_text(network().replace("XCin_m im vss cap_cmim w=45e-6 l=45e-6\n", ""))
+    with pytest.raises(bb_network.LayoutError, match="lacks XCin_m"):
+        bb_network.read_plan(path)
+    path.write_text(network().replace("XCin_p ip vss cap_cmim w=45e-6", "XCin_p ip vss cap_cmim w=45u"))
+    with pytest.raises(bb_network.LayoutError, match="XCin_p gives no w and l in metres"):
+        bb_network.read_plan(path)
+    path.write_text(network().replace("l=45e-6\nXCin_m", "l=40e-6\nXCin_m"))
+    with pytest.raises(bb_network.LayoutError, match="not square"):
+        bb_network.read_plan(path)
+    path.write_text(network().replace("XCload_p", "XCin_p ip vss cap_cmim w=45e-6 l=45e-6\nXCload_p"))
+    with pytest.raises(bb_network.LayoutError, match="XCin_p twice"):
+        bb_network.read_plan(path)
 
 
 def test_the_wrappers_resistors_are_those_of_the_drawn_top(tmp_path):
