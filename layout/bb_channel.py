@@ -324,39 +324,70 @@ def land(canvas, leaf, port, net, at=None, index=0):
 # run straight down; the two inputs cross once, between the network's input pins. The test bus, the decoder and the
 # reference stand to the right of the core's CM and reference spines. Horizontal runs are Metal4 and vertical ones
 # Metal5, except below the network, where the pin stubs are Metal4 and t0 and t1 run on Metal5 to their trunks.
+# Everything above the network keeps its place against the network's top edge and the core's centre line, so that
+# the wires from the core to the test bus and the divider keep their lengths whatever the network's size; the trunks
+# keep theirs against the network's right edge.
 BOTTOM = 8.0
 CHANNEL = 5.0
 NETWORK_ORIGIN = (0.0, BOTTOM)
-CORE_CENTRE = 79.25
-TESTBUS_ORIGIN = (120.0, 150.0)
-DECODER_ORIGIN = (134.32, 140.39)
-VREF_ORIGIN = (158.0, 208.0)
+
+# leaves' origins from (the core's centre line, the network's top edge)
+TESTBUS_AT = (40.75, 34.8)
+DECODER_AT = (55.07, 25.19)
+VREF_AT = (78.75, 92.8)
 
 # tracks in the channel above the network, from its top edge
 OUTPUT_TRACK = 1.2
 IP_TRACK = 2.2
 IM_TRACK = 3.2
 
-# the decoder's selects between it and the test bus: (first level, column) for those that go round to the bus's top
-SELECT_LEVELS = {"sel_vref_n": 141.2, "sel_cm2_n": 142.2, "sel_cm1_n": 143.2,
-                 "sel_vref": 144.2, "sel_cm2": 145.2, "sel_cm1": 146.2}
-SELECT_COLUMNS = {"sel_vref_n": 134.6, "sel_cm2_n": 133.6, "sel_cm1_n": 132.6}
-SELECT_OVER = {"sel_vref_n": 180.5, "sel_cm2_n": 179.5, "sel_cm1_n": 178.5}
+# the decoder's selects between it and the test bus, levels from the network's top edge and columns from the core's
+# centre line: (first level, column) for those that go round to the bus's top
+SELECT_LEVELS = {"sel_vref_n": 26.0, "sel_cm2_n": 27.0, "sel_cm1_n": 28.0,
+                 "sel_vref": 29.0, "sel_cm2": 30.0, "sel_cm1": 31.0}
+SELECT_COLUMNS = {"sel_vref_n": 55.35, "sel_cm2_n": 54.35, "sel_cm1_n": 53.35}
+SELECT_OVER = {"sel_vref_n": 65.3, "sel_cm2_n": 64.3, "sel_cm1_n": 63.3}
 
-# trunks at the right edge
-T1_TRUNK = 160.6
-T0_TRUNK = 161.8
-VSS_TRUNK = 164.0
-VDD_TRUNK = 166.6
-RIGHT_EDGE = 168.6
+# trunks at the right edge, from the network's right edge
+T1_TRUNK = 2.1
+T0_TRUNK = 3.3
+VSS_TRUNK = 5.5
+VDD_TRUNK = 8.1
+RIGHT_EDGE = 10.1
+
+# runs below the network, from the bottom edge
 T0_RUN = 3.0
 T1_RUN = 5.0
-T1_LEVEL = 134.0
-ATEST_LEVEL = 148.2
-VDD_LEVEL = 186.0
-VSS_LEVEL = 209.5
-STRAP_LEVEL = 161.6
+
+# levels from the network's top edge
+T1_LEVEL = 18.8
+ATEST_LEVEL = 33.0
+VDD_LEVEL = 70.8
+VSS_LEVEL = 94.3
+STRAP_LEVEL = 46.4
 PIN_LENGTH = 2.0
+
+
+@dataclass
+class Floorplan:
+    """The network's outline, from which the other leaves and the top's wires take their places."""
+    centre: float
+    top: float
+    right: float
+
+    def over(self, offset):
+        """A point given from the core's centre line and the network's top edge."""
+        return snap(self.centre + offset[0]), snap(self.top + offset[1])
+
+    def column(self, offset):
+        return snap(self.centre + offset)
+
+    def level(self, offset):
+        return snap(self.top + offset)
+
+    def trunk(self, offset):
+        return snap(self.right + offset)
+
 
 # core ports that are tracks, not spines: where the top's via lands, in the core's own coordinates
 CORE_TRACK_SPOTS = {"feed1": (32.5, 40.12), "cm1": (1.3, 39.26)}
@@ -389,10 +420,15 @@ def core_supply(canvas, core):
     return points
 
 
-def wires(canvas, leaves, network_top):
+def wires(canvas, leaves, plan):
     core, network = leaves["bb_ota"], leaves["bb_network"]
     bus, decoder, vref = leaves["bb_testbus"], leaves["bb_testdec"], leaves["bb_vref"]
     pins = {}
+    network_top = plan.top
+    t0_trunk, t1_trunk = plan.trunk(T0_TRUNK), plan.trunk(T1_TRUNK)
+    vss_trunk, vdd_trunk, right_edge = plan.trunk(VSS_TRUNK), plan.trunk(VDD_TRUNK), plan.trunk(RIGHT_EDGE)
+    t1_level, atest_level = plan.level(T1_LEVEL), plan.level(ATEST_LEVEL)
+    vdd_level, vss_level, strap_level = plan.level(VDD_LEVEL), plan.level(VSS_LEVEL), plan.level(STRAP_LEVEL)
 
     # outputs: down from each output spine to the network's pin of the same side, and up to the top edge
     output_track = network_top + OUTPUT_TRACK
@@ -412,7 +448,7 @@ def wires(canvas, leaves, network_top):
     # CMFB straps
     feed1 = land(canvas, core, "feed1", "g6_1", at=core.place(CORE_TRACK_SPOTS["feed1"]))
     g6_1 = land(canvas, core, "g6_1", "g6_1", at="high")
-    canvas.route([feed1, (feed1[0], STRAP_LEVEL), (g6_1[0], STRAP_LEVEL), g6_1], "g6_1", name="strap_1")
+    canvas.route([feed1, (feed1[0], strap_level), (g6_1[0], strap_level), g6_1], "g6_1", name="strap_1")
     feed2 = land(canvas, core, "feed2", "g6_2", at="low")
     g6_2 = land(canvas, core, "g6_2", "g6_2", at="low")
     canvas.route([feed2, (feed2[0], g6_2[1]), g6_2], "g6_2", name="strap_2")
@@ -432,10 +468,11 @@ def wires(canvas, leaves, network_top):
 
     # decoder to test bus
     for net, level in SELECT_LEVELS.items():
+        level = plan.level(level)
         start = land(canvas, decoder, net, net)
         end = land(canvas, bus, net, net)
         if net in SELECT_COLUMNS:
-            column, over = SELECT_COLUMNS[net], SELECT_OVER[net]
+            column, over = plan.column(SELECT_COLUMNS[net]), plan.level(SELECT_OVER[net])
             canvas.route([start, (start[0], level), (column, level), (column, over), (end[0], over), end], net)
         else:
             canvas.route([start, (start[0], level), (end[0], level), end], net)
@@ -445,54 +482,54 @@ def wires(canvas, leaves, network_top):
         pin = land(canvas, network, net, net)
         canvas.wire(METAL4, pin, (pin[0], WIRE / 2), net)
         pins[net] = (METAL4, box(pin[0] - WIRE / 2, 0.0, pin[0] + WIRE / 2, PIN_LENGTH))
-    for net, run, trunk in (("t0", T0_RUN, T0_TRUNK), ("t1", T1_RUN, T1_TRUNK)):
+    for net, run, trunk in (("t0", T0_RUN, t0_trunk), ("t1", T1_RUN, t1_trunk)):
         x = pins[net][1][0] + WIRE / 2
         canvas.wire(METAL5, (x, run), (trunk, run), net)
         canvas.via(METAL4, METAL5, (x, run), net)
     t0 = land(canvas, decoder, "t0", "t0")
-    canvas.route([t0, (T0_TRUNK, t0[1])], "t0")
-    canvas.wire(METAL5, (T0_TRUNK, T0_RUN), (T0_TRUNK, t0[1]), "t0")
-    canvas.via(METAL4, METAL5, (T0_TRUNK, t0[1]), "t0")
+    canvas.route([t0, (t0_trunk, t0[1])], "t0")
+    canvas.wire(METAL5, (t0_trunk, T0_RUN), (t0_trunk, t0[1]), "t0")
+    canvas.via(METAL4, METAL5, (t0_trunk, t0[1]), "t0")
     t1 = land(canvas, decoder, "t1", "t1")
-    canvas.route([t1, (t1[0], T1_LEVEL), (T1_TRUNK, T1_LEVEL)], "t1")
-    canvas.wire(METAL5, (T1_TRUNK, T1_RUN), (T1_TRUNK, T1_LEVEL), "t1")
-    canvas.via(METAL4, METAL5, (T1_TRUNK, T1_LEVEL), "t1")
+    canvas.route([t1, (t1[0], t1_level), (t1_trunk, t1_level)], "t1")
+    canvas.wire(METAL5, (t1_trunk, T1_RUN), (t1_trunk, t1_level), "t1")
+    canvas.via(METAL4, METAL5, (t1_trunk, t1_level), "t1")
 
     # test pin
     atest = land(canvas, bus, "atest", "atest")
-    canvas.route([atest, (atest[0], ATEST_LEVEL), (RIGHT_EDGE - WIRE / 2, ATEST_LEVEL)], "atest")
-    pins["atest"] = (METAL4, box(RIGHT_EDGE - PIN_LENGTH, ATEST_LEVEL - WIRE / 2, RIGHT_EDGE, ATEST_LEVEL + WIRE / 2))
+    canvas.route([atest, (atest[0], atest_level), (right_edge - WIRE / 2, atest_level)], "atest")
+    pins["atest"] = (METAL4, box(right_edge - PIN_LENGTH, atest_level - WIRE / 2, right_edge, atest_level + WIRE / 2))
 
     # supplies
     supply = core_supply(canvas, core)
-    canvas.wire(METAL5, (VSS_TRUNK, POWER_WIRE / 2), (VSS_TRUNK, VSS_LEVEL), "vss", POWER_WIRE)
-    canvas.wire(METAL5, (VDD_TRUNK, POWER_WIRE / 2), (VDD_TRUNK, VDD_LEVEL), "vdd", POWER_WIRE)
-    for net, trunk in (("vss", VSS_TRUNK), ("vdd", VDD_TRUNK)):
+    canvas.wire(METAL5, (vss_trunk, POWER_WIRE / 2), (vss_trunk, vss_level), "vss", POWER_WIRE)
+    canvas.wire(METAL5, (vdd_trunk, POWER_WIRE / 2), (vdd_trunk, vdd_level), "vdd", POWER_WIRE)
+    for net, trunk in (("vss", vss_trunk), ("vdd", vdd_trunk)):
         pins[net] = (METAL5, box(trunk - POWER_WIRE / 2, 0.0, trunk + POWER_WIRE / 2, PIN_LENGTH))
 
-    canvas.route([supply["vss"], (VSS_TRUNK, supply["vss"][1])], "vss")
-    canvas.via(METAL4, METAL5, (VSS_TRUNK, supply["vss"][1]), "vss")
+    canvas.route([supply["vss"], (vss_trunk, supply["vss"][1])], "vss")
+    canvas.via(METAL4, METAL5, (vss_trunk, supply["vss"][1]), "vss")
     bus_vss = land(canvas, bus, "vss", "vss")
     canvas.route([bus_vss, (bus_vss[0], supply["vss"][1])], "vss")
     decoder_vss = land(canvas, decoder, "vss", "vss")
-    canvas.route([decoder_vss, (VSS_TRUNK, decoder_vss[1])], "vss")
-    canvas.via(METAL4, METAL5, (VSS_TRUNK, decoder_vss[1]), "vss")
+    canvas.route([decoder_vss, (vss_trunk, decoder_vss[1])], "vss")
+    canvas.via(METAL4, METAL5, (vss_trunk, decoder_vss[1]), "vss")
     pins_x = [point[0] for _, point, _ in network.ports["vss"]]
     network_vss = land(canvas, network, "vss", "vss", index=pins_x.index(max(pins_x)))
-    canvas.route([network_vss, (VSS_TRUNK, network_vss[1])], "vss")
-    canvas.via(METAL4, METAL5, (VSS_TRUNK, network_vss[1]), "vss")
+    canvas.route([network_vss, (vss_trunk, network_vss[1])], "vss")
+    canvas.via(METAL4, METAL5, (vss_trunk, network_vss[1]), "vss")
     divider_vss = land(canvas, vref, "vss", "vss")
-    canvas.route([divider_vss, (divider_vss[0], VSS_LEVEL), (VSS_TRUNK, VSS_LEVEL)], "vss")
-    canvas.via(METAL4, METAL5, (VSS_TRUNK, VSS_LEVEL), "vss")
+    canvas.route([divider_vss, (divider_vss[0], vss_level), (vss_trunk, vss_level)], "vss")
+    canvas.via(METAL4, METAL5, (vss_trunk, vss_level), "vss")
 
-    canvas.route([supply["vdd"], (supply["vdd"][0], VDD_LEVEL), (VDD_TRUNK, VDD_LEVEL)], "vdd")
-    canvas.via(METAL4, METAL5, (VDD_TRUNK, VDD_LEVEL), "vdd")
+    canvas.route([supply["vdd"], (supply["vdd"][0], vdd_level), (vdd_trunk, vdd_level)], "vdd")
+    canvas.via(METAL4, METAL5, (vdd_trunk, vdd_level), "vdd")
     for leaf in (bus, vref):
         point = land(canvas, leaf, "vdd", "vdd")
-        canvas.route([point, (point[0], VDD_LEVEL)], "vdd")
+        canvas.route([point, (point[0], vdd_level)], "vdd")
     decoder_vdd = land(canvas, decoder, "vdd", "vdd")
-    canvas.route([decoder_vdd, (VDD_TRUNK, decoder_vdd[1])], "vdd")
-    canvas.via(METAL4, METAL5, (VDD_TRUNK, decoder_vdd[1]), "vdd")
+    canvas.route([decoder_vdd, (vdd_trunk, decoder_vdd[1])], "vdd")
+    canvas.via(METAL4, METAL5, (vdd_trunk, decoder_vdd[1]), "vdd")
     return pins, ends
 
 
@@ -506,20 +543,22 @@ def build(output, lef):
     # place the leaves
     network = leaves["bb_network"]
     network.origin = NETWORK_ORIGIN
-    network_top = BOTTOM + network.cell.bounding_box()[1][1]
+    (network_left, _), (network_right, network_height) = network.cell.bounding_box()
+    plan = Floorplan(snap((network_left + network_right) / 2), snap(BOTTOM + network_height), snap(network_right))
+    network_top = plan.top
     core = leaves["bb_ota"]
     bars = sorted(shape for _, shape in shapes_of(core.cell, METAL1) if shape[3] - shape[1] > 40)
     if len(bars) != 2:
         raise LayoutError(f"bb_ota shows {len(bars)} long Metal1 bars, not its vss and vdd bars")
     middle = (bars[0][2] + bars[1][0]) / 2
     core_bottom = core.cell.bounding_box()[0][1]
-    core.origin = (snap(CORE_CENTRE + middle), snap(network_top + CHANNEL - core_bottom))
+    core.origin = (snap(plan.centre + middle), snap(network_top + CHANNEL - core_bottom))
     core.rotation, core.x_reflection = 180.0, True
-    leaves["bb_testbus"].origin = TESTBUS_ORIGIN
+    leaves["bb_testbus"].origin = plan.over(TESTBUS_AT)
     decoder = leaves["bb_testdec"]
-    decoder.origin, decoder.rotation = DECODER_ORIGIN, 180.0
+    decoder.origin, decoder.rotation = plan.over(DECODER_AT), 180.0
     vref = leaves["bb_vref"]
-    vref.origin, vref.rotation = VREF_ORIGIN, 180.0
+    vref.origin, vref.rotation = plan.over(VREF_AT), 180.0
 
     top = library.new_cell(TOP)
     for leaf in leaves.values():
@@ -530,12 +569,12 @@ def build(output, lef):
         for layer in (METAL4, METAL5):
             canvas.blocked.setdefault(layer, []).extend((leaf.place_box(shape), leaf.name) for _, shape in shapes_of(leaf.cell, layer))
 
-    pins, ends = wires(canvas, leaves, network_top)
+    pins, ends = wires(canvas, leaves, plan)
 
     # outputs up to the top edge
     extents = [leaf.place_box(box(*leaf.cell.bounding_box()[0], *leaf.cell.bounding_box()[1])) for leaf in leaves.values()]
     height = snap(max(max(shape[3] for shape in extents), max(shape[3] for shapes in canvas.drawn.values() for shape, _ in shapes)) + 1.0)
-    width = RIGHT_EDGE
+    width = plan.trunk(RIGHT_EDGE)
     for net, end in ends.items():
         canvas.via(METAL4, METAL5, end, net)
         canvas.wire(METAL5, end, (end[0], height - WIRE / 2), net)
