@@ -9,10 +9,10 @@ configuration, which holds DRC, LVS and one row on the block alone.
 
 .. image:: bb_channel_layout.png
 
-The picture is generated from the top's GDS by ``layout/picture.py``
-(``make picture``) and is committed with its generator. The top's own wires
-are Metal4 (teal) and Metal5 (red); the large Metal5 squares are the plates
-of the network's MIM capacitors.
+The picture is generated from the top's GDS by ``layout/picture.py`` (``make
+picture``, here on commit 050b2e8) and is committed with its generator. The
+top's own wires are Metal4 (teal) and Metal5 (red); the large Metal5 squares
+are the plates of the network's MIM capacitors.
 
 Blocks
 ------
@@ -21,24 +21,27 @@ Blocks
 Block          Script                 Size (um)            Area (um2)      Configuration
 =============  =====================  ===================  ==============  =====================
 bb_ota         ``layout/bb_ota.py``   64.33 by 60.92       3919            ``signoff/core.toml``
-bb_network     ``bb_network.py``      158.50 by 107.20     16991           ``signoff/network.toml``
+bb_network     ``bb_network.py``      186.30 by 113.70     21182           ``signoff/network.toml``
 bb_vref        ``bb_vref.py``         7.98 by 81.65        652             ``signoff/vref.toml``
 bb_testbus     ``bb_testbus.py``      10.54 by 27.20       287             ``signoff/testbus.toml``
 bb_testdec     ``bb_testdec.py``      16.32 by 5.39        88              ``signoff/testdec.toml``
-bb_channel     ``bb_channel.py``      168.60 by 211.50     35659           ``signoff/channel.toml``
+bb_channel     ``bb_channel.py``      196.40 by 218.00     42815           ``signoff/channel.toml``
 =============  =====================  ===================  ==============  =====================
 
-The areas are those that each configuration's LVS reports in the CI run of
-commit 46170a9. The page "Core layout" describes the core's floorplan and
-routing.
+The areas are those that each configuration's LVS reports: for bb_network in
+``signoff run signoff/network.toml`` on commit 050b2e8 and for bb_channel in
+``signoff run signoff/channel.toml`` on commit b9f1d23, both with the input
+capacitors drawn; for the other blocks, which that change leaves as they
+were, in the CI run of commit 46170a9. The page "Core layout" describes the
+core's floorplan and routing.
 
 The network
 ~~~~~~~~~~~
 
-``bb_network`` holds Rin, Rf, Cf, the output loads and the test-pin
-pull-downs, drawn from the kit's PCells one at a time. The six rppd units of
-Rin and Rf stand side by side in the middle of the cell, all with one
-orientation, in the order::
+``bb_network`` holds Rin, Rf, Cf, the input capacitors Cin, the output loads
+and the test-pin pull-downs, drawn from the kit's PCells one at a time. The
+six rppd units of Rin and Rf stand side by side in the middle of the cell,
+all with one orientation, in the order::
 
     dummy  Rf_p1  Rf_m2  Rin_p  Rin_m  Rf_p2  Rf_m1  dummy
 
@@ -51,21 +54,37 @@ end gives the outer units the same neighbour as the inner ones; both are in
 the schematic with their ends and substrate on vss, so LVS drops them as
 shorted dummies.
 
-The four cap_cmim stand as two mirrored pairs on either side of the
+The six cap_cmim stand as three mirrored pairs on either side of the
 resistor row: Cload_m below Cf_p on the left, because both hold outm, and
-Cload_p below Cf_m on the right. The right half is drawn as the mirror image
+Cload_p below Cf_m on the right. Cin_p (45 um square, ip to vss) stands on
+Cload_m at the left edge of the cell, beside Cf_p, and Cin_m likewise on
+Cload_p at the right edge, beside Cf_m. The MIMs of Cin and Cload are 1.2 um
+apart, so their grounded Metal5 bottom plates meet and are joined on Metal5;
+Cin's plate also drops to the ptap1 ring along the cell's outer edge. Cin's
+top plate joins Cf's, the summing node, through a TopMetal1 bridge across
+the 2.4 um between the two MIMs. The right half is drawn as the mirror image
 of the left, so the two outputs and the two summing nodes see the same
-wiring. A ptap1 ring ties the substrate all round. The rhigh pull-downs lie
-under the grounded Cload plates. The script reads the sizes of Cload and Cf
-from ``cells/bb_network.spice``, so a design patch that changes the load is
-drawn again without an edit of the script. A first version placed Cf a fixed
-distance above Cload. With the 60 um load of ``sweeps/attempts/landed.patch``
-the cell kept the array's height, Cf ended 6 um lower, and the via stack that
-takes Cf's bottom plate to the output track fell outside the plate, which
-the kit's DRC reported as M5.c1. Cf now keeps to the cell's top edge, under
-the tracks that its plates reach; the 60, 66 and 74 um loads of the design
-patches all pass DRC and LVS in ``signoff run signoff/network.toml --only
-drc,lvs,spec`` on copies of the project with each patch applied.
+wiring, and Cin_p and Cin_m are matched as the other pairs are: one PCell,
+mirrored places, the same neighbours and the same connections. A ptap1 ring
+ties the substrate all round. The rhigh pull-downs lie under the grounded
+Cload plates. Cin and Cf side by side are wider than Cload, so Cload and Cf
+keep their inner edges 5.3 um from the resistor row and the cell is 27.8 um
+wider and 6.5 um taller than before Cin; the resistor row, its order and its
+connections are unchanged. The script reads the sizes of Cload, Cf and Cin
+from ``cells/bb_network.spice``, each pair square and equal, so a design
+patch that changes a capacitor is drawn again without an edit of the script.
+A first version placed Cf a fixed distance above Cload. With the 60 um load
+of ``sweeps/attempts/landed.patch`` the cell kept the array's height, Cf
+ended 6 um lower, and the via stack that takes Cf's bottom plate to the
+output track fell outside the plate, which the kit's DRC reported as M5.c1.
+Cf now keeps to the cell's top edge, under the tracks that its plates reach.
+With Cin drawn, the 60 and 74 um loads of the design patches pass DRC, LVS
+and the network's rows in ``signoff run signoff/network.toml --only
+drc,lvs,spec`` on copies of commit 050b2e8 with each patch applied (cells of
+186.30 by 107.70 and 186.30 by 121.70 um), and the 66 um load in the whole
+``signoff run signoff/network.toml`` on that commit, where the network's
+rows read a ratio of 1.99999 at tt, slow and fast and a pole of 1.000, 0.831
+and 1.220 MHz (extracted layout).
 
 The divider, the test bus and the decoder
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -103,8 +122,12 @@ against the leaves' own Metal4 and Metal5, and stops where two come within
 - The network spans the bottom. The core stands over its middle, mirrored
   left to right, so that each output spine lies above the network's output
   pin of the same side. Both outputs run down to the network on paths of
-  59.7 and 59.6 um (67.1 Ohm each, as ``make layout`` prints them), and up
-  to their pins on the top edge.
+  59.7 and 59.6 um (67.1 Ohm each, as ``make layout`` prints them on commit
+  b9f1d23), and up to their pins on the top edge. The test bus, the decoder
+  and the divider keep their places against the core's centre line and the
+  network's top edge, so the core's wires to them, the outputs and the straps
+  keep their lengths whatever the network's size, and the trunks keep theirs
+  against the network's right edge.
 - The core's inputs reach the network's ip and im pins, which stand 2 um
   apart in the middle of the resistor row. The two input wires cross once
   there, one on Metal4 over the other's Metal5, on tracks 1 um apart in the
@@ -116,21 +139,21 @@ against the leaves' own Metal4 and Metal5, and stops where two come within
   the right edge.
 
 Every port is labelled on its pin's metal in the top cell. The pins, with
-the centres of their shapes, as the top's GDS of the CI run of commit
-46170a9 labels them:
+the centres of their shapes, as the top's GDS of ``make layout`` on commit
+b9f1d23 labels them:
 
 ======  ==========  ================  =========================
 Pin     Layer       Centre (um)       Edge
 ======  ==========  ================  =========================
-inp     Metal4      78.25, 1.00       bottom
-inm     Metal4      80.25, 1.00       bottom
-t0      Metal4      60.25, 1.00       bottom
-t1      Metal4      98.25, 1.00       bottom
-vss     Metal5      164.00, 1.00      bottom, 2 um wide
-vdd     Metal5      166.60, 1.00      bottom, 2 um wide
-atest   Metal4      167.60, 148.20    right
-outm    Metal5      49.63, 210.50     top
-outp    Metal5      109.83, 210.50    top
+inp     Metal4      92.15, 1.00       bottom
+inm     Metal4      94.15, 1.00       bottom
+t0      Metal4      74.15, 1.00       bottom
+t1      Metal4      112.15, 1.00      bottom
+vss     Metal5      191.80, 1.00      bottom, 2 um wide
+vdd     Metal5      194.40, 1.00      bottom, 2 um wide
+atest   Metal4      195.40, 154.70    right
+outm    Metal5      63.53, 217.00     top
+outp    Metal5      123.73, 217.00    top
 ======  ==========  ================  =========================
 
 ``build/lef/bb_channel.lef``, written by the same script, is the abstract for
@@ -156,7 +179,7 @@ Rstrap_1 (feed1 to g6_1)   64.9 Ohm      the drawn strap and its six cuts
 Rstrap_2 (feed2 to g6_2)   37.7 Ohm      the drawn strap and its four cuts
 Rwire_op, Rwire_om         67.1 Ohm      each output from its spine to the network
 Cwire_op, Cwire_om         7.6, 6.7 fF   top extraction less the leaves' own
-Cwire_ip, Cwire_im         4.2, 3.2 fF   top extraction less the leaves' own
+Cwire_ip, Cwire_im         4.2, 3.1 fF   top extraction less the leaves' own
 =========================  ============  ===========================================
 
 The resistances are those that the top script prints, at the kit's typical
@@ -164,8 +187,12 @@ The resistances are those that the top script prints, at the kit's typical
 dominate them. The capacitances are each net's total in ``signoff extract
 signoff/channel.toml bb_channel`` less the totals of the same net in the
 core's and the network's own extractions (``python -m layout.wiring``),
-on the top's layout as of commit f2f3394, which the later commits leave
-unchanged.
+on the top of commit b9f1d23, the first with the input capacitors drawn:
+outp 100.1 less 55.3 and 37.2 fF, outm 103.0 less 59.7 and 36.6 fF, ip 82.4
+less 57.4 and 20.9 fF, im 82.0 less 57.6 and 21.3 fF. Against the top of
+commit f2f3394, only Cwire_im moved, from 3.2 to 3.1 fF, and the four
+resistances are unchanged, because the wider network moves the core and its
+wires as one.
 
 Sign-off of the top
 -------------------
@@ -181,18 +208,23 @@ drawn wires are signed off at every corner. Stability stays in
 Row                    Limit           tt        slow      fast
 =====================  ==============  ========  ========  ========
 gain (dB)              4.0 to 6.5      5.576     4.565     5.452
-bandwidth (MHz)        0.6 to 1.6      1.007     0.703     1.243
-noise (nV/rtHz)        100 max         59.55     76.95     63.45
+bandwidth (MHz)        0.6 to 1.6      0.994     0.813     1.203
+noise (nV/rtHz)        100 max         59.63     77.22     63.51
 CM error (%)           4 max           0.103     0.039     0.197
-function (dB)          4.0 to 6.5      5.533     4.741     5.421
+function (dB)          4.0 to 6.5      5.532     4.776     5.419
 =====================  ==============  ========  ========  ========
 
-The figures are from ``signoff run signoff/channel.toml`` in the CI run of
-commit 46170a9, which passed DRC, LVS (the whole channel against
-``cells/bb_channel.spice`` and the leaves' netlists), the extraction and
-the lef check. They agree with the rows of ``signoff/baseband.toml`` on the
+The figures are from ``signoff run -j 2 signoff/channel.toml`` on commit
+b9f1d23, the first with the input capacitors drawn, outside CI, which passed
+DRC, LVS (the whole channel against ``cells/bb_channel.spice`` and the
+leaves' netlists), the extraction and the lef check: extracted layout, not
+the schematic. Against the CI run of commit 46170a9, before Cin, the gain at
+10 kHz is unchanged, the bandwidth moved from 1.007, 0.703 and 1.243 MHz to
+the figures above, and the slow function row rose from 4.741 to 4.776 dB. On
+46170a9 the rows agreed with those of ``signoff/baseband.toml`` on the
 leaves and the lumped wires to within 0.001 dB of gain, 0.1% of bandwidth
-and 0.001 nV/rtHz of noise, so the wrapper's wires stand for the drawn ones. Before the
-passives, the divider, the test bus and the decoder were drawn, the same
-rows gave 5.576, 4.565 and 5.452 dB and 1.007, 0.704 and 1.244 MHz with the
-core alone extracted (CI run of commit 90fe93b).
+and 0.001 nV/rtHz of noise, so the wrapper's wires stood for the drawn ones;
+that comparison was not run again with Cin drawn. Before the passives, the
+divider, the test bus and the decoder were drawn, the same rows gave 5.576,
+4.565 and 5.452 dB and 1.007, 0.704 and 1.244 MHz with the core alone
+extracted (CI run of commit 90fe93b).
