@@ -110,6 +110,13 @@ def test_device_form_follows_the_extraction():
         device_form(flat.replace(first, first.replace("ng=1", "ng=4"), 1), "bb_ota")
 
 
+def test_device_form_skips_the_kit_cells_of_a_schematic():
+    kit = ".subckt sg13g2_inv_4 Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=130.00n ng=4\n.ends\n"
+    text = ota_text().replace(".subckt sg13g2_inv_4 Y A VDD VSS\n.ends\n", kit)
+    assert "ng=4" in text
+    assert device_form(text, "bb_ota") is None
+
+
 def test_included_netlist_is_read_and_the_first_definition_counts(tmp_path):
     # signoff includes a netlist given by file and puts an extracted cell ahead of any schematic of it
     (tmp_path / "flat").mkdir()
