@@ -12,7 +12,7 @@ import numpy as np
 from . import SizingError
 from .characterize import corner_header, iv_job, mismatch_jobs, mismatch_table, unit_job, unit_tables
 from .netlist import (POSITIONS, channel_lines, channel_view, core_wires, device_form, expand_includes, model_nets, net_capacitance,
-                      read_load, read_ota, read_testbus, spice_number)
+                      read_input_pair, read_load, read_ota, read_testbus, spice_number)
 from .predict import (bandwidth, cm_sigma, common_mode_error, gains, loops, mismatch_terms, noise_density,
                       offset_sigma, ota_noise, outer_loop, power_by_position)
 from .procedure import (CM_ERROR_PCT, CM_SIGMA_SCALE, ESTIMATOR_POSITIONS, ESTIMATOR_SHARE, GAIN_FLOOR_DB, GAIN_MARGIN_DB,
@@ -22,7 +22,7 @@ from .procedure import (CM_ERROR_PCT, CM_SIGMA_SCALE, ESTIMATOR_POSITIONS, ESTIM
 from .simulate import LOAD_C, SOURCE_R, closed_loop_deck, open_loop_deck, read_results
 from .spice import progress, run_decks
 from .stages import (TEST_CODES, Surroundings, channel_cm_network, common_mode_dc, corner_from_tables,
-                     output_load, own_errors, stage_equations)
+                     input_load, output_load, own_errors, stage_equations)
 
 LIMITS = Path("signoff/baseband.limits.toml")
 VREF = Path("cells/bb_vref.spice")
@@ -173,6 +173,8 @@ def print_choice(name, stage1, stage2, state, here, around, skewed, spread):
     figure("choice_load_least_um", choice.load_least_side * 1e6)
     figure("net_load_w_um", around.load_width * 1e6)
     figure("net_load_l_um", around.load_length * 1e6)
+    figure("net_input_w_um", around.input_width * 1e6)
+    figure("net_input_l_um", around.input_length * 1e6)
     figure("choice_load_pf", output_load(here, loaded) * 1e12 - (around.load_c + around.output_wire_c) * 1e12)
     if abs(around.load_width - choice.load_side) > 1e-9 or abs(around.load_length - choice.load_side) > 1e-9:
         differs.append("load")
@@ -268,6 +270,7 @@ def predictions(stage1, stage2, here, around, area, instance):
     for code, peak in predicted["outer_codes"].items():
         figure(f"pred_cm_outer_peak_{code}_db", peak.peak_db)
     figure("pred_load_pf", output_load(here, around) * 1e12 - (around.load_c + around.output_wire_c) * 1e12)
+    figure("pred_input_pf", (input_load(here, around) - around.input_wire_c) * 1e12)
     figure("pred_bw_mhz", bandwidth(stage1, stage2, here, around) / 1e6)
 
     # section-2 figures of each stage alone
@@ -357,13 +360,14 @@ def main():
     pre_layout = device_form(netlist_text, "bb_ota")
     bus = read_testbus(netlist_text)
 
-    # read the channel's wires and output load
+    # read the channel's wires, output load and input capacitors
     channel = channel_lines(channel_view(started))
     named = channel[2]
     wire = {key: spice_number(named[key][2].split()[3]) for key in ("cwire_op", "cwire_ip") if key in named}
     load_width, load_length = read_load(named)
+    input_width, input_length = read_input_pair(named)
     around = Surroundings(SOURCE_R, LOAD_C, wire.get("cwire_op", 0.0), wire.get("cwire_ip", 0.0), 0.0,
-                          load_width, load_length, wires)
+                          load_width, load_length, wires, input_width, input_length)
     corners = specification_corners(name, float(told["SIGNOFF_VDD"]), float(told["SIGNOFF_TEMP"]))
     skewed = skewed_corners(corners) + crossing_corners(corners)
     print_wires(wires, capacitance)

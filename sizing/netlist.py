@@ -453,25 +453,35 @@ def channel_lines(text):
     return ports, kept, named
 
 
-def read_load(named):
-    """Width and length (m) of the output load pair of bb_channel, a cap_cmim from each output to vss."""
+def read_pair(named, nets, what):
+    """Width and length (m) of a pair of bb_channel's cap_cmim, one from each of nets to vss."""
     found = {}
     for name, (nodes, model, line) in named.items():
         if model != "cap_cmim" or "vss" not in nodes[:2]:
             continue
         other = nodes[1] if nodes[0] == "vss" else nodes[0]
-        if other in ("outp", "outm"):
+        if other in nets:
             parameters = element(line)[3]
             if "w" not in parameters or "l" not in parameters:
-                raise SizingError(f"bb_channel: load {name} gives no w and l")
+                raise SizingError(f"bb_channel: {what} {name} gives no w and l")
             if other in found:
-                raise SizingError(f"bb_channel holds two load capacitors on {other}")
+                raise SizingError(f"bb_channel holds two cap_cmim {what}s on {other}")
             found[other] = (spice_number(parameters["w"]), spice_number(parameters["l"]))
-    if sorted(found) != ["outm", "outp"]:
-        raise SizingError("bb_channel needs one cap_cmim load from each of outp and outm to vss")
-    if found["outp"] != found["outm"]:
-        raise SizingError("bb_channel: the two output loads differ in size")
-    return found["outp"]
+    if sorted(found) != sorted(nets):
+        raise SizingError(f"bb_channel needs one cap_cmim {what} from each of {nets[0]} and {nets[1]} to vss")
+    if found[nets[0]] != found[nets[1]]:
+        raise SizingError(f"bb_channel: the two {what}s differ in size")
+    return found[nets[0]]
+
+
+def read_load(named):
+    """Width and length (m) of the output load pair of bb_channel."""
+    return read_pair(named, ("outp", "outm"), "load")
+
+
+def read_input_pair(named):
+    """Width and length (m) of the input capacitor pair of bb_channel, on the OTA inputs."""
+    return read_pair(named, ("ip", "im"), "input capacitor")
 
 
 @dataclass

@@ -147,7 +147,8 @@ class Surroundings:
 
     load_c is the bench's load on each output and load_width, load_length the channel's own cap_cmim
     load (m). output_wire_c and input_wire_c are the channel's wires on each output and input, between_c
-    a capacitance to ground on each stage-1 output, and wires the capacitance inside bb_ota.
+    a capacitance to ground on each stage-1 output, and wires the capacitance inside bb_ota. input_width
+    and input_length (m) are the channel's cap_cmim from each OTA input to vss.
     """
     source_r: float
     load_c: float
@@ -157,12 +158,20 @@ class Surroundings:
     load_width: float = 0.0
     load_length: float = 0.0
     wires: Wires = field(default_factory=Wires)
+    input_width: float = 0.0
+    input_length: float = 0.0
 
 
 def output_load(corner, around):
     """Capacitance on each output at a corner: the bench's load, the wire and the channel's cap_cmim."""
     own = corner.cmim(around.load_width, around.load_length) if around.load_width > 0 else 0.0
     return around.load_c + around.output_wire_c + own
+
+
+def input_load(corner, around):
+    """Capacitance from each OTA input to ground at a corner: the wire and the channel's cap_cmim."""
+    own = corner.cmim(around.input_width, around.input_length) if around.input_width > 0 else 0.0
+    return around.input_wire_c + own
 
 
 def cells_of(stage, corner, position):
@@ -357,9 +366,9 @@ def cm_frame(corner, around, broken, code="00"):
         raise SizingError(f"no test code is called {code}")
     network = Network(CM_NODES)
 
-    # add the wires between the stages, the source, Rin, Rf and Cf, the loads and bb_vref
+    # add the wires between the stages, the source, Rin, the input capacitors, Rf and Cf, the loads and bb_vref
     network.shunt("1o", 0.0, 2 * around.between_c)
-    network.shunt("x", 2 / (corner.r_in + around.source_r / 2), 2 * around.input_wire_c)
+    network.shunt("x", 2 / (corner.r_in + around.source_r / 2), 2 * input_load(corner, around))
     network.shunt("w", 0.0, 2 * output_load(corner, around))
     network.branch("w", "x", g=2 / corner.r_f, c=2 * corner.c_f)
     network.shunt("r", 1 / corner.r_vref, corner.c_vref)
@@ -413,7 +422,7 @@ def dm_network(stage1, stage2, corner, around):
 
     # stamp the input node
     network.shunt("x", 1 / (corner.r_in + around.source_r / 2),
-                  around.input_wire_c + one["i1"].cin - one["i1"].cmiller)
+                  input_load(corner, around) + one["i1"].cin - one["i1"].cmiller)
     network.branch("x", "y", c=one["i1"].cmiller)
     network.inverter("x", "y", one["i1"].g)
 

@@ -11,7 +11,7 @@ from sizing import SizingError, procedure
 from sizing.model import frequency_grid, loop_figures
 from sizing.netlist import Stage
 from sizing.predict import bandwidth
-from sizing.stages import Surroundings, channel_cm_network, dm_network, output_load
+from sizing.stages import Surroundings, channel_cm_network, dm_network, input_load, output_load
 from sizing_support import approx, synthetic_corner
 
 AROUND = Surroundings(1e3, 1e-12, 20e-15, 10e-15, 10e-15)
@@ -29,15 +29,15 @@ def stage(counts, gain_units=None):
     return Stage("synthetic", {position: [1] * units for position, units in counts.items()})
 
 
-def hand_dm_loop(frequency, load_c, corner, stage2_units=8):
+def hand_dm_loop(frequency, load_c, corner, stage2_units=8, input_c=0.0):
     """The differential loop of the half circuit: stage 1 into its next stage, stage 2 into its own output
-    with the load and the network, and the network's share back to the input."""
+    with the load and the network, and the network's share back to the input, which input_c loads."""
     s = 2j * np.pi * np.asarray(frequency, float)
     n1, n2 = STAGE1["i1"], stage2_units
     first = 2 * n1 * GO + s * (2 * n1 * COUT + STAGE1["i2b"] * CIN + n2 * CIN + AROUND.between_c)
     second = 2 * n2 * GO + s * (2 * n2 * COUT + STAGE2["i2b"] * CIN)
     feedback = 1 / corner.r_f + s * corner.c_f
-    source = 1 / (corner.r_in + AROUND.source_r / 2) + s * (AROUND.input_wire_c + n1 * CIN)
+    source = 1 / (corner.r_in + AROUND.source_r / 2) + s * (AROUND.input_wire_c + input_c + n1 * CIN)
     network = s * (AROUND.load_c + AROUND.output_wire_c + load_c) + feedback * source / (feedback + source)
     return n1 * G * n2 * G * feedback / (feedback + source) / (first * (second + network))
 
@@ -74,6 +74,51 @@ def test_load_sits_on_both_sides_of_the_cm_half_circuit():
         w = bare.index["w"]
         assert difference[w, w] == approx(2 * 2406.4e-15)
         difference[w, w] = 0
+        assert np.all(difference == 0) and np.all(heavy.g == bare.g)
+
+
+# 1.5 fF/um2 over 2025 um2 and 0.04 fF/um over 180 um of edge
+INPUT_C = 3044.7e-15
+
+
+def test_input_capacitors_move_the_input_pole_by_the_hand_amount():
+    corner = synthetic_corner()
+    shunted = dataclasses.replace(AROUND, input_width=45e-6, input_length=45e-6)
+    assert input_load(corner, shunted) - input_load(corner, AROUND) == approx(INPUT_C)
+
+    # the input node divides the output through Rf and Cf against Rin', its wire, I1's gates and the pair
+    feedback_g, source_g = 1 / corner.r_f, 1 / (corner.r_in + AROUND.source_r / 2)
+    bare_c = AROUND.input_wire_c + STAGE1["i1"] * CIN
+    poles = {}
+    for name, around, input_c in (("bare", AROUND, 0.0), ("shunted", shunted, INPUT_C)):
+        network = dm_network(stage(STAGE1), stage(STAGE2), corner, around)
+        divided = np.array([(lambda node: node["x"] / node["w"])(network.solve(f, {"w": 1.0})) for f in GRID])
+        s = 2j * np.pi * GRID
+        hand = (feedback_g + s * corner.c_f) / (feedback_g + source_g + s * (corner.c_f + bare_c + input_c))
+        assert np.max(np.abs(divided / hand - 1)) < 1e-6
+        poles[name] = (feedback_g + source_g) / (2 * math.pi * (corner.c_f + bare_c + input_c))
+    print(f"input pole {poles['bare'] / 1e6:.3f} MHz bare, {poles['shunted'] / 1e6:.3f} MHz with the pair")
+    assert poles["bare"] / poles["shunted"] == approx((corner.c_f + bare_c + INPUT_C) / (corner.c_f + bare_c))
+    assert 2.8e6 < poles["bare"] < 3.0e6 and 0.95e6 < poles["shunted"] < 1.05e6
+
+    # the whole differential loop follows the hand loop with the pair on its input
+    model = dm_network(stage(STAGE1), stage(STAGE2), corner, shunted).loop_gain(GRID, "z", "w")
+    hand = hand_dm_loop(GRID, 0.0, corner, input_c=INPUT_C)
+    below = GRID <= 1e9
+    assert np.max(np.abs(model[below] / hand[below] - 1)) < 1e-3
+    assert loop_figures(GRID, model).margin_deg == approx(loop_figures(GRID, hand).margin_deg, abs=0.05)
+
+
+def test_input_capacitors_sit_on_both_sides_of_the_cm_half_circuit():
+    corner = synthetic_corner()
+    shunted = dataclasses.replace(AROUND, input_width=45e-6, input_length=45e-6)
+    for broken in ("cm1", "cm2", "outer"):
+        bare = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, AROUND, broken)[0]
+        heavy = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, shunted, broken)[0]
+        difference = heavy.c - bare.c
+        x = bare.index["x"]
+        assert difference[x, x] == approx(2 * INPUT_C)
+        difference[x, x] = 0
         assert np.all(difference == 0) and np.all(heavy.g == bare.g)
 
 

@@ -6,7 +6,8 @@ import pytest
 
 from sizing import SizingError
 from sizing.netlist import (bus_instance, channel_lines, code_levels, core_wires, device_form, expand_includes,
-                            kit_strength, model_nets, net_capacitance, net_labels, read_load, read_ota, read_testbus,
+                            kit_strength, model_nets, net_capacitance, net_labels, read_input_pair, read_load, read_ota,
+                            read_testbus,
                             spice_number, subcircuits)
 from sizing.simulate import closed_loop_deck, open_loop_deck
 
@@ -164,6 +165,26 @@ def test_output_load_is_read_from_the_channel():
         assert old in text
         with pytest.raises(SizingError, match=says):
             read_load(channel_lines(text.replace(old, new))[2])
+
+
+def test_input_pair_is_read_from_the_channel():
+    ports, lines, named = channel_lines((CASES / "sizing_channel.spice").read_text())
+    assert read_input_pair(named) == approx((45e-6, 45e-6))
+    text = (CASES / "sizing_channel.spice").read_text()
+    for old, new, says in (("XCin_m im vss cap_cmim w=45e-6 l=45e-6", "", "one cap_cmim input capacitor from each of ip"),
+                           ("XCin_m im vss cap_cmim w=45e-6", "XCin_m im vss cap_cmim w=44e-6", "differ in size"),
+                           ("XCin_p ip vss cap_cmim w=45e-6", "XCin_p ip vss cap_cmim w=forty", "not a SPICE number"),
+                           ("XCin_p ip vss cap_cmim w=45e-6 l=45e-6", "XCin_p ip vss cap_cmim w=45e-6", "gives no w"),
+                           ("XCin_m im vss", "XCin_m ip vss", "two cap_cmim input capacitors on ip")):
+        assert old in text
+        with pytest.raises(SizingError, match=says) as error:
+            read_input_pair(channel_lines(text.replace(old, new))[2])
+        print(f"{says}: {error.value}")
+
+    # a capacitor from ip to another net is not an input capacitor
+    assert read_input_pair(channel_lines(text.replace("XCin_p ip vss", "XCin_p vss ip"))[2]) == approx((45e-6, 45e-6))
+    with pytest.raises(SizingError, match="one cap_cmim input capacitor"):
+        read_input_pair(channel_lines(text.replace("XCin_p ip vss", "XCin_p ip vdd"))[2])
 
 
 def test_wrong_kit_name_fails():

@@ -14,6 +14,8 @@ XRf_m1 outp rf_m vss rppd w=0.5e-6 l=98.2e-6
 XRf_m2 rf_m im vss rppd w=0.5e-6 l=98.2e-6
 XCf_p ip outm cap_cmim w=32.5e-6 l=32.5e-6
 XCf_m im outp cap_cmim w=32.5e-6 l=32.5e-6
+XCin_p ip vss cap_cmim w=45e-6 l=45e-6
+XCin_m im vss cap_cmim w=45e-6 l=45e-6
 XCload_p outp vss cap_cmim w=62e-6 l=62e-6
 XCload_m outm vss cap_cmim w=62e-6 l=62e-6
 XRpd_t0 t0 vss vss rhigh w=0.5e-6 l=42e-6 b=7

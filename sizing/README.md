@@ -13,7 +13,7 @@ The bench needs `bb_testbus` in its netlist, because the bus's gates load the cm
 
 ## What a run does
 
-The instance counts come from the cell files `cells/bb_stage1.spice`, `cells/bb_stage2.spice` and `cells/bb_ota.spice`, and the output load and the channel's wires from `cells/bb_channel.spice`. The netlist in `$SIGNOFF_NETLIST` is simulated as it is given, the schematic or the flat extracted core, and the model takes its wire capacitance from that netlist (see below). Every run simulates the kit inverters `sg13g2_inv_1` to `_16` at the running corner from `$SIGNOFF_HEADER`, together with a seeded mismatch run of 200 `inv_1` and 200 `inv_4` instances. It also simulates the inverters at the other corners of `signoff/baseband.limits.toml` and at the twelve crossing corners below, because the procedure must hold its rules at every one of them, and the mismatch run again at tt where the running corner is another, because the mismatch rule is judged at tt. Those headers are the corner header with the process, passive corners, temperature and supply rewritten.
+The instance counts come from the cell files `cells/bb_stage1.spice`, `cells/bb_stage2.spice` and `cells/bb_ota.spice`, and the output load, the input capacitors and the channel's wires from `benches/bb_channel_wires.spice` and `cells/bb_network.spice`. The netlist in `$SIGNOFF_NETLIST` is simulated as it is given, the schematic or the flat extracted core, and the model takes its wire capacitance from that netlist (see below). Every run simulates the kit inverters `sg13g2_inv_1` to `_16` at the running corner from `$SIGNOFF_HEADER`, together with a seeded mismatch run of 200 `inv_1` and 200 `inv_4` instances. It also simulates the inverters at the other corners of `signoff/baseband.limits.toml` and at the twelve crossing corners below, because the procedure must hold its rules at every one of them, and the mismatch run again at tt where the running corner is another, because the mismatch rule is judged at tt. Those headers are the corner header with the process, passive corners, temperature and supply rewritten.
 
 | Crossing corner | MOS | Supply | Temperature | Passives, diodes |
 |---|---|---|---|---|
@@ -41,9 +41,11 @@ The `cap_cmim` terms come from two squares of 20 and 60 um. A selected gate is m
 
 ## Model
 
-Each position is the sum of its instances, taken from the row of each instance's strength. Every CM loop comes from one CM half circuit of the whole channel, with both sides of each stage merged. Each stage has three nodes (stage output, `cm` and `feed`) and the I6 gates past its feed strap. The network adds the OTA input with Rin and half the source, Rf and Cf from the output wire back to the input, the loads on each output, the test bus on `cm1` and `cm2`, `vref` and the analog test pin. Miller capacitances stay branches between their nodes, so the Miller effect follows from the node equations rather than from a fixed factor.
+Each position is the sum of its instances, taken from the row of each instance's strength. Every CM loop comes from one CM half circuit of the whole channel, with both sides of each stage merged. Each stage has three nodes (stage output, `cm` and `feed`) and the I6 gates past its feed strap. The network adds the OTA input with Rin, half the source and the input capacitors, Rf and Cf from the output wire back to the input, the loads on each output, the test bus on `cm1` and `cm2`, `vref` and the analog test pin. Miller capacitances stay branches between their nodes, so the Miller effect follows from the node equations rather than from a fixed factor.
 
 Each output carries the testbench's 1 pF, the channel's wire and the `cap_cmim` load of `bb_channel`, whose capacitance at a corner is the area term times its area plus the edge term times its perimeter. The load sits in the differential half circuit once and in the CM half circuit on both merged sides. With the chosen 61 um load it is 5.59 pF at tt, 6.15 pF at slow and 5.03 pF at fast (this bench at each corner).
+
+Each OTA input carries the channel's wire and the input capacitor of `bb_network`, a `cap_cmim` from `ip` (`XCin_p`) or `im` (`XCin_m`) to vss, whose capacitance comes from the same two terms. The run stops unless there is exactly one on each input, both with the same width and length. The capacitor sits on the input node of the differential half circuit once and on the merged input of the CM half circuit twice. There it shunts the output CM that Cf returns to the stage-1 inputs, so the outer CM loop peaks lower. The 45 um pair is 3.04 pF at tt, 3.35 pF at slow and 2.74 pF at fast (`pred_input_pf`, this bench at each corner on the schematic).
 
 The half circuit is broken where the testbench breaks it:
 
@@ -162,9 +164,9 @@ A fresh search at 120 units, with the same tables and wires, gives a 58 um load 
 |---|---|
 | unit | `unit_current_ua`, `unit_noise_nv`, `unit_gain`, `unit_trip_v` and the rest of the `inv_1` row, `unit_sigma_area_mv`, `unit_sigma_instance_mv`, the gm/ID cross-check `gmid_g_us`, and the bus's off capacitance `bus_cm1_ff` and `bus_cm2_ff` |
 | wires | `wire_s1_op_ff` to `wire_s2_g6_ff`, `wire_s1_cross_ff`, `wire_s2_cross_ff`, `wire_ip_ff`, `wire_im_ff`, `wire_input_cross_ff`, `wire_vref_ff`, taken from the simulated netlist |
-| netlist | `count_s1_i1` to `count_s2_i7` in units, `net_s1_lambda`, `net_s1_rho`, `net_s1_beta`, `net_s1_estimator_units`, `net_s1_estimator_power_uw` and the same for stage 2, `net_load_w_um`, `net_load_l_um` |
+| netlist | `count_s1_i1` to `count_s2_i7` in units, `net_s1_lambda`, `net_s1_rho`, `net_s1_beta`, `net_s1_estimator_units`, `net_s1_estimator_power_uw` and the same for stage 2, `net_load_w_um`, `net_load_l_um`, `net_input_w_um`, `net_input_l_um` |
 | choice | `choice_*` of every position and ratio, `choice_load_um` with `choice_load_floor_um`, `choice_load_ceiling_um`, `choice_load_least_um` and `choice_load_pf` at this corner, `choice_cm_sigma_pct` and `choice_cm_mismatch_pct` with the four largest shares `choice_cm_sigma_POSITION_pct`, `choice_noise_tt_nv`, the power after each step `choice_step_*_uw`, `choice_power_uw`, each stage's estimator units against its limit, the chosen `choice_gain_db`, `choice_noise_nv`, `choice_bw_mhz`, `choice_cm_err_pct`, `choice_cm1_err_pct` and the three margins at this corner, `choice_cm_outer_peak_CORNER_db` with the worst code `choice_cm_outer_code_CORNER` (as a binary number: 2 is code 10) at each margin corner, `choice_cm_err_SKEWED_pct` and `choice_cm1_err_SKEWED_pct` at each skewed corner, `choice_differs` |
-| prediction | `pred_ad1`, `pred_ad2`, `pred_a0_db`, `pred_gain_db`, `pred_cm_err_pct`, `pred_pm_cm1_deg`, `pred_pm_cm2_deg`, `pred_pm_dm_deg`, `pred_cm_outer_dc_db`, `pred_cm_outer_peak_db` and `pred_cm_outer_peak_mhz` in code 00, `pred_cm_outer_peak_01_db`, `_10_db` and `_11_db`, `pred_load_pf`, `pred_bw_mhz`, `pred_offset_mv`, `pred_noise_nv`, `pred_power_uw` and the power of each position, the section-2 figures `eq_*` of each stage |
+| prediction | `pred_ad1`, `pred_ad2`, `pred_a0_db`, `pred_gain_db`, `pred_cm_err_pct`, `pred_pm_cm1_deg`, `pred_pm_cm2_deg`, `pred_pm_dm_deg`, `pred_cm_outer_dc_db`, `pred_cm_outer_peak_db` and `pred_cm_outer_peak_mhz` in code 00, `pred_cm_outer_peak_01_db`, `_10_db` and `_11_db`, `pred_load_pf`, `pred_input_pf`, `pred_bw_mhz`, `pred_offset_mv`, `pred_noise_nv`, `pred_power_uw` and the power of each position, the section-2 figures `eq_*` of each stage |
 | simulation | `sim_*` for the same figures except the offset, the load and the bandwidth |
 | difference | `diff_*`, simulation minus prediction, in dB, degrees, percentage points, nV/rtHz or uW, and `diff_noise_pct`, `diff_power_pct` |
 
