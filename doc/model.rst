@@ -22,7 +22,8 @@ ip side:
    I_{outm \to ip} = \frac{V_{outm} - V_{ip}}{R_{f,p}}
       + C_{f,p} \frac{d}{dt}(V_{outm} - V_{ip})
 
-The im side is the same with ``outp``. Each OTA input has ``cin`` to vss, and
+The im side is the same with ``outp``. Each OTA input has its input capacitor
+(``cin_p`` on ip, ``cin_m`` on im) and the OTA's own ``cin_ota`` to vss, and
 each output has ``cload + co2``.
 
 Stage 1 is a differential gain with one pole, driven by the input plus the
@@ -60,20 +61,26 @@ from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the core is the
 extracted bb_ota once its layout key is set. bb_ota is driven from ideal
 sources at vdd/2, with bb_vref and the channel's CMFB straps around it.
 
-================================  ==================================================================
-Parameter                         Block run
-================================  ==================================================================
-rin, rf, cf, cload (each side)    Each group of kit passives alone, at 1 kHz (R) and 1 MHz (C); wire capacitors of bb_channel added
-a1                                Stage-1 differential gain at 1 kHz, outputs open
-p1                                One-pole fit of stage 1 down to half its gain, outputs held at AC ground by 1 F
-gm2, go2, co2                     go2 and co2 from a differential current into the outputs (inputs held), gm2 = a2 go2 with a2 the stage-2 gain at 1 kHz
-gcm                               CM current into the outputs at 1 kHz
-cin                               Input admittance from 100 kHz to 1 MHz, plus the wire capacitors
-vos, cm_err                       DC sweep of the input, outputs open: zero crossing and output CM over vref there
-k3_gm                             DC sweep with both outputs held at vref: cubic fit of the output current against v1 over 1.5 times the current of the 400 mVppd tone, or the open sweep's range of v1 if wider
-k3_out                            Cubic of the open-output sweep over +-0.25 V, with the part of k3_gm that it contains added back
-en, fc                            ``.noise`` of bb_ota from 100 Hz to 1 MHz, input-referred, fitted to white plus 1/f
-================================  ==================================================================
+====================================  ==================================================================
+Parameter                             Block run
+====================================  ==================================================================
+rin, rf, cf, cload, cin (each side)   Each group of kit passives alone, at 1 kHz (R) and 1 MHz (C); wire capacitors of bb_channel added
+a1                                    Stage-1 differential gain at 1 kHz, outputs open
+p1                                    One-pole fit of stage 1 down to half its gain, outputs held at AC ground by 1 F
+gm2, go2, co2                         go2 and co2 from a differential current into the outputs (inputs held), gm2 = a2 go2 with a2 the stage-2 gain at 1 kHz
+gcm                                   CM current into the outputs at 1 kHz
+cin_ota                               Input admittance of bb_ota from 100 kHz to 1 MHz
+vos, cm_err                           DC sweep of the input, outputs open: zero crossing and output CM over vref there
+k3_gm                                 DC sweep with both outputs held at vref: cubic fit of the output current against v1 over 1.5 times the current of the 400 mVppd tone, or the open sweep's range of v1 if wider
+k3_out                                Cubic of the open-output sweep over +-0.25 V, with the part of k3_gm that it contains added back
+en, fc                                ``.noise`` of bb_ota from 100 Hz to 1 MHz, input-referred, fitted to white plus 1/f
+====================================  ==================================================================
+
+The network's parameters are named after the channel's instances, so
+``cin_p`` and ``cin_m`` are the input capacitors ``XCin_p`` and ``XCin_m`` of
+bb_network, with the wire capacitors on ip and im. ``cin_ota`` is the
+capacitance that bb_ota itself puts on each input. The bench stops if the
+network has no input capacitor on either side.
 
 Stage 1 is fitted with the outputs held because the closed loop's load holds
 them near AC ground at the frequencies where p1 matters. With the outputs
@@ -161,5 +168,5 @@ nodal closed-loop gain for an ideal OTA, for the slow-corner case with
 ``tests/test_model_bench.py`` recovers every OTA parameter from synthetic
 block tables and requires a clear error for each missing or garbled table
 (``tests/cases/model_garbled_*.txt``). ``tests/test_model_va.py`` compiles the
-model and checks its gain, offset, output CM, cubic and noise density in
-ngspice against hand results.
+model and checks its gain, offset, output CM, cubic, noise density and the
+load of the input capacitors on each input in ngspice against hand results.

@@ -17,7 +17,11 @@ module bb_channel(inp, inm, outp, outm, vdd, vss);
     parameter real cf_m = 1.59e-12 from [0:inf);
     parameter real cload_p = 5.6e-12 from [0:inf);
     parameter real cload_m = 5.6e-12 from [0:inf);
-    parameter real cin = 0 from [0:inf);
+    parameter real cin_p = 3.04e-12 from [0:inf);
+    parameter real cin_m = 3.04e-12 from [0:inf);
+
+    // OTA input capacitance, each side
+    parameter real cin_ota = 0 from [0:inf);
 
     // stage 1, differential
     parameter real a1 = 5 from (0:inf);
@@ -52,8 +56,8 @@ module bb_channel(inp, inm, outp, outm, vdd, vss);
         I(im, outp) <+ cf_m * ddt(V(im, outp));
 
         // capacitance at the OTA ports
-        I(ip, vss) <+ cin * ddt(V(ip, vss));
-        I(im, vss) <+ cin * ddt(V(im, vss));
+        I(ip, vss) <+ (cin_p + cin_ota) * ddt(V(ip, vss));
+        I(im, vss) <+ (cin_m + cin_ota) * ddt(V(im, vss));
         I(outp, vss) <+ (cload_p + co2) * ddt(V(outp, vss));
         I(outm, vss) <+ (cload_m + co2) * ddt(V(outm, vss));
 

@@ -207,7 +207,7 @@ def block_parameters(folder, tone_current):
 
     # take the input capacitance near the closed-loop bandwidth
     frequency, input_y = band(forward, "input_y", *INPUT_C_BAND)
-    found["cin"] = float(np.mean(input_y.imag / (2 * math.pi * frequency)))
+    found["cin_ota"] = float(np.mean(input_y.imag / (2 * math.pi * frequency)))
 
     # fit the output admittance of each side, differential and common mode
     frequency, dm_y = band(read_columns(folder / "output_dm.txt", ["re_dm_y"]), "dm_y", *OUTPUT_BAND)
@@ -308,9 +308,10 @@ def main():
     parameters = {group: passives[group] for group in decks.PASSIVE_GROUPS}
     parameters["cload_p"] += wires["outp"]
     parameters["cload_m"] += wires["outm"]
-    parameters["cin"] = ota["cin"] + (wires["ip"] + wires["im"]) / 2
-    parameters |= {name: ota[name] for name in ("a1", "p1", "gm2", "go2", "co2", "gcm", "k3_gm", "k3_out",
-                                                 "cm_err", "vos", "en", "fc")}
+    parameters["cin_p"] += wires["ip"]
+    parameters["cin_m"] += wires["im"]
+    parameters |= {name: ota[name] for name in ("cin_ota", "a1", "p1", "gm2", "go2", "co2", "gcm", "k3_gm",
+                                                 "k3_out", "cm_err", "vos", "en", "fc")}
 
     # simulate the model in the ac testbench, then at 400 mVppd
     note(f"block runs and transistor channel on {core_view}; hd3_dbc from the model's transient")
@@ -334,8 +335,8 @@ def main():
 
     # print the parameters, the checks and the comparison
     scales = {"rin": ("kohm", 1e-3), "rf": ("kohm", 1e-3), "cf": ("pf", 1e12), "cload": ("pf", 1e12),
-              "cin": ("ff", 1e15), "a1": ("", 1), "p1": ("mhz", 1e-6), "gm2": ("us", 1e6), "go2": ("us", 1e6),
-              "co2": ("ff", 1e15), "gcm": ("us", 1e6), "k3_gm": ("per_v2", 1), "k3_out": ("per_v2", 1), "cm_err": ("pct", 100),
+              "cin": ("pf", 1e12), "cin_ota": ("ff", 1e15), "a1": ("", 1), "p1": ("mhz", 1e-6), "gm2": ("us", 1e6),
+              "go2": ("us", 1e6), "co2": ("ff", 1e15), "gcm": ("us", 1e6), "k3_gm": ("per_v2", 1), "k3_out": ("per_v2", 1), "cm_err": ("pct", 100),
               "vos": ("uv", 1e6), "en": ("nv", 1e9), "fc": ("khz", 1e-3)}
     for name, value in parameters.items():
         unit, scale = scales[name.removesuffix("_p").removesuffix("_m")]

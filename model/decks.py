@@ -24,6 +24,7 @@ TONE_PERIODS = 20
 PASSIVE_GROUPS = {
     "rin_p": r"xrin_p", "rin_m": r"xrin_m", "rf_p": r"xrf_p\d*", "rf_m": r"xrf_m\d*",
     "cf_p": r"xcf_p", "cf_m": r"xcf_m", "cload_p": r"xcload_p", "cload_m": r"xcload_m",
+    "cin_p": r"xcin_p", "cin_m": r"xcin_m",
 }
 
 

@@ -10,13 +10,15 @@ import pytest
 from measure import wrdata
 from model import ModelError
 from model.bench import above_half_gain, block_parameters, passive_values, read_table
-from model.decks import PASSIVE_GROUPS
+from model.decks import PASSIVE_GROUPS, passive_groups, passives_deck
+from sizing.netlist import channel_lines, channel_view
 
 TONE_CURRENT = 20e-6
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = np.logspace(3, 8, 51)
 
-KNOWN = {"a1": 9.2, "p1": 45e6, "a2": 8.6, "p2": 110e6, "cin": 680e-15, "go2": 84e-6, "co2": 250e-15,
+KNOWN = {"a1": 9.2, "p1": 45e6, "a2": 8.6, "p2": 110e6, "cin_ota": 680e-15, "go2": 84e-6, "co2": 250e-15,
          "gcm": 1.9e-3, "en": 6.4e-9, "fc": 1.9e6, "a0": 79.0, "k3": 0.12, "k3_gm": 46.0, "vos": 1.3e-4, "cm_err": 3.4e-3}
 
 
@@ -31,7 +33,7 @@ def complex_columns(**vectors):
 def write_block(folder):
     """The seven tables of a block run, made from KNOWN; stage 1 is three times slower with the outputs open."""
     omega = 2 * math.pi * FREQUENCY
-    input_y = 1e-10 + 1j * omega * KNOWN["cin"]
+    input_y = 1e-10 + 1j * omega * KNOWN["cin_ota"]
     held = KNOWN["a1"] / (1 + 1j * FREQUENCY / KNOWN["p1"])
     stage1 = KNOWN["a1"] / (1 + 1j * FREQUENCY / (KNOWN["p1"] / 3))
     output = stage1 * KNOWN["a2"] / (1 + 1j * FREQUENCY / KNOWN["p2"])
@@ -76,7 +78,7 @@ def test_block_parameters_from_known_tables(block):
     assert found["go2"] == pytest.approx(KNOWN["go2"], rel=1e-6)
     assert found["gm2"] == pytest.approx(KNOWN["a2"] * KNOWN["go2"], rel=1e-3)
     assert found["co2"] == pytest.approx(KNOWN["co2"], rel=1e-6)
-    assert found["cin"] == pytest.approx(KNOWN["cin"], rel=1e-6)
+    assert found["cin_ota"] == pytest.approx(KNOWN["cin_ota"], rel=1e-6)
     assert found["gcm"] == pytest.approx(KNOWN["gcm"], rel=1e-6)
     assert found["en"] == pytest.approx(KNOWN["en"], rel=1e-6)
     assert found["fc"] == pytest.approx(KNOWN["fc"], rel=1e-6)
@@ -151,7 +153,7 @@ def write_passives(folder, values):
 
 def test_passive_values_keep_each_side(tmp_path):
     values = {"rin_p": 50.0e3, "rin_m": 50.2e3, "rf_p": 50.0e3, "rf_m": 100.1e3, "cf_p": 1.59e-12,
-              "cf_m": 1.60e-12, "cload_p": 5.6e-12, "cload_m": 5.5e-12}
+              "cf_m": 1.60e-12, "cload_p": 5.6e-12, "cload_m": 5.5e-12, "cin_p": 3.04e-12, "cin_m": 3.02e-12}
     write_passives(tmp_path, values)
     found = passive_values(tmp_path)
     for group, value in values.items():
@@ -160,7 +162,7 @@ def test_passive_values_keep_each_side(tmp_path):
 
 def test_passive_values_refuse_a_negative_part(tmp_path):
     values = {"rin_p": 50e3, "rin_m": 50e3, "rf_p": -100e3, "rf_m": 100e3, "cf_p": 1.59e-12,
-              "cf_m": 1.59e-12, "cload_p": 5.6e-12, "cload_m": 5.6e-12}
+              "cf_m": 1.59e-12, "cload_p": 5.6e-12, "cload_m": 5.6e-12, "cin_p": 3.04e-12, "cin_m": 3.04e-12}
     write_passives(tmp_path, values)
     with pytest.raises(ModelError, match="rf_p part measures"):
         passive_values(tmp_path)
@@ -169,3 +171,20 @@ def test_passive_values_refuse_a_negative_part(tmp_path):
 def test_missing_passives_fail(tmp_path):
     with pytest.raises(ModelError, match="no such file"):
         passive_values(tmp_path)
+
+
+def test_input_capacitors_are_measured_alone_on_their_own_input():
+    named = channel_lines(channel_view(ROOT))[2]
+    groups = passive_groups(named)
+    for side, net in (("p", "ip"), ("m", "im")):
+        (line,) = groups[f"cin_{side}"]
+        print(line)
+        assert line.split()[:3] == [f"XCin_{side}", net, "vss"] and "cap_cmim" in line
+    deck = passives_deck("header.spice", groups)
+    assert "XCin_p_cin_p a_cin_p 0 cap_cmim w=" in deck
+    assert "let y_cin_m = -i(va_cin_m)" in deck
+
+    # a network without its input pair stops the bench
+    del named["xcin_m"]
+    with pytest.raises(ModelError, match="no element matching XCIN_M"):
+        passive_groups(named)

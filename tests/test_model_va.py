@@ -15,7 +15,7 @@ SOURCE = Path(__file__).resolve().parents[1] / "model" / "bb_channel.va"
 VDD = 0.8
 
 PARAMETERS = {"rin_p": 50e3, "rin_m": 50e3, "rf_p": 100e3, "rf_m": 100e3, "cf_p": 1.59e-12, "cf_m": 1.59e-12,
-              "cload_p": 5.6e-12, "cload_m": 5.6e-12, "cin": 0.6e-12, "a1": 10.0, "p1": 20e6, "gm2": 20e-6,
+              "cload_p": 5.6e-12, "cload_m": 5.6e-12, "cin_p": 3.04e-12, "cin_m": 3.04e-12, "cin_ota": 0.6e-12, "a1": 10.0, "p1": 20e6, "gm2": 20e-6,
               "go2": 2e-6, "co2": 0.25e-12, "gcm": 50e-6, "k3_gm": 0.0, "k3_out": 0.0, "cm_err": 0.0, "vos": 0.0,
               "en": 30e-9, "fc": 50e3}
 
@@ -117,3 +117,22 @@ def test_input_noise_density_and_flicker_corner(tmp_path, osdi):
         expected = 2e-6 * noise_gain * math.sqrt(1 + 10e3 / frequency)
         print(f"{frequency:g} Hz: {density * 1e9:.2f} nV/rtHz, expected {expected * 1e9:.2f}")
         assert density == pytest.approx(expected, rel=0.01)
+
+
+def test_input_capacitors_load_each_input(tmp_path, osdi):
+    # Rf of 1 TOhm and no Cf leave each input port with Rin into its own capacitors to vss, and Rin of 1 Ohm
+    # puts the 500 Ohm source's pole near 100 MHz.
+    parameters = PARAMETERS | {"rf_p": 1e12, "rf_m": 1e12, "cf_p": 0.0, "cf_m": 0.0, "rin_p": 1.0, "rin_m": 1.0,
+                               "cin_m": 1.5e-12}
+    table = simulate(tmp_path, osdi, parameters, ["ac dec 10 1e6 1e9", "let vinp = v(inp)", "let vinm = v(inm)"],
+                     ["vinp", "vinm"])
+    s = 2j * math.pi * table.scale
+    for name, side, sign in (("vinp", "p", 1), ("vinm", "m", -1)):
+        resistance = parameters[f"rin_{side}"]
+        capacitance = parameters[f"cin_{side}"] + parameters["cin_ota"]
+        expected = sign * 0.5 * (1 + s * resistance * capacitance) / (1 + s * (resistance + 500) * capacitance)
+        error = np.max(np.abs(table.complex(name) / expected - 1))
+        print(f"{name}: {capacitance * 1e12:.2f} pF, pole {1 / (2 * math.pi * 501 * capacitance) / 1e6:.1f} MHz, "
+              f"largest error {error:.2e}")
+        assert error < 1e-4
+        assert abs(table.complex(name)[-1]) < abs(table.complex(name)[0]) / 5
