@@ -269,8 +269,8 @@ def device_form(text, cell):
     """The pre_layout value of a cell's own MOS devices, or None where the cell holds kit cells only.
 
     An extraction gives every finger as a device of its own, with pre_layout=0 because it carries the
-    wiring capacitance itself. The devices inside kit cells (sg13g2_*) are not the cell's own. Devices of several fingers or of mixed pre_layout values fail, because no
-    unit table can stand for them.
+    wiring capacitance itself. The devices inside kit cells (sg13g2_*) are not the cell's own. Devices of
+    several fingers or of mixed pre_layout values fail, because no unit table can stand for them.
     """
     # skip the kit cells' own devices, which a schematic netlist defines inside the text
     subckts = {name: body for name, body in subcircuits(text).items() if not name.startswith("sg13g2_")}

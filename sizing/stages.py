@@ -13,7 +13,7 @@ from .netlist import KIT_STRENGTHS, Stage, Wires
 
 BOLTZMANN = 1.380649e-23
 
-# short of an injection source, and the testbench's AC clamp of the OTA input CM (1 A/V on each side)
+# short of an injection source, and the sizing bench's AC clamp of the OTA input CM (1 A/V on each side)
 STRAP_G = 1.0
 CLAMP_G = 2.0
 
@@ -355,7 +355,7 @@ def cm_frame(corner, around, broken, code="00"):
 
     Node x is the OTA input, w the network side of the output wire and r vref, which bb_vref's
     source resistance feeds. broken is "cm1" or "cm2" (that stage's feed strap, with the OTA input CM
-    clamped, as in the testbench) or "outer" (the output wire, both stage loops closed). The
+    clamped, as in the sizing bench's own deck) or "outer" (the output wire, both stage loops closed). The
     testbench's injection sources short the feed straps and the output wires, and so does the model.
     The pin p carries its load in every code. In a test code other than 00 the selected gate joins
     its node to the pin through its on-resistance and the series resistor. Returns (network, drive, load).

@@ -47,11 +47,11 @@ Each output carries the testbench's 1 pF, the channel's wire and the `cap_cmim` 
 
 Each OTA input carries the channel's wire and the input capacitor of `bb_network`, a `cap_cmim` from `ip` (`XCin_p`) or `im` (`XCin_m`) to vss, whose capacitance comes from the same two terms. The run stops unless there is exactly one on each input, both with the same width and length. The capacitor sits on the input node of the differential half circuit once and on the merged input of the CM half circuit twice. There it shunts the output CM that Cf returns to the stage-1 inputs, so the outer CM loop peaks lower. The 45 um pair is 3.04 pF at tt, 3.35 pF at slow and 2.74 pF at fast (`pred_input_pf`, this bench at each corner on the schematic).
 
-The half circuit is broken where the testbench breaks it:
+The half circuit is broken at the testbench's break points. The model reads each stage's CM loop with the outer CM loop opened by an AC clamp of the OTA input CM, as the bench's own deck measures it, while the stab testbench measures the same loops with the outer loop closed, as the channel is used:
 
 | Loop | Break | Rest of the channel |
 |---|---|---|
-| `cm1`, `cm2` | that stage's feed strap | the other stage's loop closed, the output wire shorted, the OTA input CM clamped by 2 S as the testbench's AC clamp does |
+| `cm1`, `cm2` | that stage's feed strap | the other stage's loop closed, the output wire shorted, the OTA input CM clamped by 2 S as the bench's own AC clamp does |
 | outer | the output wire, core side to network side | both stage loops closed, the input free |
 
 The outer loop runs through both stages, each of which inverts the CM, so it is positive feedback at DC. Above a stage loop's crossover the stage's CM gain rises toward its differential gain, and Cf returns most of the output CM, so the loop peaks between about 3 MHz (slow) and 400 MHz (fast). The bench gives its peak in dB, found on the grid and then refined between the neighbours of every local maximum within 3 dB of the highest, because a lightly damped loop can peak between grid points and a loop with two lobes can sample its lower lobe highest.
