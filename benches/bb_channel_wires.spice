@@ -3,7 +3,7 @@
 * stab testbench can break each loop across a wire while every testbench simulates the extracted leaves.
 * Resistances are those that layout/bb_channel.py prints for its wires and cuts at typical sheet resistance.
 * Capacitances are each net's total in `signoff extract signoff/channel.toml bb_channel` less the totals of the same
-* net in the core's and the network's own extractions (python -m layout.wiring), run on the top of commit 2d64825.
+* net in the core's and the network's own extractions (python -m layout.wiring), run on the top of commit 055dfe5.
 .subckt bb_channel inp inm outp outm t0 t1 atest vdd vss
 Xcore ip im core_op core_om cm1 cm2 feed1 g6_1 feed2 g6_2 vref vdd vss bb_ota
 Xnetwork inp inm ip im outp outm t0 t1 vss bb_network

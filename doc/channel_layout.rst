@@ -10,7 +10,7 @@ configuration, which holds DRC, LVS and one row on the block alone.
 .. image:: bb_channel_layout.png
 
 The picture is generated from the top's GDS by ``layout/picture.py`` (``make
-picture``, here on commit a979e83) and is committed with its generator. The
+picture``, here on commit 055dfe5) and is committed with its generator. The
 top's own wires are Metal4 (teal) and Metal5 (red); the large Metal5 squares
 are the plates of the network's MIM capacitors.
 
@@ -29,8 +29,8 @@ bb_channel     ``bb_channel.py``      196.40 by 218.00     42815           ``sig
 =============  =====================  ===================  ==============  =====================
 
 The areas are those that each configuration's LVS reports: for bb_network in
-``signoff run signoff/network.toml`` on commit a979e83 and for bb_channel in
-``signoff run signoff/channel.toml`` on commit 2d64825, both with the input
+``signoff run signoff/network.toml`` on commit 055dfe5 and for bb_channel in
+``signoff run signoff/channel.toml`` on commit 055dfe5, both with the input
 capacitors drawn; for the other blocks, which that change leaves as they
 were, in the CI run of commit 46170a9. The page "Core layout" describes the
 core's floorplan and routing.
@@ -80,7 +80,7 @@ output track fell outside the plate, which the kit's DRC reported as M5.c1.
 Cf now keeps to the cell's top edge, under the tracks that its plates reach.
 With Cin drawn, the 60 and 74 um loads of the design patches pass DRC, LVS
 and the network's rows in ``signoff run signoff/network.toml --only
-drc,lvs,spec`` on copies of commit a979e83 with each patch applied (cells of
+drc,lvs,spec`` on copies of commit 055dfe5 with each patch applied (cells of
 186.30 by 107.70 and 186.30 by 121.70 um), and the 66 um load in the whole
 ``signoff run signoff/network.toml`` on that commit, where the network's
 rows read a ratio of 1.99999 at tt, slow and fast and a pole of 1.000, 0.831
@@ -123,7 +123,7 @@ against the leaves' own Metal4 and Metal5, and stops where two come within
   left to right, so that each output spine lies above the network's output
   pin of the same side. Both outputs run down to the network on paths of
   59.7 and 59.6 um (67.1 Ohm each, as ``make layout`` prints them on commit
-  2d64825), and up to their pins on the top edge. The test bus, the decoder
+  055dfe5), and up to their pins on the top edge. The test bus, the decoder
   and the divider keep their places against the core's centre line and the
   network's top edge, so the core's wires to them, the outputs and the straps
   keep their lengths whatever the network's size, and the trunks keep theirs
@@ -140,7 +140,7 @@ against the leaves' own Metal4 and Metal5, and stops where two come within
 
 Every port is labelled on its pin's metal in the top cell. The pins, with
 the centres of their shapes, as the top's GDS of ``make layout`` on commit
-2d64825 labels them:
+055dfe5 labels them:
 
 ======  ==========  ================  =========================
 Pin     Layer       Centre (um)       Edge
@@ -187,7 +187,7 @@ The resistances are those that the top script prints, at the kit's typical
 dominate them. The capacitances are each net's total in ``signoff extract
 signoff/channel.toml bb_channel`` less the totals of the same net in the
 core's and the network's own extractions (``python -m layout.wiring``),
-on the top of commit 2d64825, the first with the input capacitors drawn:
+on the top of commit 055dfe5, the first with the input capacitors drawn:
 outp 100.1 less 55.3 and 37.2 fF, outm 103.0 less 59.7 and 36.6 fF, ip 82.4
 less 57.4 and 20.9 fF, im 82.0 less 57.6 and 21.3 fF. Against the top of
 commit f2f3394, only Cwire_im moved, from 3.2 to 3.1 fF, and the four
@@ -215,7 +215,7 @@ function (dB)          4.0 to 6.5      5.532     4.776     5.419
 =====================  ==============  ========  ========  ========
 
 The figures are from ``signoff run -j 2 signoff/channel.toml`` on commit
-2d64825, the first with the input capacitors drawn, outside CI, which passed
+055dfe5, the first with the input capacitors drawn, outside CI, which passed
 DRC, LVS (the whole channel against ``cells/bb_channel.spice`` and the
 leaves' netlists), the extraction and the lef check: extracted layout, not
 the schematic. Against the CI run of commit 46170a9, before Cin, the gain at
