@@ -6,7 +6,7 @@ specification and the plan, and a second reading of the plan followed. Each
 finding below gives the failing case, its severity, what the design does
 about it and the test or run that covers it. The figures are from the
 whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
-clone of commit 46170a9, with every block extracted, at tt unless a corner
+clone of commit 7ee3d94, with every block extracted, at tt unless a corner
 is named. Figures from other runs name them.
 
 .. list-table::
@@ -27,10 +27,12 @@ is named. Figures from other runs name them.
        stage-1 feed node against a two-unit I4 and one-unit I5 make feed the dominant
        CM pole, so no extra capacitance is needed. The sizing script models the three nodes, the
        test bus's off capacitance on cm and the outer CM loop, and picks the
-       ratios that keep 55 degrees and the outer loop 4 dB under
-       unity in every test code at tt, slow and fast; the cells follow its choice. Stage-1 CM
-       margin 64.0 degrees and stage-2 65.6 degrees at tt, worst test code;
-       61.9 degrees at fast for stage 1.
+       ratios that keep 55 degrees with the outer loop opened and the outer
+       loop 4 dB under unity in every test code at tt, slow and fast; the
+       cells follow its choice. In the closed channel, with the outer loop
+       closed and 10 pF or 1 pF on atest, the stage-1 CM margin is 56.3
+       degrees and the stage-2 margin 62.0 degrees at tt in the worst case,
+       and 50.7 degrees at fast for stage 1 (RV-10).
      - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows (stab testbench) at every
        corner; the sizing bench's predicted and simulated margins; the loop
        model's known-answer test in ``tests/test_sizing_*``; the func and
@@ -50,7 +52,7 @@ is named. Figures from other runs name them.
        that does not shrink with area, 9.2 mV of offset sigma against 8 mV.
      - serious
      - I1, I1', I6 and I6' of stage 1 are each 30 separate sg13g2_inv_4
-       instances. 1.72 mV input-referred sigma over 50 samples at tt on the
+       instances. 1.73 mV input-referred sigma over 50 samples at tt on the
        extracted blocks; 2.03 mV over 300 samples on the schematic
        (``make mismatch`` on commit 91ec730).
      - ``offset`` row (50 fixed-seed samples); the sizing bench's offset
@@ -117,7 +119,7 @@ is named. Figures from other runs name them.
      - minor
      - Stage 1 takes the rest of the power row after the binding rows'
        margins (RV-5): 120 units a gain position instead of 64, for
-       59.5 nV/rtHz at tt on the extracted blocks at 293 uW.
+       59.6 nV/rtHz at tt on the extracted blocks at 293 uW.
      - ``noise_stretch`` row (stretch); the page "Sizing trade at the power
        row".
    * - R2-1
@@ -126,11 +128,13 @@ is named. Figures from other runs name them.
        after the break can be unstable, so the margin can read 360 degrees
        high.
      - serious
-     - The stab testbench opens the outer loop for the local loops with an
-       AC-only clamp of the OTA input CM, which keeps the network's
-       loading, and measures the outer loop with both local loops closed,
-       in every test code. Its peak is -5.8 dB at tt and -5.3 dB at fast
-       in code 10, the worst code. The sizing procedure models the
+     - The loop measurement reads a loop that is negative at DC from -180
+       degrees and refuses a margin beyond 180 degrees, which is how the case
+       shows (391 to 411 degrees at fast before the input capacitors of
+       RV-10). The stab testbench measures the local loops in the closed
+       channel and the outer loop with both local loops closed, in every
+       test code. Its peak is -14.4 dB at tt and -13.9 dB at fast in code 10
+       with 1 pF on atest, the worst case. The sizing procedure models the
        selected gate and holds the peak at -4 dB in every test code. A
        stage 2 of 24 units without the output load took it to +2.4 dB in a
        prototype run outside the repository, which is not kept.
@@ -155,12 +159,11 @@ is named. Figures from other runs name them.
      - A cap_cmim from each output to vss makes the output the dominant
        pole. The sizing procedure chooses the stage-2 count (36 units, the
        fewest whole inv_4 for 4.4 dB at slow and 4.2 dB at every crossing)
-       and then the load (66 x 66 um; 42 um is the smallest side for 55
-       degrees of differential margin, 62 um the smallest at which this
-       design keeps the outer CM loop at -4 dB, and 75 um the largest MIM
-       that keeps the bandwidth). Slow
-       gain 4.57 dB, bandwidth 0.704 MHz, noise 77.0 nV/rtHz, DM margin
-       85.7 degrees. The note "Slow corner: a wrong conclusion about the
+       and then the load (66 x 66 um; with the input capacitors 19 um is the
+       smallest side for 55 degrees of differential margin, 40 um the
+       smallest at which this design keeps every rule, and 75 um the largest
+       MIM that keeps the bandwidth). Slow gain 4.57 dB, bandwidth
+       0.812 MHz, noise 77.2 nV/rtHz, DM margin 71.9 degrees. The note "Slow corner: a wrong conclusion about the
        gain" gives the history.
      - ``gain``, ``bandwidth``, ``noise``, ``function`` and ``pm_*`` rows at
        slow; the sizing bench's ``sizing_choice``, ``sizing_gain`` and
@@ -171,8 +174,8 @@ is named. Figures from other runs name them.
        run.
      - serious
      - The load capacitors go from each output to vss, so they slow the
-       common mode as much. Outer CM loop -5.8 dB at tt, -11.2 dB at slow
-       and -5.3 dB at fast, worst code.
+       common mode as much. Outer CM loop -14.4 dB at tt, -15.2 dB at slow
+       and -13.9 dB at fast, worst case, with the input capacitors of RV-10.
      - the project's ``cm_outer_loop`` row in every test code at every
        corner; ``sizing_outer_loop``.
    * - TR-3
@@ -234,8 +237,8 @@ is named. Figures from other runs name them.
      - The sizing model carries the selected gate, its 10 kOhm series
        resistor and the pin load in each test code, and the procedure holds
        the outer loop at -4 dB in every code at tt, slow and fast. The
-       isolation resistor stays at 10 kOhm. Worst code is code 10: -5.8 dB
-       at tt, -5.3 dB at fast.
+       isolation resistor stays at 10 kOhm. Worst case is code 10 with 1 pF
+       on atest: -14.4 dB at tt, -13.9 dB at fast.
      - ``cm_outer_loop`` row in all four codes at every corner;
        ``sizing_outer_loop``.
    * - TR-4
@@ -245,8 +248,8 @@ is named. Figures from other runs name them.
        position, not four to sixteen times 64.
      - serious
      - The sizing procedure grows stage 1 for the stretch row with the power
-       that the binding rows leave. At 120 units the noise is 59.5 nV/rtHz at
-       tt and 77.0 at slow, against 66.4 and 93.3 before.
+       that the binding rows leave. At 120 units the noise is 59.6 nV/rtHz at
+       tt and 77.2 at slow, against 66.4 and 93.3 before.
      - ``noise`` and ``noise_stretch`` rows; ``sizing_noise``; the page
        "Sizing trade at the power row".
    * - RV-5
@@ -269,8 +272,8 @@ is named. Figures from other runs name them.
      - The outer loop at -4 dB in every code at every corner and crossing is
        a hard rule of the procedure, and the 120-unit stage 1 has its own
        estimator (I2 5, I3 3, I4 2, I5 1, I7 7) rather than the 64-unit one
-       scaled. The model reads -5.5 dB at tt and -5.4 dB at fast in code 10,
-       -6.8 dB at the worst crossing; each candidate of the trade page
+       scaled. The model reads -14.3 dB at tt and -14.2 dB at fast in code
+       10, -13.7 dB at the worst crossing; each candidate of the trade page
        records its peak.
      - ``cm_outer_loop`` row in every code at every corner;
        ``sizing_outer_loop``; the crossing record.
@@ -295,11 +298,14 @@ is named. Figures from other runs name them.
        row, because each stage-2 gain inverter has little bias there for
        its peak output current.
      - minor
-     - Stage 2 at 36 units, which the crossing gain needs, gives -40.4 dBc
-       from the model and -41.2 dBc on transistors at 400 mVppd. A stage 2 of
-       48 units with an 8.2 pF load gives -43.3 and -44.5 dBc at the same
-       power by taking three cells from stage 1, which then misses the
-       60 nV row (the candidate "distortion first" of the trade page).
+     - Stage 2 at 36 units, which the crossing gain needs, gave -40.4 dBc
+       from the model and -41.2 dBc on transistors at 400 mVppd. The input
+       capacitors of RV-10 take some loop gain at slow, and the model now
+       gives -39.6 dBc, over the row, and the func testbench -40.9 dBc at
+       369 mVppd. A stage 2 of 48 units with an 8.2 pF load gave -43.3 and
+       -44.5 dBc at the same power by taking three cells from stage 1, which
+       then misses the 60 nV row (the candidate "distortion first" of the
+       trade page, before the input capacitors).
      - ``hd3`` row (stretch, model); ``make attempt`` with
        ``sweeps/attempts/distortion_first.patch``.
 
@@ -313,7 +319,7 @@ is named. Figures from other runs name them.
        element. The wires move to ``benches/bb_channel_wires.spice``, which
        the testbenches of ``signoff/baseband.toml`` include, with values
        from the drawn top (straps 64.9 and 37.7 Ohm, outputs 67.1 Ohm each,
-       3.2 to 7.6 fF). ``signoff/channel.toml`` lists bb_channel alone and
+       3.1 to 7.6 fF). ``signoff/channel.toml`` lists bb_channel alone and
        judges gain, bandwidth, noise, CM error and function at tt, slow and
        fast on the whole extracted channel; stability stays on the leaves
        with the wrapper's break points.
@@ -330,6 +336,13 @@ is named. Figures from other runs name them.
        slack rows.
      - DRC, LVS and the decode row of ``signoff/testdec.toml``; its planted
        Via2 fault, caught by LVS.
+   * - RV-10
+     - With the outer CM loop closed, stage 1's CM loop kept 34.1 degrees at
+       tt (code 10, 1 pF pin).
+     - serious
+     - A 3.04 pF cap_cmim from each OTA input to vss: 56.3 degrees.
+     - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows; page "Stage CM loops in
+       the closed channel".
    * - LY-1
      - The gain ratio Rf/Rin and the two sides must match by construction,
        not by luck of placement.
@@ -345,10 +358,10 @@ is named. Figures from other runs name them.
      - The MIM plates set the pole and the output load, and a plate
        drawn differently on one side would unbalance the two outputs.
      - layout
-     - The four cap_cmim stand as two mirrored pairs either side of the
-       resistor row (Cload_m under Cf_p, which share outm, and Cload_p under
-       Cf_m), and the script draws the right half as the mirror image of the
-       left. The top keeps its own wires off the plates: they run in the
+     - The six cap_cmim stand as three mirrored pairs either side of the
+       resistor row (Cload_m under Cf_p, which share outm, with Cin_p beside
+       Cf_p, and likewise Cload_p, Cf_m and Cin_m on the right), and the
+       script draws the right half as the mirror image of the left. The top keeps its own wires off the plates: they run in the
        channel above the network and over the core, and reach the network
        only at its pins between the plates.
      - ``network_pole`` row; the gain and bandwidth rows of
@@ -361,7 +374,7 @@ is named. Figures from other runs name them.
        network's pins, 2 um apart in the middle of the resistor row, on
        tracks of their own in the channel between the network and the core.
        They cross each other once there, Metal4 over Metal5, and no other
-       net crosses them. The top adds 4.2 and 3.2 fF to them.
+       net crosses them. The top adds 4.2 and 3.1 fF to them.
      - The noise and gain rows on the extracted top; the top's own spacing
        check, which stops the script where two nets come within 0.4 um.
 

@@ -267,7 +267,9 @@ false operating point: with the testbench's input CM clamp enabled, an
 operating point of the same netlist settled with the OTA inputs at 11 mV,
 where the clamp's hold node stood 11 uV from the input CM across its
 1 GOhm resistor, a current under the solver's tolerance. The DM and
-outer-loop sweeps run with the clamp off and are not affected.
+outer-loop sweeps ran with the clamp off and were not affected. The
+testbench has had no clamp since (page "Stage CM loops in the closed
+channel").
 
 The offset row gave a sigma of 1.73 mV over 50 mismatch samples in the same
 ``signoff run signoff/baseband.toml``, on the extracted core, as signoff
@@ -320,6 +322,16 @@ testbench writes are identical byte for byte in all 12 files. On the landed
 cells both runs reached a false operating point of the schematic in code 00
 at fast (section "Extracted against schematic") and gave no stage-2 CM
 figure there. On this revision every code gives a figure at every corner.
+
+The testbench of that commit measured each stage's CM loop with the outer CM
+loop opened by a clamp of the OTA input CM. The present testbench measures it
+in the closed channel, in six cases a corner (the four codes, and codes 10
+and 11 with 1 pF on atest). ``python -m sweeps.breaks --corners tt`` on the
+schematic of commit 258d8e4, with the input capacitors, gave the same figure
+for both breaks in every case (stage-1 CM 56.88 degrees in code 10 with
+1 pF, stage-2 CM 64.43 degrees in code 11 with 1 pF, differential 79.65
+degrees, outer CM loop -14.93 dB), with the AC results identical in all 6
+files. Slow and fast were not run with the present testbench.
 
 Changing the counts
 -------------------

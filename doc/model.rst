@@ -102,7 +102,7 @@ Results
 Each row comes from the model testbench, and the transistor HD3 column from
 the func testbench's transient of the whole channel at its own level, in the
 whole ``signoff run signoff/baseband.toml`` that ``.ci/run`` made on a clean
-clone of commit 46170a9 (the README's results), with every block extracted
+clone of commit 7ee3d94 (the README's results), with every block extracted
 by Magic (capacitance only) and joined by the top's wires as lumped
 elements.
 
@@ -110,9 +110,9 @@ elements.
 Corner  Transistors  Model gain  gain_err_db  Transistor  Model      Model HD3    Transistor HD3 (func)
         gain (dB)    (dB)                     BW (MHz)    BW (MHz)   (dBc)
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
-tt      5.5755       5.5758      0.00026      1.0057      1.0061     -91.02       -87.98 at 402 mVppd
-slow    4.5649       4.5655      0.00066      0.7027      0.7316     -40.43       -41.72 at 367 mVppd
-fast    5.4517       5.4521      0.00046      1.2421      1.2426     -78.35       -78.21 at 397 mVppd
+tt      5.5755       5.5758      0.00027      0.9928      0.9942     -90.52       -87.58 at 402 mVppd
+slow    4.5653       4.5660      0.00066      0.8123      0.8552     -39.62       -40.87 at 369 mVppd
+fast    5.4517       5.4521      0.00046      1.2025      1.2043     -78.07       -77.94 at 397 mVppd
 ======  ===========  ==========  ===========  ==========  =========  ===========  ===========================
 
 The model_gain row (at most 0.3 dB) is met at every corner with a wide margin.
@@ -120,11 +120,15 @@ The gain at 10 kHz depends on the DC parameters only, and the block runs give
 these within 0.2% (``check_a0``, the model's open-loop gain, against
 ``check_a0_dc`` from the DC sweep).
 
-The hd3 stretch row (at most -40 dBc) is met at slow by 0.43 dB on the model.
-With the func testbench's level set again for 400 mVppd the transistors give
--41.2 dBc at slow (``make attempt`` on the adopted cells, page "Sizing trade
-at the power row"), so the transistors are about 0.8 dB better than the
-model there. At slow one inverter unit draws 8.5 nA, so
+The hd3 stretch row (at most -40 dBc) is missed at slow by 0.38 dB on the
+model, and the func testbench's transistors give -40.87 dBc at their own
+level of 369 mVppd. The input capacitors on the OTA inputs moved the model's
+figure from -40.43 dBc, because at slow they take some of the loop gain at
+the third harmonic (page "Stage CM loops in the closed channel"). Before
+them, with the func testbench's level set again for 400 mVppd, the
+transistors gave -41.2 dBc at slow (``make attempt`` on the cells of that
+time, page "Sizing trade at the power row"), about 0.8 dB better than the
+model. At slow one inverter unit draws 8.5 nA, so
 each 36-unit stage-2 gain inverter has about 0.31 uA of bias and must deliver
 about 1.4 uA peak into Rf, Cf and the load at 400 mVppd. Its transconductance then
 rises with the swing as in weak inversion (``k3_gm`` of 48 /V2 at slow against

@@ -14,8 +14,9 @@ oscillation. These two figures come from prototype runs outside the repository,
 which the note "Slow corner: a wrong conclusion about the gain" describes,
 and cannot be reproduced from it. A local CM loop broken at its I6 gates with this outer loop
 still closed leaves a circuit that can itself be unstable, and its margin can
-then read 360 degrees too high. That case was found by analysis of the plan
-and was not simulated here.
+then read 360 degrees too high. Before the input capacitors described below,
+that was the case at fast for both stages, and the loop measurement refuses
+such a reading (page "Stage CM loops in the closed channel").
 
 Fix
 ---
@@ -26,12 +27,18 @@ would slow only the differential loop and leave the stage gains fast above
 the local loops' crossovers. The sizing procedure models the outer loop as
 a CM half circuit of the whole channel, with the selected test-bus gate,
 its series resistor and the pin load in each test code, and keeps its peak
-at -4 dB or lower in every code at tt, slow and fast. The stab testbench
-measures the outer loop with both local loops closed, in mission mode and
-in each test code, and the project's ``cm_outer_loop`` row holds its peak
-at -3 dB or lower. The worst code is code 10, where the selected gate loads
-cm1: -5.8 dB at tt, -11.2 dB at slow and -5.3 dB at fast, with every block
-extracted, from the stab testbench in the whole ``signoff run
-signoff/baseband.toml`` of commit 46170a9. The stab testbench measures each local loop
-with the outer loop opened by an AC-only clamp of the OTA input CM, which
-keeps the network's loading.
+at -4 dB or lower in every code at tt, slow and fast.
+
+A 3.04 pF cap_cmim from each OTA input to vss shunts most of what Cf returns
+above the local loops' crossovers. The stab testbench measures the outer
+loop with both local loops closed, in mission mode and in each test code,
+with 10 pF and with 1 pF on atest in codes 10 and 11, and the project's
+``cm_outer_loop`` row holds its peak at -3 dB or lower. The worst case is
+code 10 with 1 pF, where the selected gate loads cm1: -14.4 dB at tt, -15.2
+dB at slow and -13.9 dB at fast. The same testbench measures each local loop
+at its strap in the closed channel, with this outer loop closed as the
+channel is used: the stage-1 CM loop keeps 56.3 degrees at tt, 59.0 at slow
+and 50.7 at fast in its worst case, and the stage-2 CM loop 62.0, 58.9 and
+73.0. These figures come from the whole ``signoff run
+signoff/baseband.toml`` that ``.ci/run`` made on a clean clone of commit
+7ee3d94, with every block extracted.

@@ -80,14 +80,17 @@ False operating point of the stab testbench
 
 On the schematic at fast, the stage-2 CM loop of code 00 read -11.9 dB at
 1 kHz, against about 25 dB in the other codes, so signoff took no figure from
-the run. The testbench clamps the OTA input CM for the local-loop sweeps with
-a 1 F capacitor held at the input CM through 1 GOhm. With the clamp enabled,
-the operating point settled with the OTA inputs at 11 mV, and the 11 uV across
-the 1 GOhm resistor carried a current under the solver's tolerance.
+the run. The testbench then clamped the OTA input CM for the local-loop
+sweeps with a 1 F capacitor held at the input CM through 1 GOhm. With the
+clamp enabled, the operating point settled with the OTA inputs at 11 mV, and
+the 11 uV across the 1 GOhm resistor carried a current under the solver's
+tolerance.
 
-The hold node is now tied to the input CM by a 1e9 H inductor. It is a short
-at DC, so the hold node sits exactly on the input CM, and with the 1 F
-capacitor it is still open above a few microhertz, so the loop measurement is
-unchanged. ``signoff sim signoff/baseband.toml stab --corner fast
+The hold node was then tied to the input CM by a 1e9 H inductor. It is a
+short at DC, so the hold node sat exactly on the input CM, and with the 1 F
+capacitor it was still open above a few microhertz, so the loop measurement
+was unchanged. ``signoff sim signoff/baseband.toml stab --corner fast
 --schematic`` on the same copy then gave figures in all four codes: stage-2
-CM margin 67.5 degrees in the worst code and 80.6 degrees in code 00.
+CM margin 67.5 degrees in the worst code and 80.6 degrees in code 00. The
+clamp has since been removed, because it opened the outer CM loop that the
+local loops see in use (page "Stage CM loops in the closed channel").

@@ -28,7 +28,9 @@ The supply is 0.72 to 0.88 V (0.8 V nominal) and the temperature 0 to 85 C.
                                   atest
 ```
 
-`outp - outm = +2 (inp - inm)` in the passband.
+`outp - outm = +2 (inp - inm)` in the passband. Each OTA input, ip and im,
+also carries a 3.04 pF cap_cmim (Cin) to vss, which divides the output CM that
+Cf returns to the first stage, so that both stage CM loops keep their margin.
 
 The datasheet, with the pins, the operating conditions, the characteristics
 at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
@@ -36,39 +38,40 @@ at each corner and the curves, is [doc/datasheet.md](doc/datasheet.md).
 ## Results
 
 The figures come from the whole `signoff run signoff/baseband.toml` that
-`.ci/run` made on a clean clone of commit 46170a9, with an empty HOME. All
-seven configurations ended in SIGNOFF PASS. The last whole `.ci/run`, on a
-clean clone of commit 629b5ca, which differs in how `make signoff`
-schedules the configurations, in comments, in the context lines of the break
-patch, in one more test and in the text of the pages of `doc/`, gave the
-same tables and took 25 minutes on 8 cores.
+`.ci/run` made on a clean clone of commit 7ee3d94, with an empty HOME. All
+seven configurations ended in SIGNOFF PASS, and the run took 30.5 minutes on
+8 cores.
 
 In every testbench each of the five blocks is its extracted layout (Magic,
 capacitance only), and the testbenches join them through the top's wires as
 lumped elements (page "Channel layout"), as the View column says. The offset
 row is 50 fixed-seed mismatch samples on the extracted blocks. The model
 rows compare the Verilog-A model with the extracted transistors at the same
-corner. Rows that miss stand in `signoff/pending` with their reason.
+corner. Rows that miss stand in `signoff/pending` with their reason. The hd3
+stretch row, which gates nothing, misses at slow by 0.38 dB, because the
+input capacitors that hold the CM loops' margins take some of the slow
+corner's loop gain at the third harmonic (page "Stage CM loops in the closed
+channel").
 
 <!-- results table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|---|
 | gain | 4 min, 6.5 max | dB | 5.576 | 4.565 | 5.452 | extracted blocks | met |
-| bandwidth | 0.6 min, 1.6 max | MHz | 1.006 | 0.7027 | 1.242 | extracted blocks | met |
-| noise | 100 max | nV/rtHz | 59.55 | 76.95 | 63.45 | extracted blocks | met |
+| bandwidth | 0.6 min, 1.6 max | MHz | 0.9928 | 0.8123 | 1.202 | extracted blocks | met |
+| noise | 100 max | nV/rtHz | 59.63 | 77.22 | 63.51 | extracted blocks | met |
 | cm_error | 4 max | % | 0.1026 | 0.03942 | 0.1964 | extracted blocks | met |
-| offset | 8 max | mV | 1.724 |  |  | extracted blocks | met |
+| offset | 8 max | mV | 1.727 |  |  | extracted blocks | met |
 | test_bus | 5 max | mV | 0.0969 to 0.233 | 1.309 to 1.749 | 0.0801 to 0.1929 | extracted blocks | met |
 | power | 300 max | uW | 293 |  |  | extracted blocks | met |
-| noise_stretch (stretch) | 60 max | nV/rtHz | 59.55 |  |  | extracted blocks | met (stretch) |
-| hd3 (stretch) | -40 max | dBc | -91.02 | -40.43 | -78.35 | model | met (stretch) |
-| model_gain | 0.3 max | dB | 0.00026 | 0.00066 | 0.00046 | model and extracted blocks | met |
-| function_tt | 4 min, 6.5 max | dB | 5.533 |  |  | extracted blocks | met |
-| function | 4 min, 6.5 max | dB | 5.533 | 4.741 | 5.421 | extracted blocks | met |
-| pm_differential | 45 min | deg | 67.46 to 67.47 | 85.71 to 85.79 | 71.28 | extracted blocks | met |
-| pm_cm_stage1 | 45 min | deg | 63.96 to 70.46 | 66.72 to 83.87 | 61.86 to 67.44 | extracted blocks | met |
-| pm_cm_stage2 | 45 min | deg | 65.62 to 73.46 | 75.44 to 91.29 | 74.41 to 87.54 | extracted blocks | met |
-| startup | 50 max | us | 0 | 0.09429 | 0 | extracted blocks | met |
+| noise_stretch (stretch) | 60 max | nV/rtHz | 59.63 |  |  | extracted blocks | met (stretch) |
+| hd3 (stretch) | -40 max | dBc | -90.52 | -39.62 | -78.07 | model | missed (stretch) |
+| model_gain | 0.3 max | dB | 0.00027 | 0.00066 | 0.00046 | model and extracted blocks | met |
+| function_tt | 4 min, 6.5 max | dB | 5.532 |  |  | extracted blocks | met |
+| function | 4 min, 6.5 max | dB | 5.532 | 4.776 | 5.419 | extracted blocks | met |
+| pm_differential | 45 min | deg | 76.66 | 71.92 to 71.99 | 81.14 | extracted blocks | met |
+| pm_cm_stage1 | 45 min | deg | 56.26 to 58.77 | 59.01 to 73.3 | 50.72 to 57.58 | extracted blocks | met |
+| pm_cm_stage2 | 45 min | deg | 61.99 to 67.22 | 58.92 to 79.55 | 72.98 to 75.62 | extracted blocks | met |
+| startup | 50 max | us | 0 | 0.2414 | 0 | extracted blocks | met |
 | logic_bench | 0 max |  | 0 |  |  | RTL in Icarus | met |
 | logic_reset | 0 max |  | 0 |  |  | RTL in Icarus | met |
 | flow_routing | 0 max |  | 0 |  |  | routed decoder | met |
@@ -83,10 +86,10 @@ bandwidth, noise, CM error and function rows at tt, slow and fast in
 | Row | Limit | Unit | tt | slow | fast |
 |---|---|---|---|---|---|
 | gain | 4 min, 6.5 max | dB | 5.576 | 4.565 | 5.452 |
-| bandwidth | 0.6 min, 1.6 max | MHz | 1.007 | 0.7033 | 1.243 |
-| noise | 100 max | nV/rtHz | 59.55 | 76.95 | 63.45 |
+| bandwidth | 0.6 min, 1.6 max | MHz | 0.9936 | 0.813 | 1.203 |
+| noise | 100 max | nV/rtHz | 59.63 | 77.22 | 63.51 |
 | cm_error | 4 max | % | 0.1026 | 0.03944 | 0.1965 |
-| function | 4 min, 6.5 max | dB | 5.533 | 4.741 | 5.421 |
+| function | 4 min, 6.5 max | dB | 5.532 | 4.776 | 5.419 |
 
 The project adds rows of its own: the outer CM loop's peak, the output CM
 ripple of a settled transient, the rppd noise check, and the agreement of
@@ -95,20 +98,20 @@ the sizing model with the netlist (simulated minus predicted).
 <!-- own rows table: written by doc/results_table.py -->
 | Row | Limit | Unit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|---|
-| cm_outer_loop | -3 max | dB | -7.914 to -5.802 | -12.98 to -11.23 | -6.934 to -5.328 | extracted blocks | met |
+| cm_outer_loop | -3 max | dB | -16.99 to -14.4 | -18.98 to -15.19 | -15.68 to -13.95 | extracted blocks | met |
 | cm_ripple | 1 max | mV | 0 | 0 | 0 | extracted blocks | met |
 | rppd_noise | 0.95 min, 1.05 max |  | 1 | 1 | 1 | extracted blocks | met |
 | sizing_choice | 0 max |  | 0 | 0 | 0 | extracted blocks | met |
-| sizing_outer_loop | -1 min, 1 max | dB | -0.08723 | -0.03231 | -0.03575 | extracted blocks | met |
-| sizing_gain | -0.3 min, 0.3 max | dB | 6.493e-06 | -0.0008947 | -6.747e-05 | extracted blocks | met |
-| sizing_open_loop | -0.5 min, 0.5 max | dB | 0.0005954 | -0.002531 | -0.0006055 | extracted blocks | met |
+| sizing_outer_loop | -1 min, 1 max | dB | -0.0403 | -0.03321 | 0.001307 | extracted blocks | met |
+| sizing_gain | -0.3 min, 0.3 max | dB | 6.538e-06 | -0.000894 | -6.744e-05 | extracted blocks | met |
+| sizing_open_loop | -0.5 min, 0.5 max | dB | 0.0005954 | -0.002549 | -0.0006055 | extracted blocks | met |
 | sizing_stage1_gain | -0.5 min, 0.5 max | dB | 0.00103 | 0.002264 | -0.001402 | extracted blocks | met |
-| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.0004349 | -0.004796 | 0.0007969 | extracted blocks | met |
+| sizing_stage2_gain | -0.5 min, 0.5 max | dB | -0.0004349 | -0.004813 | 0.0007969 | extracted blocks | met |
 | sizing_cm_error | -0.1 min, 0.1 max | % | 0.02457 | 0.03401 | 0.01729 | extracted blocks | met |
-| sizing_cm1_margin | -3 min, 3 max | deg | -0.06929 | -0.1194 | -0.1339 | extracted blocks | met |
-| sizing_cm2_margin | -3 min, 3 max | deg | -0.02523 | 0.03882 | -1.115 | extracted blocks | met |
-| sizing_dm_margin | -3 min, 3 max | deg | 0.06165 | -0.06665 | 0.01469 | extracted blocks | met |
-| sizing_noise | -5 min, 5 max | % | 0.9223 | 1.36 | 0.3943 | extracted blocks | met |
+| sizing_cm1_margin | -3 min, 3 max | deg | -0.07307 | -0.1205 | -0.1373 | extracted blocks | met |
+| sizing_cm2_margin | -3 min, 3 max | deg | -0.02498 | 0.03874 | -1.115 | extracted blocks | met |
+| sizing_dm_margin | -3 min, 3 max | deg | 0.04381 | -0.02557 | 0.02552 | extracted blocks | met |
+| sizing_noise | -5 min, 5 max | % | 0.929 | 1.37 | 0.3964 | extracted blocks | met |
 | sizing_power | -5 min, 5 max | % | 2.534 | 1.83 | 1.114 | extracted blocks | met |
 <!-- end of own rows table -->
 

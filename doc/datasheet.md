@@ -59,7 +59,7 @@ tt, slow (ss, 0.72 V, 0 C, wcs passives) and fast (ff, 0.88 V, 85 C, bcs
 passives) corners and, where a figure is given for each test code, over the
 four codes. Every figure comes from the whole `signoff run
 signoff/baseband.toml` that `.ci/run` made on a clean clone of commit
-46170a9, which the README's results table names. Every block is its extracted
+7ee3d94, which the README's results table names. Every block is its extracted
 layout in every testbench, joined by the top's wires as lumped elements
 (page "Channel layout"). The whole extracted top meets the gain, bandwidth,
 noise, CM error and function rows at the three corners in the same CI run
@@ -70,20 +70,20 @@ noise, CM error and function rows at the three corners in the same CI run
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | closed-loop gain at 10 kHz | 4.565 | 5.576 | 5.576 | dB | 4 min, 6.5 max | extracted blocks |
-| -3 dB bandwidth | 0.7027 | 1.006 | 1.242 | MHz | 0.6 min, 1.6 max | extracted blocks |
-| input noise density at 100 kHz | 59.55 | 59.55 | 76.95 | nV/rtHz | 100 max | extracted blocks |
+| -3 dB bandwidth | 0.8123 | 0.9928 | 1.202 | MHz | 0.6 min, 1.6 max | extracted blocks |
+| input noise density at 100 kHz | 59.63 | 59.63 | 77.22 | nV/rtHz | 100 max | extracted blocks |
 | output CM error from Vref | 0.03942 | 0.1026 | 0.1964 | % | 4 max | extracted blocks |
-| input offset sigma, 50 samples at tt |  | 1.724 |  | mV | 8 max | extracted blocks |
+| input offset sigma, 50 samples at tt |  | 1.727 |  | mV | 8 max | extracted blocks |
 | test pin error, each code | 0.0801 | 0.233 | 1.749 | mV | 5 max | extracted blocks |
 | supply power at 0.8 V, 27 C |  | 293 |  | uW | 300 max | extracted blocks |
-| gain of a 100 kHz tone at 400 mVppd | 4.741 | 5.533 | 5.533 | dB | 4 min, 6.5 max | extracted blocks |
-| differential phase margin, each code | 67.46 | 67.46 | 85.79 | deg | 45 min | extracted blocks |
-| stage-1 CM phase margin, each code | 61.86 | 63.96 | 83.87 | deg | 45 min | extracted blocks |
-| stage-2 CM phase margin, each code | 65.62 | 65.62 | 91.29 | deg | 45 min | extracted blocks |
-| outer CM loop peak, each code | -12.98 | -5.802 | -5.328 | dB | -3 max | extracted blocks |
-| settling after the supply ramp | 0 | 0 | 0.09429 | us | 50 max | extracted blocks |
-| model gain minus transistor gain | 0.00026 | 0.00026 | 0.00066 | dB | 0.3 max | model and extracted blocks |
-| HD3 at 400 mVppd and 100 kHz | -91.02 | -91.02 | -40.43 | dBc | -40 max | model |
+| gain of a 100 kHz tone at 400 mVppd | 4.776 | 5.532 | 5.532 | dB | 4 min, 6.5 max | extracted blocks |
+| differential phase margin, each code | 71.92 | 76.66 | 81.14 | deg | 45 min | extracted blocks |
+| stage-1 CM phase margin, each code | 50.72 | 56.26 | 73.3 | deg | 45 min | extracted blocks |
+| stage-2 CM phase margin, each code | 58.92 | 61.99 | 79.55 | deg | 45 min | extracted blocks |
+| outer CM loop peak, each code | -18.98 | -14.4 | -13.95 | dB | -3 max | extracted blocks |
+| settling after the supply ramp | 0 | 0 | 0.2414 | us | 50 max | extracted blocks |
+| model gain minus transistor gain | 0.00027 | 0.00027 | 0.00066 | dB | 0.3 max | model and extracted blocks |
+| HD3 at 400 mVppd and 100 kHz | -90.52 | -90.52 | -39.62 | dBc | -40 max | model |
 <!-- end of characteristics table -->
 
 ![Gain and phase at the three corners](gain_phase.png)
@@ -169,24 +169,23 @@ model" gives its equations and fits.
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | model gain minus transistor gain at 10 kHz (dB) | 0.0003 | 0.0007 | 0.0005 | 0.3 max |
-| model bandwidth (MHz) | 1.006 | 0.732 | 1.243 | |
-| transistor bandwidth (MHz) | 1.006 | 0.703 | 1.242 | |
-| model HD3 at 400 mVppd, 100 kHz (dBc) | -91.0 | -40.4 | -78.3 | -40 max (stretch) |
-| transistor HD3 at the func level (dBc) | -88.0 at 402 mVppd | -41.7 at 367 mVppd | -78.2 at 397 mVppd | |
+| model bandwidth (MHz) | 0.994 | 0.855 | 1.204 | |
+| transistor bandwidth (MHz) | 0.993 | 0.812 | 1.202 | |
+| model HD3 at 400 mVppd, 100 kHz (dBc) | -90.5 | -39.6 | -78.1 | -40 max (stretch) |
+| transistor HD3 at the func level (dBc) | -87.6 at 402 mVppd | -40.9 at 369 mVppd | -77.9 at 397 mVppd | |
 
 The model figures and the transistor HD3 are from the model and func
-testbenches of the same CI run (commit 46170a9, every block extracted). The func
-testbench sets the tone for 400 mVppd with the model's gain, so at slow the
-transistors give 367 mVppd; with the level set again for 400 mVppd they give
--41.2 dBc (`make attempt` on the adopted cells, page "Sizing trade at the
-power row"). The HD3 stretch row is met at slow by 0.43 dB on the model and
-by 1.2 dB on the transistors at 400 mVppd. Its cause at slow is the stage-2
-bias: each gain inverter unit draws about 8.5 nA there (about 0.31 uA for a
-36-unit gain position, against 0.27 uA for the 32 units before) for about
-1.4 uA of peak output current at 400 mVppd, so its transconductance rises
-with the swing. The cells of this revision (a 36-unit stage 2 and a
-120-unit stage 1) took it from -39.5 dBc, with 32 and 64 units, to
--40.4 dBc on the model.
+testbenches of the same CI run (commit 7ee3d94, every block extracted). The
+func testbench sets the tone for 400 mVppd with the model's gain, so at slow
+the transistors give 369 mVppd. The HD3 stretch row is missed at slow by
+0.38 dB on the model, while the transistors stay 0.9 dB under it at their
+own level. Its cause at slow is the stage-2 bias: each gain inverter unit
+draws about 8.5 nA there (about 0.31 uA for a 36-unit gain position) for
+about 1.4 uA of peak output current at 400 mVppd, so its transconductance
+rises with the swing, and the loop gain at 300 kHz corrects it only in
+part. The input capacitors that keep the CM loops' margin take some of that
+loop gain at slow and moved the model's figure from -40.4 to -39.6 dBc (page
+"Stage CM loops in the closed channel").
 
 ## Test mode
 
@@ -206,20 +205,20 @@ production test waits.
 
 ![bb_channel layout](bb_channel_layout.png)
 
-The channel is one hard block, bb_channel, 168.60 um wide and 211.50 um
-high (35,659 um2). Every block is drawn, and the whole channel passes DRC
+The channel is one hard block, bb_channel, 196.40 um wide and 218.00 um
+high (42,815 um2). Every block is drawn, and the whole channel passes DRC
 and LVS and is signed off extracted at tt, slow and fast. The areas are
 those that the LVS of each configuration reports in the CI run of commit
-46170a9.
+7ee3d94.
 
 | Block | Contents | Size (um) | Area (um2) |
 |---|---|---|---|
 | bb_ota | the amplifier core, 257 kit cells in sixteen rows | 64.33 by 60.92 | 3,919 |
-| bb_network | Rin, Rf, Cf, the output loads and the test-pin pull-downs | 158.50 by 107.20 | 16,991 |
+| bb_network | Rin, Rf, Cf, the input capacitors, the output loads and the test-pin pull-downs | 186.30 by 113.70 | 21,182 |
 | bb_vref | the half-supply divider | 7.98 by 81.65 | 652 |
 | bb_testbus | the three transmission gates and the pin resistor | 10.54 by 27.20 | 287 |
 | bb_testdec | the test-code decoder, six kit cells | 16.32 by 5.39 | 88 |
-| bb_channel | the top, with the wires between the blocks | 168.60 by 211.50 | 35,659 |
+| bb_channel | the top, with the wires between the blocks | 196.40 by 218.00 | 42,815 |
 
 The pins lie on the cell's edges, each labelled on its metal, with the
 origin at the lower left corner. `build/lef/bb_channel.lef`, written by
@@ -229,18 +228,18 @@ pins.
 
 | Pin | Layer | Centre x, y (um) | Edge |
 |---|---|---|---|
-| inp | Metal4 | 78.25, 1.00 | bottom |
-| inm | Metal4 | 80.25, 1.00 | bottom |
-| t0 | Metal4 | 60.25, 1.00 | bottom |
-| t1 | Metal4 | 98.25, 1.00 | bottom |
-| vss | Metal5, 2 um wide | 164.00, 1.00 | bottom |
-| vdd | Metal5, 2 um wide | 166.60, 1.00 | bottom |
-| atest | Metal4 | 167.60, 148.20 | right |
-| outm | Metal5 | 49.63, 210.50 | top |
-| outp | Metal5 | 109.83, 210.50 | top |
+| inp | Metal4 | 92.15, 1.00 | bottom |
+| inm | Metal4 | 94.15, 1.00 | bottom |
+| t0 | Metal4 | 74.15, 1.00 | bottom |
+| t1 | Metal4 | 112.15, 1.00 | bottom |
+| vss | Metal5, 2 um wide | 191.80, 1.00 | bottom |
+| vdd | Metal5, 2 um wide | 194.40, 1.00 | bottom |
+| atest | Metal4 | 195.40, 154.70 | right |
+| outm | Metal5 | 63.53, 217.00 | top |
+| outp | Metal5 | 123.73, 217.00 | top |
 
 The network's six resistor units stand in a common-centroid row with a
-dummy at each end, and its four MIM capacitors as two mirrored pairs. The
+dummy at each end, and its six MIM capacitors as three mirrored pairs. The
 core is mirrored over the network so that both outputs run down to it on
 paths of equal length, and the inputs cross once between the network's
 input pins. The pages "Channel layout" and "Core layout" describe the

@@ -43,7 +43,7 @@ The `cap_cmim` terms come from two squares of 20 and 60 um. A selected gate is m
 
 Each position is the sum of its instances, taken from the row of each instance's strength. Every CM loop comes from one CM half circuit of the whole channel, with both sides of each stage merged. Each stage has three nodes (stage output, `cm` and `feed`) and the I6 gates past its feed strap. The network adds the OTA input with Rin, half the source and the input capacitors, Rf and Cf from the output wire back to the input, the loads on each output, the test bus on `cm1` and `cm2`, `vref` and the analog test pin. Miller capacitances stay branches between their nodes, so the Miller effect follows from the node equations rather than from a fixed factor.
 
-Each output carries the testbench's 1 pF, the channel's wire and the `cap_cmim` load of `bb_channel`, whose capacitance at a corner is the area term times its area plus the edge term times its perimeter. The load sits in the differential half circuit once and in the CM half circuit on both merged sides. With the chosen 61 um load it is 5.59 pF at tt, 6.15 pF at slow and 5.03 pF at fast (this bench at each corner).
+Each output carries the testbench's 1 pF, the channel's wire and the `cap_cmim` load of `bb_channel`, whose capacitance at a corner is the area term times its area plus the edge term times its perimeter. The load sits in the differential half circuit once and in the CM half circuit on both merged sides. With the chosen 66 um load it is 6.54 pF at tt, 7.20 pF at slow and 5.89 pF at fast (this bench at each corner in the CI run of commit 7ee3d94).
 
 Each OTA input carries the channel's wire and the input capacitor of `bb_network`, a `cap_cmim` from `ip` (`XCin_p`) or `im` (`XCin_m`) to vss, whose capacitance comes from the same two terms. The run stops unless there is exactly one on each input, both with the same width and length. The capacitor sits on the input node of the differential half circuit once and on the merged input of the CM half circuit twice. There it shunts the output CM that Cf returns to the stage-1 inputs, so the outer CM loop peaks lower. The 45 um pair is 3.04 pF at tt, 3.35 pF at slow and 2.74 pF at fast (`pred_input_pf`, this bench at each corner on the schematic).
 
@@ -133,28 +133,28 @@ These figures come from this bench at tt on the extracted core of commit 70e5468
 
 ## The present choice
 
-The cells follow the choice (`choice_differs = 0` at tt, slow and fast, this bench on the extracted core of commit 70e5468).
+The cells follow the choice (`choice_differs = 0` at tt, slow and fast, this bench on every block extracted in the CI run of commit 7ee3d94).
 
 | Figure | Choice |
 |---|---|
 | stage 1 | 30 x `inv_4` per gain and CMFB position; I2 5, I3 3, I4 2, I5 1, I7 7 units (lambda 1.67, rho 2, beta 3.5) |
 | stage 2 | 9 x `inv_4` per gain and CMFB position; I2 10, I3 4, I4 4, I5 4, I7 22 units (lambda 2.5, rho 1, beta 5.5), twice the ratios' fewest units |
-| load | 66 x 66 um on each output; floor 42 um, ceiling 75 um; the smallest side at which this design keeps every rule is 62 um, where the outer CM loop reaches its -4 dB bound |
+| load | 66 x 66 um on each output; floor 19 um, ceiling 75 um; the smallest side at which this design keeps every rule is 40 um |
 | output CM under mismatch | sigma 0.94%, mean and 4 sigma 3.91% (model, scaled) |
 
 | Figure | Unit | tt | slow | fast |
 |---|---|---|---|---|
 | closed-loop gain, predicted and simulated | dB | 5.58, 5.58 | 4.57, 4.57 | 5.45, 5.45 |
-| noise, predicted and simulated | nV/rtHz | 59.0, 59.5 | 75.9, 77.0 | 63.2, 63.4 |
-| bandwidth, predicted | MHz | 1.01 | 0.70 | 1.24 |
-| differential margin, predicted and simulated | deg | 67.4, 67.4 | 85.8, 85.8 | 71.2, 71.2 |
-| stage-1 CM margin, predicted and simulated | deg | 64.5, 64.3 | 67.2, 67.1 | 66.0, 65.8 |
-| stage-2 CM margin, predicted and simulated | deg | 70.8, 70.6 | 75.5, 75.5 | 87.7, 86.7 |
-| outer CM loop in code 10 (the worst), predicted and simulated | dB | -5.50, -5.97 | -11.04, -11.26 | -5.44, -5.61 |
+| noise, predicted and simulated | nV/rtHz | 59.1, 59.6 | 76.2, 77.2 | 63.3, 63.5 |
+| bandwidth, predicted | MHz | 0.99 | 0.81 | 1.20 |
+| differential margin, predicted and simulated | deg | 76.5, 76.6 | 72.0, 71.9 | 81.0, 81.0 |
+| stage-1 CM margin with the outer loop opened, predicted and simulated | deg | 64.0, 63.9 | 66.8, 66.7 | 65.5, 65.4 |
+| stage-2 CM margin with the outer loop opened, predicted and simulated | deg | 70.4, 70.4 | 75.3, 75.4 | 87.9, 86.8 |
+| outer CM loop in code 10 (the worst), predicted and simulated | dB | -14.31, -14.65 | -15.33, -15.98 | -14.15, -13.92 |
 | output CM error, simulated | % | -0.10 | -0.04 | -0.20 |
 | power, predicted and simulated | uW | 285.7, 293.0 | 7.27, 7.40 | 4021, 4066 |
 
-These figures come from this bench at each corner on the extracted core of commit 70e5468. The highest outer CM loop that the model reads over the crossings is -6.8 dB (ss at 0.88 V and 0 C with wcs passives, code 10), and the largest output CM error at a crossing is 0.55% (sf at 0.72 V and 0 C).
+These figures come from this bench at each corner with every block extracted, in the CI run of commit 7ee3d94. The highest outer CM loop that the model reads over the crossings is -13.7 dB (ss at 0.88 V and 0 C with wcs passives, code 10), and the largest output CM error at a crossing is 0.79% (sf at 0.72 V and 85 C).
 
 A fresh search at 120 units, with the same tables and wires, gives a 58 um load with a stage-2 estimator of lambda 0.25 (I2 1, I3 4, I4 7, I5 4, I7 9) whose output CM reaches 14.8% at 4 sigma, and no multiple under the ceiling keeps the mismatch aim (model, `smallest_load_pair` called on the tables of a tt run of this bench by a script outside the repository, so not a record). The pair ranking knows nothing of mismatch, which is why the kept design is not what a fresh search gives, and why the search comes second.
 
@@ -174,7 +174,7 @@ The simulated outer loop comes from the same double injection across the output 
 
 ## Limits of the model
 
-- The model reads the outer loop's peak 0.2 to 0.5 dB higher than the simulation at tt, slow and fast in code 10, the worst (this bench at each corner on the extracted core of commit 70e5468). The bound is therefore slightly conservative.
+- The model reads the outer loop's peak in code 10, the worst, 0.3 dB higher than the simulation at tt and 0.7 dB higher at slow, but 0.2 dB lower at fast (this bench at each corner in the CI run of commit 7ee3d94). The 1 dB that the procedure keeps under the stab testbench's row covers that.
 - The model reads the output CM error at the sf and fs crossings 0.05 to 0.7 points further from vref than the cm testbench, most at sf, 0.72 V and 85 C (this bench at tt on the extracted core of commit 70e5468 against the crossing record of commit 01b45b7). The bound is conservative there.
 - The pair search is not exhaustive. A stage's candidates keep their own margin beside the other stage's smallest estimator, the outer-loop estimate passes over pairs more than 1 dB over the bound, and the search stops after 400 checked pairs at a load, so a smaller load or a higher-ranked pair can be given up although it would keep every rule.
 - The pair search ranks pairs by their ratios and knows nothing of mismatch or power, so a fresh search can return a pair that the mismatch aim then rejects (section "The present choice"). The search path is therefore second to the netlist's own design, and it is slow: several minutes a stage-1 size where few pairs keep every rule.
