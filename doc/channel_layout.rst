@@ -28,11 +28,8 @@ bb_testdec     ``bb_testdec.py``      16.32 by 5.39        88              ``sig
 bb_channel     ``bb_channel.py``      196.40 by 218.00     42815           ``signoff/channel.toml``
 =============  =====================  ===================  ==============  =====================
 
-The areas are those that each configuration's LVS reports: for bb_network in
-``signoff run signoff/network.toml`` on commit 055dfe5 and for bb_channel in
-``signoff run signoff/channel.toml`` on commit 055dfe5, both with the input
-capacitors drawn; for the other blocks, which that change leaves as they
-were, in the CI run of commit 46170a9. The page "Core layout" describes the
+The areas are those that each configuration's LVS reports in the CI run of
+commit 7ee3d94, the first with the input capacitors drawn. The page "Core layout" describes the
 core's floorplan and routing.
 
 The network
@@ -214,17 +211,16 @@ CM error (%)           4 max           0.103     0.039     0.197
 function (dB)          4.0 to 6.5      5.532     4.776     5.419
 =====================  ==============  ========  ========  ========
 
-The figures are from ``signoff run -j 2 signoff/channel.toml`` on commit
-055dfe5, the first with the input capacitors drawn, outside CI, which passed
-DRC, LVS (the whole channel against ``cells/bb_channel.spice`` and the
-leaves' netlists), the extraction and the lef check: extracted layout, not
-the schematic. Against the CI run of commit 46170a9, before Cin, the gain at
-10 kHz is unchanged, the bandwidth moved from 1.007, 0.703 and 1.243 MHz to
-the figures above, and the slow function row rose from 4.741 to 4.776 dB. On
-46170a9 the rows agreed with those of ``signoff/baseband.toml`` on the
-leaves and the lumped wires to within 0.001 dB of gain, 0.1% of bandwidth
-and 0.001 nV/rtHz of noise, so the wrapper's wires stood for the drawn ones;
-that comparison was not run again with Cin drawn. Before the passives, the
+The figures are from the whole ``signoff run signoff/channel.toml`` in the CI
+run of commit 7ee3d94, which passed DRC, LVS (the whole channel against
+``cells/bb_channel.spice`` and the leaves' netlists), the extraction and the
+lef check: extracted layout, not the schematic. Against the CI run of commit
+46170a9, before Cin, the gain at 10 kHz is unchanged, the bandwidth moved
+from 1.007, 0.703 and 1.243 MHz to the figures above, and the slow function
+row rose from 4.741 to 4.776 dB. In the same CI run the rows agree with
+those of ``signoff/baseband.toml`` on the leaves and the lumped wires to
+within 0.001 dB of gain, 0.1% of bandwidth and 0.003 nV/rtHz of noise, so
+the wrapper's wires stand for the drawn ones. Before the passives, the
 divider, the test bus and the decoder were drawn, the same rows gave 5.576,
 4.565 and 5.452 dB and 1.007, 0.704 and 1.244 MHz with the core alone
 extracted (CI run of commit 90fe93b).

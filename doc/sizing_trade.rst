@@ -32,8 +32,9 @@ HD3                    294.3       no stage-2 cell fits in the 0.7 uW that is le
 =====================  ==========  =================================================================
 
 No aim gave way. Stage 2 at 36 units, bought for the crossing gain, also
-brings HD3 at slow under the stretch row, so the last step needs no power
-of its own. The outer CM loop needed no scaled estimator: the procedure's
+brought HD3 at slow under the stretch row, so the last step needed no power
+of its own. The input capacitors added later for the CM loops' margin take
+that back (page "Stage CM loops in the closed channel"). The outer CM loop needed no scaled estimator: the procedure's
 estimator at 120 units (lambda 1.67, rho 2) has fewer units than the
 64-unit one (lambda 2.75, rho 1) and keeps the loop further from its bound.
 
@@ -172,3 +173,11 @@ stage 1 to stage 2 at the same power: HD3 at slow falls by 3 dB and the slow gai
 by 0.3 dB, but the noise misses the 60 nV/rtHz row at tt. The stretch rows
 are both met by the adopted design, by 0.5 nV/rtHz and 0.4 dB (model), so
 either more HD3 margin or more noise margin costs the other.
+
+These candidates were simulated before the input capacitors, with each
+stage's CM loop measured with the outer CM loop opened. With the input
+capacitors, the adopted design keeps the noise stretch row by 0.4 nV/rtHz
+and misses the HD3 stretch row at slow by 0.38 dB on the model, and its
+thinnest margin is 50.7 degrees, the stage-1 CM loop at fast in code 10
+with 1 pF on atest (the CI run of commit 7ee3d94). The candidates were not
+simulated again.

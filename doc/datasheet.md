@@ -46,7 +46,7 @@ gives the output CM error against the source CM at the three corners. The
 4% limit holds for a source CM from -149 to +150 mV around half supply at
 tt, -80 to +83 mV at slow and over the whole +-150 mV swept at fast, so the
 range in the table is the slow one. These figures and the plot are from the
-cm_range testbench of `make curves` on commit f504b0c, with every block
+cm_range testbench of `make curves` on commit 1b484d6, with every block
 extracted. The gain moves by less than 0.08 dB at tt and at fast over that
 range, and stays between 4.52 and 4.75 dB at slow.
 
@@ -90,11 +90,11 @@ noise, CM error and function rows at the three corners in the same CI run
 
 ![Input-referred noise density at the three corners](noise_density.png)
 
-The curves are from `make curves` on commit f504b0c (the `curves` and
+The curves are from `make curves` on commit 1b484d6 (the `curves` and
 `cm_range` testbenches of `sweeps/curves.toml` at tt, slow and fast, on the
 extracted blocks), plotted by `sweeps/curves.py`. The density falls under
 100 nV/rtHz from 13 kHz at tt, 18 kHz at fast and 21 kHz at slow, and its
-floor is 52, 53 and 71 nV/rtHz there. Flicker noise of the gain inverters
+floor is 53, 55 and 74 nV/rtHz there. Flicker noise of the gain inverters
 sets the density below about 100 kHz.
 
 ## Supply power
@@ -117,7 +117,7 @@ the supply at either end of its range.
 | tt at 0.72 V | tt | 0.72 | 27 | typical | 97.27 |
 | tt at 0.88 V | tt | 0.88 | 27 | typical | 790.2 |
 
-Simulated on the extracted blocks by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 2 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 2 --out build/curves/power/supplies` at commit 46170a9.
+Simulated on the extracted blocks by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 4 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 4 --out build/curves/power/supplies` at commit 1b484d6.
 <!-- end of power table -->
 
 The power row allows 300 uW at tt, and the channel draws 293 uW there. The
