@@ -64,19 +64,6 @@ def test_load_moves_the_differential_margin_by_the_hand_amount():
     assert margins["loaded"][0] - margins["bare"][0] > 20
 
 
-def test_load_sits_on_both_sides_of_the_cm_half_circuit():
-    corner = synthetic_corner()
-    loaded = dataclasses.replace(AROUND, load_width=40e-6, load_length=40e-6)
-    for broken in ("cm1", "cm2", "outer"):
-        bare = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, AROUND, broken)[0]
-        heavy = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, loaded, broken)[0]
-        difference = heavy.c - bare.c
-        w = bare.index["w"]
-        assert difference[w, w] == approx(2 * 2406.4e-15)
-        difference[w, w] = 0
-        assert np.all(difference == 0) and np.all(heavy.g == bare.g)
-
-
 # 1.5 fF/um2 over 2025 um2 and 0.04 fF/um over 180 um of edge
 INPUT_C = 3044.7e-15
 
@@ -109,16 +96,18 @@ def test_input_capacitors_move_the_input_pole_by_the_hand_amount():
     assert loop_figures(GRID, model).margin_deg == approx(loop_figures(GRID, hand).margin_deg, abs=0.05)
 
 
-def test_input_capacitors_sit_on_both_sides_of_the_cm_half_circuit():
+@pytest.mark.parametrize("pair, node, each", [("load", "w", 2406.4e-15), ("input", "x", INPUT_C)])
+def test_capacitor_pair_sits_on_both_sides_of_the_cm_half_circuit(pair, node, each):
     corner = synthetic_corner()
-    shunted = dataclasses.replace(AROUND, input_width=45e-6, input_length=45e-6)
+    side = 40e-6 if pair == "load" else 45e-6
+    loaded = dataclasses.replace(AROUND, **{f"{pair}_width": side, f"{pair}_length": side})
     for broken in ("cm1", "cm2", "outer"):
         bare = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, AROUND, broken)[0]
-        heavy = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, shunted, broken)[0]
+        heavy = channel_cm_network(stage(STAGE1), stage(STAGE2), corner, loaded, broken)[0]
         difference = heavy.c - bare.c
-        x = bare.index["x"]
-        assert difference[x, x] == approx(2 * INPUT_C)
-        difference[x, x] = 0
+        index = bare.index[node]
+        assert difference[index, index] == approx(2 * each)
+        difference[index, index] = 0
         assert np.all(difference == 0) and np.all(heavy.g == bare.g)
 
 
