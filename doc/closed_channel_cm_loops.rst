@@ -67,3 +67,15 @@ bandwidth rises from 0.70 to 0.81 MHz, and the loop corrects less of stage
 func testbench of the same CI run gives -40.87 dBc at slow at its own level of
 369 mVppd, against -41.72 dBc at 367 mVppd without the capacitors. Power,
 noise and the DC figures do not change.
+
+Crossings
+---------
+
+``make crossings`` on commit 7ee3d94 met every row but one at the twelve
+crossing corners. At fs, 0.72 V and 0 C the stage-1 CM loop keeps 43.3
+degrees in code 10 with 1 pF on atest, against 74.3 degrees with 10 pF, and
+the stage-2 CM loop 45.4 degrees in code 11 with 1 pF (page "Crossing
+corners"). There the selected gate and the 10 kOhm pin resistor, with 1 pF
+behind them, load cm1 near the loop's crossover. This case is listed in
+``signoff/pending`` and is not mended, so keep at least 10 pF on atest at
+that corner while cm1 is selected.

@@ -187,7 +187,7 @@ is named. Figures from other runs name them.
        the eight sf and fs crossings as well as at tt, slow and fast, and
        chooses I7 for it (beta 3.5 in stage 1 and 5.5 in stage 2). The output
        CM error is at most 0.34% at every crossing (``make crossings`` on
-       commit 01b45b7).
+       commit 7ee3d94).
      - the crossing record (page "Crossing corners"), which runs the cm,
        tbus and startup testbenches at every sf and fs crossing.
    * - RV-1

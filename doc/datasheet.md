@@ -143,16 +143,19 @@ worst sample of 2.79%. Its signed value has a mean of -0.08% and a sigma of
 under mismatch" gives the cause of the tail that earlier designs showed and
 the sizing rule that holds it.
 
-The crossing record (`make crossings` on commit 01b45b7, page "Crossing
-corners", core extracted) runs the ac, cm, stab, startup and tbus
+The crossing record (`make crossings` on commit 7ee3d94, page "Crossing
+corners", every block extracted) runs the ac, cm, stab, startup and tbus
 testbenches at twelve more combinations of process, supply, temperature and
 passives: ss cold at 0.88 V, ff hot at 0.72 V, sf and fs at both supplies and
-both temperature ends, ss with bcs passives and ff with wcs passives. All 120
-row results are met. The thinnest are the gain of ss with bcs passives,
-4.30 dB against the 4.0 dB floor, where the lower Rin and Rf leave stage 2
-less gain into the network, the differential margin of ss cold at 0.88 V,
-63.9 degrees, and the outer CM loop of fs hot at 0.72 V, -5.2 dB. The output
-CM error stays under 0.35% at every crossing.
+both temperature ends, ss with bcs passives and ff with wcs passives. 119 of
+the 120 row results are met. The miss is the stage-1 CM margin of fs cold at
+0.72 V, 43.3 degrees in code 10 with 1 pF on atest (74.3 degrees with
+10 pF), so at that corner keep at least 10 pF on atest while cm1 is
+selected. The thinnest of the others are the gain of ss with bcs passives,
+4.31 dB against the 4.0 dB floor, where the lower Rin and Rf leave stage 2
+less gain into the network, and the stage-2 CM margin of fs cold at 0.72 V,
+45.4 degrees in code 11 with 1 pF. The output CM error stays under 0.35% at
+every crossing.
 
 ## Behavioural model
 
