@@ -75,7 +75,7 @@ Crossings
 crossing corners. At fs, 0.72 V and 0 C the stage-1 CM loop keeps 43.3
 degrees in code 10 with 1 pF on atest, against 74.3 degrees with 10 pF, and
 the stage-2 CM loop 45.4 degrees in code 11 with 1 pF (page "Crossing
-corners"). There the selected gate and the 10 kOhm pin resistor, with 1 pF
-behind them, load cm1 near the loop's crossover. This case is listed in
+corners"). The gap between 1 pF and 10 pF points at the pin's load on cm1
+through the selected gate and the 10 kOhm resistor. This case is listed in
 ``signoff/pending`` and is not mended, so keep at least 10 pF on atest at
 that corner while cm1 is selected.
