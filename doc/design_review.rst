@@ -337,12 +337,11 @@ is named. Figures from other runs name them.
      - DRC, LVS and the decode row of ``signoff/testdec.toml``; its planted
        Via2 fault, caught by LVS.
    * - RV-10
-     - With the outer CM loop closed, stage 1's CM loop kept 34.1 degrees at
-       tt (code 10, 1 pF pin).
+     - With the outer CM loop closed, the stage-1 CM loop kept 34.1 degrees
+       at tt (code 10, 1 pF pin).
      - serious
      - A 3.04 pF cap_cmim from each OTA input to vss: 56.3 degrees.
-     - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows; page "Stage CM loops in
-       the closed channel".
+     - ``pm_cm_stage1`` and ``pm_cm_stage2`` rows.
    * - LY-1
      - The gain ratio Rf/Rin and the two sides must match by construction,
        not by luck of placement.
