@@ -96,10 +96,10 @@ The estimator nodes sit at the trip point of their inverters, which moves
 far with the skew between NMOS and PMOS, so their own windows are wide,
 about 0.3 of the supply. The two stages skew together, and the difference
 between cm1 and cm2 stays within 37 mV at every corner, under a tenth of the
-nodes' own spread, so it is the sharper test of the two CMFB loops. It is
-widest at sf and fs; the two estimators have different ratios (lambda 1.67
-in stage 1, 2.5 in stage 2), and their trip points part most with the skew
-between NMOS and PMOS.
+nodes' own spread, so, without mismatch, it is the sharper test of the two
+CMFB loops. It is widest at sf and fs; the two estimators have different
+ratios (lambda 1.67 in stage 1, 2.5 in stage 2), and their trip points part
+most with the skew between NMOS and PMOS.
 
 What a reading outside its window means
 ---------------------------------------
@@ -114,7 +114,10 @@ What a reading outside its window means
   CM is the channel's output CM.
 - cm1 and cm2 each in their windows but their difference outside: one of
   the two CM loops is damaged, although the process spread still places both
-  nodes in the wide windows. The part fails.
+  nodes in the wide windows. Mismatch alone also moves the difference
+  outside this window in some healthy parts, so do not fail a part on the
+  difference alone until the window has been set from mismatch runs or
+  production data.
 - The same reading in every code, or a reading near 0 V in code 01: the
   decoder or a transmission gate is broken, and the other codes cannot be
   trusted.

@@ -35,20 +35,23 @@ test pins.
 | temperature | 0 | 27 | 85 | C |
 | source resistance, differential | | 1 | | kOhm |
 | external load on each output | | 1 | | pF |
-| source CM minus vdd/2 (output CM within 4%) | -80 | 0 | +80 | mV |
+| source CM minus vdd/2 (output CM within 4% for the nominal part; power only near half supply) | -80 | 0 | +80 | mV |
 | load on atest | 100 | | | MOhm |
 | capacitance on atest | | | 10 | pF |
 
 The characteristics hold with the source CM at half supply, as the
 testbenches drive it. A mixer's output CM is rarely exactly there, and the
 input resistors carry the difference into the first stage's CMFB. The plot
-gives the output CM error against the source CM at the three corners. The
-4% limit holds for a source CM from -149 to +150 mV around half supply at
-tt, -80 to +83 mV at slow and over the whole +-150 mV swept at fast, so the
-range in the table is the slow one. These figures and the plot are from the
-cm_range testbench of `make curves` on commit 1b484d6, with every block
-extracted. The gain moves by less than 0.08 dB at tt and at fast over that
-range, and stays between 4.52 and 4.75 dB at slow.
+gives the output CM error against the source CM at the three corners. The 4%
+limit holds for a source CM from -149 to +150 mV around half supply at tt,
+-80 to +83 mV at slow and over the whole +-150 mV swept at fast, so the
+range in the table is the slow one. That range is for the nominal part, and
+at slow it leaves no margin: with mismatch, a part can exceed 4% near the
+ends of the range there. The power row holds only near half supply (section
+"Supply power"). These figures and the plot are from the cm_range testbench
+of `make curves` on commit 1b484d6, with every block extracted. The gain
+moves by less than 0.08 dB at tt and at fast over that range, and stays
+between 4.52 and 4.75 dB at slow.
 
 ![Output CM error against the source CM](cm_range.png)
 
@@ -119,6 +122,12 @@ the supply at either end of its range.
 
 Simulated on the extracted blocks by `signoff sim signoff/baseband.toml power --corner tt,slow,fast -j 4 --out build/curves/power/corners` and `signoff sim signoff/baseband.toml power --corner tt --at vdd=0.72,0.88 -j 4 --out build/curves/power/supplies` at commit 1b484d6.
 <!-- end of power table -->
+
+The power holds with the source CM at half supply. A source CM away from it
+raises the first stage's current, because Rin and Rf carry the offset into
+its inputs and its CMFB restores the output CM but not the current. At tt the
+power then exceeds the 300 uW row at both ends of the +-80 mV range of the
+operating conditions.
 
 The power row allows 300 uW at tt, and the channel draws 293 uW there. The
 specification's power budget of about 150 uW at typical cannot hold
