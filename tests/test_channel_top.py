@@ -178,22 +178,21 @@ def test_the_network_plan_refuses_unequal_loads(tmp_path):
         bb_network.read_plan(tmp_path / "none.spice")
 
 
-def test_the_network_plan_refuses_a_bad_cin_pair(tmp_path):
+BAD_CIN_PAIRS = [
+    (network(cin=45, cin_other=40), "XCin_p and XCin_m differ in size"),
+    (network().replace("XCin_m im vss cap_cmim w=45e-6 l=45e-6\n", ""), "lacks XCin_m"),
+    (network().replace("XCin_p ip vss cap_cmim w=45e-6", "XCin_p ip vss cap_cmim w=45u"),
+     "XCin_p gives no w and l in metres"),
+    (network().replace("l=45e-6\nXCin_m", "l=40e-6\nXCin_m"), "not square"),
+    (network().replace("XCload_p", "XCin_p ip vss cap_cmim w=45e-6 l=45e-6\nXCload_p"), "XCin_p twice"),
+]
+
+
+@pytest.mark.parametrize("text, message", BAD_CIN_PAIRS)
+def test_the_network_plan_refuses_a_bad_cin_pair(tmp_path, text, message):
     path = tmp_path / "network.spice"
-    path.write_text(network(cin=45, cin_other=40))
-    with pytest.raises(bb_network.LayoutError, match="XCin_p and XCin_m differ in size"):
-        bb_network.read_plan(path)
-    path.write_text(network().replace("XCin_m im vss cap_cmim w=45e-6 l=45e-6\n", ""))
-    with pytest.raises(bb_network.LayoutError, match="lacks XCin_m"):
-        bb_network.read_plan(path)
-    path.write_text(network().replace("XCin_p ip vss cap_cmim w=45e-6", "XCin_p ip vss cap_cmim w=45u"))
-    with pytest.raises(bb_network.LayoutError, match="XCin_p gives no w and l in metres"):
-        bb_network.read_plan(path)
-    path.write_text(network().replace("l=45e-6\nXCin_m", "l=40e-6\nXCin_m"))
-    with pytest.raises(bb_network.LayoutError, match="not square"):
-        bb_network.read_plan(path)
-    path.write_text(network().replace("XCload_p", "XCin_p ip vss cap_cmim w=45e-6 l=45e-6\nXCload_p"))
-    with pytest.raises(bb_network.LayoutError, match="XCin_p twice"):
+    path.write_text(text)
+    with pytest.raises(bb_network.LayoutError, match=message):
         bb_network.read_plan(path)
 
 
