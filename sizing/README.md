@@ -45,7 +45,7 @@ Each position is the sum of its instances, taken from the row of each instance's
 
 Each output carries the testbench's 1 pF, the channel's wire and the `cap_cmim` load of `bb_channel`, whose capacitance at a corner is the area term times its area plus the edge term times its perimeter. The load sits in the differential half circuit once and in the CM half circuit on both merged sides. With the chosen 66 um load it is 6.54 pF at tt, 7.20 pF at slow and 5.89 pF at fast (this bench at each corner in the CI run of commit 7ee3d94).
 
-Each OTA input carries the channel's wire and the input capacitor of `bb_network`, a `cap_cmim` from `ip` (`XCin_p`) or `im` (`XCin_m`) to vss, whose capacitance comes from the same two terms. The run stops unless there is exactly one on each input, both with the same width and length. The capacitor sits on the input node of the differential half circuit once and on the merged input of the CM half circuit twice. There it shunts the output CM that Cf returns to the stage-1 inputs, so the outer CM loop peaks lower. The 45 um pair is 3.04 pF at tt, 3.35 pF at slow and 2.74 pF at fast (`pred_input_pf`, this bench at each corner on the schematic).
+Each OTA input carries the channel's wire and the input capacitor of `bb_network`, a `cap_cmim` from `ip` (`XCin_p`) or `im` (`XCin_m`) to vss, whose capacitance comes from the same two terms. The run stops unless there is exactly one on each input, both with the same width and length. The capacitor sits on the input node of the differential half circuit once and on the merged input of the CM half circuit twice. There it shunts the output CM that Cf returns to the stage-1 inputs, so the outer CM loop peaks lower. The 45 um pair is 3.04 pF at tt, 3.35 pF at slow and 2.74 pF at fast (`pred_input_pf`, this bench at each corner with every block extracted, in the CI run of commit 7ee3d94).
 
 The half circuit is broken at the testbench's break points. The model reads each stage's CM loop with the outer CM loop opened by an AC clamp of the OTA input CM, as the bench's own deck measures it, while the stab testbench measures the same loops with the outer loop closed, as the channel is used:
 
