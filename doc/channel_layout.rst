@@ -29,8 +29,8 @@ bb_channel     ``bb_channel.py``      196.40 by 218.00     42815           ``sig
 =============  =====================  ===================  ==============  =====================
 
 The areas are those that each configuration's LVS reports in the CI run of
-commit 7ee3d94, the first with the input capacitors drawn. The page "Core layout" describes the
-core's floorplan and routing.
+commit 7ee3d94, the first with the input capacitors drawn. The page "Core
+layout" describes the core's floorplan and routing.
 
 The network
 ~~~~~~~~~~~
